@@ -1,0 +1,114 @@
+"""Post of the dc bench (quiescent point from a transient that starts with EN
+low; never from .op alone: review R8).
+
+Reads dc.raw (ASCII rawfile of the transient: every node voltage, the supply
+branch current and the block-current probes) and the netlist of the run
+(run.sp and cells.spice in the run folder), which it flattens to find every
+npn13G2's collector and emitter.  Prints:
+  vce_max_v          the largest collector-emitter voltage of any HBT at t_read
+  vce_max_at         (to stderr) which HBT
+  i_shdn_ua          supply current with EN low (at t_off)
+  i_q_ma             supply current at t_read (EN high, no LO)
+  p_mw               supply power with the LO on: VDD times the mean supply
+                     current over whole LO periods at the end of the record
+  NAME_v             each --node NAME=NET voltage at t_read (vcas1_v, vblo_v ...)
+  ic_..._ma          each --probe NAME=VECTOR[+VECTOR...] at t_read, in mA
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import FlowError
+from ..spice import read_raw, hbt_terminals
+from . import parser, run_dir, emit, main_guard
+
+
+def at(t, x, t0):
+    if t0 < t[0] or t0 > t[-1]:
+        raise FlowError(f"time {t0:g} s lies outside the record ({t[0]:g} to {t[-1]:g} s)")
+    return float(np.interp(t0, t, x))
+
+
+def vector(plot, name):
+    key = name.lower()
+    if key in plot:
+        return plot[key]
+    alt = {f"v({key})", key.replace("v(", "").rstrip(")")}
+    for k in alt:
+        if k in plot:
+            return plot[k]
+    raise FlowError(f"vector {name} is not in the record (is it saved?)")
+
+
+def probe_sum(plot, spec):
+    total = None
+    for part in spec.split("+"):
+        sign = 1.0
+        if part.startswith("-"):
+            sign, part = -1.0, part[1:]
+        v = sign * vector(plot, part)
+        total = v if total is None else total + v
+    return total
+
+
+def mean_over_periods(t, x, period, nper):
+    tend = t[-1]
+    t0 = tend - nper * period
+    if t0 < t[0]:
+        raise FlowError("the LO-on part of the record is shorter than the periods asked for")
+    n = max(64 * nper, 1)
+    tu = t0 + nper * period * np.arange(n) / n
+    return float(np.mean(np.interp(tu, t, x)))
+
+
+def main():
+    ap = parser(__doc__)
+    ap.add_argument("--t-off", type=float, default=90e-9, help="EN low reading time")
+    ap.add_argument("--t-read", type=float, default=5.1e-6, help="quiescent reading time")
+    ap.add_argument("--supply", default="i(vcc)", help="supply branch current vector")
+    ap.add_argument("--lo", type=float, default=22e9)
+    ap.add_argument("--lo-periods", type=int, default=22)
+    ap.add_argument("--node", action="append", default=[], help="NAME=NET")
+    ap.add_argument("--probe", action="append", default=[], help="NAME=VECTOR[+VECTOR]")
+    args = ap.parse_args()
+    d = run_dir(args)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise FlowError("SIGNOFF_VDD is not set: the supply voltage of this corner is unknown")
+    plot = read_raw(d / "dc.raw")[-1]
+    t = vector(plot, "time").real
+    netlist = [(d / "cells.spice").read_text()] if (d / "cells.spice").is_file() else []
+    runsp = d / "run.sp"
+    if not runsp.is_file():
+        raise FlowError(f"{runsp}: the run's netlist is missing")
+    netlist.append(runsp.read_text())
+    hbts = hbt_terminals(netlist)
+    if not hbts:
+        raise FlowError("no npn13G2 found in the netlist: nothing to judge")
+    worst = None
+    for path, c, e in hbts:
+        vc = 0.0 if c == "0" else at(t, vector(plot, c).real, args.t_read)
+        ve = 0.0 if e == "0" else at(t, vector(plot, e).real, args.t_read)
+        v = vc - ve
+        if worst is None or v > worst[0]:
+            worst = (v, path)
+    emit("vce_max_v", worst[0])
+    print(f"vce_max_at: {worst[1]} ({len(hbts)} HBTs)", file=sys.stderr)
+    isup = -vector(plot, args.supply).real  # a source's branch current flows in at +
+    emit("i_shdn_ua", at(t, isup, args.t_off) * 1e6)
+    emit("i_q_ma", at(t, isup, args.t_read) * 1e3)
+    emit("p_mw", vdd * mean_over_periods(t, isup, 1 / args.lo, args.lo_periods) * 1e3)
+    for spec in args.node:
+        name, _, net = spec.partition("=")
+        emit(f"{name}_v", at(t, vector(plot, net).real, args.t_read))
+    for spec in args.probe:
+        name, _, vec = spec.partition("=")
+        emit(f"{name}_ma", at(t, probe_sum(plot, vec).real, args.t_read) * 1e3)
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,124 @@
+"""Spectra of transient records, and two-tone IIP3.
+
+A tone's amplitude comes from a DFT taken with numpy over a whole number of
+common periods of the record, resampled to a uniform grid, with no window.
+Every tone must fall on an integer bin of that record, else the record is
+refused (ngspice's own fft pads and windows, which reads tones low: review R4).
+"""
+
+from fractions import Fraction
+import math
+
+import numpy as np
+
+from . import FlowError
+
+GRID_HZ = 1e8  # every tone of the benches lies on a 0.1 GHz grid
+
+
+def common_period(freqs, grid=GRID_HZ):
+    """The shortest time that holds a whole number of periods of every tone."""
+    ks = []
+    for f in freqs:
+        if not (f > 0 and math.isfinite(f)):
+            raise FlowError(f"tone frequency {f!r} is not a positive number")
+        k = f / grid
+        if abs(k - round(k)) > 1e-6:
+            raise FlowError(f"tone {f:g} Hz is not on the {grid:g} Hz grid")
+        ks.append(int(round(k)))
+    g = 0
+    for k in ks:
+        g = math.gcd(g, k)
+    return 1.0 / (g * grid)
+
+
+def uniform(t, x, n):
+    """Resample (t, x) to n uniform points over [t[0], t[-1]) by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape:
+        raise FlowError("time and signal must be vectors of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise FlowError("the record holds NaN or infinite values")
+    if t.size < 2 or not np.all(np.diff(t) > 0):
+        raise FlowError("record times are not strictly increasing")
+    tu = t[0] + (t[-1] - t[0]) * np.arange(n) / n
+    return tu, np.interp(tu, t, x)
+
+
+def tone_amplitudes(t, x, freqs, tstart=None, points_per_period=None):
+    """Peak amplitudes of the tones `freqs` in the record (t, x).
+
+    The record used is the longest whole number of common periods that ends at
+    the last sample (and starts no earlier than tstart).  Each tone must land on
+    an integer bin of it."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.size != x.size:
+        raise FlowError("time and signal must be vectors of one length")
+    if tstart is not None:
+        keep = t >= tstart - 1e-18
+        t, x = t[keep], x[keep]
+    if t.size < 2:
+        raise FlowError("the record is empty")
+    tc = common_period(freqs)
+    span = t[-1] - t[0]
+    ncycles = int(math.floor(span / tc * (1 + 1e-9)))
+    if ncycles < 1:
+        raise FlowError(
+            f"the record ({span * 1e9:.4g} ns) is shorter than one common period "
+            f"({tc * 1e9:.4g} ns) of the tones")
+    length = ncycles * tc
+    fmax = max(freqs)
+    if points_per_period is None:
+        points_per_period = 64
+    # at least 64 points a period of the highest tone, and no coarser than the
+    # record's own median step, so that LO harmonics do not alias onto a tone
+    n = int(math.ceil(length * fmax * points_per_period))
+    steps = np.diff(t[t >= t[-1] - length - 1e-18])
+    if steps.size:
+        n = max(n, int(math.ceil(length / np.median(steps))))
+    t0 = t[-1] - length
+    # drop samples before t0 but keep one on each side for the interpolation
+    k0 = max(int(np.searchsorted(t, t0)) - 1, 0)
+    tt, xx = t[k0:], x[k0:]
+    tu = t0 + length * np.arange(n) / n
+    if not (np.all(np.diff(tt) > 0)):
+        raise FlowError("record times are not strictly increasing")
+    if not (np.all(np.isfinite(tt)) and np.all(np.isfinite(xx))):
+        raise FlowError("the record holds NaN or infinite values")
+    xu = np.interp(tu, tt, xx)
+    spec = np.fft.rfft(xu) / n
+    out = []
+    for f in freqs:
+        b = f * length
+        if abs(b - round(b)) > 1e-6 * max(1.0, b):
+            raise FlowError(f"tone {f:g} Hz falls off-bin ({b:.6g}) in a {length * 1e9:.6g} ns record")
+        kb = int(round(b))
+        if kb <= 0 or kb >= n // 2:
+            raise FlowError(f"tone {f:g} Hz is outside the resolved band of the record")
+        out.append(2 * abs(spec[kb]))
+    return np.array(out)
+
+
+def check_on_bin(freqs, length):
+    """Raise unless every tone makes a whole number of periods in `length` seconds."""
+    for f in freqs:
+        b = f * length
+        if abs(b - round(b)) > 1e-6 * max(1.0, b):
+            raise FlowError(f"tone {f:g} Hz falls off-bin ({b:.6g}) in a {length * 1e9:.6g} ns record")
+
+
+def dbm(amplitude, r_ohm):
+    """Power in dBm of a sine of peak `amplitude` volts across r_ohm."""
+    p = amplitude ** 2 / (2 * r_ohm)
+    if p <= 0:
+        return -math.inf
+    return 10 * math.log10(p / 1e-3)
+
+
+def iip3_dbm(pin_dbm, pout_fund_dbm, pout_im3_dbm):
+    """Input IP3 from one two-tone point (per-tone powers): Pin + (Pfund - Pim3)/2."""
+    if not all(math.isfinite(v) for v in (pin_dbm, pout_fund_dbm, pout_im3_dbm)):
+        raise FlowError("a two-tone power is not finite (no IM3 product found?)")
+    return pin_dbm + (pout_fund_dbm - pout_im3_dbm) / 2.0
