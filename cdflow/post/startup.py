@@ -25,7 +25,12 @@ from .. import FlowError
 from ..spice import read_wrdata
 from . import parser, run_dir, emit, main_guard
 
-NEVER = 99.0
+NEVER = float("inf")  # internal: never settled (printed as 99 us)
+NEVER_US = 99.0
+
+
+def us(seconds):
+    return NEVER_US if seconds == NEVER else seconds * 1e6
 
 
 def columns(path, ncurrents):
@@ -100,8 +105,8 @@ def main():
         worst1 = max(worst1, settle_time(t, i, t1, tf - 1e-9, fin1, des))
         worst2 = max(worst2, settle_time(t, i, t2, t[-1], fin2, des))
         emit(f"{name}_ma", fin2 * 1e3)
-    emit("t_start_us", worst2 * 1e6)
-    emit("t_start_first_us", worst1 * 1e6)
+    emit("t_start_us", us(worst2))
+    emit("t_start_first_us", us(worst1))
 
     t, vcc, cur = columns(d / "start_ramp.txt", n)
     cur = [np.abs(c) for c in cur]
@@ -116,7 +121,7 @@ def main():
     for (name, des), i in zip(design, cur):
         fin = float(np.interp(tfin, t, i))
         worst = max(worst, settle_time(t, i, tr, tfin, fin, des))
-    emit("t_ramp_us", worst * 1e6)
+    emit("t_ramp_us", us(worst))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,34 @@
+rx bench: the receiver, RF 26 GHz at -40 dBm available, LO 22 GHz at 0 dBm available in total
+* The plan of record, "Benches and figures", bench rx.  From .op (with .nodeset on the bias
+* core), 20 ns of settling, then a record of 4 common periods (4 x 0.5 ns) at steps of 1 ps;
+* conversion gain by cdflow.post.rx (numpy DFT over whole periods, no window: review R4).
+* RF source: 50 ohm, EMF amplitude sqrt(8 * 50 ohm * 1e-7 W) = 6.3246 mV (-40 dBm available).
+* LO: two 50 ohm sources in antiphase, -3 dBm available each: EMF 0.44721 V each.
+* IF load: 100 ohm differential (50 ohm a side to ground), each side AC-coupled by 100 pF.
+.include ../ip/lna.spice
+.include ../ip/ikamix.spice
+.param arf=6.3246m frf=26e9
+
+Vrf rs 0 dc 0 sin(0 {arf} {frf})
+.include rxfix.inc
+
+.control
+set num_threads=1
+tran 1p 22n 19.9n 1p
+let vd = v(oup)-v(oun)
+wrdata rx_tran.txt vd i(vcc)
+let ic1 = i(l.xdut.xlna.xle1.l1)
+let ic2 = i(l.xdut.xlna.xle2.l1)
+let icm = i(l.xdut.xmix.xle.l1)
+let icb = @q.xdut.xbuf.xqfp.qnpn13g2[ic] + @q.xdut.xbuf.xqfn.qnpn13g2[ic]
+let last = length(ic1) - 1
+let a1 = ic1[last]*1e3
+let a2 = ic2[last]*1e3
+let am = icm[last]*1e3
+let ab = icb[last]*1e3
+echo "ic_lna1_ma = $&a1"
+echo "ic_lna2_ma = $&a2"
+echo "ic_mix_ma = $&am"
+echo "ic_buf_ma = $&ab"
+.endc
+.end

@@ -1,0 +1,38 @@
+rx2t bench: two-tone IIP3 of the receiver from transistors, tones 26.0 and 26.2 GHz
+* As the rx bench, with two RF tones of equal level, at -35 dBm available each and then at
+* -30 dBm each (alterparam and reset keep the sample's mismatch).  20 ns of settling, then
+* two common periods (2 x 5 ns) at steps of 1 ps; IM3 at 3.8 and 4.4 GHz by cdflow.post.rx2t.
+* EMF amplitude of a tone: sqrt(8 * 50 * P): -35 dBm -> 11.247 mV, -30 dBm -> 20.0 mV.
+.include ../ip/lna.spice
+.include ../ip/ikamix.spice
+.param arf=11.247m
+
+Vrf1 rs1 0 dc 0 sin(0 {arf} 26.0e9)
+Vrf2 rs rs1 dc 0 sin(0 {arf} 26.2e9)
+.include rxfix.inc
+
+.control
+set num_threads=1
+tran 1p 30n 19.9n 1p
+let vd = v(oup)-v(oun)
+wrdata rx2t_a.txt vd
+let ic1 = i(l.xdut.xlna.xle1.l1)
+let ic2 = i(l.xdut.xlna.xle2.l1)
+let icm = i(l.xdut.xmix.xle.l1)
+let icb = @q.xdut.xbuf.xqfp.qnpn13g2[ic] + @q.xdut.xbuf.xqfn.qnpn13g2[ic]
+let last = length(ic1) - 1
+let a1 = ic1[last]*1e3
+let a2 = ic2[last]*1e3
+let am = icm[last]*1e3
+let ab = icb[last]*1e3
+echo "ic_lna1_ma = $&a1"
+echo "ic_lna2_ma = $&a2"
+echo "ic_mix_ma = $&am"
+echo "ic_buf_ma = $&ab"
+alterparam arf=20.0m
+reset
+tran 1p 30n 19.9n 1p
+let vd = v(oup)-v(oun)
+wrdata rx2t_b.txt vd
+.endc
+.end

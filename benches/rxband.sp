@@ -1,0 +1,35 @@
+rxband bench: conversion gain at the band edges, RF 24 and 28 GHz (IF 2 and 6 GHz), review R6
+* As the rx bench (same sources, load and record), run twice: RF 24 GHz, then RF 28 GHz
+* (alterparam and reset keep the sample's mismatch).
+.include ../ip/lna.spice
+.include ../ip/ikamix.spice
+.param arf=6.3246m frf=24e9
+
+Vrf rs 0 dc 0 sin(0 {arf} {frf})
+.include rxfix.inc
+
+.control
+set num_threads=1
+tran 1p 22n 19.9n 1p
+let vd = v(oup)-v(oun)
+wrdata rx24.txt vd
+let ic1 = i(l.xdut.xlna.xle1.l1)
+let ic2 = i(l.xdut.xlna.xle2.l1)
+let icm = i(l.xdut.xmix.xle.l1)
+let icb = @q.xdut.xbuf.xqfp.qnpn13g2[ic] + @q.xdut.xbuf.xqfn.qnpn13g2[ic]
+let last = length(ic1) - 1
+let a1 = ic1[last]*1e3
+let a2 = ic2[last]*1e3
+let am = icm[last]*1e3
+let ab = icb[last]*1e3
+echo "ic_lna1_ma = $&a1"
+echo "ic_lna2_ma = $&a2"
+echo "ic_mix_ma = $&am"
+echo "ic_buf_ma = $&ab"
+alterparam frf=28e9
+reset
+tran 1p 22n 19.9n 1p
+let vd = v(oup)-v(oun)
+wrdata rx28.txt vd
+.endc
+.end

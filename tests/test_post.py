@@ -1,0 +1,180 @@
+"""Bench posts on synthetic run folders: figures formed from what a deck writes,
+and every missing or garbled input refused with an error, never a number."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from cdflow import FlowError
+from cdflow.spice import hbt_terminals, read_raw
+from cdflow.stability import mu
+from cdflow.post import startup as startup_post
+
+
+def run_post(module, folder, *args, env=None):
+    e = dict(os.environ)
+    e.pop("SIGNOFF_DIR", None)
+    e.update(env or {})
+    return subprocess.run([sys.executable, "-m", module, "--dir", str(folder), *args],
+                          cwd=ROOT, capture_output=True, text=True, env=e)
+
+
+def figures(stdout):
+    out = {}
+    for line in stdout.splitlines():
+        if " = " in line:
+            k, v = line.split(" = ")
+            out[k.strip()] = float(v)
+    return out
+
+
+def write_sp(folder, f, s11, s21, s12, s22):
+    cols = [f]
+    for x in (s11, s21, s12, s22):
+        cols += [x.real, x.imag, f]
+    np.savetxt(folder / "lna_sp.txt", np.column_stack(cols[:-1]))
+
+
+def test_lna_post_on_a_known_two_port(tmp_path):
+    f = np.linspace(1e9, 60e9, 591)
+    s11 = np.full(f.shape, 0.1 + 0j)        # -20 dB
+    s22 = np.full(f.shape, 0.2 + 0j)
+    s21 = 5.0 * np.exp(-((f - 26e9) / 20e9) ** 2) + 0j
+    s12 = np.full(f.shape, 0.01 + 0j)
+    write_sp(tmp_path, f, s11, s21, s12, s22)
+    fn = np.linspace(24e9, 28e9, 41)
+    k, t0 = 1.380649e-23, 290.0
+    vn = np.sqrt(4 * k * t0 * 50 * 10 ** (3.0 / 10))  # NF = 3 dB
+    np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([fn, np.full(fn.shape, vn)]))
+    r = run_post("cdflow.post.lna", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
+    assert fig["gain_db"] == pytest.approx(20 * np.log10(5.0), abs=1e-6)
+    edge = 20 * np.log10(5.0 * np.exp(-(2e9 / 20e9) ** 2))
+    assert fig["flat_db"] == pytest.approx(20 * np.log10(5.0) - edge, abs=1e-6)
+    assert fig["nf_max_db"] == pytest.approx(3.0, abs=1e-9)
+    s = np.zeros((f.size, 2, 2), complex)
+    s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = s11, s12, s21, s22
+    assert fig["mu_min"] == pytest.approx(float(np.min(mu(s))), rel=1e-5)
+
+
+def test_lna_post_refuses_a_missing_noise_file(tmp_path):
+    f = np.linspace(1e9, 60e9, 591)
+    z = np.zeros(f.shape, complex)
+    write_sp(tmp_path, f, z, z + 1, z, z)
+    r = run_post("cdflow.post.lna", tmp_path)
+    assert r.returncode != 0
+    assert "lna_noise.txt" in r.stderr and "no such file" in r.stderr
+    assert "nf_max_db" not in r.stdout
+
+
+def test_lna_post_refuses_a_short_sweep(tmp_path):
+    f = np.linspace(20e9, 30e9, 101)
+    z = np.zeros(f.shape, complex)
+    write_sp(tmp_path, f, z, z + 1, z, z)
+    np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([np.linspace(24e9, 28e9, 5), np.ones(5)]))
+    r = run_post("cdflow.post.lna", tmp_path)
+    assert r.returncode != 0 and "1 to 60 GHz" in r.stderr
+
+
+def test_mu_of_a_passive_pad_is_above_one_and_of_an_active_mismatch_below():
+    pad = np.array([[0.0, 0.5], [0.5, 0.0]], complex)      # matched 6 dB pad: mu = 1/0.25
+    assert mu(pad) == pytest.approx(4.0)
+    osc = np.array([[0.9, 0.3], [3.0, 0.9]], complex)      # gain with strong feedback
+    assert mu(osc) < 1
+
+
+def startup_record(folder, dead=False, slow=False):
+    t = np.arange(0, 7e-6, 2e-9)
+    en = np.where(((t > 100e-9) & (t < 3e-6)) | (t > 4e-6), 1.8, 0.0)
+    cols = [t, en]
+    for design in (4e-3, 5e-3, 5e-3, 8e-3):
+        i = np.zeros_like(t)
+        for edge, stop in ((100e-9, 3e-6), (4e-6, 7e-6)):
+            tau = 300e-9 if slow else 50e-9
+            on = (t >= edge) & (t < stop)
+            i[on] = design * (1 - np.exp(-(t[on] - edge) / tau))
+        if dead:
+            i[:] = 1e-9
+        cols += [t, i]
+    np.savetxt(folder / "start_en.txt", np.column_stack(cols))
+    t = np.arange(0, 15e-6, 5e-9)
+    vcc = np.minimum(t / 10e-6, 1.0) * 1.8
+    cols = [t, vcc]
+    for design in (4e-3, 5e-3, 5e-3, 8e-3):
+        i = design * np.clip((vcc - 0.9) / 0.9, 0, 1)
+        if dead:
+            i[:] = 1e-9
+        cols += [t, i]
+    np.savetxt(folder / "start_ramp.txt", np.column_stack(cols))
+
+
+DESIGN = ["--design", "ic_lna1=4", "--design", "ic_lna2=5", "--design", "ic_mix=5", "--design", "ic_buf=8"]
+
+
+def test_startup_post_times_a_live_core(tmp_path):
+    startup_record(tmp_path)
+    r = run_post("cdflow.post.startup", tmp_path, *DESIGN, env={"SIGNOFF_VDD": "1.8"})
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    # 2 % of final after an exponential of 50 ns: 50 ns * ln(50) = 196 ns, from the EN mid-point
+    assert 0.15 < fig["t_start_us"] < 0.25
+    assert fig["t_ramp_us"] == pytest.approx(0.0)
+    assert fig["ic_buf_ma"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_startup_post_fails_a_dead_core_with_99(tmp_path):
+    startup_record(tmp_path, dead=True)
+    r = run_post("cdflow.post.startup", tmp_path, *DESIGN, env={"SIGNOFF_VDD": "1.8"})
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["t_start_us"] == 99.0
+    assert fig["t_ramp_us"] == 99.0
+
+
+def test_startup_post_needs_the_corner_supply(tmp_path):
+    startup_record(tmp_path)
+    r = run_post("cdflow.post.startup", tmp_path, *DESIGN, env={"SIGNOFF_VDD": ""})
+    assert r.returncode != 0 and "SIGNOFF_VDD" in r.stderr
+
+
+def test_settle_time_rejects_a_current_far_from_design():
+    t = np.linspace(0, 1e-6, 101)
+    i = np.full_like(t, 5e-3)
+    assert startup_post.settle_time(t, i, 0.0, 1e-6, 5e-3, 4e-3) == startup_post.NEVER  # +25 %
+    assert startup_post.settle_time(t, i, 0.0, 1e-6, 5e-3, 4.5e-3) == 0.0
+
+
+NETLIST = """
+.subckt inner a b gnd
+XQ1 a b e1 gnd npn13G2 Nx=2
+XR1 e1 gnd gnd rppd w=1u l=1u
+.ends inner
+.subckt outer c d gnd
+Xi c d gnd inner
+XQ2 c n1
++ d gnd npn13G2 Nx=1
+.ends outer
+"""
+
+
+def test_hbt_terminals_flattens_the_hierarchy():
+    top = "Xdut vcc in 0 outer\n"
+    got = hbt_terminals([NETLIST, top])
+    assert ("xdut.xi.xq1", "vcc", "xdut.xi.e1") in got
+    assert ("xdut.xq2", "vcc", "in") in got
+
+
+def test_raw_reader_refuses_a_truncated_file(tmp_path):
+    p = tmp_path / "x.raw"
+    p.write_text("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+                 "No. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n"
+                 " 0\t0.0\n\t1.0\n 1\t1e-9\n\t1.1\n")
+    with pytest.raises(FlowError, match="truncated"):
+        read_raw(p)
