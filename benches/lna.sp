@@ -11,6 +11,9 @@ lna bench: bias cell + LNA, EN high; S-parameters 1-60 GHz and noise 24-28 GHz (
 Vcc vcc 0 {vdd}
 Ven en 0 {vdd}
 Xbias en vcc 0 ib1 ib2 imix ibuf bias
+* the bias core starts running (tt node values of the bias cell; see nodeset.inc)
+.nodeset v(xbias.qb)=0.72 v(xbias.qe)=0.055 v(xbias.pg)=0.83 v(xbias.x)=0.81
+.nodeset v(xbias.c3)=0.84 v(xbias.gc)=0.76 v(xbias.su)=1.76
 * the mixer's and the buffer's reference inputs are not on this bench: each is sunk by a
 * diode-connected HBT, as in those blocks
 XQmix imix imix 0 0 npn13G2 Nx=1

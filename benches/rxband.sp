@@ -16,7 +16,7 @@ wrdata rx24.txt vd
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
-let icb = @q.xdut.xbuf.xqfp.qnpn13g2[ic] + @q.xdut.xbuf.xqfn.qnpn13g2[ic]
+let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 let last = length(ic1) - 1
 let a1 = ic1[last]*1e3
 let a2 = ic2[last]*1e3

@@ -26,20 +26,20 @@ Ron oun 0 50
 
 .control
 set num_threads=1
-tran 2n 7u 0 2n
+tran 5n 7u 0 10n
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
-let icb = @q.xdut.xbuf.xqfp.qnpn13g2[ic] + @q.xdut.xbuf.xqfn.qnpn13g2[ic]
+let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata start_en.txt v(en) ic1 ic2 icm icb
 alterparam tr=10u
 alterparam entie=1
 reset
-tran 5n 15u 0 5n
+tran 10n 15u 0 20n
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
-let icb = @q.xdut.xbuf.xqfp.qnpn13g2[ic] + @q.xdut.xbuf.xqfn.qnpn13g2[ic]
+let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata start_ramp.txt v(vcc) ic1 ic2 icm icb
 .endc
 .end

@@ -37,7 +37,7 @@ def vector(plot, name):
     key = name.lower()
     if key in plot:
         return plot[key]
-    alt = {f"v({key})", key.replace("v(", "").rstrip(")")}
+    alt = {f"v({key})", f"i({key})", key.replace("v(", "").rstrip(")")}
     for k in alt:
         if k in plot:
             return plot[k]
