@@ -15,24 +15,19 @@ Vrf2 rs rs1 dc 0 sin(0 {arf} 26.2e9)
 set num_threads=1
 tran 1p 30n 19.9n 1p
 let vd = v(oup)-v(oun)
-wrdata rx2t_a.txt vd
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
-let last = length(ic1) - 1
-let a1 = ic1[last]*1e3
-let a2 = ic2[last]*1e3
-let am = icm[last]*1e3
-let ab = icb[last]*1e3
-echo "ic_lna1_ma = $&a1"
-echo "ic_lna2_ma = $&a2"
-echo "ic_mix_ma = $&am"
-echo "ic_buf_ma = $&ab"
+wrdata rx2t_a.txt vd i(vcc) ic1 ic2 icm icb
 alterparam arf=20.0m
 reset
 tran 1p 30n 19.9n 1p
 let vd = v(oup)-v(oun)
-wrdata rx2t_b.txt vd
+let ic1 = i(l.xdut.xlna.xle1.l1)
+let ic2 = i(l.xdut.xlna.xle2.l1)
+let icm = i(l.xdut.xmix.xle.l1)
+let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
+wrdata rx2t_b.txt vd i(vcc) ic1 ic2 icm icb
 .endc
 .end

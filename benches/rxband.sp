@@ -12,24 +12,19 @@ Vrf rs 0 dc 0 sin(0 {arf} {frf})
 set num_threads=1
 tran 1p 22n 19.9n 1p
 let vd = v(oup)-v(oun)
-wrdata rx24.txt vd
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
-let last = length(ic1) - 1
-let a1 = ic1[last]*1e3
-let a2 = ic2[last]*1e3
-let am = icm[last]*1e3
-let ab = icb[last]*1e3
-echo "ic_lna1_ma = $&a1"
-echo "ic_lna2_ma = $&a2"
-echo "ic_mix_ma = $&am"
-echo "ic_buf_ma = $&ab"
+wrdata rx24.txt vd i(vcc) ic1 ic2 icm icb
 alterparam frf=28e9
 reset
 tran 1p 22n 19.9n 1p
 let vd = v(oup)-v(oun)
-wrdata rx28.txt vd
+let ic1 = i(l.xdut.xlna.xle1.l1)
+let ic2 = i(l.xdut.xlna.xle2.l1)
+let icm = i(l.xdut.xmix.xle.l1)
+let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
+wrdata rx28.txt vd i(vcc) ic1 ic2 icm icb
 .endc
 .end

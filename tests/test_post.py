@@ -178,3 +178,33 @@ def test_raw_reader_refuses_a_truncated_file(tmp_path):
                  " 0\t0.0\n\t1.0\n 1\t1e-9\n\t1.1\n")
     with pytest.raises(FlowError, match="truncated"):
         read_raw(p)
+
+
+def rx_record(path, amp_if, fif=4e9, lo=22e9, frf=26e9, t0=19.9e-9, t1=22e-9, currents=(4e-3, 5e-3, 5e-3, 8e-3)):
+    t = np.arange(t0, t1 + 0.5e-12, 1e-12)
+    v = amp_if * np.cos(2 * np.pi * fif * t) + 0.01 * np.cos(2 * np.pi * lo * t)
+    cols = [t, v, t, np.full_like(t, -24e-3)]
+    for i0 in currents:  # a DC value with the RF on top, as a coil carries it
+        cols += [t, i0 + 1e-3 * np.cos(2 * np.pi * frf * t)]
+    np.savetxt(path, np.column_stack(cols))
+
+
+def test_rx_post_gives_the_known_conversion_gain(tmp_path):
+    # -40 dBm in; IF of 0.2 V peak into 100 ohm is 0.2 mW = -6.99 dBm: 33.01 dB
+    rx_record(tmp_path / "rx_tran.txt", 0.2)
+    r = run_post("cdflow.post.rx", tmp_path, "--case", "cg_db:rx_tran.txt:26e9:-40", "--leak")
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["cg_db"] == pytest.approx(40 + 10 * np.log10(0.2 ** 2 / 200 / 1e-3), abs=1e-3)
+    assert fig["i_q_ma"] == pytest.approx(24.0, rel=1e-6)
+    assert fig["ic_mix_ma"] == pytest.approx(5.0, rel=1e-3)   # the RF averages out over whole periods
+    # the LO at 22 GHz sampled at 1 ps reads a little low through linear resampling
+    assert fig["lo_leak_dbm"] == pytest.approx(10 * np.log10(0.01 ** 2 / 200 / 1e-3), abs=0.05)
+
+
+def test_rx_post_refuses_a_record_with_missing_columns(tmp_path):
+    t = np.arange(19.9e-9, 22e-9, 1e-12)
+    np.savetxt(tmp_path / "rx_tran.txt", np.column_stack([t, np.cos(2 * np.pi * 4e9 * t)]))
+    r = run_post("cdflow.post.rx", tmp_path, "--case", "cg_db:rx_tran.txt:26e9:-40")
+    assert r.returncode != 0 and "12 columns" in r.stderr
+    assert "cg_db" not in r.stdout

@@ -1,7 +1,8 @@
 """Post of the rx and rxband benches: conversion gain from transient records.
 
-Each record is a `wrdata` file of (time, v(ifp) - v(ifn) across the 100 ohm
-differential load[, time, supply current]).  The IF tone |RF - LO| is taken by
+Each record is a `wrdata` file of six vectors, each as a (time, value) column
+pair: v(oup) - v(oun) across the 100 ohm differential load, the supply current,
+and the block currents ic_lna1, ic_lna2, ic_mix, ic_buf.  The IF tone |RF - LO| is taken by
 a numpy DFT over whole common periods of the uniformly resampled record, with
 no window (cdflow.twotone).  Conversion gain is a power gain:
 P(IF delivered into 100 ohm differential) / P(RF available from 50 ohm).
@@ -10,28 +11,53 @@ P(IF delivered into 100 ohm differential) / P(RF available from 50 ohm).
   --lo HZ                          the LO frequency (default 22e9)
   --leak                           also prints lo_leak_dbm (the LO at the IF output)
                                    and i_q_ma (mean supply current) of the first case
+Block currents (NAME_ma) and i_q_ma are means over the same whole common periods
+as the spectrum: the coils and devices also carry the RF, so a single sample is
+no DC value.
 """
 
 import numpy as np
 
 from .. import FlowError
 from ..spice import read_wrdata
-from ..twotone import tone_amplitudes, dbm
+from ..twotone import tone_amplitudes, dbm, common_period
 from . import parser, run_dir, emit, main_guard
 
 RL = 100.0
 
 
+CURRENTS = ("ic_lna1", "ic_lna2", "ic_mix", "ic_buf")
+
+
 def load_record(path, tstart):
+    """Return t, v(out) and a dict of the other columns (isup and the block currents)."""
     data = read_wrdata(path)
-    if data.shape[1] not in (2, 4):
-        raise FlowError(f"{path}: expected 2 or 4 columns (time, vout[, time, isupply]), got {data.shape[1]}")
+    if data.shape[1] != 12:
+        raise FlowError(f"{path}: expected 12 columns (six time/value pairs: vout, isupply, "
+                        f"{', '.join(CURRENTS)}), got {data.shape[1]}")
     t = data[:, 0]
     keep = t >= tstart - 1e-15
     if np.count_nonzero(keep) < 16:
         raise FlowError(f"{path}: fewer than 16 points after {tstart * 1e9:g} ns: the record is too short")
-    isup = data[keep, 3] if data.shape[1] == 4 else None
-    return t[keep], data[keep, 1], isup
+    cols = {"isup": data[keep, 3]}
+    for k, name in enumerate(CURRENTS):
+        cols[name] = data[keep, 5 + 2 * k]
+    return t[keep], data[keep, 1], cols
+
+
+def mean_over(t, x, length):
+    """Time-weighted mean of x over the last `length` seconds of the record."""
+    t0 = t[-1] - length
+    if t0 < t[0] - 1e-15:
+        raise FlowError("the record is shorter than the averaging window")
+    n = 4096
+    tu = t0 + length * (np.arange(n) + 0.5) / n
+    return float(np.mean(np.interp(tu, t, x)))
+
+
+def emit_currents(t, cols, length):
+    for name in CURRENTS:
+        emit(f"{name}_ma", mean_over(t, cols[name], length) * 1e3)
 
 
 def parse_case(text):
@@ -54,16 +80,18 @@ def main():
     d = run_dir(args)
     for k, text in enumerate(args.case):
         name, fname, frf, pin = parse_case(text)
-        t, v, isup = load_record(d / fname, args.tstart)
+        t, v, cols = load_record(d / fname, args.tstart)
         fif = abs(frf - args.lo)
         tones = [fif, args.lo] if args.leak and k == 0 else [fif]
         amp = tone_amplitudes(t, v, tones + [frf])
         emit(name, dbm(amp[0], RL) - pin)
-        if args.leak and k == 0:
-            emit("lo_leak_dbm", dbm(amp[1], RL))
-            if isup is None:
-                raise FlowError(f"{fname}: no supply-current column for i_q_ma")
-            emit("i_q_ma", float(np.mean(np.abs(isup))) * 1e3)
+        if k == 0:
+            span = common_period([fif, args.lo, frf])
+            span *= int((t[-1] - t[0]) / span * (1 + 1e-9))
+            emit_currents(t, cols, span)
+            if args.leak:
+                emit("lo_leak_dbm", dbm(amp[1], RL))
+                emit("i_q_ma", -mean_over(t, cols["isup"], span) * 1e3)
 
 
 if __name__ == "__main__":

@@ -2,11 +2,12 @@
 
 Tones f1 = 26.0 GHz and f2 = 26.2 GHz (equal levels, PIN_DBM available each),
 LO 22 GHz: IF tones at 4.0 and 4.2 GHz, third-order products at 3.8 and 4.4 GHz.
-Each level is a `wrdata` file (time, v(ifp) - v(ifn)[, ...]); the spectrum is a
+Each level is a `wrdata` record as the rx bench's (cdflow.post.rx); the spectrum is a
 numpy DFT over whole common periods (5 ns) with no window.
 IIP3 = Pin + (P_fund - P_im3)/2 with the weaker fundamental and the stronger
 product (the lower reading).  Prints, per level, iip3_<label>_dbm; then
-iip3_tr_dbm (the lower of the levels) and iip3_spread_db (their difference).
+iip3_tr_dbm (the lower of the levels) and iip3_spread_db (their difference),
+and the block currents of the first level (means over whole periods).
 
   --level LABEL:FILE:PIN_DBM   (repeatable, at least one)
 """
@@ -15,7 +16,8 @@ import numpy as np
 
 from .. import FlowError
 from ..twotone import tone_amplitudes, dbm, iip3_dbm
-from .rx import load_record
+from .rx import load_record, emit_currents
+from ..twotone import common_period
 from . import parser, run_dir, emit, main_guard
 
 RL = 100.0
@@ -42,7 +44,10 @@ def main():
             pin = float(parts[2])
         except ValueError:
             raise FlowError(f"--level {text!r}: the level could not be read") from None
-        t, v, _ = load_record(d / fname, args.tstart)
+        t, v, cols = load_record(d / fname, args.tstart)
+        if not vals:
+            span = common_period([args.f1, args.f2, args.lo])
+            emit_currents(t, cols, span * int((t[-1] - t[0]) / span * (1 + 1e-9)))
         a = tone_amplitudes(t, v, [fi1, fi2, im_lo, im_hi, args.f1, args.f2, args.lo])
         pf = dbm(min(a[0], a[1]), RL)
         pim = dbm(max(a[2], a[3]), RL)
