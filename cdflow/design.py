@@ -1,6 +1,6 @@
-"""The stages of ikamix as built in ip/ (current at tt and emitter units), for
-the density report of `python3 -m cdflow ft`.  Kept beside the netlists'
-comments: a change of a device's Nx or current is made in both."""
+"""The stages of ikamix as built in ip/ (current at tt and the npn13G2 emitter units
+that carry it), for the density report of `python3 -m cdflow ft`.  Kept beside the
+netlists' comments: a change of a device's Nx or current is made in both."""
 
 from dataclasses import dataclass
 
@@ -14,5 +14,15 @@ class Stage:
 
 
 STAGES = [
-    Stage("lna1", 4.0, 8, "placeholder until the LNA is sized"),
+    Stage("lna1", 4.0, 20, "LNA stage 1 (XQ1A/B, 2 x Nx=10): low density for noise and a 50 ohm input "
+          "with Le1; 0.2 mA a unit, the density of its Nx=1 reference, so the mirror ratio is 20"),
+    Stage("lna1_cascode", 4.0, 10, "stage-1 cascode (XQ2, Nx=10): twice the density of Q1, small Cout"),
+    Stage("lna2", 5.0, 25, "LNA stage 2 (XQ3A/B/C): 0.2 mA a unit as its reference, mirror ratio 25"),
+    Stage("lna2_cascode", 5.0, 10, "stage-2 cascode (XQ4, Nx=10)"),
+    Stage("mix_gm", 5.0, 25, "mixer transconductor (XQG1-5): a large, low-density device whose Cpi, "
+          "with XCEX, lowers the base swing for IIP3; mirror ratio 25"),
+    Stage("mix_switch", 2.5, 2, "each switching HBT (XQS1/2, Nx=2) at balance; fully on it carries 5 mA, "
+          "2.5 mA a unit, at the peak-fT density, for fast switching"),
+    Stage("buf_follower", 4.0, 10, "IF emitter follower (2 x Nx=5 a side): 10 units keep the kit's RE "
+          "and IKF from raising its output resistance"),
 ]
