@@ -23,9 +23,12 @@
 * QREF: diode-connected through the matched N*RB (RBR ~9.8 kohm = 25 x RB), so its base-current drop
 * equals the Gm's (5 mA/beta through RB) at every beta (review R1).
 XQREF imix vbr qre gnd npn13G2 Nx=1
-* REREF: 69 ohm (by .op) = 25 x the 2.4 ohm series loss of LE (12 mV at 5 mA), plus ~9 ohm that
-* restores the 3 % the Gm and QM2 base currents take from the reference at tt: Gm 4.96 mA at tt.
-XREREF qre gnd gnd rppd w=4u l=0.8u
+* REREF: 25 x (REG + the 2.4 ohm series loss of LE), about 0.31 kohm (by .op), plus a trim that
+* restores the few % the Gm and QM2 base currents take from the reference at tt. With the 61 mV of
+* DC degeneration (REG) the kit's 10 % area draw of the one-instance QREF moves the Gm current
+* about a third as much as it did with LE's 12 mV alone (sigma 6.7 % then: the startup bench's
+* sample 6 at tt, 0 C, ran the Gm at 6.07 mA, +21 %).
+XREREF qre gnd gnd rppd w=4u l=4.86u
 XRBR  imix vbr gnd rppd w=0.5u l=19u
 * CVBM: 1 pF MIM, quiets the mirror node; the RF choke is RB.
 XCVBM imix gnd cap_cmim w=25u l=25u
@@ -42,8 +45,14 @@ XQG5 e b ge gnd npn13G2 Nx=5
 * Ctot = Cpi + CEX ~ 455 fF keeps it at 3.7 mV for a -25 dBm tone (gm2t bench): the Gm alone has
 * IIP3 +10.4 dBm; Re(Zin) = gm*LE/Ctot.
 XCEX b ge cap_cmim w=14u l=14u
-* LE: 220 pH emitter coil (Q 15 at 26 GHz, 2.4 ohm): Re(Zin) = 50 ohm; Gm emitter at 12 mV DC.
-XLE  ge gnd coil l=220p f0=26e9
+* LE: 220 pH emitter coil (Q 15 at 26 GHz, 2.4 ohm): Re(Zin) = 50 ohm.
+XLE  ge gre coil l=220p f0=26e9
+* REG: ~10 ohm DC emitter degeneration under LE (50 mV at 5 mA, 61 mV with LE's loss), matched by
+* REREF in the reference: it cuts the Gm current's mismatch. Bypassed by CEG (4 pF, -j1.5 ohm at
+* 26 GHz), so RF sees LE alone. The Gm emitter sits at ~63 mV, its VCE 0.44 V at tt and 0.40 V at
+* slow_cold (expc mixop bench); RBL was raised by the same 50 mV to keep that headroom.
+XREG gre gnd gnd rppd w=40u l=1.3u
+XCEG gre gnd cap_cmim w=51.59u l=51.59u
 * CIN: 1 pF MIM DC block (-j6 ohm at 26 GHz).
 XCIN rf bin cap_cmim w=25.8u l=25.8u
 * LB: 120 pH series coil: tunes out the -j20 ohm left by the base node's shunt C (Gm Cbc, RB path).
@@ -64,21 +73,22 @@ XRLON vblo bn gnd rppd w=4u l=0.8u
 
 *** VBLO generator: VBE + I*R from the imix current (the imix port itself must stay <= 1.25 V)
 * QM2A-D copy the reference into the PMOS diode MP1: four separate 1-unit instances (they average
-* the kit's 10 % per-instance area error: VBLO sigma 22 mV, 66 mV with one instance) on REM2, 255
-* ohm, which takes up VT*ln(4) plus QREF's 14 mV: ~0.19 mA. MP2 (same size as MP1) sources it into
+* the kit's 10 % per-instance area error: VBLO sigma 22 mV, 66 mV with one instance) on REM2,
+* about 0.52 kohm, which takes up VT*ln(4) plus QREF's 65 mV emitter drop: ~0.19 mA. MP2 (same size as MP1) sources it into
 * RBL and the diode QD. HV PMOS W = 120 um, L = 0.5 um: VSG ~ 0.85 V; MP2 keeps 0.34 V VSD at
 * slow_cold (dc bench).
 XQM2A np vbq qm2e gnd npn13G2 Nx=1
 XQM2B np vbq qm2e gnd npn13G2 Nx=1
 XQM2C np vbq qm2e gnd npn13G2 Nx=1
 XQM2D np vbq qm2e gnd npn13G2 Nx=1
-XREM2 qm2e gnd gnd rppd w=1u l=0.72u
+XREM2 qm2e gnd gnd rppd w=1u l=1.74u
 XRBQ imix vbq gnd rppd w=0.5u l=19u
 XMP1 np np vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12
 XMP2 vblo np vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12
-* RBL: 2.83 kohm (by .op): 0.54 V at 0.19 mA; QD: 1 unit at 0.19 mA, the switches at 1.25 mA/unit
-* (VBE ~50 mV higher), so the switching emitters sit at ~0.47 V and track I*R (VBE + I*R).
-XRBL vblo nd gnd rppd w=0.5u l=5.3u
+* RBL: about 3.1 kohm: 0.59 V at 0.19 mA; QD: 1 unit at 0.19 mA, the switches at 1.25 mA/unit
+* (VBE ~50 mV higher), so the switching emitters sit at ~0.50 V (0.46 V slow_cold, 0.52 V
+* fast_cold) and track I*R (VBE + I*R).
+XRBL vblo nd gnd rppd w=0.5u l=5.82u
 XQD  nd nd gnd gnd npn13G2 Nx=1
 * CVBLO: 1 pF MIM, AC ground for the LO bias resistors.
 XCVBLO vblo gnd cap_cmim w=25u l=25u

@@ -27,3 +27,100 @@ spectrum whatever the numbering.
 Cause: signoff requires every subcircuit a listed leaf uses (the mixer's IF and degeneration
 coils) to come from a cell's files or the kit. Fix: the coil model is listed as a library cell
 (`coil`, ip/coil.spice), which every level and leaf then shares.
+
+**The receiver's two-tone IIP3 read 2.9 dB apart at -35 and -30 dBm a tone (row
+iip3_levels_agree).** Attempts, each `signoff sim signoff/ikamix.toml rx2t --corner tt` (or a copy
+of the deck under build/dev), tt:
+1. 1 ps steps, gear, reltol 1e-4: -15.0 and -12.1 dBm (IM3 -40.0 and -35.8 dBc): a 5 dB step in
+   level moved IM3 by only 4.2 dB relative.
+2. reltol 1e-5: -11.8 and -11.0 dBm, spread 0.82 dB, but 8.4 min a level.
+3. reltol 1e-5 with trtol 70 (the step control of reltol 1e-4, Newton at 1e-5): -15.0 and -12.1 dBm
+   again, so the error is the integration step, not the Newton tolerance.
+4. method=trap at 1 ps: -12.1 and -10.7 dBm, spread 1.36 dB.
+5. gear at 0.5 ps: -11.2 and -10.5 dBm, spread 0.71 dB, about 3.5 min a level.
+Cause: at 1 ps the local truncation error of the LO (22 GHz, 0.3 V a base) and RF swings leaves a
+product of about -46 dBc in the IM3 bins, which at -35 dBm a tone is as large as the true IM3.
+Fix: rx2t records at 0.5 ps (within the plan's "at most 1 ps").
+
+**Block currents read on the rx2t bench differed from the rx bench by up to 16 %.**
+Cause: the deck printed the last sample of each probe, and the emitter coils and follower
+collectors carry the RF as well as the DC. Fix: the rx posts take each block current as its mean
+over the same whole common periods as the spectrum (pytest `test_rx_post_gives_the_known_conversion_gain`).
+
+**Opening the stage-2 cascode base bypass (XCB2) did not lower μ.**
+Cause: with XCB2 gone, the stage-2 cascode base is fed through XRISO (1.98 kΩ) from the bypassed
+stage-1 VCAS node: a lossy common-base stage, not an unstable one. The LNA gain fell from 14.1 to
+3.2–6.2 dB at every corner and S22 at 26 GHz to -7 dB; of the locked rows only the NF at slow_hot
+moved past its limit, by 0.07 dB. Fix: the project's row lna_gain (LNA gain at 26 GHz ≥ 12 dB, the
+plan's budget) guards the stage, and the fault stage2_cascode_bypass_open is aimed at it.
+
+## LNA (ip/lna_core.spice, ip/lna.spice)
+
+Runs: `signoff sim build/dev/lna.toml BENCH --corner C` (development harness, ideal 200 µA references).
+
+- **Mirror current swung -14 % to +16 % over the corners.** Cause: a density-ratio mirror (RF device
+  Nx=8 against an Nx=1 reference, the ratio set by a 200 Ω emitter resistor). Fix: each reference runs
+  at the RF device's density (0.2 mA a unit), so the ratio is the emitter count (20 and 25): now ±3 %.
+- **Mirror current varied 11 % (1σ) under mismatch.** Cause: the kit draws a 10 % area mismatch for
+  each HBT instance, whatever its Nx, and the Nx=1 reference dominates. Fix: 76 mV of DC emitter
+  degeneration on the RF devices (RE bypassed at RF by a MIM) and N·RE on the references: 3.3 %.
+- **Gain peaked at 21 GHz and image rejection was 0 dB.** Cause: the degenerated stages' Gm falls as
+  1/f and both tanks were centred at 26 GHz with a low Q. Fix: stage-1 tank at 28.7 GHz (QL 1.3),
+  stage 2 stagger-tuned to 25.5 GHz.
+- **μ was 1.001 at 1 GHz.** Cause: at low frequency the series output MIM into the shunt coil is
+  lossless, so |S22| → 1. Fix: a 502 Ω shunt at rfout (XRSH): μ ≥ 1.2, for about 0.4 dB of gain.
+- **LNA IIP3 was -9.9 dBm at 17.4 dB of gain.** Cause: the stage-1 swing into a 100 Ω stage-2
+  collector load held the OIP3 near +8 dBm. Fix: RC2 raised to the conjugate match (196 Ω with its
+  coil), Le1 100 → 140 pH, RC1 lowered: -4.9 dBm at 14.1 dB.
+- **The LNA drew 1 mA from VCC with the references off.** Cause: the VCAS regulator hung from VCC on a
+  1 kΩ pull-up. Fix: it is fed by a PMOS copy of ib1, so EN low leaves it off.
+- **NF read 91 dB.** Cause: `inoise_spectrum` is a density in V/√Hz; it was taken as V²/Hz. Fix:
+  squared in the NF formula (cdflow.post.lna).
+
+## Bias cell (ip/bias.spice)
+
+Runs: `signoff sim build/dev/bias.toml BENCH --corner C --at temp=T` (dev load: 5 pF and a diode HBT
+under 1.5 kΩ on each port).
+
+- **A plain ΔVBE/R1 in rppd spanned -16.9 % (slow_cold) to +26.3 % (fast, 70 °C).** Cause: the PTAT
+  slope (+3300 ppm/K) on top of rppd's ±10 %; the locked start-up row needs every block within ±20 %
+  of design at 0 and 70 °C at every corner. Fix: a VBE/R2 (CTAT) share, 88 % of the reference, summed
+  with the ΔVBE/R1 share; every resistor rppd, so both move with one sheet resistance: -9.6 % to +11.3 %.
+- **R1 in rsil (+3100 ppm/K) made the current flat in temperature but spanned -13.0 % to +17.7 %.**
+  Cause: rsil's ±14 % corner spread. Fix: dropped, as above.
+- **The first CTAT loop oscillated (c3 swinging 0.01 ↔ 1.6 V).** Cause: three high-impedance gain
+  stages with a Miller capacitor. Fix: a loop loaded by diodes at every node, RE on Q3, and XCGC.
+- **At 0 °C the output fell instead of rising.** Cause: Q3's current was the small difference of two
+  near-equal currents and collapsed as its PTAT feed fell. Fix: Q3 carries about 2/3 of XM7's current.
+- **'Timestep too small' at EN edges (fast 70 °C, tt 70 °C, 1 of 40 mismatch runs).** Cause: sharp
+  internal enable edges and a hard start-up injection into a small node, with the self-heating HBT
+  model. Fix: a weak second inverter (L = 2 µm), XCPG, XCQB, a weaker XMSU and XMOFFN: 0 of 96 failed.
+- **Mismatch σ 2.4 % with Q1 as one device.** Cause: one area draw per HBT instance. Fix: Q1 as 2
+  devices, Q2 as 16, Q4 as 8: σ 1.7 %.
+
+## Mixer and IF buffer (ip/mixer.spice, ip/ifbuf.spice)
+
+Runs: `signoff sim build/dev/mix.toml BENCH --corner C` (ideal 200 µA references).
+
+- **The transconductor ran 26 % low.** Cause: the 12 mV drop across the degeneration coil's series
+  resistance was not in the reference. Fix: the matched emitter resistor XREREF.
+- **The VBLO branch ran at 1.5–1.7 times its current.** Cause: its copy HBT lacked the reference's
+  emitter resistor. Fix: added, and the copy split into four instances (VBLO mismatch σ 66 → 22 mV).
+- **Buffer gain -4.8 dB.** Cause: the sinks' Cbc, through RB and multiplied by gm·RB, put about
+  2.8 pF on the output. Fix: 2 pF at each sink base.
+- **Buffer gain -3 dB.** Cause: the kit's RE (28.5 Ω a unit) and IKF made a 3-unit follower too
+  resistive. Fix: 10 units a side.
+- **The LO bases swung 0.41 V, above their collectors, and the emitter node rippled 137 mV at 2·LO.**
+  Cause: 1 kΩ bias resistors left the LO inputs unterminated. Fix: 69 Ω terminations.
+- **The LO leak (0.43 V differential) clipped the 4 mA followers: buffer gain -7.6 dB.** Cause: a
+  follower sinking 4 mA into 50 Ω swings only 0.2 V down. Fix: filtering at the IF node (next).
+- **Output IM3 -44 dBc against -57 dBc at the IF node.** Cause: the upper sideband (48 GHz) and LO
+  harmonics (44, 66 GHz) reached the followers, which mixed them back into the IF band. Fix: the plain
+  R‖L‖C load became R‖L‖C1 with a series L2 and shunt C3, a third-order low-pass (28 dB at 22 GHz).
+- **Conversion gain 1.8 dB higher at 24 than at 26 GHz.** Cause: rppd's head resistance (w 2 µm,
+  l 0.72 µm measured 128 Ω, not 111 Ω) peaked the IF load. Fix: fitted and a tilted ladder: flat within
+  0.25 dB over the band at tt.
+- **Buffer current mismatch σ 13 %.** Cause: one area draw for the one-instance reference. Fix: 0.15 V
+  of emitter degeneration in the sinks: σ 2 %.
+- **`v(ge)` failed in a control expression.** Cause: `ge` is an ngspice comparison operator. Fix: other
+  node names in expressions.
