@@ -12,7 +12,7 @@ deps:
 # (docs/results.md, generated from build/signoff/ikamix/report.json).
 signoff: deps
 	signoff run $(CONFIG)
-	$(PYTHON) tools/results.py build/signoff/ikamix/report.json > docs/results.md
+	$(PYTHON) tools/results.py build/signoff/ikamix
 
 # The tests: pytest of the flow, then the whole sign-off (which also plants the faults)
 test: deps pytest

@@ -1,6 +1,7 @@
 rx bench: the receiver, RF 26 GHz at -40 dBm available, LO 22 GHz at 0 dBm available in total
 * The plan of record, "Benches and figures", bench rx.  From .op (with .nodeset on the bias
-* core), 20 ns of settling, then a record of 4 common periods (4 x 0.5 ns) at steps of 1 ps;
+* core), 10 ns of settling, then a record of 4 common periods (4 x 0.5 ns) at steps of 1 ps;
+* (the plan's 20 ns of settling gave 18.167 dB at tt, 10 ns 18.169 dB: design notes)
 * conversion gain by cdflow.post.rx (numpy DFT over whole periods, no window: review R4).
 * RF source: 50 ohm, EMF amplitude sqrt(8 * 50 ohm * 1e-7 W) = 6.3246 mV (-40 dBm available).
 * LO: two 50 ohm sources in antiphase, -3 dBm available each: EMF 0.44721 V each.
@@ -14,7 +15,7 @@ Vrf rs 0 dc 0 sin(0 {arf} {frf})
 
 .control
 set num_threads=1
-tran 1p 22n 19.9n 1p
+tran 1p 12n 9.9n 1p
 let vd = v(oup)-v(oun)
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)

@@ -1,6 +1,6 @@
 rx2t bench: two-tone IIP3 of the receiver from transistors, tones 26.0 and 26.2 GHz
 * As the rx bench, with two RF tones of equal level, at -35 dBm available each and then at
-* -30 dBm each (alterparam and reset keep the sample's mismatch).  20 ns of settling, then
+* -30 dBm each (alterparam and reset keep the sample's mismatch).  10 ns of settling, then
 * two common periods (2 x 5 ns) at steps of 0.5 ps; IM3 at 3.8 and 4.4 GHz by cdflow.post.rx2t.
 * At 1 ps the integration error of the LO and RF swings alone made a product of about -46 dBc
 * in the IM3 bins, so the -35 dBm reading was 3 dB low (design notes, "The two-tone IIP3").
@@ -15,7 +15,7 @@ Vrf2 rs rs1 dc 0 sin(0 {arf} 26.2e9)
 
 .control
 set num_threads=1
-tran 0.5p 30n 19.9n 0.5p
+tran 0.5p 20n 9.9n 0.5p
 let vd = v(oup)-v(oun)
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
@@ -24,7 +24,7 @@ let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q
 wrdata rx2t_a.txt vd i(vcc) ic1 ic2 icm icb
 alterparam arf=20.0m
 reset
-tran 0.5p 30n 19.9n 0.5p
+tran 0.5p 20n 9.9n 0.5p
 let vd = v(oup)-v(oun)
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)

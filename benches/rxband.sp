@@ -10,7 +10,7 @@ Vrf rs 0 dc 0 sin(0 {arf} {frf})
 
 .control
 set num_threads=1
-tran 1p 22n 19.9n 1p
+tran 1p 12n 9.9n 1p
 let vd = v(oup)-v(oun)
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
@@ -19,7 +19,7 @@ let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q
 wrdata rx24.txt vd i(vcc) ic1 ic2 icm icb
 alterparam frf=28e9
 reset
-tran 1p 22n 19.9n 1p
+tran 1p 12n 9.9n 1p
 let vd = v(oup)-v(oun)
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)

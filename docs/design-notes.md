@@ -124,3 +124,21 @@ Runs: `signoff sim build/dev/mix.toml BENCH --corner C` (ideal 200 µA reference
   of emitter degeneration in the sinks: σ 2 %.
 - **`v(ge)` failed in a control expression.** Cause: `ge` is an ngspice comparison operator. Fix: other
   node names in expressions.
+
+## Receiver (all blocks with the bias cell)
+
+**The locked start-up row failed on one mismatch sample (tt, 0 °C, sample 6): the mixer's
+transconductor settled at 6.07 mA, 21 % over its 5 mA design.** Run: `signoff run
+signoff/ikamix.toml` at commit b6328f6. Cause: the Gm mirror's one-instance reference (the kit
+draws a 10 % area mismatch for every HBT instance) with only the degeneration coil's 12 mV under
+the Gm gave a current σ of 6.7 %. Fix: 50 mV of DC emitter degeneration under the coil (REG, 10 Ω,
+bypassed at RF by 4 pF) and the matching 25·REG in the reference; the LO bias branch (REM2, RBL)
+follows so the Gm keeps 0.40 V of VCE at slow_cold. Then 60 of 60 samples at tt, 0 and 70 °C,
+started within 0.37 µs, the Gm current at 4.56–5.57 mA, σ 3.8 % (`signoff sim signoff/ikamix.toml
+startup --corner tt --samples 30`).
+
+**The first whole sign-off took 26.5 min of wall time on 8 cores, over the 20 min of review R10.**
+Run: `signoff run signoff/ikamix.toml` at commit b6328f6 (182 CPU-min; the rx bench's 24 runs alone
+90 CPU-min, each run 2.6 times slower with eight in parallel than alone). Cause: 20 ns of settling
+before every RF record. Fix: 10 ns, after the rx bench read 18.169 dB against 18.167 dB with 20 ns at
+tt (`build/dev/expc.toml`, benches rx10 and rx20, copies of benches/rx.sp); rxband and rx2t follow.
