@@ -2,8 +2,10 @@ rx2t bench: two-tone IIP3 of the receiver from transistors, tones 26.0 and 26.2 
 * As the rx bench, with two RF tones of equal level, at -35 dBm available each and then at
 * -30 dBm each (alterparam and reset keep the sample's mismatch).  10 ns of settling, then
 * two common periods (2 x 5 ns) at steps of 0.5 ps; IM3 at 3.8 and 4.4 GHz by cdflow.post.rx2t.
-* At 1 ps the integration error of the LO and RF swings alone made a product of about -46 dBc
-* in the IM3 bins, so the -35 dBm reading was 3 dB low (design notes, "The two-tone IIP3").
+* Trapezoidal integration at 0.5 ps: with gear at 1 ps the integration error of the LO and RF
+* swings alone made a product of about -46 dBc in the IM3 bins, and the -35 dBm reading was
+* 3 dB low; gear at 0.5 ps still 1 dB (design notes, "The receiver's two-tone IIP3").
+.options method=trap
 * EMF amplitude of a tone: sqrt(8 * 50 * P): -35 dBm -> 11.247 mV, -30 dBm -> 20.0 mV.
 .include ../ip/lna.spice
 .include ../ip/ikamix.spice

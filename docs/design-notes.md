@@ -37,10 +37,15 @@ of the deck under build/dev), tt:
 3. reltol 1e-5 with trtol 70 (the step control of reltol 1e-4, Newton at 1e-5): -15.0 and -12.1 dBm
    again, so the error is the integration step, not the Newton tolerance.
 4. method=trap at 1 ps: -12.1 and -10.7 dBm, spread 1.36 dB.
-5. gear at 0.5 ps: -11.2 and -10.5 dBm, spread 0.71 dB, about 3.5 min a level.
-Cause: at 1 ps the local truncation error of the LO (22 GHz, 0.3 V a base) and RF swings leaves a
-product of about -46 dBc in the IM3 bins, which at -35 dBm a tone is as large as the true IM3.
-Fix: rx2t records at 0.5 ps (within the plan's "at most 1 ps").
+5. gear at 0.5 ps: -11.2 and -10.5 dBm, spread 0.71 dB, about 3.5 min a level; in the whole
+   sign-off at commit b6328f6 the spread was still 1.19 dB at slow_hot (0.69–1.19 dB over the corners).
+6. method=trap at 0.5 ps: tt -10.05 and -10.37 dBm (spread 0.32 dB, IM3 -49.9 and -39.3 dBc),
+   slow_hot -9.35 and -9.44 dBm (0.09 dB) (`build/dev/expa.toml`, `expb.toml`, copies of the deck).
+Cause: the local truncation error of the LO (22 GHz, 0.3 V a base) and RF swings leaves a product
+in the IM3 bins; at 1 ps with gear it is about -46 dBc, as large as the true IM3 at -35 dBm a tone,
+and gear's second-order error falls more slowly with the step than the trapezoidal rule's here.
+Fix: rx2t integrates by the trapezoidal rule at 0.5 ps (within the plan's "at most 1 ps"); the
+other benches keep gear, which the SG13G2 MOS needs at their EN edges.
 
 **Block currents read on the rx2t bench differed from the rx bench by up to 16 %.**
 Cause: the deck printed the last sample of each probe, and the emitter coils and follower
