@@ -83,16 +83,9 @@ def read_wrdata_sparams(path, nports=2):
     """Read S-parameters that ngspice wrote with
     `wrdata FILE S_1_1 S_2_1 S_1_2 S_2_2` (complex vectors: each column pair is
     frequency, real, imaginary, in that order)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as exc:
-        raise FlowError(f"{path}: unparsed line ({exc})") from None
+    from .spice import read_wrdata
     n = nports * nports
-    if data.shape[1] != 3 * n:
-        raise FlowError(f"{path}: expected {3 * n} columns for a {nports}-port, got {data.shape[1]}")
+    data = read_wrdata(path, ncols=3 * n)
     f = data[:, 0]
     s = np.empty((data.shape[0], nports, nports), dtype=complex)
     order = [(i, j) for j in range(nports) for i in range(nports)]  # S11 S21 S12 S22
