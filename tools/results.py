@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Writes the results table of ikamix from a sign-off run.
 
-    python3 tools/results.py [build/signoff/ikamix]
+    python3 tools/results.py [build/signoff/ikamix] [--commit HASH]
+
+--commit names the commit the run was made at, when HEAD has moved on since (default: HEAD).
 
 Reads report.json and spec/values.csv of the run, the limits of signoff/ikamix.toml and the
 locked limits file, and signoff/pending; writes docs/results.md (every row) and the table between
@@ -47,7 +49,13 @@ def fmt(v):
 
 
 def main():
-    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/ikamix"
+    args = sys.argv[1:]
+    commit = None
+    if "--commit" in args:
+        k = args.index("--commit")
+        commit = args[k + 1]
+        del args[k:k + 2]
+    run = Path(args[0]) if args else ROOT / "build/signoff/ikamix"
     report = json.loads((run / "report.json").read_text())
     values = {}
     with open(run / "spec" / "values.csv", newline="") as fh:
@@ -67,21 +75,26 @@ def main():
     for r in rows:
         for where, v in values.get(r["name"], []):
             by_figure.setdefault(r["figure"], {})[where] = v
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    dirty = ""
+    if commit is None:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "ip",
+                                "benches", "cdflow", "signoff"], cwd=ROOT, capture_output=True,
+                               text=True).stdout.strip()
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     head = (f"Run: `signoff run signoff/ikamix.toml` at commit {commit}{' (with uncommitted changes)' if dirty else ''}, "
             f"{stamp:%Y-%m-%d %H:%M} UTC; verdict {report.get('verdict', '?')}. Figures are the schematic's "
             f"(the LNA core is not drawn yet). \"tt\" is the typical corner without mismatch; \"worst\" is the "
-            f"row's worst over what the sign-off ran for it (corners, temperatures, mismatch samples).")
+            f"row's worst over all that the sign-off ran for it (corners, temperatures, mismatch samples) "
+            f"and, for a locked row with samples, over its stand-in row NAME_corners, which the sign-off "
+            f"runs at every corner (signoff/pending, corner_coverage).")
     table = ["| row | figure | limit | tt | worst (where) | status |", "|---|---|---|---|---|---|"]
     full = list(table)
     for r in rows:
         name = r["name"]
         # the row's own values and those of any row on the same figure (its corner stand-in)
-        vals = list(by_figure.get(r["figure"], {}).items())
+        vals = values.get(name, []) + values.get(name + "_corners", [])
         tt = by_figure.get(r["figure"], {}).get("tt")
         worst = ""
         if vals:

@@ -38,12 +38,13 @@ of the deck under build/dev), tt:
    again, so the error is the integration step, not the Newton tolerance.
 4. method=trap at 1 ps: -12.1 and -10.7 dBm, spread 1.36 dB.
 5. gear at 0.5 ps: -11.2 and -10.5 dBm, spread 0.71 dB, about 3.5 min a level; in the whole
-   sign-off at commit b6328f6 the spread was still 1.19 dB at slow_hot (0.69–1.19 dB over the corners).
+   sign-off at commit a95d24c the spread was still 1.19 dB at slow_hot (0.69–1.19 dB over the corners).
 6. method=trap at 0.5 ps: tt -10.05 and -10.37 dBm (spread 0.32 dB, IM3 -49.9 and -39.3 dBc),
    slow_hot -9.35 and -9.44 dBm (0.09 dB) (`build/dev/expa.toml`, `expb.toml`, copies of the deck).
 Cause: the local truncation error of the LO (22 GHz, 0.3 V a base) and RF swings leaves a product
-in the IM3 bins; at 1 ps with gear it is about -46 dBc, as large as the true IM3 at -35 dBm a tone,
-and gear's second-order error falls more slowly with the step than the trapezoidal rule's here.
+in the IM3 bins; at 1 ps with gear it is about -46 dBc, as large as the true IM3 at -35 dBm a tone.
+Halving the step with gear left about 1 dB; the trapezoidal rule at the same step left 0.1–0.3 dB
+(the runs above; why the two rules differ this much here was not analysed).
 Fix: rx2t integrates by the trapezoidal rule at 0.5 ps (within the plan's "at most 1 ps"); the
 other benches keep gear, which the SG13G2 MOS needs at their EN edges.
 
@@ -134,7 +135,7 @@ Runs: `signoff sim build/dev/mix.toml BENCH --corner C` (ideal 200 µA reference
 
 **The locked start-up row failed on one mismatch sample (tt, 0 °C, sample 6): the mixer's
 transconductor settled at 6.07 mA, 21 % over its 5 mA design.** Run: `signoff run
-signoff/ikamix.toml` at commit b6328f6. Cause: the Gm mirror's one-instance reference (the kit
+signoff/ikamix.toml` at commit a95d24c. Cause: the Gm mirror's one-instance reference (the kit
 draws a 10 % area mismatch for every HBT instance) with only the degeneration coil's 12 mV under
 the Gm gave a current σ of 6.7 %. Fix: 50 mV of DC emitter degeneration under the coil (REG, 10 Ω,
 bypassed at RF by 4 pF) and the matching 25·REG in the reference; the LO bias branch (REM2, RBL)
@@ -143,7 +144,7 @@ started within 0.37 µs, the Gm current at 4.56–5.57 mA, σ 3.8 % (`signoff si
 startup --corner tt --samples 30`).
 
 **The first whole sign-off took 26.5 min of wall time on 8 cores, over the 20 min of review R10.**
-Run: `signoff run signoff/ikamix.toml` at commit b6328f6 (182 CPU-min; the rx bench's 24 runs alone
+Run: `signoff run signoff/ikamix.toml` at commit a95d24c (182 CPU-min; the rx bench's 24 runs alone
 90 CPU-min, each run 2.6 times slower with eight in parallel than alone). Cause: 20 ns of settling
 before every RF record. Fix: 10 ns, after the rx bench read 18.169 dB against 18.167 dB with 20 ns at
 tt (`build/dev/expc.toml`, benches rx10 and rx20, copies of benches/rx.sp); rxband and rx2t follow.

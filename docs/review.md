@@ -7,15 +7,15 @@ not exist yet, and the item stands in signoff/pending.
 
 | finding | what it guards | test or run | status |
 |---|---|---|---|
-| R1 | block currents following β through the mirror's base resistor | every block mirrors with the matched N·RB on its reference HBT; own rows lna_ic1, lna_ic2, rx_ic_*, dc_ic_*, startup_ic_* hold each block current within ±25 % of design at every corner (`signoff run signoff/ikamix.toml`) | see README results |
-| R2 | a start-up figure that passes a dead core | cdflow.post.startup: final value within ±20 % of design or t_start_us = 99, EN toggled twice and the later edge counts; pytest `test_startup_post_fails_a_dead_core_with_99`; fault `startup_device_removed` (tests/faults/) must fail `spec:startup` | see README results |
-| R3 | the supply-ramp case failing by construction | t_ramp_us timed from VCC reaching its value, final value 5 µs later; own row ramp_startup (≤ 1 µs, every corner at 0 and 70 °C) | see README results |
-| R4 | ngspice's fft reading tones low | cdflow.twotone: numpy DFT over whole common periods, no window, integer bins asserted; pytest test_twotone (a 3001-point record, no power of two, IIP3 within 0.1 dB; short and off-grid records refused) | pytest passes |
-| R5 | .noise at the corner temperature misreading NF | source resistor at 290 K, noiseless termination; nfcheck bench and own row nf_method (3.39 ± 0.05 dB at 70 °C). The plan's `temp=16.85` was itself wrong in this ngspice (design notes, "The noise figure read 0.19 dB high") | see README results |
-| R6 | conversion gain collapsing at the band edges | IF load of QL ≈ 0.4; rxband bench, own rows cg_band_low and cg_band_high (≥ 10 dB at every corner) | see README results |
-| R7 | the LNA bench on ideal bias currents | the lna deck instantiates the bias cell with EN high; own rows lna_ic1, lna_ic2 (every corner and 30 samples) | see README results |
-| R8 | a zero operating point not caught | dc starts with EN low and reads 5 µs after EN rises; own rows dc_ic_*, shutdown_current; rx prints the block currents at the end of its record (rows rx_ic_*) and i_q_ma | see README results |
-| R9 | the flatness budget leaving nothing for the corners | the locked lna_flatness row at every corner and 30 samples; the tuned-load sizing counts the coil's parallel loss in QUN (pytest `test_coil_loss_is_counted_in_qun`, `test_lossy_tank_hits_f0_and_bw`) | see README results |
-| R10 | transients without a time budget | RF benches start from .op with fixed windows at 1 ps; `.ci/run` prints the sign-off's wall time | see README results |
+| R1 | block currents following β through the mirror's base resistor | every block mirrors with the matched N·RB on its reference HBT; own rows lna_ic1, lna_ic2, rx_ic_*, dc_ic_*, startup_ic_* hold each block current within ±25 % of design at every corner (`signoff run signoff/ikamix.toml`) | met: block currents 3.51–4.44 (stage 1), 4.40–5.50 (stage 2), 4.39–5.57 (mixer), 6.97–9.19 mA (buffer) over the corners, 0 and 70 °C (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R2 | a start-up figure that passes a dead core | cdflow.post.startup: final value within ±20 % of design or t_start_us = 99, EN toggled twice and the later edge counts; pytest `test_startup_post_fails_a_dead_core_with_99`; fault `startup_device_removed` (tests/faults/) must fail `spec:startup` | met: t_start_us ≤ 0.41 µs at every corner at 0 and 70 °C and on 60 tt samples; the fault startup_device_removed is caught (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R3 | the supply-ramp case failing by construction | t_ramp_us timed from VCC reaching its value, final value 5 µs later; own row ramp_startup (≤ 1 µs, every corner at 0 and 70 °C) | met: t_ramp_us = 0 at every corner at 0 and 70 °C (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R4 | ngspice's fft reading tones low | cdflow.twotone: numpy DFT over whole common periods, no window, integer bins asserted; pytest test_twotone (a 3001-point record, no power of two, IIP3 within 0.1 dB; short and off-grid records refused) | met: pytest passes (`make pytest`) |
+| R5 | .noise at the corner temperature misreading NF | source resistor at 290 K, noiseless termination; nfcheck bench and own row nf_method (3.39 ± 0.05 dB at 70 °C). The plan's `temp=16.85` was itself wrong in this ngspice (design notes, "The noise figure read 0.19 dB high") | met: nf_pad_db = 3.391 dB at 70 °C (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R6 | conversion gain collapsing at the band edges | IF load of QL ≈ 0.4; rxband bench, own rows cg_band_low and cg_band_high (≥ 10 dB at every corner) | met: cg_24_db ≥ 15.7 dB and cg_28_db ≥ 13.2 dB at every corner, worst slow_hot (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R7 | the LNA bench on ideal bias currents | the lna deck instantiates the bias cell with EN high; own rows lna_ic1, lna_ic2 (every corner and 30 samples) | met: the lna bench runs with the bias cell; stage currents 3.51–4.44 and 4.40–5.50 mA over the corners (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R8 | a zero operating point not caught | dc starts with EN low and reads 5 µs after EN rises; own rows dc_ic_*, shutdown_current; rx prints the block currents at the end of its record (rows rx_ic_*) and i_q_ma | met: shut-down current ≤ 1.4 nA; quiescent block currents within ±25 % at every corner; rx supply current 20.9–26.8 mA (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R9 | the flatness budget leaving nothing for the corners | the locked lna_flatness row at every corner and 30 samples; the tuned-load sizing counts the coil's parallel loss in QUN (pytest `test_coil_loss_is_counted_in_qun`, `test_lossy_tank_hits_f0_and_bw`) | met: flatness ≤ 1.04 dB at every corner (slow_hot worst) and ≤ 0.81 dB over 30 tt samples (`signoff run signoff/ikamix.toml` at d71d48e; the corners through the stand-in row lna_flatness_corners) |
+| R10 | transients without a time budget | RF benches start from .op with fixed windows at 1 ps; `.ci/run` prints the sign-off's wall time | met: 15.7 min of wall time for the whole sign-off on 8 cores (`signoff run signoff/ikamix.toml` at d71d48e); the first run took 26.5 min (design notes) |
 | R11 | the model's 1 dB agreement without a port budget | the model bench (third step): model blocks carry port impedances at 26 GHz; the lna bench prints s22_26_db now | open: the model is not built (signoff/pending) |
-| S1 | the worst VCE at high supply and hot, which no corner runs | VCAS and VBLO are made as VBE + I·R from the reference current, so the upper emitter tracks; own row vce_hot runs the dc bench at fast process, 1.89 V and 70 °C and holds the largest VCE to 1.6 V | see README results |
+| S1 | the worst VCE at high supply and hot, which no corner runs | VCAS and VBLO are made as VBE + I·R from the reference current, so the upper emitter tracks; own row vce_hot runs the dc bench at fast process, 1.89 V and 70 °C and holds the largest VCE to 1.6 V | met: largest VCE 1.371 V at fast process, 1.89 V, 70 °C (vce_hot) and 1.374 V at fast_cold (`signoff run signoff/ikamix.toml` at d71d48e) |
