@@ -3,7 +3,7 @@
 *   inp/inn   DC-coupled from the mixer's ifp/ifn (~1.74 V at tt)
 *   outp/outn emitter outputs (~0.90 V at tt), into the bench's AC-coupled 100 ohm differential load
 *   ibuf      200 uA reference current sunk here (bias cell sources it from VCC); port at ~0.95 V
-* Measured (tt, build/dev/mix): voltage gain -1.7 dB at 4 GHz into 100 ohm differential (buf);
+* Measured (tt, development harness build/dev/mix, not committed): voltage gain -1.7 dB at 4 GHz into 100 ohm differential (buf);
 * OIP3 +13.9 dBm from a 177 ohm source (buf2t). Current 8.1 mA (tt), 7.7 (slow_hot), 8.2
 * (fast_cold), ideal reference; mismatch sigma 2.1 % (20 samples, tt).
 .subckt ifbuf inp inn outp outn vcc gnd ibuf

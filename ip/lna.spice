@@ -1,6 +1,7 @@
 * lna: the ikamix LNA, a level above its drawn core: lna_core plus the five coils (lumped, Q = 15 at f0).
 * Every coil is rated at f0 = 26 GHz (series R = 2*pi*f0*L/15). Coil values come from the sizing in
-* ip/lna_core.spice; figures from build/dev/lna/ (ideal 200 uA references), tt:
+* ip/lna_core.spice; figures from the development harness build/dev/lna/ (not committed; ideal 200 uA
+* references), tt; the sign-off's figures with the bias cell are in docs/results.md:
 * S11 <= -16.4 dB and NF <= 2.85 dB over 24-28 GHz, gain 14.1 dB at 26 GHz, flatness 0.70 dB, mu >= 1.22
 * (1-60 GHz), S22 -27.7 dB at 26 GHz, IIP3 -4.9 dBm (two tones 26.0/26.2 GHz).
 * Stage currents flow through the emitter coils: XLE1 (stage 1, 4 mA) and XLE2 (stage 2, 5 mA).

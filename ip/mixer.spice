@@ -50,7 +50,7 @@ XLE  ge gre coil l=220p f0=26e9
 * REG: ~10 ohm DC emitter degeneration under LE (50 mV at 5 mA, 61 mV with LE's loss), matched by
 * REREF in the reference: it cuts the Gm current's mismatch. Bypassed by CEG (4 pF, -j1.5 ohm at
 * 26 GHz), so RF sees LE alone. The Gm emitter sits at ~63 mV, its VCE 0.44 V at tt and 0.40 V at
-* slow_cold (expc mixop bench); RBL was raised by the same 50 mV to keep that headroom.
+* slow_cold (an operating point of ikamix with the bias cell, development run, not committed); RBL was raised by the same 50 mV to keep that headroom.
 XREG gre gnd gnd rppd w=40u l=1.3u
 XCEG gre gnd cap_cmim w=51.59u l=51.59u
 * CIN: 1 pF MIM DC block (-j6 ohm at 26 GHz).

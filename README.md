@@ -37,7 +37,7 @@ Run: `signoff run signoff/ikamix.toml` at commit d71d48e, 2026-12-19 22:04 UTC; 
 | rx_noise_figure (locked) | `model.nf_db` | ≤ 6 dB | – | – | stretch: not measured |
 | sfdr (locked) | `model.sfdr_db` | ≥ 38 dB | – | – | stretch: not measured |
 
-Faults: pass; pending items: 6 (signoff/pending). Every row: docs/results.md.
+Faults: pass; pending items: 8 (signoff/pending). Every row: docs/results.md.
 <!-- end of results -->
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/ikamix.toml`, signs ikamix off. Until then

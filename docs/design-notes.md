@@ -2,7 +2,10 @@
 
 Each design failure met while building ikamix: what failed, its cause, its fix. Figures name
 the run that made them (`signoff sim signoff/ikamix.toml BENCH --corner C`, at the commit
-that added the note unless another is named).
+that added the note unless another is named). Runs named `build/dev/...` are the development
+harness used while sizing the blocks: configurations and decks under build/, which is not
+committed, so those figures cannot be re-run from the repository; the sign-off's own figures
+are in docs/results.md.
 
 ## Measurement and benches
 

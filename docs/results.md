@@ -49,4 +49,4 @@ Run: `signoff run signoff/ikamix.toml` at commit d71d48e, 2026-12-19 22:04 UTC; 
 | lna_stability_corners | `lna.mu_min` | ≥ 1 | 1.22 | 1.199 (slow_hot) | pass |
 | startup_corners | `startup.t_start_us` | ≤ 1 us | – | 0.4092 (slow_cold temp=0) | pass |
 
-Faults: pass; pending items: 6 (signoff/pending). Every row: docs/results.md.
+Faults: pass; pending items: 8 (signoff/pending). Every row: docs/results.md.
