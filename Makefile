@@ -1,6 +1,10 @@
 # ikamix: the two commands of a fresh machine are `make signoff` (the main job) and `make test`.
+SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
+CORE := signoff/lna_core.toml
 
 .PHONY: deps signoff test pytest results clean
 
@@ -8,16 +12,26 @@ CONFIG := signoff/ikamix.toml
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-# The main job: the receiver's sign-off at every corner and sample, then its results table
-# (docs/results.md, generated from build/signoff/ikamix/report.json).
-signoff: deps
+# The main job: the receiver's sign-off at every corner and sample, on the drawn LNA core
+# (built first: a fresh clone has no GDS), then its results table (docs/results.md, generated
+# from build/signoff/ikamix/report.json).
+signoff: deps layout
 	signoff run $(CONFIG)
 	$(PYTHON) tools/results.py build/signoff/ikamix
 
-# The tests: pytest of the flow, then the whole sign-off (which also plants the faults)
-test: deps pytest
-	@start=$$(date +%s); signoff run $(CONFIG); rc=$$?; \
-	echo "sign-off wall time: $$(( $$(date +%s) - start )) s (review R10: at most 1200 s on 8 cores)"; exit $$rc
+# The tests: pytest of the flow, the drawn core, then both sign-offs (which also plant the faults
+# of tests/faults/).  Each sign-off's log goes to build/logs/; the CPU seconds of each bench are
+# summed from the runs (review R15).
+test: deps pytest layout
+	@mkdir -p build/logs; rc=0; start=$$(date +%s); \
+	for c in $(CORE) $(CONFIG); do \
+	  name=$$(basename $$c .toml); t0=$$(date +%s); \
+	  signoff run $$c 2>&1 | tee build/logs/signoff-$$name.log; [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	  echo "$$name: sign-off wall time $$(( $$(date +%s) - t0 )) s" | tee -a build/logs/times.txt; \
+	done; \
+	echo "both sign-offs: wall time $$(( $$(date +%s) - start )) s (review R15: the specification's aim is 30 min on 8 cores)" | tee -a build/logs/times.txt; \
+	$(PYTHON) tools/bench_cpu.py build/signoff/lna_core build/signoff/ikamix || rc=1; \
+	exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -28,5 +28,7 @@ set num_threads=1
 tran 5n 5.103u 0 5n
 set filetype=ascii
 write dc.raw
+* the analyses' CPU seconds into run.log, summed a bench by tools/bench_cpu.py (review R15)
+rusage time
 .endc
 .end

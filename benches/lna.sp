@@ -48,5 +48,7 @@ alter vo acmag=0
 noise v(rfout) vn lin 41 24e9 28e9
 setplot previous
 wrdata lna_noise.txt inoise_spectrum
+* the analyses' CPU seconds into run.log, summed a bench by tools/bench_cpu.py (review R15)
+rusage time
 .endc
 .end

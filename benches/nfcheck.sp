@@ -18,5 +18,7 @@ set num_threads=1
 noise v(out) vn lin 41 24e9 28e9
 setplot previous
 wrdata nf_noise.txt inoise_spectrum
+* the analyses' CPU seconds into run.log, summed a bench by tools/bench_cpu.py (review R15)
+rusage time
 .endc
 .end

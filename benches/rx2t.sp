@@ -25,6 +25,7 @@ let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata rx2t_a.txt vd i(vcc) ic1 ic2 icm icb
 alterparam arf=20.0m
+rusage time
 reset
 tran 0.5p 20n 9.9n 0.5p
 let vd = v(oup)-v(oun)
@@ -33,5 +34,7 @@ let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata rx2t_b.txt vd i(vcc) ic1 ic2 icm icb
+* the analyses' CPU seconds into run.log, summed a bench by tools/bench_cpu.py (review R15)
+rusage time
 .endc
 .end

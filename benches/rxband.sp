@@ -18,6 +18,7 @@ let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata rx24.txt vd i(vcc) ic1 ic2 icm icb
 alterparam frf=28e9
+rusage time
 reset
 tran 1p 12n 9.9n 1p
 let vd = v(oup)-v(oun)
@@ -26,5 +27,7 @@ let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata rx28.txt vd i(vcc) ic1 ic2 icm icb
+* the analyses' CPU seconds into run.log, summed a bench by tools/bench_cpu.py (review R15)
+rusage time
 .endc
 .end

@@ -34,6 +34,7 @@ let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q
 wrdata start_en.txt v(en) ic1 ic2 icm icb
 alterparam tr=10u
 alterparam entie=1
+rusage time
 reset
 tran 10n 15u 0 20n
 let ic1 = i(l.xdut.xlna.xle1.l1)
@@ -41,5 +42,7 @@ let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata start_ramp.txt v(vcc) ic1 ic2 icm icb
+* the analyses' CPU seconds into run.log, summed a bench by tools/bench_cpu.py (review R15)
+rusage time
 .endc
 .end

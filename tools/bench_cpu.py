@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""CPU seconds of each bench of a sign-off run (review R15).
+
+    python3 tools/bench_cpu.py build/signoff/ikamix [build/signoff/lna_core ...]
+
+Every deck ends its control section (and each run before a `reset`) with ngspice's `rusage time`,
+which writes "Total analysis time (seconds) = X" into the run's run.log: the CPU time of that
+run's analyses (ngspice reads it from getrusage), without the loading of the kit's models.  This
+script sums those lines over every run folder spec/BENCH/RUN/ of the sign-off and prints one line
+a bench: its runs, its CPU seconds, and the longest run.  A run folder whose run.log has no such
+line is named, and the script exits 1: a figure that can't be read is not a zero.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def benches(run):
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"error: {spec} is missing: no sign-off run there")
+    out, unread = {}, []
+    for log in sorted(spec.glob("*/*/run.log")):
+        times = [float(x) for x in LINE.findall(log.read_text(errors="replace"))]
+        if not times:
+            unread.append(str(log))
+            continue
+        bench = log.parent.parent.name
+        out.setdefault(bench, []).append((sum(times), log.parent.name))
+    return out, unread
+
+
+def main(argv):
+    if not argv:
+        print(__doc__.strip())
+        return 2
+    bad = []
+    for run in argv:
+        out, unread = benches(run)
+        bad += unread
+        total = sum(t for runs in out.values() for t, _ in runs)
+        print(f"CPU seconds a bench, {run} (ngspice analyses, one thread a run):")
+        for bench, runs in sorted(out.items(), key=lambda kv: -sum(t for t, _ in kv[1])):
+            t, where = max(runs)
+            print(f"  {bench:10s} {len(runs):4d} runs {sum(x for x, _ in runs):9.1f} s   longest {t:7.1f} s ({where})")
+        print(f"  {'total':10s} {sum(len(r) for r in out.values()):4d} runs {total:9.1f} s = {total / 60:.1f} CPU-min")
+    for log in bad:
+        print(f"error: no 'Total analysis time' line in {log}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
