@@ -1,7 +1,7 @@
 # ikamix — review table
 
-One row for each finding of the design review of the plan (R1–R11, "ikamix — design review of
-the plan"), and for each case of the second review of the plan (S1…), with the test or run that
+One row for each finding of the design review of the plan (R1–R16, "ikamix — design review of
+the plan", both rounds), and for each case of the second review of the plan (S1…), with the test or run that
 covers it and its status. A row's status names what was run; "open" means the test or run does
 not exist yet, and the item stands in signoff/pending.
 
@@ -15,7 +15,22 @@ not exist yet, and the item stands in signoff/pending.
 | R6 | conversion gain collapsing at the band edges | IF load of QL ≈ 0.4; rxband bench, own rows cg_band_low and cg_band_high (≥ 10 dB at every corner) | met: cg_24_db ≥ 15.7 dB and cg_28_db ≥ 13.2 dB at every corner, worst slow_hot (`signoff run signoff/ikamix.toml` at d71d48e) |
 | R7 | the LNA bench on ideal bias currents | the lna deck instantiates the bias cell with EN high; own rows lna_ic1, lna_ic2 (every corner and 30 samples) | met: the lna bench runs with the bias cell; stage currents 3.51–4.44 and 4.40–5.50 mA over the corners (`signoff run signoff/ikamix.toml` at d71d48e) |
 | R8 | a zero operating point not caught | dc starts with EN low and reads 5 µs after EN rises; own rows dc_ic_*, shutdown_current; rx prints the block currents at the end of its record (rows rx_ic_*) and i_q_ma | met: shut-down current ≤ 1.4 nA; quiescent block currents within ±25 % at every corner; rx supply current 20.9–26.8 mA (`signoff run signoff/ikamix.toml` at d71d48e) |
-| R9 | the flatness budget leaving nothing for the corners | the locked lna_flatness row at every corner and 30 samples; the tuned-load sizing counts the coil's parallel loss in QUN (pytest `test_coil_loss_is_counted_in_qun`, `test_lossy_tank_hits_f0_and_bw`) | met: flatness ≤ 1.04 dB at every corner (slow_hot worst) and ≤ 0.81 dB over 30 tt samples (`signoff run signoff/ikamix.toml` at d71d48e; the corners through the stand-in row lna_flatness_corners) |
+| R9 | the flatness budget leaving nothing for the corners | the locked lna_flatness row at every corner and its twin lna_flatness_mismatch on 30 samples; the tuned-load sizing counts the coil's parallel loss in QUN (pytest `test_coil_loss_is_counted_in_qun`, `test_lossy_tank_hits_f0_and_bw`) | met: flatness ≤ 1.04 dB at every corner (slow_hot worst) and ≤ 0.81 dB over 30 tt samples (`signoff run signoff/ikamix.toml` at d71d48e, where the corners were judged through the stand-in row lna_flatness_corners, removed with R16) |
 | R10 | transients without a time budget | RF benches start from .op with fixed windows at 1 ps; `.ci/run` prints the sign-off's wall time | met: 15.7 min of wall time for the whole sign-off on 8 cores (`signoff run signoff/ikamix.toml` at d71d48e); the first run took 26.5 min (design notes) |
 | R11 | the model's 1 dB agreement without a port budget | the model bench (third step): model blocks carry port impedances at 26 GHz; the lna bench prints s22_26_db now | open: the model is not built (signoff/pending) |
 | S1 | the worst VCE at high supply and hot, which no corner runs | VCAS and VBLO are made as VBE + I·R from the reference current, so the upper emitter tracks; own row vce_hot runs the dc bench at fast process, 1.89 V and 70 °C and holds the largest VCE to 1.6 V | met: largest VCE 1.371 V at fast process, 1.89 V, 70 °C (vce_hot) and 1.374 V at fast_cold (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R12 | faults and benches losing the core once it is drawn | every fault that touches the core patches both ip/lna_core.spice and layout/lna_core.py with `build = "make layout"`; the layout fault patches the script alone; `make test` runs `make layout` before both sign-offs | open: TBD |
+| R13 | C-only extraction hiding the emitter-lead inductance | lumped lead inductors in series with each coil in ip/lna.spice, valued from the drawn run lengths; Le1 re-sized; the lna and rx rows on the extracted core | open: TBD |
+| R14 | the receiver NF estimate without mixer noise and breaking on the image | the model bench (third step) prints nf_db and its terms at every corner | open: the model is not built (signoff/pending) |
+| R15 | the compute budget no longer closing | every deck prints its analyses' CPU seconds (`rusage time`); `make test` sums them a bench (tools/bench_cpu.py) and `.ci/run` prints them with both sign-offs' wall times | open: TBD |
+| R16 | locked rows with samples judged at the typical corner alone | the mended lock: each such row at every corner without samples, and a twin NAME_mismatch with the samples at tt; the project's stand-in rows *_corners are gone | open: TBD |
+
+What was wrong before R16: the project judged the lock's sampled rows as signoff runs them, on
+the typical corner's samples only, and listed that in signoff/pending as a fault of the tool
+(`corner_coverage`, a 'tool:' row), with stand-in rows *_corners at every corner in the project's
+own configuration. signoff documents the behaviour (`signoff help spec`: "samples = 30: mismatch
+with fixed seeds, at the typical corner or its corners"), so the tool did what it says: the fault
+lay in the lock, which asked for samples where the specification asks for every corner. The stand-in
+rows did hold the figures at every corner, but as project rows that the lock did not bind. The lock
+now holds each row at every corner and a twin NAME_mismatch on the samples; the stand-ins and the
+pending row are removed.
