@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ikamix.toml
 
-.PHONY: deps signoff test pytest results clean
+.PHONY: deps signoff test pytest results clean layout layout-png
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -21,6 +21,12 @@ test: deps pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The LNA core's layout from the kit's device cells (build/gds/lna_core.gds, never committed)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	klayout -zz -r layout/lna_core.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,449 @@
+# lna_core layout: the LNA's active core from the kit's device cells (SG13_dev PCells), every wire
+# drawn by explicit coordinates.  Run: make layout  (writes build/gds/lna_core.gds).
+# Floor plan (um, origin lower left): stage 1 on the left, stage 2 and rfout on the right; the coil
+# ends Lb, Le1, Le2 on TopMetal2 at the bottom edge, LC1 and LC2 at the top edge; a routing channel
+# (Metal4 tracks) between the RF band (y < 60) and the bias band above it.
+import os
+import pya
+
+OUT = os.environ.get("LNA_CORE_GDS", "build/gds/lna_core.gds")
+U = 1000  # database units per um
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("lna_core")
+
+LAY = {"M1": 8, "V1": 19, "M2": 10, "V2": 29, "M3": 30, "V3": 49, "M4": 50, "V4": 66,
+       "M5": 67, "TV1": 125, "TM1": 126, "TV2": 133, "TM2": 134, "GP": 5, "CO": 6,
+       "NW": 31, "TGO": 44}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+# via between METALS[i] and METALS[i+1]: name, size, space, enclosure below, enclosure above
+VIAS = [("V1", 0.19, 0.30, 0.06, 0.06), ("V2", 0.19, 0.30, 0.06, 0.06),
+        ("V3", 0.19, 0.30, 0.06, 0.06), ("V4", 0.19, 0.30, 0.06, 0.06),
+        ("TV1", 0.42, 0.45, 0.12, 0.44), ("TV2", 0.9, 1.1, 0.52, 0.52)]
+_li = {}
+
+
+def li(name, dt=0):
+    key = (name, dt)
+    if key not in _li:
+        _li[key] = ly.layer(LAY[name], dt)
+    return _li[key]
+
+
+def box(layer, x0, y0, x1, y1):
+    """A rectangle on a layer, in um."""
+    top.shapes(li(layer)).insert(pya.Box(round(min(x0, x1) * U), round(min(y0, y1) * U),
+                                         round(max(x0, x1) * U), round(max(y0, y1) * U)))
+
+
+def vias(x0, y0, x1, y1, lower):
+    """An array of vias from metal `lower` to the next metal up, filling the box (both metals drawn)."""
+    i = METALS.index(lower)
+    name, a, s, e0, e1 = VIAS[i]
+    box(lower, x0, y0, x1, y1)
+    box(METALS[i + 1], x0, y0, x1, y1)
+    e = max(e0, e1)
+    nx = int((x1 - x0 - 2 * e + s) // (a + s))
+    ny = int((y1 - y0 - 2 * e + s) // (a + s))
+    assert nx >= 1 and ny >= 1, (x0, y0, x1, y1, lower)
+    ox = (x0 + x1 - nx * a - (nx - 1) * s) / 2
+    oy = (y0 + y1 - ny * a - (ny - 1) * s) / 2
+    for ix in range(nx):
+        for iy in range(ny):
+            x = round((ox + ix * (a + s)) * 200) / 200
+            y = round((oy + iy * (a + s)) * 200) / 200
+            box(name, x, y, x + a, y + a)
+
+
+def stack(x0, y0, x1, y1, lo, hi):
+    """Vias from metal lo up to metal hi over one box."""
+    for m in METALS[METALS.index(lo):METALS.index(hi)]:
+        vias(x0, y0, x1, y1, m)
+
+
+def label(layer, x, y, text, port=False):
+    top.shapes(ly.layer(LAY[layer], 2 if port else 25)).insert(
+        pya.Text(text, pya.Trans(pya.Point(round(x * U), round(y * U)))))
+
+
+def pin(x0, y0, x1, y1, text, layer="TM2"):
+    """A port: a labelled pad of the top metal (and its pin shape)."""
+    box(layer, x0, y0, x1, y1)
+    top.shapes(ly.layer(LAY[layer], 2)).insert(pya.Box(round(x0 * U), round(y0 * U),
+                                                       round(x1 * U), round(y1 * U)))
+    label(layer, (x0 + x1) / 2, (y0 + y1) / 2, text, port=True)
+
+
+def place(pcell, params, x, y, rot=0):
+    cell = ly.create_cell(pcell, "SG13_dev", params)
+    assert cell is not None, pcell
+    top.insert(pya.CellInstArray(cell.cell_index(),
+                                 pya.Trans(rot, False, pya.Point(round(x * U), round(y * U)))))
+    return cell
+
+
+# ---- device helpers: each returns its terminal boxes (um, in the top cell) ----
+def npn(x, y, nx):
+    """npn13G2 with origin (x, y): emitter Metal2 bar, base Metal1 bar below it, collector above."""
+    place("npn13G2", {"Nx": nx}, x, y)
+    s = (nx - 1) * 1.85
+    return {"e": (x - 0.925, y - 0.785, x + s + 0.925, y + 0.77),
+            "b": (x - 0.975, y - 1.26, x + s + 0.975, y - 1.02),
+            "c": (x - 0.925, y + 1.02, x + s + 0.925, y + 1.24),
+            "x0": x - 3.35, "x1": x + s + 3.35, "y0": y - 3.33, "y1": y + 3.78, "w": s}
+
+
+def rppd(x, y, w, l, horizontal=False):
+    """rppd; vertical: terminals 'a' (bottom) and 'b' (top) as Metal1 boxes.
+    horizontal (rotated 90 degrees): 'a' on the right, 'b' on the left."""
+    if not horizontal:
+        place("rppd", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+        return {"a": (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13),
+                "b": (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)}
+    # R90: (u, v) -> (-v, u); placed so that the body spans x..x+l, y..y+w
+    place("rppd", {"w": f"{w}u", "l": f"{l}u"}, x + l, y, rot=1)
+    return {"a": (x + l + 0.13, y + 0.02, x + l + 0.43, y + w - 0.02),
+            "b": (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02)}
+
+
+def cmim(x, y, s):
+    """cap_cmim of side s: top plate TopMetal1 't', bottom plate Metal5 'b' (the PCell's own)."""
+    place("cmim", {"w": f"{s}u", "l": f"{s}u"}, x, y)
+    return {"t": (x + 0.285, y + 0.285, x + s - 0.285, y + s - 0.285),
+            "b": (x - 0.6, y - 0.6, x + s + 0.6, y + s + 0.6)}
+
+
+def pmos(x, y, wf, ng):
+    """sg13_hv_pmos, ng fingers of wf um, l = 0.5 um: sources (even strips) joined by a Metal1 bar
+    below, drains (odd strips) by a bar above, gates by a poly bar above that with a contacted pad."""
+    place("pmosHV", {"w": f"{wf * ng}u", "l": "0.5u", "ng": f"{ng}"}, x, y)
+    xs = [x + 0.07 + i * 0.88 for i in range(ng + 1)]
+    for i, sx in enumerate(xs):
+        if i % 2 == 0:
+            box("M1", sx, y - 0.9, sx + 0.16, y + 0.1)
+        else:
+            box("M1", sx, y + wf - 0.1, sx + 0.16, y + wf + 0.7)
+    box("M1", xs[0], y - 1.3, xs[-1] + 0.16, y - 0.9)            # source bar
+    box("M1", xs[1], y + wf + 0.3, xs[-2] + 0.16, y + wf + 0.7)  # drain bar
+    for i in range(ng):
+        gx = x + 0.34 + i * 0.88
+        box("GP", gx, y + wf, gx + 0.5, y + wf + 1.5)
+    box("GP", x + 0.34, y + wf + 1.1, x + 0.34 + (ng - 1) * 0.88 + 0.5, y + wf + 1.6)
+    # gate contacts along the poly bar, under a Metal1 strip
+    gx0, gx1 = x + 0.34, x + 0.34 + (ng - 1) * 0.88 + 0.5
+    box("M1", gx0, y + wf + 1.05, gx1, y + wf + 1.65)
+    n = int((gx1 - gx0 - 0.14 + 0.18) // 0.36)
+    for i in range(n):
+        cx = gx0 + 0.07 + i * 0.36
+        box("CO", cx, y + wf + 1.27, cx + 0.16, y + wf + 1.43)
+    return {"s": (xs[0], y - 1.3, xs[-1] + 0.16, y - 0.9),
+            "d": (xs[1], y + wf + 0.3, xs[-2] + 0.16, y + wf + 0.7),
+            "g": (gx0, y + wf + 1.05, gx1, y + wf + 1.65),
+            "x1": x + ng * 0.88 + 0.3}
+
+
+# ---- the routing channel: Metal4 tracks (0.8 um) between the RF band and the bias band ----
+YG0, YG1 = 58.5, 62.5          # ground track, Metal5
+TRACKS = ["vcc", "ib1", "ib2", "vcas1", "vcas2", "br1", "er1", "br2", "er2",
+          "bm", "em", "bm2", "em2", "wcas", "pd"]
+TY = {n: 63.5 + 1.6 * i for i, n in enumerate(TRACKS)}
+PORT_TRACKS = ["vcc", "ib1", "ib2"]   # run to the left edge, where they are labelled
+drops = []                     # (net, x0, x1, y0, y1): every Metal3 vertical, for the overlap check
+
+
+def drop(net, x0, x1, y):
+    """A Metal3 vertical from height y (where a stack already lands on Metal3) to the net's track."""
+    if net == "gnd":
+        ylo, yhi = (YG0, y) if y > YG1 else (y, YG1)
+        stack(x0, YG0, x1, YG1, "M3", "M5")
+    else:
+        t = TY[net]
+        ylo, yhi = (t, y) if y > t else (y, t + 0.8)
+        vias(x0, t, x1, t + 0.8, "M3")
+    box("M3", x0, ylo, x1, yhi)
+    drops.append((net, x0, x1, ylo, yhi))
+
+
+def npn_drops(q, x, y, nc, nb, ne):
+    """Bias-band npn13G2 (Nx=1) at (x, y): collector, base, emitter each down to its track."""
+    npn(x, y, 1)
+    box("M1", x - 0.925, y + 1.02, x + 0.925, y + 5.0)
+    box("M1", x - 5.0, y + 4.0, x + 0.925, y + 5.0)
+    stack(x - 5.0, y + 3.5, x - 3.5, y + 5.0, "M1", "M3")
+    drop(nc, x - 5.0, x - 3.5, y + 5.0)
+    box("M1", x - 0.975, y - 4.5, x + 0.975, y - 1.02)
+    stack(x - 0.975, y - 4.5, x + 0.975, y - 3.0, "M1", "M3")
+    drop(nb, x - 0.75, x + 0.75, y - 3.0)
+    box("M2", x + 0.9, y - 0.785, x + 4.5, y + 0.77)
+    stack(x + 3.0, y - 0.785, x + 4.5, y + 0.77, "M2", "M3")
+    drop(ne, x + 3.0, x + 4.5, y + 0.77)
+
+
+def chain(x, yb, w, ltot, nseg, na, nb):
+    """A narrow rppd as nseg equal segments in series (2 um pitch), ends dropped to the tracks:
+    na at the first segment's bottom, nb at the last segment's free end."""
+    l = round(ltot / nseg, 3)
+    for i in range(nseg):
+        rppd(x + 2.0 * i, yb, w, l)
+    for i in range(nseg - 1):
+        xi = x + 2.0 * i
+        if i % 2 == 0:
+            box("M1", xi + 0.02, yb + l + 0.13, xi + 2.0 + w - 0.02, yb + l + 0.43)
+        else:
+            box("M1", xi + 0.02, yb - 0.43, xi + 2.0 + w - 0.02, yb - 0.13)
+
+    def bottom(xi, net):
+        box("M1", xi + 0.02, yb - 1.6, xi + w - 0.02, yb - 0.13)
+        stack(xi - 0.5, yb - 3.1, xi + 1.0, yb - 1.5, "M1", "M3")
+        drop(net, xi - 0.5, xi + 1.0, yb - 3.1)
+    bottom(x, na)
+    xe = x + 2.0 * (nseg - 1)
+    if nseg % 2 == 0:
+        bottom(xe, nb)
+    else:
+        box("M1", xe + 0.02, yb + l + 0.13, xe + w - 0.02, yb + l + 1.6)
+        box("M1", xe + 0.02, yb + l + 1.1, xe + 3.0, yb + l + 1.6)
+        stack(xe + 1.5, yb + l + 0.1, xe + 3.0, yb + l + 1.6, "M1", "M3")
+        drop(nb, xe + 1.5, xe + 3.0, yb + l + 1.6)
+
+
+def wide_r(x, yb, w, l, na, nb):
+    """A wide rppd (w >= 5 um): bottom end to na, top end to nb, both dropped to the tracks."""
+    rppd(x, yb, w, l)
+    box("M1", x + 0.02, yb - 1.6, x + 1.5, yb - 0.13)
+    stack(x, yb - 3.1, x + 1.5, yb - 1.5, "M1", "M3")
+    drop(na, x, x + 1.5, yb - 3.1)
+    box("M1", x + w - 1.5, yb + l + 0.13, x + w - 0.02, yb + l + 1.6)
+    stack(x + w - 1.5, yb + l + 0.1, x + w, yb + l + 1.6, "M1", "M3")
+    drop(nb, x + w - 1.5, x + w, yb + l + 1.6)
+
+
+def bias_cap(x, y, s, net):
+    """A bypass MIM to ground in the bias band: bottom plate joined to the ground track by a
+    Metal5 leg, top plate out on TopMetal1 and down a stack to the net's track."""
+    c = cmim(x, y, s)
+    box("M5", x + 2, YG0 + 1, x + 8, y - 0.5)
+    box("TM1", x + s - 8, y - 4, x + s - 2, y + 0.3)
+    stack(x + s - 8, y - 4, x + s - 2, y - 2, "M3", "TM1")
+    drop(net, x + s - 7.5, x + s - 6, y - 4)
+    return c
+
+
+def pmos_drops(x, y, wf, ng, nd, ng_net, ns):
+    p = pmos(x, y, wf, ng)
+    stack(x + 0.5, y - 2.9, x + 2.0, y - 0.9, "M1", "M3")
+    drop(ns, x + 0.5, x + 2.0, y - 2.9)
+    gx1 = p["g"][2]
+    box("M1", x - 3.5, y + wf + 1.05, gx1, y + wf + 1.65)
+    stack(x - 3.5, y + wf + 0.15, x - 2.0, y + wf + 1.65, "M1", "M3")
+    drop(ng_net, x - 3.5, x - 2.0, y + wf + 0.15)
+    x1 = p["x1"]
+    box("M1", p["d"][0], y + wf + 0.3, x1 + 2.5, y + wf + 0.7)
+    stack(x1 + 1.0, y + wf - 0.5, x1 + 2.5, y + wf + 0.7, "M1", "M3")
+    drop(nd, x1 + 1.0, x1 + 2.5, y + wf - 0.5)
+    return p
+
+
+def rf_ref(x, nc, nb, ne, y=14.0):
+    """Mirror reference HBT (Nx=1) in an RF row: its three terminals up to their tracks."""
+    q = npn(x, y, 1)
+    box("M1", x - 0.925, y + 1.02, x + 0.925, y + 7.0)
+    stack(x - 1.5, y + 5.5, x + 1.5, y + 8.0, "M1", "M3")
+    drop(nc, x - 1.0, x + 0.5, y + 8.0)
+    box("M1", x - 4.0, y - 2.0, x - 0.9, y - 1.02)
+    stack(x - 4.2, y - 3.5, x - 2.0, y - 1.0, "M1", "M3")
+    drop(nb, x - 4.0, x - 2.5, y - 1.0)
+    box("M2", x + 0.9, y - 0.785, x + 4.0, y + 0.77)
+    stack(x + 2.0, y - 1.0, x + 4.0, y + 1.0, "M2", "M3")
+    drop(ne, x + 2.2, x + 3.7, y + 1.0)
+    return q
+
+
+def gain_row(xs, nxs, yq, xpin_b0, xpin_e):
+    """A split RF device (CE stage) in one row: emitters to a Metal3 plate with a leg to the Le pin
+    at the bottom edge; bases on a Metal1 bus below; collectors up to a Metal2 bus (the cascode
+    emitter node).  Returns the bus extents."""
+    qs = [npn(x, yq, n) for x, n in zip(xs, nxs)]
+    for q in qs:
+        vias(q["e"][0] + 0.1, q["e"][1], q["e"][2] - 0.1, q["e"][3], "M2")     # emitter -> Metal3
+        box("M1", q["c"][0], q["c"][1], q["c"][2], yq + 5.5)                   # collector strap
+    x0, x1 = qs[0]["e"][0], qs[-1]["e"][2]
+    box("M3", x0, yq - 0.785, x1, yq + 0.77)                                   # emitter plate
+    box("M3", xpin_e[0] - 2, 0, xpin_e[1] + 6, yq + 0.77)                       # leg to the Le pin
+    box("M1", xpin_b0, yq - 5.5, qs[-1]["b"][2], qs[0]["b"][3])                # base bus
+    vias(x0, yq + 4.0, x1, yq + 5.5, "M1")                                     # collector bus
+    return qs, x0, x1
+
+
+def cascode(x, y, xb):
+    """Cascode HBT (Nx=10) at (x, y): emitter Metal2 bar joined by a Metal2 plate to the collector bus
+    below; base out to the left on Metal1 to a stack at xb; collector strap up to y + 6."""
+    q = npn(x, y, 10)
+    box("M2", q["e"][0], y - 8.0, q["e"][2], q["e"][3])
+    box("M1", xb, y - 3.5, q["b"][0] + 0.1, q["b"][3])
+    stack(xb, y - 3.5, xb + 3.0, y - 1.0, "M1", "M3")
+    box("M1", q["c"][0], q["c"][1], q["c"][2], y + 6.0)
+    return q
+
+
+YQ, YC = 14.0, 26.0            # RF rows: gain devices, cascodes
+W = 346.0                      # cell width
+H = 131.0                      # cell height
+
+# ================= stage 1 (left) =================
+# rfin: TopMetal2 pad at the left edge onto XCIN's top plate
+xcin = cmim(8, 22, 25.77)                                   # XCIN: top rfin, bottom lb_in
+box("TM1", 0, 30, 9, 38)
+vias(0, 30, 6, 38, "TM1")
+pin(0, 30, 6, 38, "rfin")
+# lb_in: XCIN's bottom plate down a Metal5 strip to its pin; RB1 from ib1
+box("M5", 12, 0, 20, 22)
+stack(12, 0, 20, 9, "M5", "TM2")
+pin(12, 0, 20, 9, "lb_in")
+rppd(3, 9, 0.5, 3.62)                                       # XRB1 (ib1 - lb_in)
+box("M1", 3.02, 12.75, 6.0, 17.0)
+stack(3.0, 14.0, 7.0, 17.0, "M1", "M5")
+box("M5", 3.0, 14.0, 20, 17.0)
+box("M1", 3.02, 5.0, 3.48, 8.87)
+stack(0.5, 3.5, 3.5, 6.0, "M1", "M3")
+drop("ib1", 0.5, 2.0, 3.5)
+# lb_base pin and the Q1 base bus; Q1A, Q1B with their reference QR1 beside them
+stack(26, 0, 34, 9, "M1", "TM2")
+pin(26, 0, 34, 9, "lb_base")
+q1, e0, e1 = gain_row([44.0, 68.35], [10, 10], YQ, 26.0, (46, 56))
+stack(46, 0, 56, 9, "M3", "TM2")
+pin(46, 0, 56, 9, "le1_e")
+rf_ref(95.0, "ib1", "br1", "er1")                            # XQR1
+# Q2 cascode over Q1; its base (vcas1) out to the left
+q2 = cascode(56.0, YC, 49.5)
+drop("vcas1", 49.5, 51.0, YC - 1.0)
+# lc1_c: Q2 collector up a stack to TopMetal2, east to XCK and north to the LC1 pin
+stack(56, 29.5, 73, 32, "M1", "TM2")
+box("TM2", 56, 29.5, 174.5, 32)
+box("TM2", 60, 32, 66, H)
+pin(60, H - 8, 66, H, "lc1_c")
+rppd(78, 26, 4.5, 2.0)                                      # XRC1 (vcc - lc1_c)
+box("M1", 78.02, 28.13, 82.48, 31.5)
+box("M1", 73, 29.5, 82.48, 31.5)
+box("M1", 78.02, 22.0, 82.48, 25.87)
+stack(78, 21, 82.5, 23.5, "M1", "M3")
+drop("vcc", 80, 81.5, 23.5)
+# Le1 ground end: le1_g pin, TopMetal1 onto CE1's top plate; RE1 beside it
+vias(66, 0, 76, 9, "TM1")
+pin(66, 0, 76, 9, "le1_g")
+box("TM1", 66, 0, 101, 9)
+ce1 = cmim(100, 3, 51.59)                                   # XCE1: top le1_g, bottom gnd
+rppd(66, 3, 31, 2.02)                                       # XRE1 (le1_g - gnd)
+box("M1", 66.02, 0.8, 96.98, 2.87)
+stack(93, 0.8, 97, 2.87, "M1", "M5")
+box("M5", 93, 0.8, 100, 4.0)
+box("M1", 84, 5.13, 96, 8.0)
+stack(84, 5.2, 96, 8.0, "M1", "TM1")
+box("M5", 110, 54, 140, YG0 + 1)                            # CE1 bottom plate to the ground track
+
+# ================= stage 2 (right) =================
+xck = cmim(157, 34, 18.2)                                   # XCK: top lc1_c, bottom b2
+box("TM1", 157.5, 29.5, 174.5, 34.5)
+vias(157.5, 29.5, 174.5, 32, "TM1")
+box("M5", 157, 8.5, 162, 34)                                # b2: XCK bottom plate down to the Q3 base bus
+stack(157, 8.5, 162, 18, "M1", "M5")
+rppd(154, 12, 1.0, 3.62)                                    # XRB2 (ib2 - b2)
+box("M1", 154.02, 15.75, 157.5, 16.3)
+box("M1", 154.02, 8.0, 154.98, 11.87)
+stack(153.5, 6.0, 156.0, 8.5, "M1", "M3")
+drop("ib2", 154.0, 155.5, 6.0)
+q3, f0, f1 = gain_row([164.0, 188.35, 212.7], [10, 10, 5], YQ, 157.0, (170, 180))
+stack(170, 0, 180, 9, "M3", "TM2")
+pin(170, 0, 180, 9, "le2_e")
+rf_ref(228.0, "ib2", "br2", "er2")                           # XQR2
+q4 = cascode(180.0, YC, 173.5)
+drop("vcas2", 173.5, 175.0, YC - 1.0)
+stack(180, 29.5, 197, 32, "M1", "TM2")                      # lc2_c
+box("TM1", 196, 29.5, 203, 32)
+box("TM2", 190, 32, 196, H)
+pin(190, H - 8, 196, H, "lc2_c")
+xcout = cmim(202, 28, 7.25)                                 # XCOUT: top lc2_c, bottom rfout
+rppd(186, 35, 2.5, 2.16)                                    # XRC2 (lc2_c - vcc)
+box("M1", 186.02, 31.5, 188.48, 34.87)
+box("M1", 186.02, 37.29, 188.48, 40.5)
+stack(185.5, 39, 189, 41.5, "M1", "M3")
+drop("vcc", 186, 187.5, 41.5)
+# rfout: XCOUT bottom plate, a stack to TopMetal2, east to the pin; RSH to ground
+box("M5", 209, 21.2, 216, 35)
+stack(211, 28, 216, 35, "M5", "TM2")
+box("TM2", 211, 28, W, 35)
+pin(W - 6, 28, W, 35, "rfout")
+stack(211, 21.2, 216, 27.5, "M1", "M5")
+rppd(218, 22, 1.5, 2.65)                                    # XRSH (rfout - gnd)
+box("M1", 215.5, 21.2, 219.48, 21.87)
+box("M1", 218.02, 24.78, 219.48, 27.0)
+stack(218.0, 26.5, 221.0, 29.0, "M1", "M3")
+drop("gnd", 219.0, 220.5, 29.0)
+# Le2 ground end, CE2, RE2
+vias(196, 0, 206, 9, "TM1")
+pin(196, 0, 206, 9, "le2_g")
+box("TM1", 196, 0, 237, 9)
+ce2 = cmim(236, 3, 44.67)                                   # XCE2: top le2_g, bottom gnd
+rppd(196, 3, 39, 2.0)                                       # XRE2 (le2_g - gnd)
+box("M1", 196.02, 0.8, 234.98, 2.87)
+stack(229, 0.8, 233, 2.87, "M1", "M5")
+box("M5", 229, 0.8, 236, 4.0)
+box("M1", 216, 5.11, 228, 8.0)
+stack(216, 5.2, 228, 8.0, "M1", "TM1")
+box("M5", 245, 47, 255, YG0 + 1)                            # CE2 bottom plate to the ground track
+
+# ================= bias band (y > 88) =================
+YB = 92.0
+bias_cap(6, YB, 25.77, "ib1")                               # XCVB1
+bias_cap(36, YB, 36.46, "vcas1")                            # XCB1
+chain(78, YB, 0.5, 77.55, 3, "ib1", "br1")                  # XRBR1
+chain(88, YB, 0.5, 77.55, 3, "ib1", "bm2")                  # XRBM2
+chain(100, YB, 0.5, 77.55, 3, "ib1", "bm")                  # XRBM
+wide_r(108, YB, 15, 24.62, "er1", "gnd")                    # XRER1
+wide_r(126, YB, 15, 24.62, "em2", "gnd")                    # XREM2
+wide_r(144, YB, 15, 24.62, "em", "gnd")                     # XREM
+wide_r(162, YB, 15, 28.39, "er2", "gnd")                    # XRER2
+chain(181, YB, 0.5, 48.37, 2, "ib2", "br2")                 # XRBR2
+chain(190, YB, 0.5, 5.13, 1, "vcas1", "wcas")               # XRCAS
+chain(196, YB, 0.5, 3.62, 1, "vcas1", "vcas2")              # XRISO
+npn_drops("XQM2", 207, 100, "pd", "bm2", "em2")
+npn_drops("XQM", 220, 100, "wcas", "bm", "em")
+npn_drops("XQS", 233, 100, "vcas1", "wcas", "gnd")
+pmos_drops(242, 95, 5.0, 8, "pd", "pd", "vcc")              # XMP1 (diode)
+pmos_drops(257, 95, 5.0, 16, "vcas1", "pd", "vcc")          # XMP2
+place("ntap1", {"w": "1u", "l": "1u"}, 246, 92)             # n-well tie of both PMOS to vcc
+box("M1", 246.08, 92.03, 246.92, 94.1)
+place("ntap1", {"w": "1u", "l": "1u"}, 265, 92)             # a second tie: latch-up distance (LU.a)
+box("M1", 265.08, 92.03, 265.92, 94.1)
+box("NW", 241.38, 91.3, 272.0, 100.62)
+bias_cap(278, YB, 36.46, "vcas2")                           # XCB2
+bias_cap(318, YB, 25.77, "ib2")                             # XCVB2
+
+# ================= channel: tracks, ground, substrate tie =================
+box("M5", 0, YG0, W, YG1)
+place("ptap1", {"w": "1u", "l": "1u"}, 4.0, 60.0)           # the one substrate tie, to gnd
+stack(3.5, 59.0, 6.5, 62.0, "M1", "M5")
+for net in TRACKS:
+    xs = [d[1] for d in drops if d[0] == net] + [d[2] for d in drops if d[0] == net]
+    x0 = 0.0 if net in PORT_TRACKS else min(xs)
+    box("M4", x0, TY[net], max(xs), TY[net] + 0.8)
+    label("M4", x0 + 0.4, TY[net] + 0.4, net, port=net in PORT_TRACKS)
+    if net in PORT_TRACKS:
+        top.shapes(ly.layer(LAY["M4"], 2)).insert(pya.Box(0, round(TY[net] * U), 800, round((TY[net] + 0.8) * U)))
+top.shapes(ly.layer(LAY["M5"], 2)).insert(pya.Box(0, round(YG0 * U), 2000, round(YG1 * U)))
+label("M5", 1.0, (YG0 + YG1) / 2, "gnd", port=True)
+# inner nets named for probes
+label("M2", 60.0, 18.75, "m1")
+label("M2", 190.0, 18.75, "m2")
+label("M5", 159.5, 20.0, "b2")
+
+# no two Metal3 verticals of different nets may touch
+for i, a in enumerate(drops):
+    for b in drops[i + 1:]:
+        if a[0] != b[0] and a[1] < b[2] + 0.3 and b[1] < a[2] + 0.3 and a[3] < b[4] + 0.3 and b[3] < a[4] + 0.3:
+            raise SystemExit(f"Metal3 verticals touch: {a} {b}")
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+ly.write(OUT)
+print(f"wrote {OUT}: {top.bbox().width() / U:.1f} x {top.bbox().height() / U:.1f} um")
