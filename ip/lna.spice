@@ -1,15 +1,18 @@
-* lna: the ikamix LNA, a level above its drawn core: lna_core plus the five coils (lumped, Q = 15 at f0).
-* Every coil is rated at f0 = 26 GHz (series R = 2*pi*f0*L/15). Coil values come from the sizing in
-* ip/lna_core.spice; figures from the development harness build/dev/lna/ (not committed; ideal 200 uA
-* references), tt; the sign-off's figures with the bias cell are in docs/results.md:
-* S11 <= -16.4 dB and NF <= 2.85 dB over 24-28 GHz, gain 14.1 dB at 26 GHz, flatness 0.70 dB, mu >= 1.22
-* (1-60 GHz), S22 -27.7 dB at 26 GHz, IIP3 -4.9 dBm (two tones 26.0/26.2 GHz).
-* Stage currents flow through the emitter coils: XLE1 (stage 1, 4 mA) and XLE2 (stage 2, 5 mA).
+* lna: the drawn core with its coils
+* Each coil is a lumped model (Q = 15 at 26 GHz). In series with each, a lead inductor (XL*L) for the
+* drawn run from the core's devices to the coil's pins, which C-only extraction does not see (review
+* R13): about 0.6 pH per um of run (out and back), modelled as a coil too (Q = 15: conservative for a
+* wide top-metal run). Each coil is re-sized so that coil plus lead keeps the value the sizing asked for.
 .subckt lna rfin rfout vcc gnd ib1 ib2
 XCORE rfin rfout vcc gnd ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c lna_core
-XLB lb_in lb_base coil l=370p f0=26e9   ; Lb: with Le1 and XCIN resonates the 54 fF stage-1 input in the band; 370 pH (S11 -16 dB) rather than 440 pH (-21 dB in an earlier sizing) for about 0.15 dB less NF
-XLE1 le1_e le1_g coil l=140p f0=26e9    ; Le1: Re(Zin) = wT*Le1 near 50 ohm; 100 pH gave IIP3 -7.5 dBm, 140 pH -6.2 dBm at equal load
-XLC1 lc1_c vcc coil l=328p f0=26e9      ; LC1: stage-1 tank, f0 28.7 GHz with 93.5 fF, QL 1.29
-XLE2 le2_e le2_g coil l=360p f0=26e9    ; Le2: sets stage-2 gain (|Y21| 25 mS) and its input (241 ohm || 52 fF) seen by stage 1
-XLC2 lc2_c vcc coil l=410p f0=26e9      ; LC2: stage-2 tank (f0 25.5 GHz with 94.9 fF, QL 1.45) and shunt element of the output L-match
+XLB lb_in nlb coil l=338p f0=26e9       ; Lb 370 pH with its lead: with Le1 and XCIN resonates the 54 fF stage-1 input in the band
+XLBL nlb lb_base coil l=32p f0=26e9     ; lead 53 um: XCIN plate to the lb_in pin 22 um, lb_base pin along the base bus to mid-row 31 um
+XLE1 le1_e nle1 coil l=118p f0=26e9     ; Le1 140 pH with its lead: Re(Zin) = wT*(Le1 + lead) near 50 ohm
+XLE1L nle1 le1_g coil l=22p f0=26e9     ; lead 37 um: emitters to the le1_e pin 22 um (along the row and down), le1_g pin to CE1 and CE1's own plates 15 um
+XLC1 lc1_c nlc1 coil l=274p f0=26e9     ; LC1 328 pH with its lead: stage-1 tank
+XLC1L nlc1 vcc coil l=54p f0=26e9       ; lead 90 um: Q2 collector east on TopMetal2 over CE1 and down to the lc1_c pin
+XLE2 le2_e nle2 coil l=336p f0=26e9     ; Le2 360 pH with its lead: sets stage-2 gain and the input that stage 1 sees
+XLE2L nle2 le2_g coil l=24p f0=26e9     ; lead 40 um: emitters to the le2_e pin 25 um, le2_g pin to CE2 and its plates 15 um
+XLC2 lc2_c nlc2 coil l=380p f0=26e9     ; LC2 410 pH with its lead: stage-2 tank and shunt element of the output L-match
+XLC2L nlc2 vcc coil l=30p f0=26e9       ; lead 50 um: Q4 collector west on TopMetal2 and down to the lc2_c pin
 .ends lna

@@ -107,11 +107,12 @@ def rppd(x, y, w, l, horizontal=False):
             "b": (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02)}
 
 
-def cmim(x, y, s):
-    """cap_cmim of side s: top plate TopMetal1 't', bottom plate Metal5 'b' (the PCell's own)."""
-    place("cmim", {"w": f"{s}u", "l": f"{s}u"}, x, y)
-    return {"t": (x + 0.285, y + 0.285, x + s - 0.285, y + s - 0.285),
-            "b": (x - 0.6, y - 0.6, x + s + 0.6, y + s + 0.6)}
+def cmim(x, y, s, l=None):
+    """cap_cmim, s wide and l (default s) high: top plate TopMetal1 't', bottom plate Metal5 'b'."""
+    l = s if l is None else l
+    place("cmim", {"w": f"{s}u", "l": f"{l}u"}, x, y)
+    return {"t": (x + 0.285, y + 0.285, x + s - 0.285, y + l - 0.285),
+            "b": (x - 0.6, y - 0.6, x + s + 0.6, y + l + 0.6)}
 
 
 def pmos(x, y, wf, ng):
@@ -260,18 +261,22 @@ def rf_ref(x, nc, nb, ne, y=14.0):
     return q
 
 
-def gain_row(xs, nxs, yq, xpin_b0, xpin_e):
-    """A split RF device (CE stage) in one row: emitters to a Metal3 plate with a leg to the Le pin
-    at the bottom edge; bases on a Metal1 bus below; collectors up to a Metal2 bus (the cascode
-    emitter node).  Returns the bus extents."""
+def gain_row(xs, nxs, yq, xpin_b0, xe):
+    """A split RF device (CE stage) in one row: emitters to a plate of Metal3, 4 and 5 in parallel
+    along the row, up to TopMetal1 over xe and down a TopMetal1 leg to the Le pin at the bottom edge
+    (TopMetal1 crosses the base bus far above it); bases on a Metal1 bus below the row; collectors
+    up to a Metal1/Metal2 bus (the cascode emitter node)."""
     qs = [npn(x, yq, n) for x, n in zip(xs, nxs)]
     for q in qs:
         vias(q["e"][0] + 0.1, q["e"][1], q["e"][2] - 0.1, q["e"][3], "M2")     # emitter -> Metal3
         box("M1", q["c"][0], q["c"][1], q["c"][2], yq + 5.5)                   # collector strap
     x0, x1 = qs[0]["e"][0], qs[-1]["e"][2]
-    box("M3", x0, yq - 0.785, x1, yq + 0.77)                                   # emitter plate
-    box("M3", xpin_e[0] - 2, 0, xpin_e[1] + 6, yq + 0.77)                       # leg to the Le pin
-    box("M1", xpin_b0, yq - 5.5, qs[-1]["b"][2], qs[0]["b"][3])                # base bus
+    vias(x0, yq - 1.0, x1, yq + 2.0, "M3")                                     # emitter plate M3-M4
+    vias(x0, yq - 1.0, x1, yq + 2.0, "M4")                                     # and M5
+    vias(xe[0], yq - 1.0, xe[1], yq + 2.0, "M5")                               # up to TopMetal1
+    box("TM1", xe[0], 0, xe[1], yq + 2.0)                                      # leg to the Le pin
+    vias(xe[0], 0, xe[1], 9, "TM1")
+    box("M1", xpin_b0, yq - 4.5, qs[-1]["b"][2], qs[0]["b"][3])                # base bus
     vias(x0, yq + 4.0, x1, yq + 5.5, "M1")                                     # collector bus
     return qs, x0, x1
 
@@ -298,7 +303,7 @@ box("TM1", 0, 30, 9, 38)
 vias(0, 30, 6, 38, "TM1")
 pin(0, 30, 6, 38, "rfin")
 # lb_in: XCIN's bottom plate down a Metal5 strip to its pin; RB1 from ib1
-box("M5", 12, 0, 20, 22)
+box("M5", 14, 0, 18, 22)
 stack(12, 0, 20, 9, "M5", "TM2")
 pin(12, 0, 20, 9, "lb_in")
 rppd(3, 9, 0.5, 3.62)                                       # XRB1 (ib1 - lb_in)
@@ -309,20 +314,20 @@ box("M1", 3.02, 5.0, 3.48, 8.87)
 stack(0.5, 3.5, 3.5, 6.0, "M1", "M3")
 drop("ib1", 0.5, 2.0, 3.5)
 # lb_base pin and the Q1 base bus; Q1A, Q1B with their reference QR1 beside them
-stack(26, 0, 34, 9, "M1", "TM2")
-pin(26, 0, 34, 9, "lb_base")
-q1, e0, e1 = gain_row([44.0, 68.35], [10, 10], YQ, 26.0, (46, 56))
-stack(46, 0, 56, 9, "M3", "TM2")
-pin(46, 0, 56, 9, "le1_e")
+stack(37, 0, 41, 10, "M1", "TM1")
+vias(35, 0, 43, 9, "TM1")
+pin(35, 0, 43, 9, "lb_base")
+q1, e0, e1 = gain_row([44.0, 68.35], [10, 10], YQ, 37.0, (57, 71))
+pin(57, 0, 71, 9, "le1_e")
 rf_ref(95.0, "ib1", "br1", "er1")                            # XQR1
 # Q2 cascode over Q1; its base (vcas1) out to the left
 q2 = cascode(56.0, YC, 49.5)
 drop("vcas1", 49.5, 51.0, YC - 1.0)
 # lc1_c: Q2 collector up a stack to TopMetal2, east to XCK and north to the LC1 pin
-stack(56, 29.5, 73, 32, "M1", "TM2")
-box("TM2", 56, 29.5, 174.5, 32)
-box("TM2", 60, 32, 66, H)
-pin(60, H - 8, 66, H, "lc1_c")
+stack(60, 29.5, 68, 31.7, "M1", "TM2")
+box("TM2", 60, 29.5, 164, 31.7)
+box("TM2", 120, 0, 124, 29.5)                               # down over CE1 to the LC1 pin
+pin(118, 0, 126, 9, "lc1_c")
 rppd(78, 26, 4.5, 2.0)                                      # XRC1 (vcc - lc1_c)
 box("M1", 78.02, 28.13, 82.48, 31.5)
 box("M1", 73, 29.5, 82.48, 31.5)
@@ -330,10 +335,10 @@ box("M1", 78.02, 22.0, 82.48, 25.87)
 stack(78, 21, 82.5, 23.5, "M1", "M3")
 drop("vcc", 80, 81.5, 23.5)
 # Le1 ground end: le1_g pin, TopMetal1 onto CE1's top plate; RE1 beside it
-vias(66, 0, 76, 9, "TM1")
-pin(66, 0, 76, 9, "le1_g")
-box("TM1", 66, 0, 101, 9)
-ce1 = cmim(100, 3, 51.59)                                   # XCE1: top le1_g, bottom gnd
+vias(90, 0, 100, 9, "TM1")
+pin(90, 0, 100, 9, "le1_g")
+box("TM1", 90, 0, 101, 9)
+ce1 = cmim(100, 3, 51.59, 77.53)                                 # XCE1: top le1_g, bottom gnd
 rppd(66, 3, 31, 2.02)                                       # XRE1 (le1_g - gnd)
 box("M1", 66.02, 0.8, 96.98, 2.87)
 stack(93, 0.8, 97, 2.87, "M1", "M5")
@@ -344,8 +349,8 @@ box("M5", 110, 54, 140, YG0 + 1)                            # CE1 bottom plate t
 
 # ================= stage 2 (right) =================
 xck = cmim(157, 34, 18.2)                                   # XCK: top lc1_c, bottom b2
-box("TM1", 157.5, 29.5, 174.5, 34.5)
-vias(157.5, 29.5, 174.5, 32, "TM1")
+box("TM1", 157.5, 29.5, 164, 34.5)
+vias(157.5, 29.5, 164, 31.7, "TM1")
 box("M5", 157, 8.5, 162, 34)                                # b2: XCK bottom plate down to the Q3 base bus
 stack(157, 8.5, 162, 18, "M1", "M5")
 rppd(154, 12, 1.0, 3.62)                                    # XRB2 (ib2 - b2)
@@ -353,16 +358,16 @@ box("M1", 154.02, 15.75, 157.5, 16.3)
 box("M1", 154.02, 8.0, 154.98, 11.87)
 stack(153.5, 6.0, 156.0, 8.5, "M1", "M3")
 drop("ib2", 154.0, 155.5, 6.0)
-q3, f0, f1 = gain_row([164.0, 188.35, 212.7], [10, 10, 5], YQ, 157.0, (170, 180))
-stack(170, 0, 180, 9, "M3", "TM2")
-pin(170, 0, 180, 9, "le2_e")
+q3, f0, f1 = gain_row([164.0, 188.35, 212.7], [10, 10, 5], YQ, 157.0, (185, 199))
+pin(185, 0, 199, 9, "le2_e")
 rf_ref(228.0, "ib2", "br2", "er2")                           # XQR2
 q4 = cascode(180.0, YC, 173.5)
 drop("vcas2", 173.5, 175.0, YC - 1.0)
-stack(180, 29.5, 197, 32, "M1", "TM2")                      # lc2_c
-box("TM1", 196, 29.5, 203, 32)
-box("TM2", 190, 32, 196, H)
-pin(190, H - 8, 196, H, "lc2_c")
+stack(184, 29.5, 192, 31.7, "M1", "TM2")                    # lc2_c
+box("TM1", 190, 29.5, 203, 31.7)
+box("TM2", 168, 29.5, 192, 31.7)                            # west, then down to the LC2 pin
+box("TM2", 168, 0, 172, 29.5)
+pin(166, 0, 174, 9, "lc2_c")
 xcout = cmim(202, 28, 7.25)                                 # XCOUT: top lc2_c, bottom rfout
 rppd(186, 35, 2.5, 2.16)                                    # XRC2 (lc2_c - vcc)
 box("M1", 186.02, 31.5, 188.48, 34.87)
@@ -381,9 +386,9 @@ box("M1", 218.02, 24.78, 219.48, 27.0)
 stack(218.0, 26.5, 221.0, 29.0, "M1", "M3")
 drop("gnd", 219.0, 220.5, 29.0)
 # Le2 ground end, CE2, RE2
-vias(196, 0, 206, 9, "TM1")
-pin(196, 0, 206, 9, "le2_g")
-box("TM1", 196, 0, 237, 9)
+vias(226, 0, 236, 9, "TM1")
+pin(226, 0, 236, 9, "le2_g")
+box("TM1", 226, 0, 237, 9)
 ce2 = cmim(236, 3, 44.67)                                   # XCE2: top le2_g, bottom gnd
 rppd(196, 3, 39, 2.0)                                       # XRE2 (le2_g - gnd)
 box("M1", 196.02, 0.8, 234.98, 2.87)
