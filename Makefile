@@ -28,5 +28,9 @@ export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/lna_core.py
 
+# Its picture for the docs (docs/lna_core_layout.png, committed)
+layout-png: layout
+	klayout -zz -r layout/plot.py
+
 clean:
 	rm -rf build

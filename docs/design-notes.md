@@ -151,3 +151,36 @@ Run: `signoff run signoff/ikamix.toml` at commit a95d24c (182 CPU-min; the rx be
 90 CPU-min, each run 2.6 times slower with eight in parallel than alone). Cause: 20 ns of settling
 before every RF record. Fix: 10 ns, after the rx bench read 18.169 dB against 18.167 dB with 20 ns at
 tt (`build/dev/expc.toml`, benches rx10 and rx20, copies of benches/rx.sp); rxband and rx2t follow.
+
+## LNA core layout (layout/lna_core.py)
+
+The core is drawn from the kit's PCells with every wire at explicit coordinates: stage 1 on the left
+(rfin, XCIN, the Lb pins, Q1A and Q1B in one row with their reference XQR1 beside them, Q2 over
+them), stage 2 and rfout on the right; the coil pins on TopMetal2 at the bottom edge; a channel of
+Metal4 tracks with a Metal5 ground track between the RF band and the bias band; one ptap1 ties gnd
+to the substrate. Long bias resistors are drawn as equal segments in series (LVS merges them).
+
+- **DRC: LU.a, a PMOS source farther than 20 µm from an n-well tie.** Cause: one ntap1 for both
+  PMOS (XMP2 is 14 µm wide). Fix: a second ntap1 at XMP2's far end.
+- **On the first extracted core (commit cccf0a5), the input had |S11| above 1 near 3.5 GHz at
+  slow_cold (mu_min −1.20, lna_stability fails), and lna_gain read 11.67 dB at slow_hot (row ≥ 12).**
+  Runs: `signoff sim signoff/lna_core.toml lna --corner slow_cold` and `--corner slow_hot`.
+  Cause of the first: below the Le1–CE1 resonance the emitter load RE1‖CE1 is capacitive, and β(ω)
+  turns it into a negative input resistance; the schematic already sat at |S11| = 0.999 there (3.6
+  GHz), and the extracted base–emitter capacitance (7 fF lb_base–le1_e, most of it the PCell's emitter
+  bar beside its base bar) tipped it over (an uncommitted run of the same deck with that one capacitor
+  dropped from the extracted netlist gave 0.9993). Cause of the second: the tank and interstage nodes carried more wire than the
+  estimates (lc1_c 44 fF, b2 37 fF, lc2_c 25 fF against 15, 10 and 15 fF), from TopMetal2 runs of
+  about 100 µm to coil pins at the top edge and from the emitter legs crossing the base buses on
+  Metal3. Fix: the emitter plates go up to TopMetal1 over the rows and down to the Le pins on
+  TopMetal1; the LC1 and LC2 pins moved to the bottom edge (lc1_c 32 fF, lc2_c 17 fF); CE1 from
+  4 pF to 6 pF (51.6 × 77.5 µm), which lowers the emitter reactance near 3.5 GHz: max |S11| below
+  12 GHz 0.9954 at slow_cold, lna_gain 12.18 dB at slow_hot (commit 7256afb, same runs).
+- **Emitter-lead and coil-lead inductance (review R13).** Extraction gives no inductance, so
+  ip/lna.spice puts a lead (the coil model, Q = 15) in series with each coil, from the drawn runs at
+  about 0.6 pH per µm: Lb 32 pH (53 µm), Le1 22 pH (37 µm, CE1's plates counted), LC1 54 pH (90 µm),
+  Le2 24 pH (40 µm), LC2 30 pH (50 µm); each coil is re-sized so that coil plus lead keeps the
+  sized value (Le1 118 + 22 = 140 pH, so ωT·(Le1 + lead) is unchanged). Retuning LC1 and LC2 for the
+  extracted node capacitance moved lna_gain at slow_hot by at most 0.07 dB (LC1 230–274 pH, LC2
+  340–380 pH; uncommitted runs of the lna deck at slow_hot with the coil values edited), so the
+  sized values stay.
