@@ -1,8 +1,9 @@
 # lna_core layout: the LNA's active core from the kit's device cells (SG13_dev PCells), every wire
 # drawn by explicit coordinates.  Run: make layout  (writes build/gds/lna_core.gds).
 # Floor plan (um, origin lower left): stage 1 on the left, stage 2 and rfout on the right; the coil
-# ends Lb, Le1, Le2 on TopMetal2 at the bottom edge, LC1 and LC2 at the top edge; a routing channel
-# (Metal4 tracks) between the RF band (y < 60) and the bias band above it.
+# ends (Lb, Le1, LC1, LC2, Le2) on TopMetal2 at the bottom edge; rfin at the left edge, rfout at the
+# right; a routing channel (Metal4 tracks, a Metal5 ground track) between the RF band (y < 58) and
+# the bias band above it, where the ports vcc, ib1, ib2 and gnd are labelled at the left edge.
 import os
 import pya
 
@@ -323,7 +324,7 @@ rf_ref(95.0, "ib1", "br1", "er1")                            # XQR1
 # Q2 cascode over Q1; its base (vcas1) out to the left
 q2 = cascode(56.0, YC, 49.5)
 drop("vcas1", 49.5, 51.0, YC - 1.0)
-# lc1_c: Q2 collector up a stack to TopMetal2, east to XCK and north to the LC1 pin
+# lc1_c: Q2 collector up a stack to TopMetal2, east to XCK, and down over CE1 to the LC1 pin
 stack(60, 29.5, 68, 31.7, "M1", "TM2")
 box("TM2", 60, 29.5, 164, 31.7)
 box("TM2", 120, 0, 124, 29.5)                               # down over CE1 to the LC1 pin
