@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest results clean
+.PHONY: deps signoff test pytest results clean layout layout-png
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -35,6 +35,16 @@ test: deps pytest layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The LNA core's layout from the kit's device cells (build/gds/lna_core.gds, never committed)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	klayout -zz -r layout/lna_core.py
+
+# Its picture for the docs (docs/lna_core_layout.png, committed)
+layout-png: layout
+	klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build
