@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ikamix.toml
 
-.PHONY: deps signoff test pytest results clean
+.PHONY: deps signoff test pytest flow results clean
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -21,6 +21,12 @@ test: deps pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The composite-device flow at tt: fT, the composite models from the decks of flow/flow.toml
+# (signoff sim, schematic and, where flow/flow.toml gives lna_core a layout, extracted), the
+# tuned loads and the cascade budget, each beside the netlist value it sets (cdflow/flow.py)
+flow: deps
+	$(PYTHON) -m cdflow.flow
 
 clean:
 	rm -rf build

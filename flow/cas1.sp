@@ -1,0 +1,47 @@
+cas1: composite device of LNA stage 1 (Q1 with Le1, Q2 cascode), S-parameters 20-32 GHz
+* The composite-device flow (the plan of record, "Blocks and budgets" and "LNA core
+* layout"): the single-frequency model of the stage-1 degenerated cascode, read by
+* `python3 -m cdflow.post.composite` at 26 GHz.  The deck instantiates lna_core; its coils are
+* the deck's elements, as in ip/lna.spice, except the two that the ports replace.
+* Port 1 at lb_base (the Q1 bases): Lb is replaced by an ideal DC feed, so the port sees the
+*   device input (with the lb_base wire load of the schematic, or what extraction gives there).
+* Port 2 at lc1_c (the Q2 collector): LC1 is replaced by an ideal DC feed from vcc, so Y22 is
+*   everything on the stage-1 tank node but its coil: Q2's output, RC1, the wire, and stage 2's
+*   input through XCK.  That is the node LC1 resonates and RC1 loads, as the tank was sized
+*   (ip/lna_core.spice, XRC1: node C = Cout + wire + stage 2 via XCK).
+* Port 3 holds a copy of XRC1 (its geometry as in ip/lna_core.spice; cdflow.flow checks that):
+*   its S33 gives RC1 at f0, which splits the node's conductance into RC1 and the rest (Q2's
+*   output and stage 2's input, which the cell's ports cannot separate).
+* Stage 2 runs as in the LNA (LC2 to vcc, rfout into the mixer's 50 ohm); the references are
+* ideal 200 uA sinks from vcc, as the bias cell sources them.
+Vcc vcc 0 {vdd}
+Iib1 vcc ib1 200u
+Iib2 vcc ib2 200u
+Xcore rfin rfout vcc 0 ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c lna_core
+Rsrc rfin 0 50
+Lfb lb_in lb_base 1m                    ; ideal DC feed in place of Lb (RB1's base current)
+XLE1 le1_e le1_g coil l=140p f0=26e9    ; Le1 as ip/lna.spice
+Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1
+XLE2 le2_e le2_g coil l=360p f0=26e9    ; Le2 as ip/lna.spice
+XLC2 lc2_c vcc coil l=410p f0=26e9      ; LC2 as ip/lna.spice
+Rl rfout 0 50                           ; the mixer's 50 ohm input
+* 50 ohm ports behind ideal DC blocks
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Cb1 p1 lb_base 1m
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+Cb2 p2 lc1_c 1m
+* RC1's copy (ip/lna_core.spice XRC1: rppd w=4.5u l=2.0u), its far end at AC ground as in the core
+V3 p3 0 dc 0 ac 0 portnum 3 z0 50
+XRC1c p3 0 0 rppd w=4.5u l=2.0u
+.control
+set num_threads=1
+op
+let ic1 = i(l.xle1.l1)*1e3
+let ic2 = i(l.xle2.l1)*1e3
+echo "ic_lna1_ma = $&ic1"
+echo "ic_lna2_ma = $&ic2"
+sp lin 25 20e9 32e9
+wrdata cas1.txt S_1_1 S_2_1 S_1_2 S_2_2
+wrdata rc1.txt S_3_3
+.endc
+.end
