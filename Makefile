@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ikamix.toml
 
-.PHONY: deps signoff test pytest flow results clean
+.PHONY: deps signoff test pytest flow results clean layout layout-png
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -22,10 +22,16 @@ test: deps pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The LNA core's layout from the kit's device cells (build/gds/lna_core.gds, never committed)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	klayout -zz -r layout/lna_core.py
+
 # The composite-device flow at tt: fT, the composite models from the decks of flow/flow.toml
-# (signoff sim, schematic and, where flow/flow.toml gives lna_core a layout, extracted), the
-# tuned loads and the cascade budget, each beside the netlist value it sets (cdflow/flow.py)
-flow: deps
+# (signoff sim, on the schematic and on the extracted core), the tuned loads and the cascade
+# budget, each beside the netlist value it sets (cdflow/flow.py)
+flow: deps layout
 	$(PYTHON) -m cdflow.flow
 
 clean:
