@@ -13,7 +13,9 @@ everything on the node but its coil, so Cout is the node's capacitance; RC's con
 measured on a copy of RC, and the rest (the cascode's output with the next stage's input, or
 the output network) is the tank's load: the cell's ports cannot split the cascode's own Rout
 (8-10 kohm in the quoted runs, 2-4 % of the node's conductance) from it, so `cdflow tank` takes
-Rout as open and RCmax comes out 2-3 % below the quoted sizing.
+Rout as open and RCmax comes out 2-3 % below the quoted sizing.  On the extracted core each
+tank is retuned against the node it was sized on (SIZED): the coil and RC that give back that
+node's f0 and QL.
 """
 
 import math
@@ -28,6 +30,12 @@ from .budget import Stage, cascade, sfdr_db
 from .tuned_load import size
 
 CONFIG = "flow/flow.toml"
+# The tank nodes as the tanks were sized: the schematic with its estimated wire loads (15 fF on
+# each tank node, 10 fF on the others), which the drawn core's schematic no longer carries
+# (`signoff sim flow/flow.toml cas1|cas2 --corner tt --samples 0` at commit eb2aa1a).  The
+# extracted node is retuned against these.
+SIZED = {1: {"cout_ff": 95.695, "rout_ohm": 84.44, "rc_ohm": 130.8, "rest_r_ohm": 238.24},
+         2: {"cout_ff": 95.592, "rout_ohm": 105.63, "rc_ohm": 251.56, "rest_r_ohm": 182.08}}
 OPEN = 1e9  # ohm: Rout taken as open in the tank relations (see above)
 QCOIL = 15.0
 
@@ -152,6 +160,20 @@ def resonance(lc, node):
     return f0, w0 * c / g
 
 
+def retune(lc, ref, ext):
+    """Coil and RC that give the extracted node the reference node's f0 and QL with the
+    coil lc: LC scales with the node's capacitance (cdflow tank's resonance relation), and RC
+    makes up the loaded conductance w0*C/QL less the rest of the node and the coil's loss."""
+    f0, ql = resonance(lc, ref)
+    w0 = 2 * math.pi * f0
+    c = ext["cout_ff"] * 1e-15
+    lc_new = lc * ref["cout_ff"] / ext["cout_ff"]
+    g_rc = w0 * c / ql - 1 / ext["rest_r_ohm"] - 1 / (QCOIL * w0 * lc_new)
+    if g_rc <= 0:
+        raise FlowError(f"the extracted node alone loads the tank below QL {ql:.3g}: no RC holds it")
+    return lc_new, 1 / g_rc
+
+
 # --- the steps -------------------------------------------------------------------------------
 
 def step_ft():
@@ -199,20 +221,22 @@ def step_lna(views):
         lc_nl = lna[f"XLC{k}"][2]
         print(f"  LC{k}/RC{k} [ip/lna.spice XLC{k} {lc_nl * 1e12:.0f}p; ip/lna_core.spice RC{k} {rc_nl:.0f} ohm, "
               f"node {cnode_nl} fF, f0 {f0_nl} GHz, QL {ql_nl}; RCmax {rcmax_nl:.0f} ohm]")
-        res = {}
-        for v in views:
-            node = models[(v, k)]
+        nodes = [("sized", SIZED[k])] + [(v, models[(v, k)]) for v in views]
+        for v, node in nodes:
             t = tank(f0 * 1e9, ql, node)
             fr, qlr = resonance(lc_nl, node)
-            res[v] = (t, fr, node["cout_ff"])
             print(f"    {v}: {tank_cmd(f0 * 1e9, ql, node)}")
             print(f"      LC{k} = {t.lc * 1e12:.0f} pH, RCmax {t.rcmax:.0f} ohm, rload_match {t.rload:.0f} ohm "
                   f"(load {node['rest_r_ohm']:.0f}); XLC{k} and RC{k} on this node: f0 {fr / 1e9:.2f} GHz, QL {qlr:.2f}")
-        if "extracted" in res:
-            (ts, fs, cs), (te, fe, ce) = res["schematic"], res["extracted"]
-            print(f"    extraction: node {ce - cs:+.1f} fF, f0 {(fe / fs - 1) * 100:+.1f} %; retuned "
-                  f"LC{k} = {lc_nl * te.lc / ts.lc * 1e12:.0f} pH, RC{k} = {rc_nl * te.rcmax / ts.rcmax:.0f} ohm "
-                  f"(the schematic's f0 and share of RCmax)")
+        if "extracted" in views:
+            ext = models[("extracted", k)]
+            f_ref, ql_ref = resonance(lc_nl, SIZED[k])
+            f_ext, ql_ext = resonance(lc_nl, ext)
+            lc_new, rc_new = retune(lc_nl, SIZED[k], ext)
+            print(f"    extracted against sized: node {ext['cout_ff'] - SIZED[k]['cout_ff']:+.1f} fF, f0 "
+                  f"{(f_ext / f_ref - 1) * 100:+.1f} % ({f_ref / 1e9:.2f} -> {f_ext / 1e9:.2f} GHz), QL "
+                  f"{ql_ref:.2f} -> {ql_ext:.2f}; retuned LC{k} = {lc_new * 1e12:.0f} pH, RC{k} = {rc_new:.0f} ohm "
+                  f"(the sized f0 and QL)")
 
 
 def step_mixer():

@@ -104,3 +104,27 @@ def test_coils_and_geometry_read_from_a_netlist():
 def test_the_decks_copies_agree_with_ip(monkeypatch):
     monkeypatch.chdir(ROOT)
     assert flow.check_decks() == []
+
+
+REF = {"cout_ff": 95.0, "rc_ohm": 131.0, "rest_r_ohm": 238.0, "rout_ohm": 1 / (1 / 131.0 + 1 / 238.0)}
+
+
+def test_retune_of_an_unchanged_node_keeps_coil_and_rc():
+    lc, rc = flow.retune(328e-12, REF, REF)
+    assert lc == pytest.approx(328e-12, rel=1e-12)
+    assert rc == pytest.approx(131.0, rel=1e-9)
+
+
+def test_retuned_tank_gives_back_f0_and_ql():
+    ext = {"cout_ff": 131.0, "rest_r_ohm": 248.0}
+    lc, rc = flow.retune(328e-12, REF, ext)
+    ext["rout_ohm"] = 1 / (1 / rc + 1 / ext["rest_r_ohm"])
+    f_ref, ql_ref = flow.resonance(328e-12, REF)
+    f_new, ql_new = flow.resonance(lc, ext)
+    assert f_new == pytest.approx(f_ref, rel=1e-12)
+    assert ql_new == pytest.approx(ql_ref, rel=1e-12)
+
+
+def test_retune_refuses_a_node_that_loads_below_the_ql():
+    with pytest.raises(FlowError, match="no RC holds it"):
+        flow.retune(328e-12, REF, {"cout_ff": 95.0, "rest_r_ohm": 60.0})
