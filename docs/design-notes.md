@@ -151,3 +151,61 @@ Run: `signoff run signoff/ikamix.toml` at commit a95d24c (182 CPU-min; the rx be
 90 CPU-min, each run 2.6 times slower with eight in parallel than alone). Cause: 20 ns of settling
 before every RF record. Fix: 10 ns, after the rx bench read 18.169 dB against 18.167 dB with 20 ns at
 tt (`build/dev/expc.toml`, benches rx10 and rx20, copies of benches/rx.sp); rxband and rx2t follow.
+
+## The flow on the extracted core
+
+Run: `make flow` (`python3 -m cdflow.flow`) at commit 34df7e0, corner tt only: each deck of
+flow/flow.toml through `signoff sim flow/flow.toml BENCH --corner tt --samples 0`, with
+`--schematic` for the schematic; the extracted core is build/gds/lna_core.gds from `make layout`
+(the layout at cccf0a5), C only. "Sized" is the schematic with its estimated wire loads, on which
+the tanks were sized (the same decks at commit eb2aa1a); the drawn core's schematic no longer
+carries those estimates.
+
+The decks (flow/). cas1 and cas2 instantiate lna_core with the coils as the deck's elements
+(values as ip/lna.spice; `make flow` warns where a copy drifts). Port 1 of cas1 is at the Q1 bases
+(Lb an ideal feed); port 1 of cas2 at lc1_c, so stage 2's gm is seen through XCK. Port 2 is the
+tank node with its coil replaced by an ideal feed: Rout || Cout there is everything on the node
+but the coil (the cascode's output, RC, the wiring, and stage 2's input or the output network), as
+the tanks were sized; a copy of RC on port 3 splits RC off, and the rest is the tank's load. The
+cell's ports cannot split the cascode's own Rout (8–10 kΩ quoted) from that load, so `cdflow tank`
+takes Rout as open (RCmax 2–3 % low). gmsw: the mixer cell at LO DC balance, port 2 at its supply
+pin (its IF loads are inside the cell: Y21/2 is each collector's current passed on by its load).
+
+| 26 GHz model | quoted (ip/lna_core.spice) | sized | schematic | extracted |
+|---|---|---|---|---|
+| stage 1 gm (mS) | 47.7 | 46.3 | 47.6 | 46.5 |
+| stage 1 Rin ‖ Cin (Ω, fF) | 123 ‖ 54.3 | 124 ‖ 63.5 | 121 ‖ 54.7 | 119 ‖ 75.5 |
+| stage-1 node R ‖ C, port 2 (Ω, fF) | C 93.5 | 84.4 ‖ 95.7 | 81.8 ‖ 73.3 | 85.6 ‖ 131.2 |
+| its load: the rest but RC1 (Ω) | 246 ‖ 8 k | 238 | 218 | 248 |
+| stage 2 gm from lc1_c (mS) | 25.3 at the Q3 bases | 21.1 | 22.9 | 20.7 |
+| stage-2 node R ‖ C, port 2 (Ω, fF) | C 94.9 | 105.6 ‖ 95.6 | 101.5 ‖ 81.5 | 111.3 ‖ 100.7 |
+| its load: the rest but RC2 (Ω) | 186 ‖ 9.6 k | 182 | 170 | 200 |
+
+Tanks, with the netlist's LC1 328 pH, RC1 131 Ω, LC2 410 pH, RC2 252 Ω (QCOIL 15):
+
+| | sized | schematic | extracted | retuned for the extracted node |
+|---|---|---|---|---|
+| stage 1: f0, QL | 28.41 GHz, 1.32 | 32.45 GHz, 1.13 | 24.26 GHz (−14.6 %), 1.54 | LC1 239 pH, RC1 82 Ω |
+| stage 1: `cdflow tank` at 28.7 GHz, QL 1.5 | LC 321 pH, RCmax 217 Ω | 419 pH, 284 Ω | 234 pH, 159 Ω | |
+| stage 2: f0, QL | 25.42 GHz, 1.46 | 27.53 GHz, 1.31 | 24.77 GHz (−2.6 %), 1.56 | LC2 389 pH, RC2 201 Ω |
+| stage 2: `cdflow tank` at 25.5 GHz, QL 1.5 | LC 408 pH, RCmax 245 Ω | 478 pH, 287 Ω | 387 pH, 232 Ω | |
+
+The retuned coil scales with the node's capacitance (the sized f0); the retuned RC makes up the
+sized QL (w0·C/QL less the load and the coil's loss). Both f0 moved by more than 2 %.
+
+**On the extracted core the stage-1 tank sat 14.6 % low in frequency (28.41 → 24.26 GHz) and the
+LNA's flatness rose from 0.32 to 1.55 dB.** Runs: the tanks above; the lna bench with the bias cell
+(`signoff sim` of a copy of benches/lna.sp under build/chk, not committed), tt: schematic gain
+13.95 dB, flatness 0.32 dB, image rejection 4.5 dB; extracted 13.69 dB, 1.55 dB, 2.3 dB.
+Cause: the wiring of the two stage-1 tank nets: summed over the extracted capacitors on each net
+(build/signoff/flow.sim.cas1/netlists/lna_core.spice), lc1_c carries 44 fF and b2 (behind XCK,
+−12 Ω) 37 fF, against the 15 and 10 fF estimated; lb_base 29 fF against 10 fF (stage-1 Cin 54.7 →
+75.5 fF). Fix (proposed here, not applied: ip/lna.spice belongs to the layout step): LC1 239 pH and
+LC2 389 pH; with RC1 and RC2 as drawn, the same lna run on a copy of ip/lna.spice with those coils
+reads gain 13.32 dB, flatness 0.53 dB, image rejection 5.8 dB, S11 ≤ −15.4 dB, NF ≤ 2.99 dB. RC1
+82 Ω and RC2 201 Ω would also give back the sized QL (a redrawn resistor), at the cost of gain.
+
+**Holding Q1 off to split the cascode's own Rout from stage 2's input gave a negative Rout.** Cause:
+the off HBTs still load lc1_c with junction capacitance behind their base resistance, which
+conducts more (0.17 mS) than the running cascode's output (about 0.13 mS). Fix: the split was
+dropped; the tank relations take the cascode's Rout as open (above).
