@@ -205,7 +205,9 @@ LC2 389 pH; with RC1 and RC2 as drawn, the same lna run on a copy of ip/lna.spic
 reads gain 13.32 dB, flatness 0.53 dB, image rejection 5.8 dB, S11 ≤ −15.4 dB, NF ≤ 2.99 dB. RC1
 82 Ω and RC2 201 Ω would also give back the sized QL (a redrawn resistor), at the cost of gain.
 
-**Holding Q1 off to split the cascode's own Rout from stage 2's input gave a negative Rout.** Cause:
-the off HBTs still load lc1_c with junction capacitance behind their base resistance, which
-conducts more (0.17 mS) than the running cascode's output (about 0.13 mS). Fix: the split was
-dropped; the tank relations take the cascode's Rout as open (above).
+**Holding Q1 off to split the cascode's own Rout from stage 2's input gave a negative Rout.** Run:
+cas1 with a second `sp` after Q1's base was pulled 0.6 V down (development copy, not committed),
+tt, sized schematic: Re(Y22) at lc1_c rose by 0.04 mS when the stage was off. Cause: the off HBTs
+still load lc1_c with junction capacitance behind their base resistance, which conducts more than
+the running cascode's output (about 0.13 mS quoted). Fix: the split was dropped; the tank relations
+take the cascode's Rout as open (above).
