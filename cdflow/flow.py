@@ -8,12 +8,12 @@
   4. the cascade budget of the plan of record (cdflow.budget).
 
 Each result is printed beside the netlist value it sets or checks, read from ip/ (the
-instances, and the comments that quote the development runs).  Tank node (cas1, cas2 port 2):
+instances, and a comment's quoted figure where one still stands).  Tank node (cas1, cas2 port 2):
 everything on the node but its coil, so Cout is the node's capacitance; RC's conductance is
 measured on a copy of RC, and the rest (the cascode's output with the next stage's input, or
 the output network) is the tank's load: the cell's ports cannot split the cascode's own Rout
-(8-10 kohm in the quoted runs, 2-4 % of the node's conductance) from it, so `cdflow tank` takes
-Rout as open and RCmax comes out 2-3 % below the quoted sizing.  On the extracted core each
+(8-10 kohm in the development runs, 2-4 % of the node's conductance) from it, so `cdflow tank` takes
+Rout as open and RCmax comes out 2-3 % below the first sizing.  On the extracted core each
 tank is retuned against the node it was sized on (SIZED): the coil and RC that give back that
 node's f0 and QL.
 """
@@ -36,6 +36,10 @@ CONFIG = "flow/flow.toml"
 # extracted node is retuned against these.
 SIZED = {1: {"cout_ff": 95.695, "rout_ohm": 84.44, "rc_ohm": 130.8, "rest_r_ohm": 238.24},
          2: {"cout_ff": 95.592, "rout_ohm": 105.63, "rc_ohm": 251.56, "rest_r_ohm": 182.08}}
+# Each tank's f0 and QL as sized (design notes, "LNA"): stage 1 above the band, to offset the
+# 1/f fall of both degenerated stages; stage 2 stagger-tuned below it; QL 1.5 a tank, within the
+# plan's "per-tank QL <= 2" (the plan of record, "Blocks and budgets").
+TANKS = {1: (28.7e9, 1.5), 2: (25.5e9, 1.5)}
 OPEN = 1e9  # ohm: Rout taken as open in the tank relations (see above)
 QCOIL = 15.0
 
@@ -51,11 +55,10 @@ def comments(path):
     return re.sub(r"\s*\n\*\s*", " ", text(path))
 
 
-def find(pattern, src, what, flags=re.S):
-    m = re.search(pattern, src, flags)
-    if not m:
-        raise FlowError(f"{what}: not found (pattern {pattern!r})")
-    return [float(g) for g in m.groups()]
+def quote(pattern, src, fmt):
+    """A netlist comment's figure, formatted, or a note that none stands there now."""
+    m = re.search(pattern, src, re.S)
+    return fmt.format(*m.groups()) if m else "no quoted figure"
 
 
 def spice_value(tok):
@@ -83,19 +86,35 @@ def rppd_geometry(src, name):
     return spice_value(m.group(1)), spice_value(m.group(2))
 
 
+# The coils (with their leads, XL*L) that each deck replaces by an ideal feed at a port.
+REPLACED = {"flow/cas1.sp": ("XLB", "XLC1"), "flow/cas2.sp": ("XLC1", "XLC2")}
+
+
 def check_decks():
-    """The decks copy coils and RC from ip/: say where a copy has drifted."""
+    """The decks copy coils and RC from ip/: say where a copy has drifted or is missing."""
     lna = coils(text("ip/lna.spice"))
     core = text("ip/lna_core.spice")
     notes = []
     for deck, rc in (("flow/cas1.sp", "XRC1"), ("flow/cas2.sp", "XRC2")):
-        src = text(deck)
-        for name, (_, _, l) in coils(src).items():
-            if name in lna and not math.isclose(lna[name][2], l, rel_tol=1e-6):
-                notes.append(f"{deck} {name} l={l:g}, ip/lna.spice {lna[name][2]:g}")
-        if rppd_geometry(src, rc + "c") != rppd_geometry(core, rc):
+        got = coils(text(deck))
+        for name, (a, b, l) in lna.items():
+            if name in REPLACED[deck] or (name.endswith("L") and name[:-1] in REPLACED[deck]):
+                continue
+            if name not in got:
+                notes.append(f"{deck} lacks {name} of ip/lna.spice")
+            elif got[name][:2] != (a, b) or not math.isclose(got[name][2], l, rel_tol=1e-6):
+                notes.append(f"{deck} {name} {got[name]} differs from ip/lna.spice {(a, b, l)}")
+        for name in got:
+            if name not in lna:
+                notes.append(f"{deck} {name} is not in ip/lna.spice")
+        if rppd_geometry(text(deck), rc + "c") != rppd_geometry(core, rc):
             notes.append(f"{deck} {rc}c differs from ip/lna_core.spice {rc}")
     return notes
+
+
+def tank_coil(lna, k):
+    """The stage-k tank coil with its lead inductor (ip/lna.spice XLCk + XLCkL)."""
+    return lna[f"XLC{k}"][2] + (lna[f"XLC{k}L"][2] if f"XLC{k}L" in lna else 0.0)
 
 
 # --- signoff sim -----------------------------------------------------------------------------
@@ -181,7 +200,6 @@ def step_ft():
     from .design import STAGES
     pts = ft.sweep("tt")
     pk = ft.peak(pts)
-    mixer = text("ip/mixer.spice")
     print(f"fT (npn13G2 Nx=1, VCE 1.2 V, tt): peak {pk.ft / 1e9:.0f} GHz at "
           f"{pk.jc_ma_um2:.1f} mA/um2 ({pk.ic * 1e3:.2f} mA a unit)")
     for st in STAGES:
@@ -189,8 +207,8 @@ def step_ft():
         jc = per / ft.EMITTER_UM2
         print(f"  {st.name:13s} {per:.3f} mA a unit = {jc:5.2f} mA/um2 ({jc / pk.jc_ma_um2:.2f} of peak), "
               f"fT {ft.ft_at(pts, per * 1e-3) / 1e9:.0f} GHz")
-    q = find(r"fT ~ (\d+) GHz", mixer, "ip/mixer.spice fT of the Gm")
-    print(f"  (ip/mixer.spice XQG1-5: fT ~ {q[0]:.0f} GHz at 0.2 mA a unit, its char bench at the Gm's VCE)")
+    print("  [ip/mixer.spice XQG1-5: " + quote(r"(fT ~ \d+ GHz)", comments("ip/mixer.spice"), "{}") +
+          " at 0.2 mA a unit, from its char bench at the Gm's own VCE]")
 
 
 def show_model(title, m):
@@ -200,32 +218,24 @@ def show_model(title, m):
 
 
 def step_lna(views):
-    core = text("ip/lna_core.spice")
     lna = coils(text("ip/lna.spice"))
     models = {(v, k): sim(f"cas{k}", v) for v in views for k in (1, 2)}
-    for k in (1, 2):
-        gm, rin, cin, rout, cout = find(
-            rf"stage {k}: \|Y21\| = ([\d.]+) mS, Rin ([\d.]+) ohm \|\| Cin ([\d.]+) fF, "
-            rf"Rout ([\d.]+) kohm \|\| Cout ([\d.]+) fF", core, f"ip/lna_core.spice stage {k} model")
-        ports = "port 1 Q1 bases, port 2 lc1_c" if k == 1 else "port 1 lc1_c (the stage-1 node, XCK), port 2 lc2_c"
-        print(f"stage {k} ({ports}) [ip/lna_core.spice: {gm} mS, {rin:.0f} || {cin} fF, {rout} k || {cout} fF]")
+    for k, ports in ((1, "port 1 the Q1 bases, port 2 lc1_c"),
+                     (2, "port 1 lc1_c (the stage-1 node, through XCK), port 2 lc2_c")):
+        print(f"stage {k} at 26 GHz ({ports}):")
         for v in views:
             show_model(f"  {v}", models[(v, k)])
     print("tanks (`cdflow tank` on the measured node: Cout = the node, Rout open, the rest is the load):")
     for k in (1, 2):
-        line = re.search(rf"^XRC{k}\s.*$", core, re.M).group(0)
-        rc_nl, cnode_nl = find(rf"RC{k} (\d+) ohm: node C ([\d.]+) fF", line, f"XRC{k} comment")
-        f0, ql = find(r"cdflow tank \(f0 ([\d.]+) GHz, QL ([\d.]+)", line, f"XRC{k} tank call")
-        f0_nl, ql_nl = find(r"-> f0 ([\d.]+) GHz.*?QL ([\d.]+)", line, f"XRC{k} f0, QL")
-        rcmax_nl, = find(r"RCmax ([\d.]+) ohm", line, f"XRC{k} RCmax")
-        lc_nl = lna[f"XLC{k}"][2]
-        print(f"  LC{k}/RC{k} [ip/lna.spice XLC{k} {lc_nl * 1e12:.0f}p; ip/lna_core.spice RC{k} {rc_nl:.0f} ohm, "
-              f"node {cnode_nl} fF, f0 {f0_nl} GHz, QL {ql_nl}; RCmax {rcmax_nl:.0f} ohm]")
-        nodes = [("sized", SIZED[k])] + [(v, models[(v, k)]) for v in views]
-        for v, node in nodes:
-            t = tank(f0 * 1e9, ql, node)
+        f0, ql = TANKS[k]
+        lc_nl = tank_coil(lna, k)
+        rc = models[(views[0], k)]["rc_ohm"]
+        print(f"  LC{k}, RC{k} [ip/lna.spice XLC{k} with its lead: {lc_nl * 1e12:.0f}p; ip/lna_core.spice "
+              f"XRC{k}: {rc:.1f} ohm at 26 GHz]; sized for f0 {f0 / 1e9:g} GHz, QL {ql:g}")
+        for v, node in [("sized", SIZED[k])] + [(v, models[(v, k)]) for v in views]:
+            t = tank(f0, ql, node)
             fr, qlr = resonance(lc_nl, node)
-            print(f"    {v}: {tank_cmd(f0 * 1e9, ql, node)}")
+            print(f"    {v}: {tank_cmd(f0, ql, node)}")
             print(f"      LC{k} = {t.lc * 1e12:.0f} pH, RCmax {t.rcmax:.0f} ohm, rload_match {t.rload:.0f} ohm "
                   f"(load {node['rest_r_ohm']:.0f}); XLC{k} and RC{k} on this node: f0 {fr / 1e9:.2f} GHz, QL {qlr:.2f}")
         if "extracted" in views:
@@ -235,24 +245,22 @@ def step_lna(views):
             lc_new, rc_new = retune(lc_nl, SIZED[k], ext)
             print(f"    extracted against sized: node {ext['cout_ff'] - SIZED[k]['cout_ff']:+.1f} fF, f0 "
                   f"{(f_ext / f_ref - 1) * 100:+.1f} % ({f_ref / 1e9:.2f} -> {f_ext / 1e9:.2f} GHz), QL "
-                  f"{ql_ref:.2f} -> {ql_ext:.2f}; retuned LC{k} = {lc_new * 1e12:.0f} pH, RC{k} = {rc_new:.0f} ohm "
+                  f"{ql_ref:.2f} -> {ql_ext:.2f}; retuned LC{k} = {lc_new * 1e12:.0f} pH with its lead "
+                  f"(XLC{k} {(lc_new - lc_nl + lna[f'XLC{k}'][2]) * 1e12:.0f}p), RC{k} = {rc_new:.0f} ohm "
                   f"(the sized f0 and QL)")
 
 
 def step_mixer():
     mixer = comments("ip/mixer.spice")
     m = sim("gmsw")
-    zr, zi = find(r"Zin = ([\d.]+) - j([\d.]+) ohm", mixer, "ip/mixer.spice Zin")
-    rin, cin = find(r"Rin ([\d.]+) ohm \|\| Cin ([\d.]+) fF seen at rf", mixer, "ip/mixer.spice Rin")
-    gm, = find(r"gm = ([\d.]+) mS per switch collector", mixer, "ip/mixer.spice gm")
-    w = 2 * math.pi * 26e9
-    y = complex(1 / m["rin_ohm"], w * m["cin_ff"] * 1e-15)
-    z = 1 / y
-    print(f"mixer Gm + switching pair (LO at DC balance; port 2 the supply pin): Rin {m['rin_ohm']:.1f} ohm "
-          f"|| Cin {m['cin_ff']:.1f} fF, Zin {z.real:.1f} {z.imag:+.1f}j ohm "
-          f"[ip/mixer.spice: {rin:.0f} || {cin:.0f} fF, {zr} - j{zi}]")
-    print(f"  gm per switch collector (|Y21| / 2) {m['gm_ms'] / 2:.1f} mS [ip/mixer.spice: {gm} mS]; "
-          f"Rout || Cout per collector and the IF load: not reachable at the cell's ports")
+    z = 1 / complex(1 / m["rin_ohm"], 2 * math.pi * 26e9 * m["cin_ff"] * 1e-15)
+    print("mixer Gm + switching pair at 26 GHz (LO at DC balance; port 2 the supply pin):")
+    print(f"  Rin {m['rin_ohm']:.1f} ohm || Cin {m['cin_ff']:.1f} fF, Zin {z.real:.1f} {z.imag:+.1f}j ohm "
+          "[ip/mixer.spice: " + quote(r"Zin = ([\d.]+ - j[\d.]+) ohm \(Rin ([\d.]+) ohm \|\| Cin ([\d.]+) fF",
+                                      mixer, "Zin {0}, Rin {1} || Cin {2} fF") + "]")
+    print(f"  gm per switch collector, |Y21| / 2: {m['gm_ms'] / 2:.1f} mS [ip/mixer.spice: " +
+          quote(r"gm = ([\d.]+) mS per switch collector", mixer, "{} mS") +
+          "]; a collector's Rout || Cout, and so the IF load, cannot be reached at the cell's ports")
 
 
 def step_budget():

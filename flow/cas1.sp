@@ -1,14 +1,15 @@
 cas1: composite device of LNA stage 1 (Q1 with Le1, Q2 cascode), S-parameters 20-32 GHz
 * The composite-device flow (the plan of record, "Blocks and budgets" and "LNA core
 * layout"): the single-frequency model of the stage-1 degenerated cascode, read by
-* `python3 -m cdflow.post.composite` at 26 GHz.  The deck instantiates lna_core; its coils are
-* the deck's elements, as in ip/lna.spice, except the two that the ports replace.
+* `python3 -m cdflow.post.composite` at 26 GHz.  The deck instantiates lna_core; its coils, each
+* with its lead inductor, are the deck's elements, copied from ip/lna.spice (cdflow.flow checks
+* the copies), except the two that the ports replace.
 * Port 1 at lb_base (the Q1 bases): Lb is replaced by an ideal DC feed, so the port sees the
 *   device input (with the lb_base wire load of the schematic, or what extraction gives there).
 * Port 2 at lc1_c (the Q2 collector): LC1 is replaced by an ideal DC feed from vcc, so Y22 is
 *   everything on the stage-1 tank node but its coil: Q2's output, RC1, the wire, and stage 2's
 *   input through XCK.  That is the node LC1 resonates and RC1 loads, as the tank was sized
-*   (ip/lna_core.spice, XRC1: node C = Cout + wire + stage 2 via XCK).
+*   (node C = Q2's Cout + wiring + stage 2 through XCK).
 * Port 3 holds a copy of XRC1 (its geometry as in ip/lna_core.spice; cdflow.flow checks that):
 *   its S33 gives RC1 at f0, which splits the node's conductance into RC1 and the rest (Q2's
 *   output and stage 2's input, which the cell's ports cannot separate).
@@ -19,11 +20,14 @@ Iib1 vcc ib1 200u
 Iib2 vcc ib2 200u
 Xcore rfin rfout vcc 0 ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c lna_core
 Rsrc rfin 0 50
-Lfb lb_in lb_base 1m                    ; ideal DC feed in place of Lb (RB1's base current)
-XLE1 le1_e le1_g coil l=140p f0=26e9    ; Le1 as ip/lna.spice
-Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1
-XLE2 le2_e le2_g coil l=360p f0=26e9    ; Le2 as ip/lna.spice
-XLC2 lc2_c vcc coil l=410p f0=26e9      ; LC2 as ip/lna.spice
+Lfb lb_in lb_base 1m                    ; ideal DC feed in place of Lb and its lead (RB1's base current)
+XLE1 le1_e nle1 coil l=118p f0=26e9     ; Le1 and its lead, as ip/lna.spice
+XLE1L nle1 le1_g coil l=22p f0=26e9
+Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1 and its lead
+XLE2 le2_e nle2 coil l=336p f0=26e9     ; Le2 and its lead, as ip/lna.spice
+XLE2L nle2 le2_g coil l=24p f0=26e9
+XLC2 lc2_c nlc2 coil l=380p f0=26e9     ; LC2 and its lead, as ip/lna.spice
+XLC2L nlc2 vcc coil l=30p f0=26e9
 Rl rfout 0 50                           ; the mixer's 50 ohm input
 * 50 ohm ports behind ideal DC blocks
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50

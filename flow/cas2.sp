@@ -1,15 +1,16 @@
 cas2: composite device of LNA stage 2 (Q3 with Le2, Q4 cascode), S-parameters 20-32 GHz
 * The composite-device flow (the plan of record, "Blocks and budgets" and "LNA core layout"):
 * the single-frequency model of the stage-2 degenerated cascode, read by
-* `python3 -m cdflow.post.composite` at 26 GHz.  The deck instantiates lna_core; its coils are
-* the deck's elements, as in ip/lna.spice, except the two that the ports replace.
+* `python3 -m cdflow.post.composite` at 26 GHz.  The deck instantiates lna_core; its coils, each
+* with its lead inductor, are the deck's elements, copied from ip/lna.spice (cdflow.flow checks
+* the copies), except the two that the ports replace.
 * Port 1 at lc1_c: LC1 is replaced by an ideal DC feed, and the port drives stage 2 through XCK
 *   as the stage-1 tank does (Y11 is therefore the whole stage-1 node, as cas1's Y22; Y21 is
 *   stage 2's transconductance seen from lc1_c, through XCK's -12 ohm).
 * Port 2 at lc2_c (the Q4 collector): LC2 is replaced by an ideal DC feed from vcc, so Y22 is
 *   everything on the stage-2 tank node but its coil: Q4's output, RC2, the wire, and the output
 *   network (XCOUT into rfout, XRSH and the mixer's 50 ohm).  That is the node LC2 resonates, as
-*   the tank was sized (ip/lna_core.spice, XRC2: node C = Cout + wire + output).
+*   the tank was sized (node C = Q4's Cout + wiring + the output network).
 * Port 3 holds a copy of XRC2 (its geometry as in ip/lna_core.spice; cdflow.flow checks that):
 *   its S33 gives RC2 at f0, which splits the node's conductance into RC2 and the rest.
 * Stage 1 runs as in the LNA (Lb from a 50 ohm source, Le1); the references are ideal 200 uA
@@ -19,11 +20,14 @@ Iib1 vcc ib1 200u
 Iib2 vcc ib2 200u
 Xcore rfin rfout vcc 0 ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c lna_core
 Rsrc rfin 0 50                          ; the 50 ohm source at the LNA input
-XLB lb_in lb_base coil l=370p f0=26e9   ; Lb as ip/lna.spice
-XLE1 le1_e le1_g coil l=140p f0=26e9    ; Le1 as ip/lna.spice
-Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1
-XLE2 le2_e le2_g coil l=360p f0=26e9    ; Le2 as ip/lna.spice
-Lf2 vcc lc2_c 1m                        ; ideal DC feed in place of LC2
+XLB lb_in nlb coil l=338p f0=26e9       ; Lb and its lead, as ip/lna.spice
+XLBL nlb lb_base coil l=32p f0=26e9
+XLE1 le1_e nle1 coil l=118p f0=26e9     ; Le1 and its lead, as ip/lna.spice
+XLE1L nle1 le1_g coil l=22p f0=26e9
+Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1 and its lead
+XLE2 le2_e nle2 coil l=336p f0=26e9     ; Le2 and its lead, as ip/lna.spice
+XLE2L nle2 le2_g coil l=24p f0=26e9
+Lf2 vcc lc2_c 1m                        ; ideal DC feed in place of LC2 and its lead
 Rl rfout 0 50                           ; the mixer's 50 ohm input
 * 50 ohm ports behind ideal DC blocks
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50

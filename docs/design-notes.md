@@ -154,56 +154,63 @@ tt (`build/dev/expc.toml`, benches rx10 and rx20, copies of benches/rx.sp); rxba
 
 ## The flow on the extracted core
 
-Run: `make flow` (`python3 -m cdflow.flow`) at commit 34df7e0, corner tt only: each deck of
-flow/flow.toml through `signoff sim flow/flow.toml BENCH --corner tt --samples 0`, with
-`--schematic` for the schematic; the extracted core is build/gds/lna_core.gds from `make layout`
-(the layout at cccf0a5), C only. "Sized" is the schematic with its estimated wire loads, on which
-the tanks were sized (the same decks at commit eb2aa1a); the drawn core's schematic no longer
-carries those estimates.
+Run: `make flow` (`python3 -m cdflow.flow`), corner tt only: each deck of flow/flow.toml through
+`signoff sim flow/flow.toml BENCH --corner tt --samples 0`, with `--schematic` for the schematic;
+the extracted core is build/gds/lna_core.gds from `make layout` (layout/lna_core.py as of commit
+ff06254, with the coils' lead inductors of ip/lna.spice), C only. "Sized" is the schematic with
+its estimated wire loads, on which the tanks were sized (the same decks at commit eb2aa1a); the
+drawn core's schematic no longer carries those estimates. "Quoted" is what ip/lna_core.spice
+quoted from development runs until commit ff06254 removed it.
 
-The decks (flow/). cas1 and cas2 instantiate lna_core with the coils as the deck's elements
-(values as ip/lna.spice; `make flow` warns where a copy drifts). Port 1 of cas1 is at the Q1 bases
-(Lb an ideal feed); port 1 of cas2 at lc1_c, so stage 2's gm is seen through XCK. Port 2 is the
-tank node with its coil replaced by an ideal feed: Rout || Cout there is everything on the node
-but the coil (the cascode's output, RC, the wiring, and stage 2's input or the output network), as
-the tanks were sized; a copy of RC on port 3 splits RC off, and the rest is the tank's load. The
-cell's ports cannot split the cascode's own Rout (8–10 kΩ quoted) from that load, so `cdflow tank`
-takes Rout as open (RCmax 2–3 % low). gmsw: the mixer cell at LO DC balance, port 2 at its supply
-pin (its IF loads are inside the cell: Y21/2 is each collector's current passed on by its load).
+The decks (flow/). cas1 and cas2 instantiate lna_core with the coils and their leads as the deck's
+elements (copies of ip/lna.spice; `make flow` warns where a copy drifts). Port 1 of cas1 is at the
+Q1 bases (Lb an ideal feed); port 1 of cas2 at lc1_c, so stage 2's gm is seen through XCK. Port 2
+is the tank node with its coil replaced by an ideal feed: Rout ‖ Cout there is everything on the
+node but the coil (the cascode's output, RC, the wiring, and stage 2's input or the output
+network), as the tanks were sized; a copy of RC on port 3 splits RC off, and the rest is the
+tank's load. The cell's ports cannot split the cascode's own Rout (8–10 kΩ quoted) from that load,
+so `cdflow tank` takes Rout as open (RCmax 2–3 % low). gmsw: the mixer cell at LO DC balance,
+port 2 at its supply pin (its IF loads are inside the cell: Y21/2 is each collector's current,
+passed on by its load).
 
-| 26 GHz model | quoted (ip/lna_core.spice) | sized | schematic | extracted |
+| 26 GHz model | quoted | sized | schematic | extracted |
 |---|---|---|---|---|
-| stage 1 gm (mS) | 47.7 | 46.3 | 47.6 | 46.5 |
-| stage 1 Rin ‖ Cin (Ω, fF) | 123 ‖ 54.3 | 124 ‖ 63.5 | 121 ‖ 54.7 | 119 ‖ 75.5 |
-| stage-1 node R ‖ C, port 2 (Ω, fF) | C 93.5 | 84.4 ‖ 95.7 | 81.8 ‖ 73.3 | 85.6 ‖ 131.2 |
-| its load: the rest but RC1 (Ω) | 246 ‖ 8 k | 238 | 218 | 248 |
+| stage 1 gm (mS) | 47.7 | 46.3 | 46.9 | 45.8 |
+| stage 1 Rin ‖ Cin (Ω, fF) | 123 ‖ 54.3 | 124 ‖ 63.5 | 123 ‖ 53.9 | 122 ‖ 68.5 |
+| stage-1 node R ‖ C at port 2 (Ω, fF) | C 93.5 | 84.4 ‖ 95.7 | 81.8 ‖ 73.3 | 85.0 ‖ 118.7 |
+| its load, the node less RC1 (Ω) | 246 ‖ 8 k | 238 | 218 | 243 |
 | stage 2 gm from lc1_c (mS) | 25.3 at the Q3 bases | 21.1 | 22.9 | 20.7 |
-| stage-2 node R ‖ C, port 2 (Ω, fF) | C 94.9 | 105.6 ‖ 95.6 | 101.5 ‖ 81.5 | 111.3 ‖ 100.7 |
-| its load: the rest but RC2 (Ω) | 186 ‖ 9.6 k | 182 | 170 | 200 |
+| stage-2 node R ‖ C at port 2 (Ω, fF) | C 94.9 | 105.6 ‖ 95.6 | 101.5 ‖ 81.5 | 111.3 ‖ 92.8 |
+| its load, the node less RC2 (Ω) | 186 ‖ 9.6 k | 182 | 170 | 200 |
 
-Tanks, with the netlist's LC1 328 pH, RC1 131 Ω, LC2 410 pH, RC2 252 Ω (QCOIL 15):
+The sized column ran before the core's CE1 went from 4 to 6 pF (stage 1's gm and Rin moved by
+about 1 %). Tanks, with the netlist's coils (XLC1 with its lead 328 pH, XLC2 410 pH) and RC1
+130.8 Ω, RC2 251.6 Ω (the copies at 26 GHz), coil Q 15:
 
 | | sized | schematic | extracted | retuned for the extracted node |
 |---|---|---|---|---|
-| stage 1: f0, QL | 28.41 GHz, 1.32 | 32.45 GHz, 1.13 | 24.26 GHz (−14.6 %), 1.54 | LC1 239 pH, RC1 82 Ω |
-| stage 1: `cdflow tank` at 28.7 GHz, QL 1.5 | LC 321 pH, RCmax 217 Ω | 419 pH, 284 Ω | 234 pH, 159 Ω | |
-| stage 2: f0, QL | 25.42 GHz, 1.46 | 27.53 GHz, 1.31 | 24.77 GHz (−2.6 %), 1.56 | LC2 389 pH, RC2 201 Ω |
-| stage 2: `cdflow tank` at 25.5 GHz, QL 1.5 | LC 408 pH, RCmax 245 Ω | 478 pH, 287 Ω | 387 pH, 232 Ω | |
+| stage 1: f0, QL | 28.41 GHz, 1.32 | 32.45 GHz, 1.13 | 25.51 GHz (−10.2 %), 1.46 | LC1 265 pH with its lead (XLC1 211p), RC1 95 Ω |
+| stage 1: `cdflow tank` at 28.7 GHz, QL 1.5 | LC 321 pH, RCmax 217 Ω | 419 pH, 284 Ω | 259 pH, 175 Ω | |
+| stage 2: f0, QL | 25.42 GHz, 1.46 | 27.53 GHz, 1.31 | 25.81 GHz (+1.5 %), 1.51 | LC2 422 pH with its lead (XLC2 392p), RC2 239 Ω |
+| stage 2: `cdflow tank` at 25.5 GHz, QL 1.5 | LC 408 pH, RCmax 245 Ω | 478 pH, 287 Ω | 420 pH, 252 Ω | |
 
 The retuned coil scales with the node's capacitance (the sized f0); the retuned RC makes up the
-sized QL (w0·C/QL less the load and the coil's loss). Both f0 moved by more than 2 %.
+sized QL (w0·C/QL less the load and the coil's loss). Stage 1's f0 moved by more than 2 %, stage
+2's did not.
 
-**On the extracted core the stage-1 tank sat 14.6 % low in frequency (28.41 → 24.26 GHz) and the
-LNA's flatness rose from 0.32 to 1.55 dB.** Runs: the tanks above; the lna bench with the bias cell
-(`signoff sim` of a copy of benches/lna.sp under build/chk, not committed), tt: schematic gain
-13.95 dB, flatness 0.32 dB, image rejection 4.5 dB; extracted 13.69 dB, 1.55 dB, 2.3 dB.
-Cause: the wiring of the two stage-1 tank nets: summed over the extracted capacitors on each net
-(build/signoff/flow.sim.cas1/netlists/lna_core.spice), lc1_c carries 44 fF and b2 (behind XCK,
-−12 Ω) 37 fF, against the 15 and 10 fF estimated; lb_base 29 fF against 10 fF (stage-1 Cin 54.7 →
-75.5 fF). Fix (proposed here, not applied: ip/lna.spice belongs to the layout step): LC1 239 pH and
-LC2 389 pH; with RC1 and RC2 as drawn, the same lna run on a copy of ip/lna.spice with those coils
-reads gain 13.32 dB, flatness 0.53 dB, image rejection 5.8 dB, S11 ≤ −15.4 dB, NF ≤ 2.99 dB. RC1
-82 Ω and RC2 201 Ω would also give back the sized QL (a redrawn resistor), at the cost of gain.
+**On the extracted core the stage-1 tank sat 10.2 % low in frequency (28.41 → 25.51 GHz) and the
+LNA's flatness rose from 0.34 to 1.05 dB.** Runs: the tanks above; the lna bench with the bias cell
+(`signoff sim` of a copy of benches/lna.sp under build/, not committed), tt: schematic gain
+13.88 dB, flatness 0.34 dB, image rejection 4.6 dB; extracted 14.00 dB, 1.05 dB, 3.6 dB.
+Cause: the wiring of the stage-1 tank: summed over the extracted capacitors on each net
+(build/signoff/flow.sim.cas1/netlists/lna_core.spice), lc1_c carries 32 fF and b2 (behind XCK,
+−12 Ω) 35 fF, against the 15 and 10 fF estimated; lb_base 22 fF against 10 fF (stage-1 Cin 53.9 →
+68.5 fF). Fix (proposed here, not applied: ip/lna.spice belongs to the layout step): XLC1 211 pH
+(265 pH with its lead); with RC1 as drawn, the same lna run on a copy of ip/lna.spice with that
+coil reads gain 13.55 dB, flatness 0.46 dB, image rejection 5.3 dB, S11 ≤ −14.9 dB, NF ≤ 2.96 dB;
+adding XLC2 392 pH gave 0.51 dB of flatness, so LC2 stays. RC1 95 Ω would also give back the
+sized QL (a redrawn resistor), at the cost of gain. An earlier cut of the layout (commit cccf0a5,
+no lead inductors) had put 44 fF on lc1_c and 37 fF on b2: f0 −14.6 %.
 
 **Holding Q1 off to split the cascode's own Rout from stage 2's input gave a negative Rout.** Run:
 cas1 with a second `sp` after Q1's base was pulled 0.6 V down (development copy, not committed),
