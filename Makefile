@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest results clean layout layout-png
+.PHONY: deps signoff test pytest flow results clean layout layout-png
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -45,6 +45,12 @@ layout:
 # Its picture for the docs (docs/lna_core_layout.png, committed)
 layout-png: layout
 	klayout -zz -r layout/plot.py
+
+# The composite-device flow at tt: fT, the composite models from the decks of flow/flow.toml
+# (signoff sim, on the schematic and on the extracted core), the tuned loads and the cascade
+# budget, each beside the netlist value it sets (cdflow/flow.py)
+flow: deps layout
+	$(PYTHON) -m cdflow.flow
 
 clean:
 	rm -rf build
