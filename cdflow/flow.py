@@ -34,8 +34,11 @@ CONFIG = "flow/flow.toml"
 # each tank node, 10 fF on the others), which the drawn core's schematic no longer carries
 # (`signoff sim flow/flow.toml cas1|cas2 --corner tt --samples 0` at commit eb2aa1a).  The
 # extracted node is retuned against these.
-SIZED = {1: {"cout_ff": 95.695, "rout_ohm": 84.44, "rc_ohm": 130.8, "rest_r_ohm": 238.24},
-         2: {"cout_ff": 95.592, "rout_ohm": 105.63, "rc_ohm": 251.56, "rest_r_ohm": 182.08}}
+# lc_h is each tank's coil with its lead as sized (LC1 328 pH, LC2 410 pH): the extraction's f0
+# shift is taken with these coils, so that it reads the same after a retune is applied.
+SIZED = {1: {"cout_ff": 95.695, "rout_ohm": 84.44, "rc_ohm": 130.8, "rest_r_ohm": 238.24, "lc_h": 328e-12},
+         2: {"cout_ff": 95.592, "rout_ohm": 105.63, "rc_ohm": 251.56, "rest_r_ohm": 182.08, "lc_h": 410e-12}}
+RETUNE_PCT = 2.0  # a tank whose f0 extraction moves by more than this is retuned (the issue's rule)
 # Each tank's f0 and QL as sized (design notes, "LNA"): stage 1 above the band, to offset the
 # 1/f fall of both degenerated stages; stage 2 stagger-tuned below it; QL 1.5 a tank, within the
 # plan's "per-tank QL <= 2" (the plan of record, "Blocks and budgets").
@@ -240,14 +243,21 @@ def step_lna(views):
                   f"(load {node['rest_r_ohm']:.0f}); XLC{k} and RC{k} on this node: f0 {fr / 1e9:.2f} GHz, QL {qlr:.2f}")
         if "extracted" in views:
             ext = models[("extracted", k)]
-            f_ref, ql_ref = resonance(lc_nl, SIZED[k])
-            f_ext, ql_ext = resonance(lc_nl, ext)
-            lc_new, rc_new = retune(lc_nl, SIZED[k], ext)
-            print(f"    extracted against sized: node {ext['cout_ff'] - SIZED[k]['cout_ff']:+.1f} fF, f0 "
-                  f"{(f_ext / f_ref - 1) * 100:+.1f} % ({f_ref / 1e9:.2f} -> {f_ext / 1e9:.2f} GHz), QL "
-                  f"{ql_ref:.2f} -> {ql_ext:.2f}; retuned LC{k} = {lc_new * 1e12:.0f} pH with its lead "
-                  f"(XLC{k} {(lc_new - lc_nl + lna[f'XLC{k}'][2]) * 1e12:.0f}p), RC{k} = {rc_new:.0f} ohm "
-                  f"(the sized f0 and QL)")
+            lc_sz = SIZED[k]["lc_h"]
+            f_ref, ql_ref = resonance(lc_sz, SIZED[k])
+            f_ext, ql_ext = resonance(lc_sz, ext)
+            lc_new, rc_new = retune(lc_sz, SIZED[k], ext)
+            f_now, ql_now = resonance(lc_nl, ext)
+            shift = (f_ext / f_ref - 1) * 100
+            print(f"    extracted against sized, with the sized coil ({lc_sz * 1e12:.0f} pH with its lead): node "
+                  f"{ext['cout_ff'] - SIZED[k]['cout_ff']:+.1f} fF, f0 {shift:+.1f} % ({f_ref / 1e9:.2f} -> "
+                  f"{f_ext / 1e9:.2f} GHz), QL {ql_ref:.2f} -> {ql_ext:.2f}; retuned LC{k} = {lc_new * 1e12:.0f} pH "
+                  f"with its lead (XLC{k} {(lc_new - lc_nl + lna[f'XLC{k}'][2]) * 1e12:.0f}p), RC{k} = "
+                  f"{rc_new:.0f} ohm (the sized f0 and QL)")
+            verdict = ("retune due" if abs(shift) > RETUNE_PCT else "within the retune threshold")
+            print(f"    netlist on the extracted node: XLC{k} with its lead {lc_nl * 1e12:.0f} pH gives f0 "
+                  f"{f_now / 1e9:.2f} GHz ({(f_now / f_ref - 1) * 100:+.1f} % from sized), QL {ql_now:.2f} "
+                  f"[{verdict}: f0 moved {shift:+.1f} % against {RETUNE_PCT:g} %]")
 
 
 def step_mixer():

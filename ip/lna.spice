@@ -9,7 +9,7 @@ XLB lb_in nlb coil l=338p f0=26e9       ; Lb 370 pH with its lead: with Le1 and 
 XLBL nlb lb_base coil l=32p f0=26e9     ; lead 53 um: XCIN plate to the lb_in pin 22 um, lb_base pin along the base bus to mid-row 31 um
 XLE1 le1_e nle1 coil l=118p f0=26e9     ; Le1 140 pH with its lead: Re(Zin) = wT*(Le1 + lead) near 50 ohm
 XLE1L nle1 le1_g coil l=22p f0=26e9     ; lead 37 um: emitters to the le1_e pin 22 um (along the row and down), le1_g pin to CE1 and CE1's own plates 15 um
-XLC1 lc1_c nlc1 coil l=274p f0=26e9     ; LC1 328 pH with its lead: stage-1 tank
+XLC1 lc1_c nlc1 coil l=211p f0=26e9     ; LC1 265 pH with its lead: stage-1 tank at 28.4 GHz on the extracted node (make flow: cdflow tank on the cas1 deck)
 XLC1L nlc1 vcc coil l=54p f0=26e9       ; lead 90 um: Q2 collector east on TopMetal2 over CE1 and down to the lc1_c pin
 XLE2 le2_e nle2 coil l=336p f0=26e9     ; Le2 360 pH with its lead: sets stage-2 gain and the input that stage 1 sees
 XLE2L nle2 le2_g coil l=24p f0=26e9     ; lead 40 um: emitters to the le2_e pin 25 um, le2_g pin to CE2 and its plates 15 um

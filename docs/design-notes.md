@@ -251,3 +251,18 @@ tt, sized schematic: Re(Y22) at lc1_c rose by 0.04 mS when the stage was off. Ca
 still load lc1_c with junction capacitance behind their base resistance, which conducts more than
 the running cascode's output (about 0.13 mS quoted). Fix: the split was dropped; the tank relations
 take the cascode's Rout as open (above).
+
+**Stage-1 tank retuned on the extracted core (LC1 with its lead 328 → 265 pH, XLC1 274p → 211p).**
+Run: `make flow` (tt). Extraction added 23 fF to the stage-1 tank node (118.7 fF against 95.7 fF
+sized), which moved its f0 by −10.2 % (28.41 → 25.51 GHz with the sized coil), over the 2 % at
+which a tank is retuned; stage 2 moved +1.5 % and keeps LC2. With XLC1 211p the node is back at
+28.38 GHz. RC1 stays at 131 Ω rather than the 95 Ω that would also give back the sized QL: QL
+rises from 1.32 to 1.61, inside the plan's QL ≤ 2 a tank (review R9), and 95 Ω would cost stage-1
+gain where lna_gain has the least margin. The lna bench on the extracted core, `signoff sim
+signoff/ikamix.toml lna --corner C --samples 0` with XLC1 211p (before → after, at 274p and
+211p): tt gain 14.00 → 13.55 dB, flatness 1.05 → 0.46 dB, image rejection 3.6 → 5.3 dB, NF max
+2.91 → 2.96 dB, S11 max −15.2 → −14.9 dB; slow_hot gain 12.22 → 12.12 dB (lna_gain ≥ 12), NF max
+4.22 → 4.29 dB, image rejection 2.1 → 4.1 dB; slow_cold gain 13.62 dB, fast_cold S11 max
+−10.05 dB; rx at slow_hot 14.27 dB. `make flow` reported the shift against the current netlist
+coil rather than the sized one; it now takes the sized coil (cdflow/flow.py, SIZED lc_h), so the
+shift reads the same after the retune and the netlist's own f0 on the extracted node is printed.
