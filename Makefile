@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ikamix.toml
 
-.PHONY: deps signoff test pytest results clean
+.PHONY: deps signoff test pytest results clean crossed
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -21,6 +21,11 @@ test: deps pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The crossed corners (supply and temperature ends crossed with fast, slow and split process),
+# outside CI and `make test`: each bench once a case, one line a case (crossed/run.sh; about 15 min).
+crossed:
+	sh crossed/run.sh $(BENCHES)
 
 clean:
 	rm -rf build
