@@ -19,6 +19,8 @@ figs() {
     rx) echo "cg_db ic_lna1_ma ic_lna2_ma ic_mix_ma ic_buf_ma i_q_ma" ;;
   esac
 }
+# rows held at named corners only (not at these crossings): power at typical, nf_method at tt
+ONLY_AT='power|nf_method'
 mkdir -p build/crossed
 bad=0
 for b in $BENCHES; do
@@ -36,7 +38,10 @@ for b in $BENCHES; do
       v=$(echo "$line" | tr ',' '\n' | sed -n "s/^.*[ :]$f=\([^ ]*\).*$/\1/p" | head -n 1)
       shown="$shown $f=${v:-?}"
     done
-    missed=$(sed -n 's/^row \([^,]*\), missed.*/\1/p' $log | tr '\n' ' ')
+    # --corner puts every row at this crossing, also those that the configuration holds at fewer
+    # corners (power: at typical only, by the specification): their misses are printed apart
+    missed=$(sed -n 's/^row \([^,]*\), missed.*/\1/p' $log | grep -v -x -E "$ONLY_AT" | tr '\n' ' ')
+    apart=$(sed -n 's/^row \([^,]*\), missed.*/\1/p' $log | grep -x -E "$ONLY_AT" | tr '\n' ' ')
     nmet=$(grep -c '^row .*, met' $log)
     if [ -n "$missed" ]; then
       verdict="MISSED: $missed"; bad=1
@@ -45,6 +50,7 @@ for b in $BENCHES; do
     else
       verdict="no row judged"; bad=1
     fi
+    [ -n "$apart" ] && verdict="$verdict; over, where not required: $apart"
     printf '%-20s %-8s%s  %s\n' $c $b "$shown" "$verdict"
   done
 done
