@@ -151,3 +151,112 @@ Run: `signoff run signoff/ikamix.toml` at commit a95d24c (182 CPU-min; the rx be
 90 CPU-min, each run 2.6 times slower with eight in parallel than alone). Cause: 20 ns of settling
 before every RF record. Fix: 10 ns, after the rx bench read 18.169 dB against 18.167 dB with 20 ns at
 tt (`build/dev/expc.toml`, benches rx10 and rx20, copies of benches/rx.sp); rxband and rx2t follow.
+
+## Crossed corners
+
+The locked corners pair slow devices with the low supply and fast devices with the high supply.
+The specification's ranges (1.8 V ± 5 %, 0 to 70 °C) also allow the crossings, which no locked
+corner runs: fast process at 1.71 V and 70 °C, slow process at 1.89 V and 0 °C, and the passives
+(res and cap) at one end of the kit's spread with the HBT at the other, each at both supply ends and
+both temperatures. They run outside CI, on the schematic of the LNA core with its estimated wire
+loads (the drawn core comes in the same step, and these cases are to run again on it).
+
+Command: `make crossed` (crossed/run.sh: for each case and bench, `signoff sim crossed/crossed.toml
+BENCH --corner CASE --samples 0 --at temp=T`, one run at a time; about 17 min), at commit c2f3bd1.
+crossed/crossed.toml includes the project's configuration whole, and through it the locked
+limits, unaltered: the same cells, benches and rows (locked and own), judged at its own corners;
+it adds corners only, so no row is repeated. `--corner` puts every row at the case, also the
+power row, which the specification sets at typical only: power is printed, not required, there.
+Startup runs at the case's temperature (`--at temp=T`), not at both ends as its rows ask.
+
+| case | MOS | res, cap | HBT | VCC | temp |
+|---|---|---|---|---|---|
+| fast_1v71_70c | ff | bcs | bcs | 1.71 V | 70 °C |
+| slow_1v89_0c | ss | wcs | wcs | 1.89 V | 0 °C |
+| rcbcs_hwcs_{1v71,1v89}_{0c,70c} | ss | bcs | wcs | 1.71, 1.89 V | 0, 70 °C |
+| rcwcs_hbcs_{1v71,1v89}_{0c,70c} | ff | wcs | bcs | 1.71, 1.89 V | 0, 70 °C |
+
+The MOS process follows the HBT in the split cases: the MOS devices are the bias cell's mirrors,
+start-up and enable and the mixer's VBLO source, whose currents HBTs and resistors set, so each
+split case crosses the passives alone against a locked corner, and a miss names its cause.
+Rows judged: lna 7 (the four locked LNA rows, lna_ic1, lna_ic2, lna_gain), startup 6 (startup,
+four block currents, ramp_startup), dc 8 (vce, vce_hot, four block currents, shut-down current,
+power), rx 6 (conversion_gain, four block currents, rx_supply_current).
+
+Bench lna:
+
+| case | S11 max dB | NF max dB | flatness dB | μ min | gain dB | IC1 mA | IC2 mA | rows |
+|---|---|---|---|---|---|---|---|---|
+| fast_1v71_70c | -13.5 | 2.84 | 0.49 | 1.244 | 13.64 | 4.37 | 5.41 | met (7 rows) |
+| slow_1v89_0c | -21.2 | 3.05 | 0.90 | 1.201 | 14.02 | 3.64 | 4.57 | met (7 rows) |
+| rcbcs_hwcs_1v71_0c | -18.3 | 3.07 | 0.78 | 1.245 | 13.02 | 4.35 | 5.37 | met (7 rows) |
+| rcbcs_hwcs_1v71_70c | -19.4 | 4.13 | 0.89 | 1.244 | 11.67 | 4.22 | 5.21 | **missed**: lna_gain |
+| rcbcs_hwcs_1v89_0c | -18.2 | 3.06 | 0.76 | 1.245 | 13.03 | 4.36 | 5.39 | met (7 rows) |
+| rcbcs_hwcs_1v89_70c | -19.6 | 4.12 | 0.87 | 1.244 | 11.69 | 4.23 | 5.22 | **missed**: lna_gain |
+| rcwcs_hbcs_1v71_0c | -11.8 | 2.07 | 0.49 | 1.201 | 15.73 | 3.71 | 4.68 | met (7 rows) |
+| rcwcs_hbcs_1v71_70c | -15.2 | 2.83 | 0.62 | 1.200 | 14.62 | 3.64 | 4.58 | met (7 rows) |
+| rcwcs_hbcs_1v89_0c | -11.8 | 2.07 | 0.48 | 1.201 | 15.73 | 3.72 | 4.69 | met (7 rows) |
+| rcwcs_hbcs_1v89_70c | -15.2 | 2.82 | 0.60 | 1.200 | 14.62 | 3.65 | 4.59 | met (7 rows) |
+
+Bench startup:
+
+| case | t_start µs | t_ramp µs | IC1 mA | IC2 mA | Gm mA | buffer mA | rows |
+|---|---|---|---|---|---|---|---|
+| fast_1v71_70c | 0.207 | 0.00 | 4.37 | 5.41 | 5.44 | 9.00 | met (6 rows) |
+| slow_1v89_0c | 0.389 | 0.00 | 3.64 | 4.57 | 4.58 | 7.36 | met (6 rows) |
+| rcbcs_hwcs_1v71_0c | 0.309 | 0.00 | 4.35 | 5.37 | 5.39 | 8.75 | met (6 rows) |
+| rcbcs_hwcs_1v71_70c | 0.243 | 0.00 | 4.22 | 5.21 | 5.22 | 8.36 | met (6 rows) |
+| rcbcs_hwcs_1v89_0c | 0.294 | 0.00 | 4.36 | 5.39 | 5.41 | 8.80 | met (6 rows) |
+| rcbcs_hwcs_1v89_70c | 0.229 | 0.00 | 4.23 | 5.22 | 5.23 | 8.40 | met (6 rows) |
+| rcwcs_hbcs_1v71_0c | 0.352 | 0.00 | 3.71 | 4.68 | 4.68 | 7.66 | met (6 rows) |
+| rcwcs_hbcs_1v71_70c | 0.269 | 0.00 | 3.64 | 4.58 | 4.59 | 7.50 | met (6 rows) |
+| rcwcs_hbcs_1v89_0c | 0.339 | 0.00 | 3.72 | 4.69 | 4.70 | 7.70 | met (6 rows) |
+| rcwcs_hbcs_1v89_70c | 0.257 | 0.00 | 3.65 | 4.59 | 4.60 | 7.54 | met (6 rows) |
+
+Bench dc:
+
+| case | VCE max V | IC1 mA | IC2 mA | Gm mA | buffer mA | shut-down nA | power mW | rows |
+|---|---|---|---|---|---|---|---|---|
+| fast_1v71_70c | 1.296 | 4.37 | 5.41 | 5.44 | 9.00 | 5.48 | 45.0 | met (8 rows) |
+| slow_1v89_0c | 1.395 | 3.64 | 4.57 | 4.58 | 7.36 | 0.49 | 41.3 | met (8 rows) |
+| rcbcs_hwcs_1v71_0c | 1.373 | 4.35 | 5.37 | 5.39 | 8.75 | 0.37 | 44.3 | met (8 rows) |
+| rcbcs_hwcs_1v71_70c | 1.293 | 4.22 | 5.21 | 5.22 | 8.36 | 1.37 | 42.8 | met (8 rows) |
+| rcbcs_hwcs_1v89_0c | 1.385 | 4.36 | 5.39 | 5.41 | 8.80 | 0.49 | 49.2 | met (8 rows) |
+| rcbcs_hwcs_1v89_70c | 1.419 | 4.23 | 5.22 | 5.30 | 8.38 | 1.73 | 47.5 | met (8 rows) |
+| rcwcs_hbcs_1v71_0c | 1.357 | 3.71 | 4.68 | 4.68 | 7.66 | 0.44 | 38.4 | met (8 rows) |
+| rcwcs_hbcs_1v71_70c | 1.282 | 3.64 | 4.58 | 4.59 | 7.50 | 5.48 | 37.7 | met (8 rows) |
+| rcwcs_hbcs_1v89_0c | 1.365 | 3.72 | 4.69 | 4.70 | 7.70 | 0.60 | 42.5 | met (8 rows) |
+| rcwcs_hbcs_1v89_70c | 1.383 | 3.65 | 4.59 | 4.60 | 7.54 | 6.64 | 41.8 | met (8 rows) |
+
+Bench rx:
+
+| case | CG dB | IC1 mA | IC2 mA | Gm mA | buffer mA | supply mA | rows |
+|---|---|---|---|---|---|---|---|
+| fast_1v71_70c | 18.03 | 4.37 | 5.41 | 5.46 | 9.00 | 26.3 | met (6 rows) |
+| slow_1v89_0c | 17.28 | 3.64 | 4.57 | 4.60 | 7.36 | 21.9 | met (6 rows) |
+| rcbcs_hwcs_1v71_0c | 16.69 | 4.35 | 5.37 | 5.41 | 8.76 | 25.9 | met (6 rows) |
+| rcbcs_hwcs_1v71_70c | 14.36 | 4.22 | 5.21 | 5.23 | 8.37 | 25.0 | met (6 rows) |
+| rcbcs_hwcs_1v89_0c | 16.71 | 4.36 | 5.39 | 5.43 | 8.80 | 26.0 | met (6 rows) |
+| rcbcs_hwcs_1v89_70c | 14.39 | 4.24 | 5.22 | 5.25 | 8.40 | 25.1 | met (6 rows) |
+| rcwcs_hbcs_1v71_0c | 20.67 | 3.71 | 4.68 | 4.71 | 7.66 | 22.4 | met (6 rows) |
+| rcwcs_hbcs_1v71_70c | 18.39 | 3.64 | 4.59 | 4.62 | 7.51 | 22.0 | met (6 rows) |
+| rcwcs_hbcs_1v89_0c | 20.68 | 3.72 | 4.69 | 4.72 | 7.70 | 22.5 | met (6 rows) |
+| rcwcs_hbcs_1v89_70c | 18.39 | 3.65 | 4.60 | 4.63 | 7.54 | 22.1 | met (6 rows) |
+
+Of the 40 runs (10 cases, 4 benches), 38 meet every row. Block currents stay within 3.64–4.37 (LNA stage 1), 4.57–5.41
+(stage 2), 4.58–5.46 (mixer) and 7.36–9.00 mA (buffer), inside ±25 % of design: the bias cell,
+the mixer and the buffer needed no mend. The largest VCE, 1.419 V, is in the LNA core (XQ4 at
+rcbcs_hwcs_1v89_70c; the dc post names the device). Supply power reads 49.2 mW at
+rcbcs_hwcs_1v89_0c (and 50.7 mW at the locked fast_cold, `signoff sim signoff/ikamix.toml dc
+--corner tt,fast_cold --samples 0`); the row holds at typical only, where it reads 43.1 mW.
+
+**LNA gain 11.67 dB at rcbcs_hwcs_1v71_70c and 11.69 dB at rcbcs_hwcs_1v89_70c, under the own row
+lna_gain (≥ 12 dB).** Runs: the table above. Cause: the LNA's tank resistors (RC1, RC2) and
+output shunt are rppd; at res bcs they are low while the HBT at wcs and 70 °C has its least gain
+per stage, and the bias cell's higher current at res bcs (+20 % against slow_hot) does not make
+it up. The two diagnosis corners of crossed/crossed.toml tell the passives apart (`signoff sim
+crossed/crossed.toml lna --corner C --samples 0`): res bcs with cap wcs gives 11.73 dB; res wcs
+with cap bcs gives 12.45 dB, as slow_hot (12.41 dB). Not mended here: the LNA core and its level
+are being redrawn and resized in this step, and its files are not touched by this work; the case
+stands open for the LNA (a tank resistor that does not follow the sheet, or more gain margin at
+slow_hot). Conversion gain there is 14.36 dB (row ≥ 10 dB) and every locked LNA row holds.
