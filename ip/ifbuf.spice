@@ -10,8 +10,8 @@ XRBR  ibuf vbr gnd rppd w=0.5u l=11.4u
 * CVBB: 1 pF MIM, keeps the two sinks' bases from coupling the sides.
 XCVBB ibuf gnd cap_cmim w=25u l=25u
 *** emitter followers: 4 mA each side, 2 x Nx=5 = 10 units (0.4 mA a unit).  The kit's emitter
-* resistance and IKF per unit make a small follower resistive at the output: 3 units lost gain
-* into 50 ohm, 15 gained none over 10 (design notes, "Mixer and IF buffer").
+* resistance and IKF per unit make a small follower resistive at its output, which loses gain
+* into the 50 ohm load (design notes, "Mixer and IF buffer").
 XQFP1 vcc inp outp gnd npn13G2 Nx=5
 XQFP2 vcc inp outp gnd npn13G2 Nx=5
 XQFN1 vcc inn outn gnd npn13G2 Nx=5
