@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest flow results clean layout layout-png
+.PHONY: deps signoff test pytest flow crossed results clean layout layout-png
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -51,6 +51,11 @@ layout-png: layout
 # budget, each beside the netlist value it sets (cdflow/flow.py)
 flow: deps layout
 	$(PYTHON) -m cdflow.flow
+
+# The crossed corners (supply and temperature ends crossed with fast, slow and split process),
+# outside CI and `make test`: each bench once a case, one line a case (crossed/run.sh; about 15 min).
+crossed: layout
+	sh crossed/run.sh $(BENCHES)
 
 clean:
 	rm -rf build
