@@ -34,9 +34,9 @@ V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Cb1 p1 lb_base 1m
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Cb2 p2 lc1_c 1m
-* RC1's copy (ip/lna_core.spice XRC1: rppd w=4.5u l=2.0u), its far end at AC ground as in the core
+* RC1's copy (ip/lna_core.spice XRC1: rppd w=4.5u l=2.7u), its far end at AC ground as in the core
 V3 p3 0 dc 0 ac 0 portnum 3 z0 50
-XRC1c p3 0 0 rppd w=4.5u l=2.0u
+XRC1c p3 0 0 rppd w=4.5u l=2.7u
 .control
 set num_threads=1
 op

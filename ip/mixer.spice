@@ -3,8 +3,7 @@
 * Gm: single-ended, 25 emitter units at 5 mA, coil degeneration LE and a linear B-E MIM; a
 * differential switching pair; per side an R||L||C load to VCC followed by an L-C low-pass
 * section to the IF port (a third-order ladder).  Composite model of the Gm with its switching
-* pair at 26 GHz (`make flow`): Zin = 49.7 - j0.8 ohm at rf, gm = 17.4 mS per switch collector,
-* Rout 40.6 kohm || Cout 6.3 fF per collector.
+* pair at 26 GHz (`make flow`, tt): Zin = 47.9 - j2.1 ohm at rf, gm = 17.9 mS per switch collector.
 
 *** Gm bias: reference mirror, ratio N = 25 (QREF 1 unit, Gm 5 x Nx=5 = 25 units)
 * QREF: diode-connected through the matched N*RB (RBR = 25 x RB), so that its base-current drop
@@ -80,9 +79,9 @@ XCVBLO vblo gnd cap_cmim w=25u l=25u
 * and the LO harmonics off the buffer (a plain R||L||C let the followers mix them back into the
 * IF band: design notes, "Mixer and IF buffer").  Single tank first: f0 = sqrt(2*6) = 3.46 GHz and
 * at most 1 dB droop at 2 and 6 GHz give QL = f0/BW <= 0.44 (BW 7.9 GHz); `python3 -m cdflow tank
-* --f0 3.46e9 --bw 7.9e9 --rout 302262 --cout 34.5 --cc 193 --qcoil 15` (the switch collector at
-* 4 GHz from the composite model, `make flow`, plus the ifbuf input; CC = C1): LC 9.3 nH,
-* RCmax 188 ohm, RC 179 ohm.  R is taken below RCmax, at 126 ohm, to hold IIP3.  The ladder was
+* --f0 3.46e9 --bw 7.9e9 --rout 1e9 --cout 34.5 --cc 193 --qcoil 15` (Cout: an estimate of the
+* switch collectors and the ifbuf input, which the cell's ports do not reach; a collector's Rout,
+* hundreds of kohm, taken as open; CC = C1): LC 9.3 nH, RCmax 188 ohm, RC 179 ohm.  R is taken below RCmax, at 126 ohm, to hold IIP3.  The ladder was
 * then sized for a transimpedance that rises from 2 to 6 GHz and undoes the Gm's fall from 24 to
 * 28 GHz, and for rejection at 22 and 44 GHz.
 * RLP/RLN: 126 ohm; with the coil's 30 ohm in parallel it carries 0.5 mA of the 2.5 mA.

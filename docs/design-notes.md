@@ -375,3 +375,21 @@ with cap bcs gives 12.45 dB, as slow_hot (12.41 dB). Not mended here: the LNA co
 are being redrawn and resized in this step, and its files are not touched by this work; the case
 stands open for the LNA (a tank resistor that does not follow the sheet, or more gain margin at
 slow_hot). Conversion gain there is 14.36 dB (row ≥ 10 dB) and every locked LNA row holds.
+
+**Mend: RC1 131 → 171 Ω (XRC1 l 2.0 → 2.7 µm, schematic and layout).** On the drawn core with
+the stage-1 tank retuned (XLC1 211p), the case read lower still: 11.28 dB at
+rcbcs_hwcs_1v71_70c and 11.29 dB at rcbcs_hwcs_1v89_70c (`signoff sim crossed/crossed.toml lna
+--corner C --samples 0`, extracted core). Stage 1's tank resistor had been set well below RCmax
+to trade gain for IIP3; the extracted node's RCmax is 175 Ω (`make flow`), so RC1 goes to 171 Ω,
+just below it (stage-1 QL 1.86, inside the plan's 2). Three steps, each the same runs on the
+extracted core: l = 2.5 µm (about 159 Ω): 12.16 dB at the case; 2.8 µm (177 Ω, over RCmax):
+12.58 dB; 2.7 µm (171 Ω): 12.44 and 12.45 dB, kept. At the locked corners with 2.7 µm
+(`signoff sim signoff/ikamix.toml lna --corner C --samples 0`): LNA gain tt 14.71, slow_cold 14.73,
+slow_hot 13.18, fast_cold 15.04 dB; NF max 2.81, 3.01, 4.11, 2.08 dB; flatness ≤ 0.84 dB; S11 max
+≤ −10.04 dB (fast_cold); μ ≥ 1.198. The LNA is now 0.7 dB over the plan's 14 dB at tt, which costs
+receiver IIP3 (about 0.8 dB a dB of LNA gain: the plan of record, "Blocks and budgets"); the
+transistors' two-tone IIP3 at tt is in the whole sign-off's results. The case cannot be a row of
+signoff/ikamix.toml: a row's `at` sets supply, temperature and the deck's parameters, not the
+kit's res, cap and hbt corners (signoff refuses `at = {res = ...}` on a deck that does not use
+{res}), so it is held by `make crossed`, outside CI. `make crossed` was run again on the drawn
+core after the mend (below).
