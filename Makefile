@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest flow crossed results clean layout layout-png
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -56,6 +56,17 @@ flow: deps layout
 # outside CI and `make test`: each bench once a case, one line a case (crossed/run.sh; about 15 min).
 crossed: layout
 	sh crossed/run.sh $(BENCHES)
+
+# The locked rows' transistor benches at the four corners on the LNA core's schematic (no wire
+# parasitics), for the schematic-against-extracted table of docs/results.md (tools/results.py
+# reads build/compare/): `signoff sim --schematic`, no mismatch samples.
+COMPARE_BENCHES := lna rx dc startup
+compare: deps layout
+	@mkdir -p build/compare; git rev-parse --short HEAD > build/compare/commit; \
+	for b in $(COMPARE_BENCHES); do \
+	  signoff sim $(CONFIG) $$b --schematic --samples 0 > build/compare/$$b.log 2>&1 || { tail -n 20 build/compare/$$b.log; exit 1; }; \
+	  cp build/signoff/ikamix.sim.$$b/spec/values.csv build/compare/$$b.csv; echo "compare: $$b on the schematic, build/compare/$$b.csv"; \
+	done
 
 clean:
 	rm -rf build

@@ -60,23 +60,41 @@ Every bench and level uses this order (the plan of record, "Ports").
 
 ## Set-up and the two commands
 
-The project needs `signoff` (the sign-off tool on this machine kind, `signoff help`), ngspice 45 and
-the IHP SG13G2 kit under `$PDK_ROOT`, all part of the `chip` machine image, and Python 3.11. On a
+The project needs `signoff` (the sign-off tool on this machine kind, `signoff help`), ngspice 45,
+KLayout (its Python module in `$PYTHON_EXE`), Magic and Netgen (which signoff runs for LVS and
+extraction) and the IHP SG13G2 kit under `$PDK_ROOT`, all part of the `chip` machine image, and
+Python 3.11. Only `SIGNOFF PASS`, the last line of a `signoff run`, signs a configuration off. On a
 fresh machine:
 
-    make signoff    # the main job: installs the Python packages, runs the receiver's sign-off at every
-                    # corner and mismatch sample, and writes the results table (above, and docs/results.md)
-    make test       # the tests: installs the Python packages, runs pytest, then `signoff run`
-                    # (which also plants the faults of tests/faults/)
+    make signoff    # the main job: installs the Python packages, draws the LNA core (make layout), runs
+                    # the receiver's sign-off at every corner and mismatch sample on the extracted core,
+                    # and writes the results table (above, and docs/results.md)
+    make test       # the tests: installs the Python packages, runs pytest, draws the LNA core, then
+                    # `signoff run` on signoff/lna_core.toml (DRC, LVS, extraction, the core's NF row)
+                    # and on signoff/ikamix.toml; both plant their faults of tests/faults/
 
 `bash .ci/run` is what CI runs: it checks the tools, installs the packages, runs `make test` and prints
-signoff/pending and the sign-off's wall time.
+both verdicts, the wall times, the CPU seconds of each bench (tools/bench_cpu.py) and signoff/pending.
 
-While designing, one bench at one corner: `signoff sim signoff/ikamix.toml BENCH --corner tt`
-(benches: lna, nfcheck, rx, rxband, rx2t, dc, startup).
+While designing, one bench at one corner: `signoff sim signoff/ikamix.toml BENCH --corner tt --samples 0`
+(benches: lna, nfcheck, rx, rxband, rx2t, dc, startup; `--schematic` simulates the LNA core's
+schematic instead of its extracted layout), and `signoff extract signoff/lna_core.toml lna_core` to
+match the drawn core in seconds.
+
+    make layout     # build/gds/lna_core.gds from layout/lna_core.py (KLayout, the kit's PCells); never committed
+    make layout-png # docs/lna_core_layout.png
+    make flow       # the composite-device flow at tt (below)
+    make compare    # the locked rows' benches on the LNA core's schematic, for the schematic-against-extracted
+                    # table of docs/results.md (tools/results.py reads build/compare/)
+    make crossed    # the crossed corners of supply, temperature and process, outside CI (crossed/run.sh)
 
 ## The flow
 
+    make flow       # the whole flow at tt: fT; the composite models of the two LNA cascodes (schematic
+                    # and extracted core) and of the mixer's Gm with its switching pair; the tanks, with
+                    # the retuning the extracted core asks for; the budget; each beside the netlist value
+                    # it sets (cdflow/flow.py)
+    signoff sim flow/flow.toml cas1 --corner tt --samples 0 [--schematic]   # one deck: cas1, cas2, gmsw
     python3 -m cdflow ft                       # fT of npn13G2 from h21 over current density; each stage's density
     python3 -m cdflow composite FILE --f0 26e9 # gm, Rin||Cin, Rout||Cout of a composite device from S-parameters
     python3 -m cdflow tank --f0 .. --bw .. --rout .. --cout ..   # tuned load from the four relations (coil loss in QUN)
@@ -89,9 +107,13 @@ common periods (no window, tones on integer bins or an error); conversion gain; 
 ## Files
 
     ip/        one block a file: lna_core, mixer, ifbuf, bias (leaves); lna, ikamix (levels above); coil model
+    layout/    lna_core.py (the LNA core from the kit's PCells, every wire by coordinates), plot.py (its PNG)
     benches/   plain ngspice decks, one a bench
     cdflow/    the composite-device flow and the bench posts
-    signoff/   ikamix.toml (the sign-off configuration), ikamix.limits.toml (locked copy), pending
+    flow/      the flow's S-parameter decks and flow.toml (outside signoff/: judged by no row)
+    crossed/   crossed.toml and run.sh: the crossed corners (outside signoff/ and CI)
+    signoff/   ikamix.toml (the receiver), lna_core.toml (the drawn core), their locked limits, pending
     tests/     pytest; cases/ (inputs written here, with their generator), faults/ (deliberate-bug patches)
-    docs/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their tests)
-    tools/     results.py (the results table)
+    docs/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their
+               tests), results.md (generated), lna_core_layout.png
+    tools/     results.py (the results tables), bench_cpu.py (CPU seconds a bench)
