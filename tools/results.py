@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results table of ikamix from a sign-off run.
+"""Writes the results tables of ikamix from a sign-off run.
 
     python3 tools/results.py [build/signoff/ikamix] [--commit HASH]
 
@@ -7,9 +7,12 @@
 
 Reads report.json and spec/values.csv of the run, the limits of signoff/ikamix.toml and the
 locked limits file, and signoff/pending; writes docs/results.md (every row) and the table between
-the results markers of README.md (the specification's rows).  Both name the run: the command,
-the commit and the date.  README.md's table and docs/results.md are generated files: this script
-is their generator.
+the results markers of README.md (the specification's rows).  Where they exist it also reads
+build/signoff/lna_core/report.json and spec/values.csv (`signoff run signoff/lna_core.toml`: the
+drawn core's DRC, LVS, area and its noise row) and build/compare/ (`make compare`: the locked rows'
+benches on the LNA core's schematic), and writes the schematic-against-extracted table.  Each
+table names its run: the command, the commit and the date.  README.md's table and docs/results.md
+are generated files: this script is their generator.
 """
 
 import csv
@@ -48,6 +51,106 @@ def fmt(v):
     return f"{v:.4g}"
 
 
+def core_drawn():
+    """True where signoff/ikamix.toml gives lna_core a layout (every transistor bench then
+    simulates its extracted netlist)."""
+    cfg = tomllib.loads((ROOT / "signoff/ikamix.toml").read_text())
+    return any(c.get("name") == "lna_core" and c.get("layout") for c in cfg.get("cell", []))
+
+
+def provenance(figure, drawn):
+    bench = figure.split(".")[0]
+    if bench == "model":
+        return "model"
+    if bench == "nfcheck":
+        return "method"
+    return "extracted core" if drawn else "schematic"
+
+
+def read_values(path):
+    out = {}
+    with open(path, newline="") as fh:
+        for rec in csv.DictReader(fh):
+            try:
+                out.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+            except ValueError:
+                continue
+    return out
+
+
+def worst_of(r, vals):
+    if not vals:
+        return None
+    if "min" in r and "max" in r:
+        mid = (r["min"] + r["max"]) / 2
+        return max(vals, key=lambda x: abs(x[1] - mid))
+    if "min" in r:
+        return min(vals, key=lambda x: x[1])
+    return max(vals, key=lambda x: x[1])
+
+
+def comparison(rows, values):
+    """The locked transistor rows at tt and their worst corner: the LNA core's schematic
+    (build/compare, `make compare`) against its extracted layout (this sign-off)."""
+    cdir = ROOT / "build/compare"
+    if not cdir.is_dir():
+        return ["The schematic-against-extracted table was not made with this run (`make compare` "
+                "had not been run)."]
+    sch = {}
+    for f in sorted(cdir.glob("*.csv")):
+        for k, v in read_values(f).items():
+            sch.setdefault(k, []).extend(v)
+    ccommit = (cdir / "commit").read_text().strip() if (cdir / "commit").is_file() else "unknown"
+    out = [f"Schematic: `make compare` (`signoff sim signoff/ikamix.toml BENCH --schematic --samples 0` "
+           f"for BENCH in lna, rx, dc, startup, every corner, no mismatch samples) at commit {ccommit}; "
+           f"the core's schematic has no wire parasitics. Extracted: the sign-off above, its corners "
+           f"only (the NAME_mismatch rows are in the table below).", "",
+           "| row | limit | schematic tt | schematic worst (where) | extracted tt | extracted worst (where) |",
+           "|---|---|---|---|---|---|"]
+    for r in rows:
+        if not r["locked"] or r["name"].endswith("_mismatch") or r["figure"].startswith("model."):
+            continue
+        name = r["name"]
+        cells = []
+        for vals in (sch.get(name, []), values.get(name, [])):
+            tt = [v for w, v in vals if w == "tt"]
+            w = worst_of(r, vals)
+            cells += [fmt(tt[0]) if tt else "–", f"{fmt(w[1])} ({w[0]})" if w else "–"]
+        out.append(f"| {name} | {limit_text(r)} | " + " | ".join(cells) + " |")
+    return out
+
+
+def core_section():
+    run = ROOT / "build/signoff/lna_core"
+    if not (run / "report.json").is_file():
+        return ["The drawn core's own sign-off (`signoff run signoff/lna_core.toml`) was not read with this run."]
+    rep = json.loads((run / "report.json").read_text())
+    stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
+    checks = rep.get("checks", {})
+    status = ", ".join(f"{k} {v.get('status')}" for k, v in checks.items() if v.get("status") != "n/a")
+    figs = rep.get("figures", {})
+    area = None
+    for k, v in figs.items():
+        if isinstance(v, dict):
+            for kk, vv in v.items():
+                if kk.endswith("area_um2"):
+                    area = vv
+        elif k.endswith("area_um2"):
+            area = v
+    vals = read_values(run / "spec" / "values.csv") if (run / "spec" / "values.csv").is_file() else {}
+    nf = vals.get("core_noise_figure", [])
+    line = (f"Run: `signoff run signoff/lna_core.toml`, {stamp:%Y-%m-%d %H:%M} UTC; verdict "
+            f"{rep.get('verdict', '?')}; checks: {status}.")
+    out = [line, ""]
+    if area is not None:
+        out.append(f"- Core area (lna_core.area_um2): {area:g} µm².")
+    if nf:
+        w = max(nf, key=lambda x: x[1])
+        out.append("- core_noise_figure (locked, ≤ 5 dB): " + ", ".join(f"{wh} {fmt(v)}" for wh, v in nf)
+                   + f" dB; worst {fmt(w[1])} dB ({w[0]}).")
+    return out
+
+
 def main():
     args = sys.argv[1:]
     commit = None
@@ -57,13 +160,7 @@ def main():
         del args[k:k + 2]
     run = Path(args[0]) if args else ROOT / "build/signoff/ikamix"
     report = json.loads((run / "report.json").read_text())
-    values = {}
-    with open(run / "spec" / "values.csv", newline="") as fh:
-        for rec in csv.DictReader(fh):
-            try:
-                values.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
-            except ValueError:
-                continue
+    values = read_values(run / "spec" / "values.csv")
     items = {i["name"]: i for i in report["checks"].get("spec", {}).get("items", [])}
     pending = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
@@ -80,30 +177,26 @@ def main():
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True).stdout.strip() or "unknown"
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "ip",
-                                "benches", "cdflow", "signoff"], cwd=ROOT, capture_output=True,
+                                "benches", "cdflow", "signoff", "layout"], cwd=ROOT, capture_output=True,
                                text=True).stdout.strip()
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
+    drawn = core_drawn()
     head = (f"Run: `signoff run signoff/ikamix.toml` at commit {commit}{' (with uncommitted changes)' if dirty else ''}, "
-            f"{stamp:%Y-%m-%d %H:%M} UTC; verdict {report.get('verdict', '?')}. Figures are the schematic's "
-            f"(the LNA core is not drawn yet). \"tt\" is the typical corner without mismatch; \"worst\" is the "
-            f"row's worst over all that the sign-off ran for it (corners, temperatures, mismatch samples) "
-            f"and, for a locked row with samples, over its stand-in row NAME_corners, which the sign-off "
-            f"runs at every corner (signoff/pending, corner_coverage).")
-    table = ["| row | figure | limit | tt | worst (where) | status |", "|---|---|---|---|---|---|"]
+            f"{stamp:%Y-%m-%d %H:%M} UTC; verdict {report.get('verdict', '?')}. \"from\" says where a figure "
+            f"comes from: \"extracted core\" is a transistor bench with the LNA core's extracted layout "
+            f"(C only, with the coils and their lead inductors) and the other blocks from their schematics; "
+            f"\"schematic\" the same with the core's schematic; \"model\" the Verilog-A model (third step); "
+            f"\"method\" a bench that holds no block. \"tt\" is the typical corner without mismatch; \"worst\" "
+            f"is the row's worst over all that the sign-off ran for it (corners, temperatures, mismatch "
+            f"samples for the NAME_mismatch rows).")
+    table = ["| row | figure | limit | from | tt | worst (where) | status |", "|---|---|---|---|---|---|---|"]
     full = list(table)
     for r in rows:
         name = r["name"]
-        # the row's own values and those of any row on the same figure (its corner stand-in)
-        vals = values.get(name, []) + values.get(name + "_corners", [])
+        vals = values.get(name, [])
         tt = by_figure.get(r["figure"], {}).get("tt")
-        worst = ""
-        if vals:
-            lo = "min" in r and "max" not in r
-            w = min(vals, key=lambda x: x[1]) if lo else max(vals, key=lambda x: x[1])
-            if "min" in r and "max" in r:  # two-sided: the one farthest out, relative to the band
-                mid = (r["min"] + r["max"]) / 2
-                w = max(vals, key=lambda x: abs(x[1] - mid))
-            worst = f"{fmt(w[1])} ({w[0]})"
+        w = worst_of(r, vals)  # two-sided rows: the one farthest out, relative to the band
+        worst = f"{fmt(w[1])} ({w[0]})" if w else ""
         item = items.get(name)
         status = item["status"] if item else "not judged"
         if item and item["status"] == "fail":
@@ -114,6 +207,7 @@ def main():
         if r.get("stretch"):
             status = "stretch: " + (("not measured") if not vals else status)
         line = (f"| {name}{' (locked)' if r['locked'] else ''} | `{r['figure']}` | {limit_text(r)} | "
+                f"{provenance(r['figure'], drawn)} | "
                 f"{fmt(tt) if tt is not None else '–'} | {worst or '–'} | {status} |")
         full.append(line)
         if r["locked"]:
@@ -121,8 +215,10 @@ def main():
     foot = [f"Faults: {report['checks'].get('faults', {}).get('status', 'not run')}; "
             f"pending items: {len(pending)} (signoff/pending). Every row: docs/results.md."]
     (ROOT / "docs/results.md").write_text(
-        "# ikamix — results\n\nGenerated by tools/results.py from the sign-off run named below; do not edit "
-        "by hand.\n\n" + head + "\n\n" + "\n".join(full) + "\n\n" + foot[0] + "\n")
+        "# ikamix — results\n\nGenerated by tools/results.py from the sign-off runs named below; do not edit "
+        "by hand.\n\n## Every row of the receiver\n\n" + head + "\n\n" + "\n".join(full) + "\n\n" + foot[0]
+        + "\n\n## Schematic against extracted core\n\n" + "\n".join(comparison(rows, values))
+        + "\n\n## The drawn LNA core\n\n" + "\n".join(core_section()) + "\n")
     readme = (ROOT / "README.md").read_text()
     a = readme.index(BEGIN)
     a = readme.index("\n", a) + 1

@@ -183,7 +183,8 @@ to the substrate. Long bias resistors are drawn as equal segments in series (LVS
   sized value (Le1 118 + 22 = 140 pH, so ωT·(Le1 + lead) is unchanged). Retuning LC1 and LC2 for the
   extracted node capacitance moved lna_gain at slow_hot by at most 0.07 dB (LC1 230–274 pH, LC2
   340–380 pH; uncommitted runs of the lna deck at slow_hot with the coil values edited), so the
-  sized values stay.
+  sized values stayed here; the flow then retuned LC1, since its f0 had moved 10 % ("The flow on
+  the extracted core", below).
 
 ## The flow on the extracted core
 
@@ -238,7 +239,7 @@ LNA's flatness rose from 0.34 to 1.05 dB.** Runs: the tanks above; the lna bench
 Cause: the wiring of the stage-1 tank: summed over the extracted capacitors on each net
 (build/signoff/flow.sim.cas1/netlists/lna_core.spice), lc1_c carries 32 fF and b2 (behind XCK,
 −12 Ω) 35 fF, against the 15 and 10 fF estimated; lb_base 22 fF against 10 fF (stage-1 Cin 53.9 →
-68.5 fF). Fix (proposed here, not applied: ip/lna.spice belongs to the layout step): XLC1 211 pH
+68.5 fF). Fix (applied: the next note but one): XLC1 211 pH
 (265 pH with its lead); with RC1 as drawn, the same lna run on a copy of ip/lna.spice with that
 coil reads gain 13.55 dB, flatness 0.46 dB, image rejection 5.3 dB, S11 ≤ −14.9 dB, NF ≤ 2.96 dB;
 adding XLC2 392 pH gave 0.51 dB of flatness, so LC2 stays. RC1 95 Ω would also give back the
@@ -263,7 +264,8 @@ signoff/ikamix.toml lna --corner C --samples 0` with XLC1 211p (before → after
 211p): tt gain 14.00 → 13.55 dB, flatness 1.05 → 0.46 dB, image rejection 3.6 → 5.3 dB, NF max
 2.91 → 2.96 dB, S11 max −15.2 → −14.9 dB; slow_hot gain 12.22 → 12.12 dB (lna_gain ≥ 12), NF max
 4.22 → 4.29 dB, image rejection 2.1 → 4.1 dB; slow_cold gain 13.62 dB, fast_cold S11 max
-−10.05 dB; rx at slow_hot 14.27 dB. `make flow` reported the shift against the current netlist
+−10.05 dB; rx at slow_hot 14.27 dB. (RC1 was raised to 171 Ω afterwards for a crossed corner: "Crossed
+corners", below.) `make flow` reported the shift against the current netlist
 coil rather than the sized one; it now takes the sized coil (cdflow/flow.py, SIZED lc_h), so the
 shift reads the same after the retune and the netlist's own f0 on the extracted node is printed.
 
