@@ -5,6 +5,8 @@ startup bench: bias start-up from EN (locked row, review R2) and from a supply r
 * Run 2: EN tied to VCC, VCC ramps 0 -> VDD over 10 us; record to 15 us (the final value is
 *        taken 5 us after VCC reaches VDD).
 * Both runs are one sample: alterparam and reset keep its mismatch.  No RF, no LO.
+* Run 1 steps at most 5 ns: at 10 ns one mismatch sample stopped on 'timestep too small' in the
+* mixer's reference HBT during the start-up (design notes, "Receiver").
 * cdflow.post.startup times the settling of the four block currents.
 .include ../ip/lna.spice
 .include ../ip/ikamix.spice
@@ -26,7 +28,7 @@ Ron oun 0 50
 
 .control
 set num_threads=1
-tran 5n 7u 0 10n
+tran 5n 7u 0 5n
 let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)

@@ -152,6 +152,18 @@ Run: `signoff run signoff/ikamix.toml` at commit a95d24c (182 CPU-min; the rx be
 before every RF record. Fix: 10 ns, after the rx bench read 18.169 dB against 18.167 dB with 20 ns at
 tt (`build/dev/expc.toml`, benches rx10 and rx20, copies of benches/rx.sp); rxband and rx2t follow.
 
+**On the extracted core, one start-up mismatch run stopped on 'timestep too small' (tt, 70 °C,
+sample 25; the mixer's reference HBT XQREF, 0.2 µs after EN rose).** Run: `signoff run
+signoff/ikamix.toml` at commit 538421e (startup_mismatch: 1 of 60 runs gave no value, so the row
+could not be judged); `signoff sim signoff/ikamix.toml startup --corner tt --samples 30 --at
+temp=70` repeats it. Cause: the integration step at the start-up, not the circuit: the same run
+goes through with the first transient's largest step at 5 ns or 2 ns instead of 10 ns, or with
+gmin 1e-14 (copies of the run's deck, not committed), and the start-up itself (0.23–0.27 µs at 70
+°C) is as before. The extracted core changed the waveforms enough to move one sample's steps
+onto the failure. Fix: run 1 of the startup bench steps at most 5 ns; then all 68 runs (the four
+corners and 30 samples at tt, at 0 and 70 °C) went through: t_start 0.20–0.37 µs (`signoff sim
+signoff/ikamix.toml startup --samples 30`).
+
 ## LNA core layout (layout/lna_core.py)
 
 The core is drawn from the kit's PCells with every wire at explicit coordinates: stage 1 on the left
