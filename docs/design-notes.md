@@ -407,3 +407,29 @@ signoff/ikamix.toml: a row's `at` sets supply, temperature and the deck's parame
 kit's res, cap and hbt corners (signoff refuses `at = {res = ...}` on a deck that does not use
 {res}), so it is held by `make crossed`, outside CI. `make crossed` was run again on the drawn
 core after the mend (below).
+
+**Run again on the drawn core, after the mend.** Command: `make crossed` (crossed/run.sh), at
+commit 538421e (the drawn core extracted, C only, with the coils' lead inductors; XLC1 211p; RC1
+171 Ω); the startup bench then still stepped at 10 ns in its first run. All 40 runs met every
+row they judge (lna 7, startup 6, dc 8, rx 6); power, held at typical only, is printed.
+
+| case | LNA gain dB | NF max dB | S11 max dB | μ min | t_start µs | VCE max V | power mW | CG dB | rows |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_1v71_70c | 14.17 | 2.80 | -12.6 | 1.241 | 0.210 | 1.296 | 45.0 | 18.57 | met (27 rows) |
+| slow_1v89_0c | 14.73 | 3.01 | -18.3 | 1.200 | 0.391 | 1.395 | 41.3 | 18.11 | met (27 rows) |
+| rcbcs_hwcs_1v71_0c | 13.73 | 3.01 | -16.1 | 1.242 | 0.309 | 1.373 | 44.3 | 17.46 | met (27 rows) |
+| rcbcs_hwcs_1v71_70c | 12.44 | 4.05 | -20.6 | 1.241 | 0.240 | 1.292 | 42.8 | 15.23 | met (27 rows) |
+| rcbcs_hwcs_1v89_0c | 13.74 | 3.00 | -16.1 | 1.242 | 0.293 | 1.385 | 49.2 | 17.49 | met (27 rows) |
+| rcbcs_hwcs_1v89_70c | 12.45 | 4.04 | -20.6 | 1.241 | 0.225 | 1.419 | 47.5 | 15.25 | met (27 rows) |
+| rcwcs_hbcs_1v71_0c | 16.22 | 2.06 | -11.2 | 1.200 | 0.350 | 1.357 | 38.3 | 21.16 | met (27 rows) |
+| rcwcs_hbcs_1v71_70c | 15.16 | 2.81 | -14.2 | 1.198 | 0.263 | 1.282 | 37.7 | 18.97 | met (27 rows) |
+| rcwcs_hbcs_1v89_0c | 16.21 | 2.06 | -11.2 | 1.200 | 0.337 | 1.365 | 42.6 | 21.16 | met (27 rows) |
+| rcwcs_hbcs_1v89_70c | 15.14 | 2.81 | -14.2 | 1.198 | 0.253 | 1.383 | 41.8 | 18.97 | met (27 rows) |
+
+Block currents stayed within ±25 % of design in every case, t_ramp was 0 and the shut-down
+current at most 6.6 nA. The least margins: lna_gain 12.44 dB at rcbcs_hwcs_1v71_70c (row ≥ 12),
+S11 max −11.2 dB at rcwcs_hbcs_*_0c (row ≤ −8), NF max 4.05 dB (row ≤ 5), VCE 1.419 V (row ≤ 1.6).
+The split process cases (res and cap at one end, the HBT at the other) are not corners that a
+row of signoff/ikamix.toml can reach (see the mend above), so they are held by this command
+outside CI; the fast and slow crossings (fast_1v71_70c, slow_1v89_0c) are likewise kept here
+rather than as rows, since each bench there meets every row with margin.

@@ -24,6 +24,10 @@ not exist yet, and the item stands in signoff/pending.
 | R14 | the receiver NF estimate without mixer noise and breaking on the image | the model bench (third step) prints nf_db and its terms at every corner | open: the model is not built (signoff/pending) |
 | R15 | the compute budget no longer closing | every deck prints its analyses' CPU seconds (`rusage time`); `make test` sums them a bench (tools/bench_cpu.py) and `.ci/run` prints them with both sign-offs' wall times | open: TBD |
 | R16 | locked rows with samples judged at the typical corner alone | the mended lock: each such row at every corner without samples, and a twin NAME_mismatch with the samples at tt; the project's stand-in rows *_corners are gone | open: TBD |
+| X1 | crossed corner: fast process at 1.71 V and 70 °C | `make crossed`, case fast_1v71_70c (lna, startup, dc, rx once each; outside CI) | met: every row (LNA gain 14.17 dB, S11 max −12.6 dB, t_start 0.21 µs, CG 18.57 dB) at commit 538421e, on the drawn core |
+| X2 | crossed corner: slow process at 1.89 V and 0 °C | `make crossed`, case slow_1v89_0c | met: every row (NF max 3.01 dB, VCE 1.395 V, CG 18.11 dB) at commit 538421e |
+| X3 | crossed corners: res and cap bcs, HBT wcs (MOS ss), at 1.71 and 1.89 V, 0 and 70 °C | `make crossed`, cases rcbcs_hwcs_*; no row in signoff/ikamix.toml can reach these corners (signoff/pending, crossed_split_passives_hot) | met after a mend: lna_gain read 11.67/11.69 dB at 70 °C on the schematic and 11.28 dB on the drawn core; RC1 131 → 171 Ω (design notes, "Crossed corners"); then 12.44 and 12.45 dB, every other row met (commit 538421e) |
+| X4 | crossed corners: res and cap wcs, HBT bcs (MOS ff), at 1.71 and 1.89 V, 0 and 70 °C | `make crossed`, cases rcwcs_hbcs_* | met: every row (S11 max −11.2 dB at 0 °C, the least margin; CG up to 21.16 dB) at commit 538421e |
 
 What was wrong before R16: the project judged the lock's sampled rows as signoff runs them, on
 the typical corner's samples only, and listed that in signoff/pending as a fault of the tool
