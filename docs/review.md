@@ -7,23 +7,23 @@ not exist yet, and the item stands in signoff/pending.
 
 | finding | what it guards | test or run | status |
 |---|---|---|---|
-| R1 | block currents following β through the mirror's base resistor | every block mirrors with the matched N·RB on its reference HBT; own rows lna_ic1, lna_ic2, rx_ic_*, dc_ic_*, startup_ic_* hold each block current within ±25 % of design at every corner (`signoff run signoff/ikamix.toml`) | met: block currents 3.51–4.44 (stage 1), 4.40–5.50 (stage 2), 4.39–5.57 (mixer), 6.97–9.19 mA (buffer) over the corners, 0 and 70 °C (`signoff run signoff/ikamix.toml` at d71d48e) |
-| R2 | a start-up figure that passes a dead core | cdflow.post.startup: final value within ±20 % of design or t_start_us = 99, EN toggled twice and the later edge counts; pytest `test_startup_post_fails_a_dead_core_with_99`; fault `startup_device_removed` (tests/faults/) must fail `spec:startup` | met: t_start_us ≤ 0.41 µs at every corner at 0 and 70 °C and on 60 tt samples; the fault startup_device_removed is caught (`signoff run signoff/ikamix.toml` at d71d48e) |
-| R3 | the supply-ramp case failing by construction | t_ramp_us timed from VCC reaching its value, final value 5 µs later; own row ramp_startup (≤ 1 µs, every corner at 0 and 70 °C) | met: t_ramp_us = 0 at every corner at 0 and 70 °C (`signoff run signoff/ikamix.toml` at d71d48e) |
+| R1 | block currents following β through the mirror's base resistor | every block mirrors with the matched N·RB on its reference HBT; own rows lna_ic1, lna_ic2, rx_ic_*, dc_ic_*, startup_ic_* hold each block current within ±25 % of design at every corner (`signoff run signoff/ikamix.toml`) | met: block currents 3.52–4.44 (stage 1), 4.40–5.50 (stage 2), 4.39–5.56 (mixer), 6.97–9.19 mA (buffer) over the corners, 0 and 70 °C (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
+| R2 | a start-up figure that passes a dead core | cdflow.post.startup: final value within ±20 % of design or t_start_us = 99, EN toggled twice and the later edge counts; pytest `test_startup_post_fails_a_dead_core_with_99`; fault `startup_device_removed` (tests/faults/) must fail `spec:startup` | met: t_start_us ≤ 0.40 µs at every corner at 0 and 70 °C and ≤ 0.37 µs on the 60 tt samples; the fault startup_device_removed is caught (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
+| R3 | the supply-ramp case failing by construction | t_ramp_us timed from VCC reaching its value, final value 5 µs later; own row ramp_startup (≤ 1 µs, every corner at 0 and 70 °C) | met: t_ramp_us = 0 at every corner at 0 and 70 °C (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
 | R4 | ngspice's fft reading tones low | cdflow.twotone: numpy DFT over whole common periods, no window, integer bins asserted; pytest test_twotone (a 3001-point record, no power of two, IIP3 within 0.1 dB; short and off-grid records refused) | met: pytest passes (`make pytest`) |
-| R5 | .noise at the corner temperature misreading NF | source resistor at 290 K, noiseless termination; nfcheck bench and own row nf_method (3.39 ± 0.05 dB at 70 °C). The plan's `temp=16.85` was itself wrong in this ngspice (design notes, "The noise figure read 0.19 dB high") | met: nf_pad_db = 3.391 dB at 70 °C (`signoff run signoff/ikamix.toml` at d71d48e) |
-| R6 | conversion gain collapsing at the band edges | IF load of QL ≈ 0.4; rxband bench, own rows cg_band_low and cg_band_high (≥ 10 dB at every corner) | met: cg_24_db ≥ 15.7 dB and cg_28_db ≥ 13.2 dB at every corner, worst slow_hot (`signoff run signoff/ikamix.toml` at d71d48e) |
-| R7 | the LNA bench on ideal bias currents | the lna deck instantiates the bias cell with EN high; own rows lna_ic1, lna_ic2 (every corner and 30 samples) | met: the lna bench runs with the bias cell; stage currents 3.51–4.44 and 4.40–5.50 mA over the corners (`signoff run signoff/ikamix.toml` at d71d48e) |
-| R8 | a zero operating point not caught | dc starts with EN low and reads 5 µs after EN rises; own rows dc_ic_*, shutdown_current; rx prints the block currents at the end of its record (rows rx_ic_*) and i_q_ma | met: shut-down current ≤ 1.4 nA; quiescent block currents within ±25 % at every corner; rx supply current 20.9–26.8 mA (`signoff run signoff/ikamix.toml` at d71d48e) |
-| R9 | the flatness budget leaving nothing for the corners | the locked lna_flatness row at every corner and its twin lna_flatness_mismatch on 30 samples; the tuned-load sizing counts the coil's parallel loss in QUN (pytest `test_coil_loss_is_counted_in_qun`, `test_lossy_tank_hits_f0_and_bw`) | met: flatness ≤ 1.04 dB at every corner (slow_hot worst) and ≤ 0.81 dB over 30 tt samples (`signoff run signoff/ikamix.toml` at d71d48e, where the corners were judged through the stand-in row lna_flatness_corners, removed with R16) |
-| R10 | transients without a time budget | RF benches start from .op with fixed windows at 1 ps; `.ci/run` prints the sign-off's wall time | met: 15.7 min of wall time for the whole sign-off on 8 cores (`signoff run signoff/ikamix.toml` at d71d48e); the first run took 26.5 min (design notes) |
+| R5 | .noise at the corner temperature misreading NF | source resistor at 290 K, noiseless termination; nfcheck bench and own row nf_method (3.39 ± 0.05 dB at 70 °C). The plan's `temp=16.85` was itself wrong in this ngspice (design notes, "The noise figure read 0.19 dB high") | met: nf_pad_db = 3.391 dB at 70 °C (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
+| R6 | conversion gain collapsing at the band edges | IF load of QL ≈ 0.4; rxband bench, own rows cg_band_low and cg_band_high (≥ 10 dB at every corner) | met: cg_24_db ≥ 16.1 dB and cg_28_db ≥ 14.4 dB at every corner, worst slow_hot (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
+| R7 | the LNA bench on ideal bias currents | the lna deck instantiates the bias cell with EN high; own rows lna_ic1, lna_ic2 (every corner and 30 samples) | met: the lna bench runs with the bias cell; stage currents 3.52–4.44 and 4.40–5.50 mA over the corners (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
+| R8 | a zero operating point not caught | dc starts with EN low and reads 5 µs after EN rises; own rows dc_ic_*, shutdown_current; rx prints the block currents at the end of its record (rows rx_ic_*) and i_q_ma | met: shut-down current ≤ 1.4 nA; quiescent block currents within ±25 % at every corner; rx supply current 20.9–26.8 mA (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
+| R9 | the flatness budget leaving nothing for the corners | the locked lna_flatness row at every corner and its twin lna_flatness_mismatch on 30 samples; the tuned-load sizing counts the coil's parallel loss in QUN (pytest `test_coil_loss_is_counted_in_qun`, `test_lossy_tank_hits_f0_and_bw`) | met: flatness ≤ 0.84 dB at every corner (slow_hot worst) and ≤ 0.58 dB over 30 tt samples (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core); stage-1 QL 1.86 on the extracted node (`make flow`) |
+| R10 | transients without a time budget | RF benches start from .op with fixed windows at 1 ps; `.ci/run` prints the sign-off's wall time | met: 1197 s of wall time for the receiver's sign-off and 20 s for the core's, on 8 cores (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core); earlier: 26.5 min for the first run (design notes) |
 | R11 | the model's 1 dB agreement without a port budget | the model bench (third step): model blocks carry port impedances at 26 GHz; the lna bench prints s22_26_db now | open: the model is not built (signoff/pending) |
 | S1 | the worst VCE at high supply and hot, which no corner runs | VCAS and VBLO are made as VBE + I·R from the reference current, so the upper emitter tracks; own row vce_hot runs the dc bench at fast process, 1.89 V and 70 °C and holds the largest VCE to 1.6 V | met: largest VCE 1.371 V at fast process, 1.89 V, 70 °C (vce_hot) and 1.374 V at fast_cold (`signoff run signoff/ikamix.toml` at d71d48e) |
-| R12 | faults and benches losing the core once it is drawn | every fault that touches the core patches both ip/lna_core.spice and layout/lna_core.py with `build = "make layout"`; the layout fault patches the script alone; `make test` runs `make layout` before both sign-offs | open: TBD |
-| R13 | C-only extraction hiding the emitter-lead inductance | lumped lead inductors in series with each coil in ip/lna.spice, valued from the drawn run lengths; Le1 re-sized; the lna and rx rows on the extracted core | open: TBD |
+| R12 | faults and benches losing the core once it is drawn | every fault that touches the core patches both ip/lna_core.spice and layout/lna_core.py with `build = "make layout"`; the layout fault patches the script alone; `make test` runs `make layout` before both sign-offs | met: stage2_cascode_bypass_open patches ip/lna_core.spice and layout/lna_core.py with `build = "make layout"` and is caught (lna_gain); layout_re1_via_missing (layout script alone) is refused by lvs in signoff/lna_core.toml; `make test` draws the core before both sign-offs; both faults checks pass (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core and `signoff run signoff/lna_core.toml` there: SIGNOFF PASS) |
+| R13 | C-only extraction hiding the emitter-lead inductance | lumped lead inductors in series with each coil in ip/lna.spice, valued from the drawn run lengths; Le1 re-sized; the lna and rx rows on the extracted core | met: lead inductors Lb 32, Le1 22, LC1 54, Le2 24, LC2 30 pH from the drawn runs; Le1 140 → 118 pH so Le1 + lead stays 140 pH; on the extracted core S11 max ≤ −10.04 dB, lna_gain ≥ 13.18 dB, NF max ≤ 4.11 dB at every corner (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
 | R14 | the receiver NF estimate without mixer noise and breaking on the image | the model bench (third step) prints nf_db and its terms at every corner | open: the model is not built (signoff/pending) |
-| R15 | the compute budget no longer closing | every deck prints its analyses' CPU seconds (`rusage time`); `make test` sums them a bench (tools/bench_cpu.py) and `.ci/run` prints them with both sign-offs' wall times | open: TBD |
-| R16 | locked rows with samples judged at the typical corner alone | the mended lock: each such row at every corner without samples, and a twin NAME_mismatch with the samples at tt; the project's stand-in rows *_corners are gone | open: TBD |
+| R15 | the compute budget no longer closing | every deck prints its analyses' CPU seconds (`rusage time`); `make test` sums them a bench (tools/bench_cpu.py) and `.ci/run` prints them with both sign-offs' wall times | met: 147 CPU-min over the receiver's benches (rx 73, rx2t 27, rxband 24, startup 23, dc 0.6, lna 0.5 CPU-min), 1217 s of wall time for both sign-offs on 8 cores, under the 30 min aim (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core); the rx mismatch samples stay the largest and unshortened |
+| R16 | locked rows with samples judged at the typical corner alone | the mended lock: each such row at every corner without samples, and a twin NAME_mismatch with the samples at tt; the project's stand-in rows *_corners are gone | met: the locked rows hold at every corner and their NAME_mismatch twins on the tt samples (conversion gain worst 15.32 dB at slow_hot, 18.41 dB over 20 samples; NF 4.11 / 3.05 dB; S11 −10.04 / −13.0 dB; flatness 0.84 / 0.58 dB; μ 1.198 / 1.212; start-up 0.40 / 0.37 µs) (`signoff run signoff/ikamix.toml` in `bash .ci/run` on a clean clone at 0743e57, extracted core) |
 | X1 | crossed corner: fast process at 1.71 V and 70 °C | `make crossed`, case fast_1v71_70c (lna, startup, dc, rx once each; outside CI) | met: every row (LNA gain 14.17 dB, S11 max −12.6 dB, t_start 0.21 µs, CG 18.57 dB) at commit 538421e, on the drawn core |
 | X2 | crossed corner: slow process at 1.89 V and 0 °C | `make crossed`, case slow_1v89_0c | met: every row (NF max 3.01 dB, VCE 1.395 V, CG 18.11 dB) at commit 538421e |
 | X3 | crossed corners: res and cap bcs, HBT wcs (MOS ss), at 1.71 and 1.89 V, 0 and 70 °C | `make crossed`, cases rcbcs_hwcs_*; no row in signoff/ikamix.toml can reach these corners (signoff/pending, crossed_split_passives_hot) | met after a mend: lna_gain read 11.67/11.69 dB at 70 °C on the schematic and 11.28 dB on the drawn core; RC1 131 → 171 Ω (design notes, "Crossed corners"); then 12.44 and 12.45 dB, every other row met (commit 538421e) |
