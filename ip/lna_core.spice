@@ -25,7 +25,7 @@ XQ3C m2 b2 le2_e gnd npn13G2 Nx=5            ; Q3, third instance
 XQ4 lc2_c vcas2 m2 gnd npn13G2 Nx=10         ; cascode, 0.5 mA per emitter
 XRE2 le2_g gnd gnd rppd w=39u l=2.0u         ; RE2 about 15 ohm: 3 VT at 5 mA, bypassed by XCE2
 XCE2 le2_g gnd cap_cmim w=44.67u l=44.67u    ; CE2 3 pF: RF ground for RE2
-XRC2 lc2_c vcc gnd rppd w=2.5u l=2.16u       ; RC2 about 250 ohm: just below RCmax, for output power (IIP3) and a 196 ohm node that the output L-match takes to 50 ohm
+XRC2 lc2_c vcc gnd rppd w=2.5u l=2.16u       ; RC2 about 250 ohm: just below RCmax (252 ohm on the extracted node, make flow), for output power (IIP3); the output L-match takes the node to 50 ohm
 XCOUT lc2_c rfout cap_cmim w=7.25u l=7.25u   ; 80 fF series MIM: with LC2 as shunt element, the L-match to 50 ohm
 XRSH rfout gnd gnd rppd w=1.5u l=2.65u       ; 500 ohm output shunt: below 10 GHz rfout would see only XCOUT into LC2 (|S22| near 1); this keeps mu above 1 there
 

@@ -198,6 +198,16 @@ to the substrate. Long bias resistors are drawn as equal segments in series (LVS
   sized values stayed here; the flow then retuned LC1, since its f0 had moved 10 % ("The flow on
   the extracted core", below).
 
+- **With bias and coil listed as cells of signoff/lna_core.toml without a layout, the row
+  core_noise_figure was reported "met on the schematic", which is not a pass in a configuration of
+  kind analog.** Run: `signoff run signoff/lna_core.toml` (during drawing, commit before ece4cce).
+  Cause: signoff holds an analog row to every listed cell's layout, and the bias cell and the coil
+  model are not drawn (the specification draws the LNA's active core only). Fix: lna_core is the
+  configuration's one cell; the bias cell and the coil model are the lna bench's fixtures, given by
+  `[spice] include`, as the plan's "coils are lumped models" and the kit notes ("give one in
+  spice.include") allow. The row's cell is lna_core, which is extracted. In signoff/ikamix.toml
+  both stay cells (kind models), simulated from their schematics.
+
 ## The flow on the extracted core
 
 Run: `make flow` (`python3 -m cdflow.flow`), corner tt only: each deck of flow/flow.toml through
