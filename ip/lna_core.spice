@@ -14,7 +14,7 @@ XQ1B m1 lb_base le1_e gnd npn13G2 Nx=10      ; second half of Q1 (two instances:
 XQ2 lc1_c vcas1 m1 gnd npn13G2 Nx=10         ; cascode, 0.4 mA per emitter
 XRE1 le1_g gnd gnd rppd w=31u l=2.02u        ; RE1 about 19 ohm: 3 VT of DC degeneration at 4 mA (mirror accuracy), bypassed by XCE1
 XCE1 le1_g gnd cap_cmim w=51.59u l=77.53u    ; CE1 6 pF: RF ground for RE1; 4 pF left the input with a negative resistance near 3.5 GHz on the extracted core at slow_cold (design notes, "LNA core layout")
-XRC1 lc1_c vcc gnd rppd w=4.5u l=2.7u        ; RC1 171 ohm: just below RCmax (175 ohm on the extracted node, make flow), stage-1 QL 1.86 (<= 2, review R9); 131 ohm left lna_gain at 11.3 dB with res bcs, HBT wcs, 70 C (make crossed)
+XRC1 lc1_c vcc gnd rppd w=4.5u l=2.7u        ; RC1 171 ohm: just below RCmax (175 ohm on the extracted node, make flow), stage-1 QL 1.86 (<= 2, review R9); 131 ohm left lna_gain at 11.3 dB with res bcs, HBT wcs, 70 C (design notes, "Crossed corners")
 XCK lc1_c b2 cap_cmim w=18.2u l=18.2u        ; 500 fF interstage coupling, small against the stage-2 input impedance
 
 *** stage 2: CE-CB cascode, 5 mA

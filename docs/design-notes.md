@@ -200,7 +200,7 @@ to the substrate. Long bias resistors are drawn as equal segments in series (LVS
 
 - **With bias and coil listed as cells of signoff/lna_core.toml without a layout, the row
   core_noise_figure was reported "met on the schematic", which is not a pass in a configuration of
-  kind analog.** Run: `signoff run signoff/lna_core.toml` (during drawing, commit before ece4cce).
+  kind analog.** Run: `signoff run signoff/lna_core.toml` while drawing, on a configuration that was not committed (not re-run since).
   Cause: signoff holds an analog row to every listed cell's layout, and the bias cell and the coil
   model are not drawn (the specification draws the LNA's active core only). Fix: lna_core is the
   configuration's one cell; the bias cell and the coil model are the lna bench's fixtures, given by
