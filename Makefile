@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -15,14 +15,14 @@ deps:
 # The main job: the receiver's sign-off at every corner and sample, on the drawn LNA core
 # (built first: a fresh clone has no GDS), then its results table (docs/results.md, generated
 # from build/signoff/ikamix/report.json).
-signoff: deps layout
+signoff: deps layout model
 	signoff run $(CONFIG)
 	$(PYTHON) tools/results.py build/signoff/ikamix
 
 # The tests: pytest of the flow, the drawn core, then both sign-offs (which also plant the faults
 # of tests/faults/).  Each sign-off's log goes to build/logs/; the CPU seconds of each bench are
 # summed from the runs (review R15).
-test: deps pytest layout
+test: deps pytest layout model
 	@mkdir -p build/logs; rc=0; start=$$(date +%s); \
 	for c in $(CORE) $(CONFIG); do \
 	  name=$$(basename $$c .toml); t0=$$(date +%s); \
@@ -32,6 +32,14 @@ test: deps pytest layout
 	echo "both sign-offs: wall time $$(( $$(date +%s) - start )) s (review R15: the specification's aim is 30 min on 8 cores)" | tee -a build/logs/times.txt; \
 	$(PYTHON) tools/bench_cpu.py build/signoff/lna_core build/signoff/ikamix || rc=1; \
 	exit $$rc
+
+# The Verilog-A receiver model (model/*.va), compiled by OpenVAF into build/model/*.osdi (never
+# committed); the model bench of signoff/ikamix.toml loads them (cdflow.model).
+MODEL_VA := $(wildcard model/*.va)
+model: $(MODEL_VA:model/%.va=build/model/%.osdi)
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

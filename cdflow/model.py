@@ -1,0 +1,515 @@
+"""The model bench: the Verilog-A receiver model from same-corner block runs (the plan of record,
+"Verilog-A model (third step)"; review R11, R14, R15).
+
+    python3 -m cdflow.model          (the command of bench `model` in signoff/ikamix.toml)
+
+Run by the sign-off once a corner, in $SIGNOFF_DIR, with the corner's $SIGNOFF_HEADER (models,
+temperature, supply) and $SIGNOFF_NETLIST (the leaf cells, the LNA core extracted).  It compiles
+nothing: the modules of model/ are compiled by `make model` into build/model/.
+
+1. Block runs on the transistors (decks in model/bench/, each a plain ngspice deck):
+   lna.sp     the LNA with the bias cell: S-parameters and .noise at 18-28 GHz, a two-tone at
+              26.0/26.2 GHz (-25 dBm a tone): port impedances, gain, noise, cubic term
+   mixer.sp   the mixer with the bias cell: RF input and IF port impedances, .noise at LO balance
+              and at full steering (the switching pair's and the transconductor's noise)
+   ifbuf.sp   the IF buffer with the bias cell: gain, input and output impedance, two-tone at IF
+   mixbuf.sp  the mixer with the buffer at the rx bench's LO drive: conversion gain at 24/26/28 GHz
+              and a two-tone at 26.0/26.2 GHz (-20 dBm a tone)
+   rx.sp      the whole receiver (the transistors' own short run): conversion gain at 24/26/28 GHz
+2. Parameters: the LNA's from its S-parameters and two-tone; the buffer's from its AC run and
+   two-tone; the mixer's input and IF port impedances from its AC runs, and its gain and cubic term
+   fitted so that the model's mixer with buffer (m_mixbuf.sp) gives the transistors' conversion gain
+   and IM3 of mixbuf.sp.  All are written to params.json and printed.
+3. The model cascade (m_rx.sp): conversion gain at 24, 26 and 28 GHz (each with that frequency's
+   parameters) against the transistors' (cg_err_db), and the two-tone IIP3 at 26.0/26.2 GHz at -35
+   and -30 dBm a tone (iip3_dbm, the lower).
+4. The receiver noise figure, an estimate by formula (review R14), and the SFDR in a 2 GHz channel.
+
+Every figure is printed as `name = value`; the CPU seconds of all its ngspice runs (cpu_s, from
+getrusage of the child processes) too.  A run that fails, a missing file or a figure that can't be
+formed ends the bench with an error and a non-zero exit.
+"""
+
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import FlowError
+from .spice import read_wrdata
+from .touchstone import read_wrdata_sparams, network_at
+from .twotone import tone_amplitudes, dbm, iip3_dbm
+from .post import emit
+
+K_B = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+RL_IF = 100.0              # the differential IF load
+F_LO = 22e9
+FREQS = (24e9, 26e9, 28e9)  # the band's edges and centre: IF 2, 4, 6 GHz
+P_SMALL = -40.0            # dBm available a tone, the conversion-gain runs
+P_LNA2T = -25.0            # dBm a tone, the LNA's two-tone
+P_MB2T = -20.0             # dBm a tone, the mixer-with-buffer's two-tone
+P_CASC2T = (-35.0, -30.0)  # dBm a tone, the model cascade's two-tone (as the rx2t bench)
+CHANNEL_HZ = 2e9           # the SFDR row's channel
+
+
+def emf(p_dbm):
+    """EMF amplitude of a 50 ohm source of p_dbm available power."""
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def db20(x):
+    return 20 * math.log10(abs(x))
+
+
+# ---------------------------------------------------------------------------------------------
+# running ngspice
+
+class Runner:
+    def __init__(self, root, run_dir, header, netlist, osdi_dir):
+        self.root, self.dir = Path(root), Path(run_dir)
+        self.header, self.netlist, self.osdi = header, netlist, Path(osdi_dir)
+        self.env = dict(os.environ, PDK=os.environ.get("PDK_SG13G2", "ihp-sg13g2"))
+        init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not init.is_file():
+            raise FlowError(f"{init}: the kit's ngspice set-up is missing")
+        shutil.copy(init, self.dir / ".spiceinit")
+        self.env["PDK"] = "ihp-sg13g2"
+
+    def deck(self, name, out, subs):
+        text = (self.root / "model" / "bench" / name).read_text()
+        for k, v in subs.items():
+            text = text.replace(f"@{k}@", str(v))
+        left = re.findall(r"@[A-Z0-9]+@", text)
+        if left:
+            raise FlowError(f"model/bench/{name}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
+        path = self.dir / out
+        path.write_text(text)
+        return path
+
+    def run(self, deck_path, outputs, runs=1):
+        """Run one deck; refuse it unless it wrote every file of `outputs`, reported `runs`
+        analysis times, and printed no error."""
+        for o in outputs:
+            (self.dir / o).unlink(missing_ok=True)
+        log = deck_path.with_suffix(".log")
+        with open(log, "w") as fh:
+            rc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=self.dir, env=self.env,
+                                stdout=fh, stderr=subprocess.STDOUT).returncode
+        text = log.read_text(errors="replace")
+        bad = [ln for ln in text.splitlines()
+               if re.search(r"(?i)^\s*error\b|\berror:|timestep too small|singular matrix|"
+                            r"no convergence|aborted", ln) and "OSDI(debug)" not in ln]
+        if rc != 0 or bad:
+            raise FlowError(f"{deck_path.name}: ngspice failed (exit {rc}): {(bad or ['see ' + log.name])[0].strip()}")
+        n = len(re.findall(r"^Total analysis time", text, re.M))
+        if n < runs:
+            raise FlowError(f"{deck_path.name}: {n} of {runs} analyses finished (see {log.name})")
+        for o in outputs:
+            if not (self.dir / o).is_file():
+                raise FlowError(f"{deck_path.name}: wrote no {o} (see {log.name})")
+        return text
+
+    def echo(self, text, name):
+        m = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.M)
+        if not m:
+            raise FlowError(f"no line '{name} = ...' in a block run's log")
+        return float(m.group(1))
+
+
+def complex_cols(path, ncols):
+    """Frequency and `ncols` complex vectors of a wrdata file (frequency, re, im per vector)."""
+    d = read_wrdata(path, ncols=3 * ncols)
+    return d[:, 0], [d[:, 3 * k + 1] + 1j * d[:, 3 * k + 2] for k in range(ncols)]
+
+
+def at_f(f, v, f0):
+    k = np.flatnonzero(np.isclose(f, f0, rtol=1e-9, atol=0))
+    if k.size != 1:
+        raise FlowError(f"{f0 / 1e9:g} GHz is not a point of the sweep")
+    return v[k[0]]
+
+
+def reactive_params(prefix_r, prefix_x, z):
+    return {prefix_r: max(z.real, 0.1), prefix_x: z.imag}
+
+
+def two_tone(t, x, f1, f2, tstart=None):
+    """Amplitudes of the lower and upper tones and of the IM3 products 2f1-f2 and 2f2-f1."""
+    im_lo, im_hi = 2 * f1 - f2, 2 * f2 - f1
+    a = tone_amplitudes(t, x, [abs(im_lo), f1, f2, abs(im_hi)], tstart=tstart)
+    return a[1], a[2], a[0], a[3]
+
+
+def cubic_from_two_tone(a_in, y1, y3):
+    """Cubic coefficient a3 (1/V^2) of y = a1*(v + a3*v^3) from a two-tone: a tone of amplitude
+    a_in at the input, y1 and y3 the output's tone and IM3 amplitudes (IM3 = 3/4*|a3|*a_in^3 of
+    a tone's a_in), taken as compressive."""
+    if not (a_in > 0 and y1 > 0 and y3 > 0):
+        raise FlowError("a two-tone amplitude is zero: no cubic term can be formed")
+    return -(4.0 / 3.0) * (y3 / y1) / a_in ** 2
+
+
+# ---------------------------------------------------------------------------------------------
+# the block runs and their parameters
+
+def lna_block(r, subs):
+    text = r.run(r.deck("lna.sp", "lna.sp", subs), ["lna_sp.txt", "lna_noise.txt", "lna_2t.txt"], runs=2)
+    ntwk = read_wrdata_sparams(r.dir / "lna_sp.txt")
+    noise = read_wrdata(r.dir / "lna_noise.txt", ncols=2)
+    p = {"ic_lna1_ma": r.echo(text, "ic_lna1_ma"), "ic_lna2_ma": r.echo(text, "ic_lna2_ma")}
+    for f in FREQS + (18e9,):
+        s = network_at(ntwk, f, "s")
+        zin = Z0 * (1 + s[0, 0]) / (1 - s[0, 0])
+        zout = Z0 * (1 + s[1, 1]) / (1 - s[1, 1])
+        av = abs(s[1, 0]) * abs(zin + Z0) * abs(zout + Z0) / (2 * Z0 * abs(zin))
+        vn = float(np.interp(f, noise[:, 0], noise[:, 1]))
+        fac = vn ** 2 / (4 * K_B * T0 * Z0)
+        p[f"{f / 1e9:g}"] = {"s11_db": db20(s[0, 0]), "s21_db": db20(s[1, 0]), "s22_db": db20(s[1, 1]),
+                             "zin": [zin.real, zin.imag], "zout": [zout.real, zout.imag],
+                             "av": av, "f": fac}
+    d = read_wrdata(r.dir / "lna_2t.txt", ncols=4)
+    t = d[:, 0]
+    ai1, ai2, _, _ = two_tone(t, d[:, 1], 26.0e9, 26.2e9)
+    y1a, y1b, y3a, y3b = two_tone(t, d[:, 3], 26.0e9, 26.2e9)
+    a_in, y1, y3 = (ai1 + ai2) / 2, (y1a + y1b) / 2, max(y3a, y3b)
+    p["a3"] = cubic_from_two_tone(a_in, y1, y3)
+    p["iip3_dbm"] = iip3_dbm(P_LNA2T, dbm(y1, Z0), dbm(y3, Z0))
+    return p
+
+
+def mixer_block(r, subs):
+    text = r.run(r.deck("mixer.sp", "mixer.sp", subs),
+                 ["mix_s11.txt", "mix_zif.txt", "mix_zdd.txt", "mix_nbal.txt", "mix_gst.txt",
+                  "mix_zc.txt", "mix_nst.txt"], runs=2)
+    p = {"ic_mix_ma": r.echo(text, "ic_mix_ma"), "ifp_dc_v": r.echo(text, "ifp_dc_v"),
+         "steer_vsw_v": r.echo(text, "steer_vsw_v")}
+    f, (s11,) = complex_cols(r.dir / "mix_s11.txt", 1)
+    fi, (zif,) = complex_cols(r.dir / "mix_zif.txt", 1)
+    _, (zdd,) = complex_cols(r.dir / "mix_zdd.txt", 1)
+    nbal = read_wrdata(r.dir / "mix_nbal.txt", ncols=2)
+    fs, (vst,) = complex_cols(r.dir / "mix_gst.txt", 1)
+    _, (zc,) = complex_cols(r.dir / "mix_zc.txt", 1)
+    nst = read_wrdata(r.dir / "mix_nst.txt", ncols=2)
+    for fr in FREQS + (18e9,):
+        s = at_f(f, s11, fr)
+        zin = Z0 * (1 + s) / (1 - s)
+        fif = abs(fr - F_LO)
+        entry = {"s11_db": db20(s), "zin": [zin.real, zin.imag]}
+        if fr in FREQS:
+            z = at_f(fi, zif, fif)
+            entry["zif"] = [z.real, z.imag]
+            entry["zdd_if"] = abs(at_f(fi, zdd, fif))
+            entry["nbal_if"] = float(np.interp(fif, nbal[:, 0], nbal[:, 1]))
+        # full steering: the on collector's current from the source EMF, and the noise factor
+        gm = at_f(fs, vst, fr) / at_f(fs, zc, fr)
+        vn = float(np.interp(fr, nst[:, 0], nst[:, 1]))
+        entry["gm_steer"] = abs(gm)
+        entry["f_steer"] = vn ** 2 / (4 * K_B * T0 * Z0)
+        p[f"{fr / 1e9:g}"] = entry
+    return p
+
+
+def ifbuf_block(r, subs, vicm):
+    text = r.run(r.deck("ifbuf.sp", "ifbuf.sp", dict(subs, VICM=f"{vicm:.6g}")),
+                 ["buf_ac.txt", "buf_zout.txt", "buf_noise.txt", "buf_2t.txt"], runs=2)
+    p = {"ic_buf_ma": r.echo(text, "ic_buf_ma")}
+    f, (g, ivp) = complex_cols(r.dir / "buf_ac.txt", 2)
+    _, (zm,) = complex_cols(r.dir / "buf_zout.txt", 1)
+    nz = read_wrdata(r.dir / "buf_noise.txt", ncols=2)
+    for fif in (2e9, 4e9, 6e9):
+        w = 2 * math.pi * fif
+        y = -at_f(f, ivp, fif) / 0.5            # into the p input, for 0.5 V on it
+        zl = Z0 + 1 / (1j * w * 100e-12)
+        zth = 1 / (1 / at_f(f, zm, fif) - 1 / zl)
+        rout = max(zth.real, 0.1)
+        gl = at_f(f, g, fif)
+        p[f"{fif / 1e9:g}"] = {"rin": 1 / y.real if y.real > 0 else 1e9, "cin": max(y.imag / w, 0.0),
+                               "rout": rout, "ab": abs(gl) * abs(zl + rout) / Z0, "gain_db": db20(gl),
+                               "en": float(np.interp(fif, nz[:, 0], nz[:, 1])) / abs(gl)}
+    d = read_wrdata(r.dir / "buf_2t.txt", ncols=4)
+    t = d[:, 0]
+    ai1, ai2, _, _ = two_tone(t, d[:, 1], 4.0e9, 4.2e9)
+    y1a, y1b, y3a, y3b = two_tone(t, d[:, 3], 4.0e9, 4.2e9)
+    p["a3"] = cubic_from_two_tone((ai1 + ai2) / 2, (y1a + y1b) / 2, max(y3a, y3b))
+    return p
+
+
+def cg_from_record(path, freqs, p_dbm, tstart=None):
+    """Conversion gain (dB) of each RF tone: IF power into the 100 ohm load over available power."""
+    d = read_wrdata(path)
+    ifs = [abs(f - F_LO) for f in freqs]
+    a = tone_amplitudes(d[:, 0], d[:, 1], ifs, tstart=tstart)
+    return [dbm(x, RL_IF) - p_dbm for x in a]
+
+
+def im3_from_record(path, p_dbm):
+    """(fundamental dBm, IM3 dBm, IIP3 dBm, IM3/fund amplitude ratio) of a 26.0/26.2 GHz two-tone."""
+    d = read_wrdata(path)
+    y1a, y1b, y3a, y3b = two_tone(d[:, 0], d[:, 1], 4.0e9, 4.2e9)
+    y1, y3 = (y1a + y1b) / 2, max(y3a, y3b)
+    pf, pi = dbm(y1, RL_IF), dbm(y3, RL_IF)
+    return pf, pi, iip3_dbm(p_dbm, pf, pi), y3 / y1
+
+
+def mixbuf_block(r, subs):
+    text = r.run(r.deck("mixbuf.sp", "mixbuf.sp", subs), ["mixbuf_3t.txt", "mixbuf_2t.txt"], runs=2)
+    p = {"cg_db": dict(zip([f"{f / 1e9:g}" for f in FREQS],
+                           cg_from_record(r.dir / "mixbuf_3t.txt", FREQS, P_SMALL)))}
+    d = read_wrdata(r.dir / "mixbuf_3t.txt", ncols=4)
+    p["vlo_v"] = float(tone_amplitudes(d[:, 0], d[:, 3], [F_LO])[0])
+    pf, pi, iip3, ratio = im3_from_record(r.dir / "mixbuf_2t.txt", P_MB2T)
+    p.update(im3_ratio=ratio, iip3_dbm=iip3, im3_dbc=pi - pf)
+    return p
+
+
+def rx_block(r, subs):
+    r.run(r.deck("rx.sp", "rx.sp", subs), ["rx_3t.txt"], runs=1)
+    return dict(zip([f"{f / 1e9:g}" for f in FREQS], cg_from_record(r.dir / "rx_3t.txt", FREQS, P_SMALL)))
+
+
+# ---------------------------------------------------------------------------------------------
+# the model
+
+def model_line(d):
+    return " ".join(f"{k}={v:.8g}" for k, v in d.items())
+
+
+def lna_params(lna, f):
+    e = lna[f"{f / 1e9:g}"]
+    return {"f0": f, "rin": max(e["zin"][0], 0.1), "xin": e["zin"][1], "rout": max(e["zout"][0], 0.1),
+            "xout": e["zout"][1], "av": e["av"], "a3": lna["a3"],
+            "en": math.sqrt(max(e["f"] - 1, 0) * 4 * K_B * T0 * Z0)}
+
+
+def buf_params(buf, fif):
+    e = buf[f"{fif / 1e9:g}"]
+    return {"fif": fif, "rin": e["rin"], "cin": e["cin"], "ab": e["ab"], "a3": buf["a3"],
+            "rout": e["rout"], "en": e["en"]}
+
+
+def mix_params(mix, f, am=1.0, a3=0.0, en=0.0):
+    e = mix[f"{f / 1e9:g}"]
+    return {"f0": f, "rin": max(e["zin"][0], 0.1), "xin": e["zin"][1], "vk": mix["vk"], "am": am,
+            "a3": a3, "fif": abs(f - F_LO), "rif": max(e["zif"][0], 0.1), "xif": e["zif"][1], "en": en}
+
+
+def tones(pairs):
+    """.param line of four tones (frequency, EMF amplitude); unused ones at zero amplitude."""
+    pairs = list(pairs) + [(1e9, 0.0)] * (4 - len(pairs))
+    return " ".join(f"f{k + 1}={f:.10g} a{k + 1}={a:.8g}" for k, (f, a) in enumerate(pairs))
+
+
+class ModelRuns:
+    """The model's own decks, m_mixbuf.sp and m_rx.sp: no kit, the three OSDI modules."""
+
+    def __init__(self, r):
+        self.r, self.n = r, 0
+
+    def run(self, deck, lna, mix, buf, tone_pairs, tstop, tstart, step):
+        self.n += 1
+        out = f"m{self.n:02d}.txt"
+        subs = {"LNA": model_line(lna) if lna else "", "MIX": model_line(mix), "BUF": model_line(buf),
+                "TONES": tones(tone_pairs), "OSDI": self.r.osdi, "OUT": out,
+                "TSTART": f"{tstart:.6g}", "TSTOP": f"{tstop:.6g}", "STEP": f"{step:.6g}"}
+        path = self.r.deck(deck, f"m{self.n:02d}_{deck}", subs)
+        self.r.run(path, [out])
+        return self.r.dir / out
+
+    def cg(self, deck, lna, mix, buf, f):
+        path = self.run(deck, lna, mix, buf, [(f, emf(P_SMALL))], 4.5e-9, 3.99e-9, 1e-12)
+        return cg_from_record(path, [f], P_SMALL)[0]
+
+    def two_tone(self, deck, lna, mix, buf, p_dbm):
+        a = emf(p_dbm)
+        path = self.run(deck, lna, mix, buf, [(26.0e9, a), (26.2e9, a)], 8e-9, 2.99e-9, 0.25e-12)
+        return im3_from_record(path, p_dbm)
+
+
+def fit_mixer(m, mix, buf, mixbuf):
+    """The mixer's gain (am at each frequency) and cubic term (a3 at 26 GHz), fitted so that the
+    model's mixer with buffer in the mixer-with-buffer fixture gives the transistors' figures."""
+    am = {}
+    for f in FREQS:
+        key = f"{f / 1e9:g}"
+        bp = buf_params(buf, abs(f - F_LO))
+        g1 = m.cg("m_mixbuf.sp", None, mix_params(mix, f), dict(bp, a3=0.0), f)
+        am[key] = 10 ** ((mixbuf["cg_db"][key] - g1) / 20)
+    bp = buf_params(buf, 4e9)
+    target = mixbuf["im3_ratio"]
+
+    def rho(a3, with_buffer=True):
+        return m.two_tone("m_mixbuf.sp", None, mix_params(mix, 26e9, am["26"], a3),
+                          bp if with_buffer else dict(bp, a3=0.0), P_MB2T)[3]
+
+    # the buffer's own IM3 in this fixture, the mixer's own for a trial a3, and their sum taken as
+    # the sum of the two (both compressive); then secant steps on the whole until the model's IM3
+    # is within 0.02 dB of the transistors'
+    rho_b = rho(0.0)
+    trial = -0.5
+    rho_m = rho(trial, with_buffer=False)
+    pts = [(0.0, rho_b)]
+    a3 = trial * (target - rho_b) / rho_m
+    for _ in range(4):
+        r_now = rho(a3)
+        pts.append((a3, r_now))
+        if abs(db20(r_now / target)) < 0.02:
+            break
+        (x0, y0), (x1, y1) = pts[-2], pts[-1]
+        if y1 == y0:
+            break
+        a3 = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+    a3, r_fit = pts[-1]
+    return am, a3, {"rho_buffer": rho_b, "rho_trial": rho_m, "steps": len(pts) - 1,
+                    "im3_fit_err_db": db20(r_fit / target)}
+
+
+# ---------------------------------------------------------------------------------------------
+# the receiver noise figure, an estimate by formula (review R14)
+
+def noise_estimate(lna, mix, mixbuf, temp_c):
+    """F_rx = F_LNA(26) + (G18/G26)*F_LNA(18) + (F_mix - 2)/G26, with no image filter.
+
+    F_mix, the mixer's SSB noise factor with a 50 ohm source, from .noise at two static LO states:
+      full steering: the on collector carries the transconductor's noise and the source's at 26 and
+        18 GHz: F_st(f) from .noise, Gm(f) the on collector's current per volt of EMF;
+      balance: the switching pair's differential noise at the collectors at the IF, N_bal, present
+        for a fraction delta = 4*VT/(pi*V_LO) of the LO period (V_LO the pair's differential LO
+        swing in the mixer-with-buffer run), referred through the square-wave conversion (1/pi)
+        and the collectors' differential impedance Zdd at the IF.
+      F_mix = F_st(26) + |Gm18/Gm26|^2 * F_st(18) + delta*N_bal / ((1/pi)^2 |Gm26|^2 |Zdd|^2 4kT0*50)
+    Assumed: hard switching (square-wave conversion 2/pi of each sideband), white transconductor
+    noise at the LO's higher harmonic sidebands neglected (filtered at the input), the switching
+    pair's noise at balance taken for the whole window delta.  Gains G are the LNA's |S21|^2."""
+    vt = K_B * (temp_c + 273.15) / 1.602176634e-19
+    m26, m18 = mix["26"], mix["18"]
+    delta = min(4 * vt / (math.pi * mixbuf["vlo_v"]), 1.0)
+    r18 = (m18["gm_steer"] / m26["gm_steer"]) ** 2
+    t_bal = delta * m26["nbal_if"] ** 2 / ((1 / math.pi) ** 2 * m26["gm_steer"] ** 2 * m26["zdd_if"] ** 2
+                                         * 4 * K_B * T0 * Z0)
+    f_mix = m26["f_steer"] + r18 * m18["f_steer"] + t_bal
+    g26 = 10 ** (lna["26"]["s21_db"] / 10)
+    g18 = 10 ** (lna["18"]["s21_db"] / 10)
+    t_lna, t_img, t_mix = lna["26"]["f"], g18 / g26 * lna["18"]["f"], (f_mix - 2) / g26
+    return {"nf_db": 10 * math.log10(t_lna + t_img + t_mix), "term_lna": t_lna, "term_image": t_img,
+            "term_mixer": t_mix, "f_mix_db": 10 * math.log10(f_mix), "f_mix_steer26": m26["f_steer"],
+            "f_mix_steer18": m18["f_steer"], "f_mix_gm_ratio18": r18, "f_mix_balance": t_bal,
+            "delta": delta, "nf_lna26_db": 10 * math.log10(lna["26"]["f"]),
+            "nf_lna18_db": 10 * math.log10(lna["18"]["f"]), "g26_db": lna["26"]["s21_db"],
+            "g18_db": lna["18"]["s21_db"]}
+
+
+# ---------------------------------------------------------------------------------------------
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (run_dir and header and netlist):
+        raise FlowError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (the sign-off's command bench)")
+    root = Path.cwd()
+    osdi = root / "build" / "model"
+    for m in ("lna", "mixer", "ifbuf"):
+        if not (osdi / f"{m}.osdi").is_file():
+            raise FlowError(f"{osdi / m}.osdi is missing: run `make model` first")
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    r = Runner(root, run_dir, header, netlist, osdi)
+    subs = {"HEADER": header, "NETLIST": netlist, "ROOT": root}
+
+    lna = lna_block(r, subs)
+    mix = mixer_block(r, subs)
+    mix["vk"] = 2 * K_B * (temp_c + 273.15) / 1.602176634e-19
+    buf = ifbuf_block(r, subs, mix["ifp_dc_v"])
+    mixbuf = mixbuf_block(r, subs)
+    cg_tr = rx_block(r, subs)
+
+    m = ModelRuns(r)
+    am, a3m, fit = fit_mixer(m, mix, buf, mixbuf)
+    ne = noise_estimate(lna, mix, mixbuf, temp_c)
+    en_mix = math.sqrt(max(10 ** (ne["f_mix_db"] / 10) - 1, 0) * 4 * K_B * T0 * Z0)
+
+    params, cg = {}, {}
+    for f in FREQS:
+        key = f"{f / 1e9:g}"
+        params[key] = {"lna": lna_params(lna, f), "mixer": mix_params(mix, f, am[key], a3m, en_mix),
+                       "ifbuf": buf_params(buf, abs(f - F_LO))}
+        p = params[key]
+        cg[key] = m.cg("m_rx.sp", p["lna"], p["mixer"], p["ifbuf"], f)
+    p = params["26"]
+    iip3 = {}
+    for level in P_CASC2T:
+        iip3[level] = m.two_tone("m_rx.sp", p["lna"], p["mixer"], p["ifbuf"], level)[2]
+    iip3_model = min(iip3.values())
+    nfloor = -174.0 + 10 * math.log10(CHANNEL_HZ) + ne["nf_db"]
+    sfdr = 2.0 / 3.0 * (iip3_model - nfloor)
+
+    (Path(run_dir) / "params.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER"), "model": params, "blocks": {
+            "lna": lna, "mixer": mix, "ifbuf": buf, "mixbuf": mixbuf, "rx_cg_db": cg_tr},
+         "fit": fit, "noise": ne}, indent=1))
+
+    # figures: the block runs' parameters ...
+    emit("lna_ic1_ma", lna["ic_lna1_ma"])
+    emit("lna_ic2_ma", lna["ic_lna2_ma"])
+    emit("mix_ic_ma", mix["ic_mix_ma"])
+    emit("buf_ic_ma", buf["ic_buf_ma"])
+    for key in ("26",):
+        e = lna[key]
+        emit("lna_gain_26_db", e["s21_db"])
+        emit("lna_s11_26_db", e["s11_db"])
+        emit("lna_s22_26_db", e["s22_db"])
+        emit("lna_zout_26_re_ohm", e["zout"][0])
+        emit("lna_zout_26_im_ohm", e["zout"][1])
+        emit("mix_s11_26_db", mix[key]["s11_db"])
+        emit("mix_zin_26_re_ohm", mix[key]["zin"][0])
+        emit("mix_zin_26_im_ohm", mix[key]["zin"][1])
+    emit("lna_av_26", lna_params(lna, 26e9)["av"])
+    emit("lna_a3_per_v2", lna["a3"])
+    emit("lna_iip3_dbm", lna["iip3_dbm"])
+    emit("buf_gain_4_db", buf["4"]["gain_db"])
+    emit("buf_a3_per_v2", buf["a3"])
+    for f in FREQS:
+        key = f"{f / 1e9:g}"
+        emit(f"mixbuf_cg_{key}_db", mixbuf["cg_db"][key])
+        emit(f"mix_am_{key}", am[key])
+    emit("mix_a3_per_v2", a3m)
+    emit("mixbuf_iip3_dbm", mixbuf["iip3_dbm"])
+    emit("mixbuf_im3_fit_err_db", fit["im3_fit_err_db"])
+    emit("vlo_v", mixbuf["vlo_v"])
+    # ... the model against the transistors ...
+    for f in FREQS:
+        key = f"{f / 1e9:g}"
+        tag = "" if key == "26" else f"_{key}"
+        emit(f"cg{tag}_db", cg[key])
+        emit(f"cg_tr{tag}_db", cg_tr[key])
+        emit(f"cg_err{tag}_db", abs(cg[key] - cg_tr[key]))
+    emit("iip3_m35_dbm", iip3[-35.0])
+    emit("iip3_m30_dbm", iip3[-30.0])
+    emit("iip3_spread_db", abs(iip3[-35.0] - iip3[-30.0]))
+    emit("iip3_dbm", iip3_model)
+    # ... the noise estimate and the SFDR
+    for k in ("nf_lna26_db", "nf_lna18_db", "g26_db", "g18_db", "f_mix_db", "f_mix_steer26",
+              "f_mix_steer18", "f_mix_gm_ratio18", "f_mix_balance", "delta",
+              "term_lna", "term_image", "term_mixer"):
+        emit(k, ne[k])
+    emit("nf_db", ne["nf_db"])
+    emit("sfdr_db", sfdr)
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("cpu_s", ru.ru_utime + ru.ru_stime)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(2)

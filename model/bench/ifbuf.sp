@@ -1,0 +1,54 @@
+model bench, IF buffer block run: gain, input and output impedance at 2, 4, 6 GHz, two-tone at 4.0/4.2 GHz
+* The bias cell feeds the buffer's reference, as in the receiver.  The inputs are driven by ideal
+* sources at {vicm}, the mixer's IF port voltage at its quiescent point (the mixer block run prints
+* it), differentially: ac 0.5 and -0.5, and in the two-tone {at} a tone on each side in antiphase
+* (0.15 V differential a tone: about twice the buffer's swing at the receiver's two-tone levels).
+* The load is the receiver's: 50 ohm a side behind 100 pF.
+* Noise: the differential output noise (onoise), referred to the input by the gain of the AC run.
+* Two-tone: 2 ns from .op, then one common period (5 ns) at 2 ps.
+.include @HEADER@
+.include @NETLIST@
+.param vicm=@VICM@ at=0
+
+Vcc vcc 0 {vdd}
+Ven en 0 {vdd}
+Xbias en vcc 0 ib1 ib2 imix ibuf bias
+.nodeset v(xbias.qb)=0.72 v(xbias.qe)=0.055 v(xbias.pg)=0.83 v(xbias.x)=0.81
+.nodeset v(xbias.c3)=0.84 v(xbias.gc)=0.76 v(xbias.su)=1.76
+XQ1 ib1 ib1 0 0 npn13G2 Nx=1
+XQ2 ib2 ib2 0 0 npn13G2 Nx=1
+XQmix imix imix 0 0 npn13G2 Nx=1
+Xbuf inp inn outp outn vcc 0 ibuf ifbuf
+Vp1 p1 0 dc {vicm} ac 0.5 sin({vicm} {at/2} 4.0e9)
+Vp2 inp p1 dc 0 sin(0 {at/2} 4.2e9)
+Vn1 n1 0 dc {vicm} ac 0.5 180 sin({vicm} {-at/2} 4.0e9)
+Vn2 inn n1 dc 0 sin(0 {-at/2} 4.2e9)
+Iout 0 outp dc 0 ac 0
+Cop outp oup 100p
+Rop oup 0 50 noisy=0
+Con outn oun 100p
+Ron oun 0 50 noisy=0
+
+.control
+set num_threads=1
+op
+let icb = (@q.xbuf.xqfp1.qnpn13g2[ic] + @q.xbuf.xqfp2.qnpn13g2[ic] + @q.xbuf.xqfn1.qnpn13g2[ic] + @q.xbuf.xqfn2.qnpn13g2[ic])*1e3
+echo "ic_buf_ma = $&icb"
+ac lin 3 2e9 6e9
+wrdata buf_ac.txt v(oup,oun) i(vp2)
+noise v(oup,oun) vp1 lin 3 2e9 6e9
+setplot previous
+wrdata buf_noise.txt onoise_spectrum
+alter vp1 acmag=0
+alter vn1 acmag=0
+alter iout acmag=1
+ac lin 3 2e9 6e9
+wrdata buf_zout.txt v(outp)
+rusage time
+alterparam at=0.15
+reset
+tran 2p 7n 1.99n 2p
+wrdata buf_2t.txt v(inp,inn) v(oup,oun)
+rusage time
+.endc
+.end

@@ -1,0 +1,65 @@
+// ikamix_lna: the LNA (two-stage cascode, 50 ohm in and out) as a single-frequency behavioural model.
+// Parameters come from the LNA's own runs at one corner (the model bench, cdflow.model):
+//   input   Zin  = rin + j*xin   at f0, from S11   (a series R and an L or a C)
+//   output  Zout = rout + j*xout at f0, from S22   (behind a Thevenin source)
+//   gain    vth = av * y(v),  v the voltage at the input port,  av from S21 with Zin and Zout:
+//           av = |S21| * |Zin + 50| * |Zout + 50| / (2 * 50 * |Zin|)
+//   cubic   y(v) = v + a3*v^3 (a3 < 0: compressive, from the LNA's two-tone: a3 = -(4/3)*(IM3/fund)/A^2),
+//           held at its peak 2/3*vpk beyond vpk = sqrt(-1/(3*a3)), so that large inputs saturate
+//   noise   en, input-referred noise voltage density (V/sqrt(Hz)) in series with the input:
+//           en^2 = (F - 1) * 4*k*T0*50, F from the LNA's .noise at f0
+// Continuous-time only (OpenVAF): no cross, timer, transition, idt or absdelay.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ikamix_lna(inp, out, gnd);
+  inout inp, out, gnd;
+  electrical inp, out, gnd;
+  electrical ni, n1, nt, n3;
+
+  parameter real f0   = 26e9 from (0:inf);
+  parameter real rin  = 50   from (0:inf);
+  parameter real xin  = 0;
+  parameter real rout = 50   from (0:inf);
+  parameter real xout = 0;
+  parameter real av   = 5    from [0:inf);
+  parameter real a3   = 0;
+  parameter real en   = 0    from [0:inf);
+
+  real w, lin, cin, lout, cout, v, y, vpk;
+
+  analog begin
+    w = 2 * `M_PI * f0;
+    // a reactance at f0 is an inductor (x >= 0) or a capacitor (x < 0)
+    lin  = (xin  >= 0) ? xin / w  : 0;
+    cin  = (xin  <  0) ? -1 / (w * xin)  : 0;
+    lout = (xout >= 0) ? xout / w : 0;
+    cout = (xout <  0) ? -1 / (w * xout) : 0;
+
+    // a 1 Tohm leak at each port keeps a port between two capacitors defined at DC
+    I(inp, gnd) <+ 1e-12 * V(inp, gnd);
+    I(out, gnd) <+ 1e-12 * V(out, gnd);
+
+    // input: noise source, then Zin to ground
+    V(inp, ni) <+ white_noise(en * en, "en");
+    I(ni, n1)  <+ V(ni, n1) / rin;
+    if (xin >= 0) V(n1, gnd) <+ lin * ddt(I(n1, gnd));
+    else          I(n1, gnd) <+ cin * ddt(V(n1, gnd));
+
+    // gain with the cubic term, saturated at the cubic's peak
+    v = V(ni, gnd);
+    if (a3 < 0) begin
+      vpk = sqrt(-1 / (3 * a3));
+      if (v > vpk)       y = 2 * vpk / 3;
+      else if (v < -vpk) y = -2 * vpk / 3;
+      else               y = v + a3 * v * v * v;
+    end else
+      y = v + a3 * v * v * v;
+
+    // output: Thevenin source behind Zout
+    V(nt, gnd) <+ av * y;
+    I(nt, n3)  <+ V(nt, n3) / rout;
+    if (xout >= 0) V(n3, out) <+ lout * ddt(I(n3, out));
+    else           I(n3, out) <+ cout * ddt(V(n3, out));
+  end
+endmodule
