@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -40,6 +40,14 @@ model: $(MODEL_VA:model/%.va=build/model/%.osdi)
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Records on the model, outside CI (recorded in docs/design-notes.md, "Records outside CI"): the
+# model bench at tt for its parameters, then on the model cascade the input-power sweep (conversion
+# gain, P1dB, the two-tone lines) and the IIP3 at 26.0/27.0 GHz (cdflow.records, build/records/).
+records: deps layout model
+	@mkdir -p build/records
+	signoff sim $(CONFIG) model --corner tt --samples 0 > build/records/model_tt.log 2>&1 || { tail -n 20 build/records/model_tt.log; exit 1; }
+	$(PYTHON) -m cdflow.records build/signoff/ikamix.sim.model/spec/model/tt/params.json --commit $$(git rev-parse --short HEAD) --cards model/ikamix_tt.lib
 
 pytest:
 	$(PYTHON) -m pytest -q tests

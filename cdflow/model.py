@@ -16,6 +16,7 @@ nothing: the modules of model/ are compiled by `make model` into build/model/.
    mixbuf.sp  the mixer with the buffer at the rx bench's LO drive: conversion gain at 24/26/28 GHz
               and a two-tone at 26.0/26.2 GHz (-20 dBm a tone)
    rx.sp      the whole receiver (the transistors' own short run): conversion gain at 24/26/28 GHz
+              from three tones at once, -50 dBm each
 2. Parameters: the LNA's from its S-parameters and two-tone; the buffer's from its AC run and
    two-tone; the mixer's input and IF port impedances from its AC runs, and its gain and cubic term
    fitted so that the model's mixer with buffer (m_mixbuf.sp) gives the transistors' conversion gain
@@ -54,7 +55,8 @@ Z0 = 50.0
 RL_IF = 100.0              # the differential IF load
 F_LO = 22e9
 FREQS = (24e9, 26e9, 28e9)  # the band's edges and centre: IF 2, 4, 6 GHz
-P_SMALL = -40.0            # dBm available a tone, the conversion-gain runs
+P_SMALL = -40.0            # dBm available a tone, the conversion-gain runs (as the rx bench)
+P_RX3T = -50.0             # dBm available a tone, the transistors' own three-tone run
 P_LNA2T = -25.0            # dBm a tone, the LNA's two-tone
 P_MB2T = -20.0             # dBm a tone, the mixer-with-buffer's two-tone
 P_CASC2T = (-35.0, -30.0)  # dBm a tone, the model cascade's two-tone (as the rx2t bench)
@@ -273,7 +275,7 @@ def mixbuf_block(r, subs):
 
 def rx_block(r, subs):
     r.run(r.deck("rx.sp", "rx.sp", subs), ["rx_3t.txt"], runs=1)
-    return dict(zip([f"{f / 1e9:g}" for f in FREQS], cg_from_record(r.dir / "rx_3t.txt", FREQS, P_SMALL)))
+    return dict(zip([f"{f / 1e9:g}" for f in FREQS], cg_from_record(r.dir / "rx_3t.txt", FREQS, P_RX3T)))
 
 
 # ---------------------------------------------------------------------------------------------

@@ -7,7 +7,9 @@ Every deck ends its control section (and each run before a `reset`) with ngspice
 which writes "Total analysis time (seconds) = X" into the run's run.log: the CPU time of that
 run's analyses (ngspice reads it from getrusage), without the loading of the kit's models.  This
 script sums those lines over every run folder spec/BENCH/RUN/ of the sign-off and prints one line
-a bench: its runs, its CPU seconds, and the longest run.  A run folder whose run.log has no such
+a bench: its runs, its CPU seconds, and the longest run.  A command bench (the model bench) has no
+run.log but a command.log, in which the command prints `cpu_s = X`: the user and system CPU seconds
+of all its ngspice runs (getrusage of its child processes).  A run folder whose log has no such
 line is named, and the script exits 1: a figure that can't be read is not a zero.
 """
 
@@ -16,6 +18,7 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+CMD_LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def benches(run):
@@ -23,8 +26,11 @@ def benches(run):
     if not spec.is_dir():
         raise SystemExit(f"error: {spec} is missing: no sign-off run there")
     out, unread = {}, []
-    for log in sorted(spec.glob("*/*/run.log")):
-        times = [float(x) for x in LINE.findall(log.read_text(errors="replace"))]
+    logs = sorted(spec.glob("*/*/run.log"))
+    logs += sorted(p for p in spec.glob("*/*/command.log") if not (p.parent / "run.log").exists())
+    for log in sorted(logs):
+        pattern = LINE if log.name == "run.log" else CMD_LINE
+        times = [float(x) for x in pattern.findall(log.read_text(errors="replace"))]
         if not times:
             unread.append(str(log))
             continue
@@ -48,7 +54,7 @@ def main(argv):
             print(f"  {bench:10s} {len(runs):4d} runs {sum(x for x, _ in runs):9.1f} s   longest {t:7.1f} s ({where})")
         print(f"  {'total':10s} {sum(len(r) for r in out.values()):4d} runs {total:9.1f} s = {total / 60:.1f} CPU-min")
     for log in bad:
-        print(f"error: no 'Total analysis time' line in {log}")
+        print(f"error: no 'Total analysis time' (run.log) or 'cpu_s' (command.log) line in {log}")
     return 1 if bad else 0
 
 

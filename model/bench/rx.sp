@@ -1,9 +1,11 @@
 model bench, the transistors' own short run: conversion gain of the receiver at 24, 26 and 28 GHz
 * The whole receiver in the rx bench's fixture (LO 0 dBm available in total, IF 50 ohm a side
-* behind 100 pF), with three RF tones at once, -40 dBm available each (EMF 6.3246 mV), at 24, 26
-* and 28 GHz (IF 2, 4 and 6 GHz; no third-order product of the three lands on an IF tone's bin
-* at this level that reads above -100 dBc).  From .op, 5 ns of settling, then one common period
-* (0.5 ns) at 1 ps, as the rx bench (which settles 10 ns: the model bench's CPU budget, review R15).
+* behind 100 pF), with three RF tones at once, -50 dBm available each (EMF 2.0 mV), at 24, 26 and
+* 28 GHz (IF 2, 4 and 6 GHz).  At -40 dBm each the three tones compressed one another by 0.13 dB
+* (18.74 against the rx bench's 18.86 dB at tt); at -50 dBm they read the rx and rxband benches'
+* figures within 0.02 dB (design notes, "The Verilog-A model").  Third-order products of the three
+* that land on an IF bin (24 + 28 - 26 = 26 GHz) lie near -75 dBc at this level.  From .op, 5 ns of
+* settling (10 ns read the same within 0.005 dB), then one common period (0.5 ns) at 1 ps.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/lna.spice
@@ -11,9 +13,9 @@ model bench, the transistors' own short run: conversion gain of the receiver at 
 
 Vcc vcc 0 {vdd}
 Ven en 0 {vdd}
-Vr1 r1 0 dc 0 sin(0 6.3246m 24e9)
-Vr2 r2 r1 dc 0 sin(0 6.3246m 26e9)
-Vr3 rs r2 dc 0 sin(0 6.3246m 28e9)
+Vr1 r1 0 dc 0 sin(0 2.0m 24e9)
+Vr2 r2 r1 dc 0 sin(0 2.0m 26e9)
+Vr3 rs r2 dc 0 sin(0 2.0m 28e9)
 Rrs rs rfin 50
 Vlop lsp 0 dc 0 sin(0 0.44721 22e9)
 Rlop lsp lop 50

@@ -83,7 +83,7 @@ fresh machine:
 both verdicts, the wall times, the CPU seconds of each bench (tools/bench_cpu.py) and signoff/pending.
 
 While designing, one bench at one corner: `signoff sim signoff/ikamix.toml BENCH --corner tt --samples 0`
-(benches: lna, nfcheck, rx, rxband, rx2t, dc, startup; `--schematic` simulates the LNA core's
+(benches: lna, nfcheck, rx, rxband, rx2t, dc, startup, model; `--schematic` simulates the LNA core's
 schematic instead of its extracted layout), and `signoff extract signoff/lna_core.toml lna_core` to
 match the drawn core in seconds.
 
@@ -110,6 +110,45 @@ Bench post-processing lives in cdflow/post (`python3 -m cdflow.post.NAME --help`
 flatness and μ; .noise to NF with the source at 290 K; transients to spectra by a numpy DFT over whole
 common periods (no window, tones on integer bins or an error); conversion gain; two-tone IIP3.
 
+## The Verilog-A model
+
+model/ holds the receiver as three behavioural modules, each reading like its equations: ikamix_lna
+(input and output impedance at one frequency, a voltage gain with a cubic term, input-referred
+noise), ikamix_mixer (input impedance, the RF port voltage with its cubic term times a tanh of the
+switching pair's LO drive, IF port impedance) and ikamix_ifbuf (input R || C, gain with a cubic term,
+output resistance). They are continuous-time only, so OpenVAF compiles them (`make model`:
+build/model/*.osdi, never committed) and ngspice loads them as OSDI devices (instance names start
+with N).
+
+The model bench (`model` in signoff/ikamix.toml, `python3 -m cdflow.model`) runs at each corner:
+block runs of the LNA, the mixer, the IF buffer and the mixer with the buffer on the transistors
+(model/bench/*.sp) give this corner's parameters (written to params.json in the run folder and
+printed); the model cascade in the rx bench's fixture (model/bench/m_rx.sp) then gives the
+conversion gain at 24, 26 and 28 GHz, against the transistors' own short run of the whole receiver,
+and the two-tone IIP3; the receiver noise figure is an estimate by formula from `.noise`, and the
+SFDR follows from both. The method and its assumptions: docs/design-notes.md, "The Verilog-A model".
+
+To use the model in your own ngspice deck (model/example.sp is one, with the tt corner's cards of
+model/ikamix_tt.lib, which `make records` writes from the model bench's tt run):
+
+    .include ikamix_tt.lib            ; .model mlna ikamix_lna (...), mmix ikamix_mixer, mbuf ikamix_ifbuf
+    Nlna rfin rf2 0 mlna               ; RF in (50 ohm source) to the mixer
+    Nmix rf2 lop lon mifp mifn 0 mmix  ; LO: two 50 ohm sources in antiphase, 0 dBm in total
+    Nbuf mifp mifn ifp ifn 0 mbuf      ; IF out into 100 ohm differential
+    .control
+    pre_osdi ../build/model/lna.osdi
+    pre_osdi ../build/model/mixer.osdi
+    pre_osdi ../build/model/ifbuf.osdi
+    tran 0.5p 8n 3n 0.5p
+    .endc
+
+The model is single-frequency: each corner's cards hold at one RF frequency (24, 26 or 28 GHz, and
+IF 2, 4 or 6 GHz), and its tones lie within a few hundred MHz of it.
+
+    make records    # outside CI: the model bench at tt, then on the model the input-power sweep
+                    # (conversion gain, P1dB, tone and IM3 lines) and the IIP3 at 26.0/27.0 GHz
+                    # (cdflow.records; build/records/, recorded in docs/design-notes.md)
+
 ## Files
 
     ip/        one block a file: lna_core, mixer, ifbuf, bias (leaves); lna, ikamix (levels above); coil model
@@ -122,4 +161,6 @@ common periods (no window, tones on integer bins or an error); conversion gain; 
     tests/     pytest; cases/ (inputs written here, with their generator), faults/ (deliberate-bug patches)
     docs/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their
                tests), results.md (generated), lna_core_layout.png
+    model/     the Verilog-A receiver model (lna.va, mixer.va, ifbuf.va), its bench decks (bench/), the
+               tt corner's cards (ikamix_tt.lib, generated) and an example deck (example.sp)
     tools/     results.py (the results tables), bench_cpu.py (CPU seconds a bench)
