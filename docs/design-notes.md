@@ -443,3 +443,89 @@ The split process cases (res and cap at one end, the HBT at the other) are not c
 row of signoff/ikamix.toml can reach (see the mend above), so they are held by this command
 outside CI; the fast and slow crossings (fast_1v71_70c, slow_1v89_0c) are likewise kept here
 rather than as rows, since each bench there meets every row with margin.
+
+## The Verilog-A model (model/, cdflow/model.py)
+
+The model bench (`model` in signoff/ikamix.toml) runs once a corner. Its block runs on the
+transistors (model/bench/lna.sp, mixer.sp, ifbuf.sp, mixbuf.sp, rx.sp, each with the bias cell
+and, for the LNA, the extracted core) give that corner's parameters:
+
+- LNA (lna.sp): Zin and Zout at 24, 26 and 28 GHz from S11 and S22; the open-circuit voltage gain
+  av = |S21|·|Zin + 50|·|Zout + 50| / (2·50·|Zin|), which gives back S21 between 50 Ω ports; the
+  cubic term a3 = −(4/3)·(IM3/tone)/A² from a two-tone at 26.0/26.2 GHz, −25 dBm a tone, A the
+  tone at the input port, taken as compressive; noise from `.noise` (the source at 290 K).
+- Mixer (mixer.sp): Zin at the rf port at LO balance; the IF port impedance of one side at 2, 4
+  and 6 GHz; `.noise` at balance and at full steering (below).
+- IF buffer (ifbuf.sp): input admittance of one side, gain and output resistance into the
+  receiver's load, at 2, 4 and 6 GHz; the cubic term from a two-tone at 4.0/4.2 GHz; the
+  input-referred noise from `.noise`.
+- Mixer with buffer (mixbuf.sp), at the rx bench's LO drive: conversion gain at 24, 26 and 28 GHz
+  (three tones at −40 dBm each) and a two-tone at 26.0/26.2 GHz, −20 dBm a tone. The mixer module's
+  gain am (at each frequency) and cubic term are fitted so that the model's mixer with the model's
+  buffer, in the same fixture (m_mixbuf.sp), gives these: am by one linear run, a3 by secant steps
+  until the model's IM3 is within 0.02 dB of the transistors'.
+- The transistors' own short run (rx.sp): the whole receiver with three tones at once, −50 dBm each.
+
+The model cascade (m_rx.sp, the rx bench's fixture) then gives the conversion gain at each
+frequency with that frequency's parameters, and the two-tone IIP3 at 26.0/26.2 GHz at −35 and −30
+dBm a tone (the lower is model.iip3_dbm). Each module carries its port impedances (review R11): at
+tt the LNA's S22 is −28.1 dB and the mixer's S11 −30.4 dB at 26 GHz, at fast_cold −16.8 and −17.8 dB.
+
+**The receiver noise figure is an estimate by formula (review R14).** `.noise` of a small-signal
+analysis never moves RF noise to the IF, so model.nf_db = 10·log10(F_LNA(26) + (G18/G26)·F_LNA(18) +
+(F_mix − 2)/G26), with no image filter; the F and G of the LNA from its `.noise` and S21 at 26 and
+18 GHz. F_mix, the mixer's SSB noise factor with a 50 Ω source, comes from `.noise` of the mixer at
+two static LO states: at full steering (2 mA taken from one switch base into the other: 0.28 V
+apart) the on collector carries the transconductor's and the source's noise, F_st(f) at 26 and 18
+GHz, and Gm(f) is its current per volt of EMF (its transfer over the node's impedance); at balance
+the pair's differential noise at the collectors at the IF, N_bal, counts for a window
+δ = 4·VT/(π·V_LO) of the LO period (V_LO the pair's differential swing in the mixer-with-buffer
+run, 0.50 V at tt: δ = 0.066), referred through the square-wave conversion (1/π) and the collectors'
+differential impedance Zdd at the IF:
+F_mix = F_st(26) + |Gm(18)/Gm(26)|²·F_st(18) + δ·N_bal / ((1/π)²·|Gm(26)|²·|Zdd|²·4kT0·50).
+A noiseless mixer with a flat Gm gives F_mix = 2 (the source at the signal and the image; tested).
+Assumed and not checked by a periodic noise analysis (ngspice has none): hard switching; the
+transconductor's white noise at the LO's higher harmonic sidebands left out (the input match
+filters the source's, not the collector's shot noise); the balance noise held for the whole window.
+
+Failures met while building the bench:
+
+**The steered mixer's transfer read 7.5 µA per volt where about 15 mA was due, and F_mix 66 dB.**
+Run: the bench's mixer.sp at tt, before its first commit (a development copy in build/, on 8793f01). Cause:
+the steering current (4 mA out of the switch base bn to ground) came through RLON out of VBLO,
+whose source gives about 0.2 mA: VBLO fell and both switches went off, though the bases still read
+0.28 V apart. Fix: the steering source between the two bases (2 mA out of bn, into bp), which takes
+nothing from VBLO; F_st(26) then reads 4.7 (6.7 dB) at tt.
+
+**The model cascade stopped on a singular matrix at the mixer's input.** Cause: at tt the LNA's
+output (Zout = 46.4 − j1.2 Ω: a series R and C) met the mixer's input (47.9 − j2.2 Ω: a series R
+and C to ground): a node between two capacitors, undefined at DC. Fix: a 1 TΩ leak at each port of the
+modules (1e-12 S; nothing at RF). An earlier form, a 1 F capacitor for the reactance not used,
+stopped with 'timestep too small' under the tight tolerances of the two-tone; each reactance is now
+an inductor or a capacitor chosen by the sign of X (a switch branch, which OpenVAF compiles).
+
+**The cubic term read 1.3 dB of IM3 short at −62 dBc.** Run: tests/test_model.py's IIP3 case at −35
+dBm a tone. Cause: the record's resampling and DFT floor near −70 dBc, with ngspice's default
+reltol of 1e-3 first. Fix: the model's decks run with reltol 1e-6 and 0.25 ps steps, and every
+two-tone is read with its IM3 at −40 to −56 dBc (the case at −25 dBm: within 0.1 dB, the rest being
+the tones' own 0.2 dB of compression).
+
+**The mixer with buffer read IIP3 +8.0 dBm at −25 dBm a tone and +4.5 dBm at −20 dBm.** Run:
+mixbuf.sp at tt (development copy, on 8793f01). Cause: at −25 dBm its IM3 lay at −66 dBc, under the transient's
+floor. Fix: −20 dBm a tone (IM3 −49 dBc); the model cascade with that fit reads the receiver's IIP3
+within 0.35 dB of the rx2t bench's transistors at every corner (table below).
+
+**The transistors' three-tone run read 0.12–0.16 dB under the rx bench.** Run: rx.sp at −40 dBm a
+tone, the four corners, commit 5df0255 (`signoff sim signoff/ikamix.toml model --samples 0`): 18.74
+against 18.86 dB at tt. Cause: not the 5 ns of settling (10 ns read 18.735 dB) but the three tones
+compressing one another (each tone sees the others' power). Fix: −50 dBm a tone, which reads 18.46,
+18.87 and 18.58 dB at 24, 26 and 28 GHz against the rx and rxband benches' 18.45, 18.86 and
+18.56 dB at tt (`signoff run` at 8793f01).
+
+**The first two planted model faults moved the model's IIP3 by 1.4 and 0.6 dB only.** Runs:
+`signoff sim signoff/ikamix.toml model --corner tt` on copies with each patch. An IF load resistor
+entered ten times too large (RLP/RLN 945 Ω) raised the mixer-with-buffer's gain at 26 GHz by 4.3 dB
+but left the receiver's IIP3 at −12.9 dBm; the transconductor's five devices entered as one unit
+each (Nx=1 for Nx=5) halved its current and left −12.4 dBm. Neither fails a model row, so neither is
+planted. Kept: the LNA's stage-2 emitter coil entered as 33.6 pH for 336 pH (fault
+lna_le2_value_slip): the LNA's gain rose by 7.3 dB and the model's IIP3 read −18.32 dBm at tt.
