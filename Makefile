@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -83,6 +83,13 @@ compare: deps layout
 	  signoff sim $(CONFIG) $$b --schematic --samples 0 > build/compare/$$b.log 2>&1 || { tail -n 20 build/compare/$$b.log; exit 1; }; \
 	  cp build/signoff/ikamix.sim.$$b/spec/values.csv build/compare/$$b.csv; echo "compare: $$b on the schematic, build/compare/$$b.csv"; \
 	done
+
+# The datasheet (docs/datasheet.md and its plots docs/datasheet_*.png, generated files) from a
+# finished `signoff run signoff/ikamix.toml` (`make signoff`); RUN_DIR names another run folder and
+# COMMIT the commit it was made at, when HEAD has moved on since.  A missing file or figure fails.
+RUN_DIR ?= build/signoff/ikamix
+datasheet: deps
+	$(PYTHON) tools/datasheet.py $(RUN_DIR) $(if $(COMMIT),--commit $(COMMIT))
 
 clean:
 	rm -rf build
