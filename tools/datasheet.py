@@ -6,7 +6,8 @@
 RUN_DIR is a finished `signoff run signoff/ikamix.toml` (default build/signoff/ikamix).  --commit
 names the commit the run was made at, when HEAD has moved on since (default: HEAD, as
 tools/results.py).  --out is where datasheet.md and the plots go (default docs/); --records holds
-model_pin.csv and model_pin.txt of `make records` (default build/records).
+model_pin.csv (columns pin_dbm, pif_dbm, pim3_dbm among others, one row a level, '#' lines skipped)
+and model_pin.txt (`p1db_in_dbm = X`, `iip3_dbm = Y`) of `make records` (default build/records).
 
 Reads tools/datasheet.md.in (the guide's text), report.json and spec/values.csv of the run (columns
 row, where, value, unit, netlist: one line a row and place), the post.log of each bench's corner for
@@ -165,8 +166,14 @@ def spread(vals, corners):
     return lo, hi, over
 
 
+def pretty(where):
+    """'slow_cold temp=0 sample 3' as 'slow_cold, 0 °C, sample 3'."""
+    c, t, k = parse_where(where)
+    return ", ".join([c] + ([f"{t} °C"] if t is not None else []) + ([f"sample {k}"] if k is not None else []))
+
+
 def cell(x):
-    return f"{results.fmt(x[1])} ({x[0]})"
+    return f"{results.fmt(x[1])} ({pretty(x[0])})"
 
 
 def typ_text(tt_vals):
@@ -296,7 +303,7 @@ def plot_lna(run, out):
     ax[2].axhline(5, color="k", ls="--", label="limit")
     ax[2].set_xlabel("frequency (GHz)")
     ax[2].set_ylabel("NF (dB), source at 290 K")
-    ax[0].legend(fontsize=7, loc="lower left")
+    ax[0].legend(fontsize=7, loc="lower right")
     for a in ax:
         a.grid(alpha=0.3)
     fig.suptitle("LNA at the four corners (lna bench)", fontsize=10)
@@ -307,7 +314,7 @@ def plot_lna(run, out):
 def plot_cg(run, out):
     figs = [(24, "rxband.cg_24_db"), (26, "rx.cg_db"), (28, "rxband.cg_28_db")]
     model = [(24, "model.cg_24_db"), (26, "model.cg_db"), (28, "model.cg_28_db")]
-    fig, ax = plt.subplots(figsize=(7, 3.6))
+    fig, ax = plt.subplots(figsize=(8.5, 3.6))
     have_model = False
     for c in run.corners:
         pts = []
@@ -329,7 +336,7 @@ def plot_cg(run, out):
     ax.set_ylabel("conversion gain (dB)")
     ax.set_xticks([24, 25, 26, 27, 28])
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     ax.set_title("Conversion gain, RF at −40 dBm, LO 0 dBm (rx, rxband benches)", fontsize=10)
     fig.tight_layout()
     return save(fig, out / "datasheet_cg.png"), have_model
@@ -343,7 +350,9 @@ def read_records(records):
     need(csvp)
     need(txtp)
     with open(csvp, newline="") as fh:
-        rows = list(csv.DictReader(fh))
+        lines = fh.readlines()
+    notes = [line.lstrip("# ").strip() for line in lines if line.lstrip().startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if not line.lstrip().startswith("#")))
     try:
         data = np.array([[float(r["pin_dbm"]), float(r["pif_dbm"]), float(r["pim3_dbm"])] for r in rows])
     except (KeyError, ValueError) as exc:
@@ -352,6 +361,8 @@ def read_records(records):
         raise DatasheetError(f"{csvp}: fewer than two input levels")
     info = {}
     for line in txtp.read_text().splitlines():
+        if line.lstrip().startswith("#"):
+            continue
         k, sep, v = line.partition("=")
         if sep:
             info[k.strip()] = v.strip()
@@ -360,6 +371,8 @@ def read_records(records):
             info[k] = float(info[k])
         except (KeyError, ValueError):
             raise DatasheetError(f"{txtp}: no number for {k}") from None
+    if notes:
+        info["source"] = notes[0]
     return data[np.argsort(data[:, 0])], info
 
 
@@ -368,8 +381,8 @@ def plot_pin(rec, out):
     pin, pif, pim3 = data.T
     p1, ip3 = info["p1db_in_dbm"], info["iip3_dbm"]
     fig, ax = plt.subplots(figsize=(7, 3.8))
-    ax.plot(pin, pif, "o-", ms=3, label="IF output (fundamental)")
-    ax.plot(pin, pim3, "s-", ms=3, label="IM3 output")
+    ax.plot(pin, pif, "o-", ms=3, label="IF output, one tone")
+    ax.plot(pin, pim3, "s-", ms=3, label="IM3 output, two tones")
     # the small-signal asymptotes (slopes 1 and 3) through the lowest level, up to IIP3
     g = pif[0] - pin[0]
     x = np.linspace(pin[0], ip3, 20)
@@ -378,7 +391,7 @@ def plot_pin(rec, out):
     ax.plot([ip3], [ip3 + g], "k^", label=f"IIP3 {ip3:.1f} dBm")
     ax.axvline(p1, color="tab:red", ls="--", lw=0.8, label=f"input P1dB {p1:.1f} dBm")
     ax.axvline(-18, color="0.5", ls=":", lw=0.8, label="IIP3 limit −18 dBm")
-    ax.set_xlabel("RF input power, each tone (dBm)")
+    ax.set_xlabel("RF input power at 26 GHz, a tone (dBm)")
     ax.set_ylabel("output power (dBm)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
@@ -410,15 +423,22 @@ def plot_startup(run, out, vdd):
             i = np.abs(data[:, 3 + 2 * j]) * 1e3
             for a in ax:
                 a.plot(t, i, ls, color=cols[j], lw=1, label=f"{names[j]}, {temp} °C" if a is ax[0] else None)
-        if edges:
-            ax[1].axvline(edges[-1] * 1e6, color="0.4", ls=ls, lw=0.8)
+        if not edges:
+            raise DatasheetError(f"{d / 'start_en.txt'}: EN never rises")
+        ax[1].axvline(edges[-1] * 1e6, color="0.4", ls=ls, lw=0.8)
+        ts = dict(run.values.get("startup", [])).get(d.name.replace("_temp_", " temp="))
+        if ts is None:
+            raise DatasheetError(f"values.csv: no startup value at {d.name}")
+        ax[1].axvline(edges[-1] * 1e6 + ts, color="k", ls=ls, lw=0.8)
     for a in ax:
         a.set_xlabel("time (µs)")
         a.grid(alpha=0.3)
+    for a in ax:
+        a.set_ylim(-0.5, 13.5)  # the supply's 1 ns step at t = 0 charges the nodes: its spike is cut
     ax[0].set_ylabel("block current (mA)")
-    ax[0].legend(fontsize=6, ncol=2, loc="center right")
+    ax[0].legend(fontsize=6, ncol=4, loc="upper center")
     ax[1].set_xlim(3.95, 4.6)
-    ax[1].set_title("second EN edge (grey: EN at VCC/2)", fontsize=8)
+    ax[1].set_title("second EN edge (grey) and t_start (black)", fontsize=8)
     fig.suptitle(f"Start-up from EN at tt (startup bench): EN high at 0.1 µs, low at 3 µs, high at 4 µs; "
                  f"{' and '.join(temps)} °C", fontsize=9)
     fig.tight_layout()
@@ -444,7 +464,7 @@ def worst_text(run, row):
     if not vals:
         raise DatasheetError(f"values.csv has no value of row {row}")
     w = results.worst_of(r, vals)
-    return f"{results.fmt(w[1])} {r.get('unit', '')} at worst ({w[0]}; limit {results.limit_text(r)})"
+    return f"{results.fmt(w[1])} {r.get('unit', '')} at worst ({pretty(w[0])}; limit {results.limit_text(r)})"
 
 
 def main(argv=None):
@@ -477,6 +497,8 @@ def main(argv=None):
                f"{stamp:%Y-%m-%d %H:%M} UTC, verdict {run.report.get('verdict', '?')}")
 
     tab, missing = table(run, pending, drawn)
+    missing.insert(0, "The range of LO power that still meets every row: every figure was taken at 0 dBm "
+                      "available in total (no LO sweep was run).")
     plots = []
     name = plot_lna(run, out)
     plots += [f"![LNA S11, S21 and NF at the four corners]({name})", "",
@@ -504,9 +526,9 @@ def main(argv=None):
         extra = ", ".join(f"{k} {v}" for k, v in rec[1].items() if k not in ("p1db_in_dbm", "iip3_dbm"))
         plots += [f"![IF output and IM3 against input power]({name})", "",
                   f"IF output and third-order product against input power, input P1dB "
-                  f"{rec[1]['p1db_in_dbm']:.2f} dBm and IIP3 {rec[1]['iip3_dbm']:.2f} dBm marked; from "
-                  f"build/records/model_pin.csv and model_pin.txt (`make records`"
-                  + (f"; {extra}" if extra else "") + ").", ""]
+                  f"{rec[1]['p1db_in_dbm']:.2f} dBm and IIP3 {rec[1]['iip3_dbm']:.2f} dBm marked: the Verilog-A "
+                  f"model's input-power sweep at 26 GHz, from model_pin.csv and model_pin.txt of `make records`"
+                  + (f" ({extra})" if extra else "") + ".", ""]
     name, temps = plot_startup(run, out, vdd["tt"])
     plots += [f"![Start-up from EN at tt]({name})", "",
               f"The four block currents at tt, {' and '.join(temps)} °C, as EN rises at 0.1 µs, falls at "
@@ -545,7 +567,7 @@ def main(argv=None):
         "@TABLE@": "\n".join(tab + tab_notes),
         "@PLOTS@": "\n".join(plots).rstrip(),
         "@LAYOUT@": "\n".join(layout),
-        "@MISSING@": "\n".join(f"- {m}" for m in missing) if missing else "Every row and plot is in this run.",
+        "@MISSING@": "\n".join(f"- {m}" for m in missing),
     }
     text = need(TEMPLATE).read_text()
     for k, v in fill.items():

@@ -93,6 +93,8 @@ match the drawn core in seconds.
     make compare    # the locked rows' benches on the LNA core's schematic, for the schematic-against-extracted
                     # table of docs/results.md (tools/results.py reads build/compare/)
     make crossed    # the crossed corners of supply, temperature and process, outside CI (crossed/run.sh)
+    make datasheet  # docs/datasheet.md and its plots from a finished sign-off run (tools/datasheet.py;
+                    # RUN_DIR=... for another run folder, COMMIT=... when HEAD has moved on since the run)
 
 ## The flow
 
@@ -160,7 +162,9 @@ IF 2, 4 or 6 GHz), and its tones lie within a few hundred MHz of it.
     signoff/   ikamix.toml (the receiver), lna_core.toml (the drawn core), their locked limits, pending
     tests/     pytest; cases/ (inputs written here, with their generator), faults/ (deliberate-bug patches)
     docs/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their
-               tests), results.md (generated), lna_core_layout.png
+               tests), results.md (generated), datasheet.md and datasheet_*.png (generated),
+               lna_core_layout.png
     model/     the Verilog-A receiver model (lna.va, mixer.va, ifbuf.va), its bench decks (bench/), the
                tt corner's cards (ikamix_tt.lib, generated) and an example deck (example.sp)
-    tools/     results.py (the results tables), bench_cpu.py (CPU seconds a bench)
+    tools/     results.py (the results tables), datasheet.py and datasheet.md.in (the datasheet),
+               bench_cpu.py (CPU seconds a bench)
