@@ -162,3 +162,22 @@ def test_noise_estimate_of_a_noiseless_flat_mixer_is_two_sidebands():
     assert ne["term_mixer"] == pytest.approx(0.0)
     assert ne["term_image"] == pytest.approx(10 ** (-1.0) * 3.0)
     assert ne["nf_db"] == pytest.approx(10 * math.log10(1.5 + 0.3))
+
+
+def test_example_deck_runs_with_the_committed_tt_cards(tmp_path, osdi):
+    # model/example.sp with model/ikamix_tt.lib (written by `make records`) as a user would run it:
+    # from the model folder, with the compiled modules in ../build/model/
+    work = tmp_path / "model"
+    work.mkdir()
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "model").symlink_to(osdi)
+    for name in ("example.sp", "ikamix_tt.lib"):
+        (work / name).write_text((ROOT / "model" / name).read_text())
+    out = ngspice(work, (work / "example.sp").read_text())
+    line = [ln for ln in out.splitlines() if ln.startswith("conversion gain")]
+    assert line, out
+    words = line[0].split()
+    cg, iip3 = float(words[2]), float(words[5])
+    # the specification's conversion_gain and iip3 rows, at tt
+    assert cg >= 10
+    assert iip3 >= -18
