@@ -5,15 +5,18 @@ dc bench: quiescent point from EN low (review R8), supply power with the LO on, 
 * sources in antiphase) switches on at 5.1 us and the supply power is the mean over whole LO
 * periods at the end of the record.  cdflow.post.dc reads the rawfile and the run's netlist
 * and takes VCE of every npn13G2.
+* lo_emf: the EMF amplitude of each LO source (0.44721 V: -3 dBm available each), set from
+* outside by `make lo-range` as in the receiver's fixture (benches/rxfix.inc).
 .include ../ip/lna.spice
 .include ../ip/ikamix.spice
+.param lo_emf=0.44721
 
 Vcc vcc 0 {vdd}
 Ven en 0 pwl(0 0 100n 0 110n {vdd})
 Rrf rfin 0 50
-Vlop lsp 0 dc 0 sin(0 0.44721 22e9 5.1u)
+Vlop lsp 0 dc 0 sin(0 {lo_emf} 22e9 5.1u)
 Rlop lsp lop 50
-Vlon lsn 0 dc 0 sin(0 -0.44721 22e9 5.1u)
+Vlon lsn 0 dc 0 sin(0 {-lo_emf} 22e9 5.1u)
 Rlon lsn lon 50
 Xdut rfin lop lon ifp ifn en vcc 0 ikamix
 Cop ifp oup 100p
