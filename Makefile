@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png lo-range iip3-wide
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -67,6 +67,21 @@ compare: deps layout
 	  signoff sim $(CONFIG) $$b --schematic --samples 0 > build/compare/$$b.log 2>&1 || { tail -n 20 build/compare/$$b.log; exit 1; }; \
 	  cp build/signoff/ikamix.sim.$$b/spec/values.csv build/compare/$$b.csv; echo "compare: $$b on the schematic, build/compare/$$b.csv"; \
 	done
+
+# Records outside CI and `make test` (the design notes, "Records outside CI"); each writes its
+# table to build/records/ and prints it.
+# lo-range: the receiver benches that the LO bears on (rx, rxband, rx2t, dc) at LO levels of -6,
+# -3, 0 and +3 dBm available in total, at tt and slow_hot, one `signoff sim --at lo_emf=V` a case,
+# at most three at a time (tools/lo_range.py; about 32 runs, 1.5 h of wall time under load).
+LO_LEVELS ?= -6,-3,0,3
+LO_CORNERS ?= tt,slow_hot
+lo-range: deps layout
+	$(PYTHON) tools/lo_range.py --levels=$(LO_LEVELS) --corners $(LO_CORNERS) --jobs 3
+
+# iip3-wide: the transistors' two-tone IIP3 at tt with tones 26.0 and 27.0 GHz (benches/rx2t_wide.sp,
+# through records/records.toml; tools/iip3_wide.py; one run, about 15 min).
+iip3-wide: deps layout
+	$(PYTHON) tools/iip3_wide.py
 
 clean:
 	rm -rf build
