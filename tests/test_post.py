@@ -208,3 +208,32 @@ def test_rx_post_refuses_a_record_with_missing_columns(tmp_path):
     r = run_post("cdflow.post.rx", tmp_path, "--case", "cg_db:rx_tran.txt:26e9:-40")
     assert r.returncode != 0 and "12 columns" in r.stderr
     assert "cg_db" not in r.stdout
+
+
+def rx2t_record(path, fi1, fi2, a_fund, a_im3, t0=9.9e-9, t1=20e-9):
+    # the IF tones of equal amplitude and both third-order products, 0.5 ps steps as the bench
+    t = np.arange(t0, t1 + 0.25e-12, 0.5e-12)
+    v = a_fund * (np.cos(2 * np.pi * fi1 * t) + np.cos(2 * np.pi * fi2 * t))
+    v += a_im3 * (np.cos(2 * np.pi * (2 * fi1 - fi2) * t) + np.cos(2 * np.pi * (2 * fi2 - fi1) * t))
+    cols = [t, v, t, np.full_like(t, -24e-3)]
+    for i0 in (4e-3, 5e-3, 5e-3, 8e-3):
+        cols += [t, np.full_like(t, i0)]
+    np.savetxt(path, np.column_stack(cols))
+
+
+@pytest.mark.parametrize("tones", [(), ("--f1", "26.0e9", "--f2", "27.0e9")])
+def test_rx2t_post_gives_the_known_iip3_at_both_spacings(tmp_path, tones):
+    # default tones 26.0/26.2 GHz (IF 4.0/4.2 GHz), and the wide record's 26.0/27.0 GHz (IF 4.0/5.0)
+    fi2 = 5.0e9 if tones else 4.2e9
+    a_f, a_i = 0.05, 0.05 * 10 ** (-40 / 20)       # IM3 -40 dBc at -35 dBm: IIP3 = -15 dBm
+    rx2t_record(tmp_path / "a.txt", 4.0e9, fi2, a_f, a_i)
+    rx2t_record(tmp_path / "b.txt", 4.0e9, fi2, a_f, a_i * 10 ** (10 / 20))  # 5 dB up: IM3 10 dB up
+    r = run_post("cdflow.post.rx2t", tmp_path, "--level", "m35:a.txt:-35", "--level", "m30:b.txt:-30",
+                 "--tstart", "10e-9", *tones)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["iip3_m35_dbm"] == pytest.approx(-15.0, abs=0.01)
+    assert fig["iip3_m30_dbm"] == pytest.approx(-15.0, abs=0.01)
+    assert fig["iip3_spread_db"] == pytest.approx(0.0, abs=0.02)
+    assert fig["ic_buf_ma"] == pytest.approx(8.0, rel=1e-6)
+

@@ -1,7 +1,9 @@
 """Post of the rx2t bench: receiver IIP3 from a two-tone transient.
 
-Tones f1 = 26.0 GHz and f2 = 26.2 GHz (equal levels, PIN_DBM available each),
+Tones f1 = 26.0 GHz and f2 = 26.2 GHz by default (equal levels, PIN_DBM available each),
 LO 22 GHz: IF tones at 4.0 and 4.2 GHz, third-order products at 3.8 and 4.4 GHz.
+--f1/--f2 set other tones (the rx2t_wide record: 26.0 and 27.0 GHz, IF 4.0 and 5.0 GHz,
+products at 3.0 and 6.0 GHz); every tone must lie on the 0.1 GHz grid.
 Each level is a `wrdata` record as the rx bench's (cdflow.post.rx); the spectrum is a
 numpy DFT over whole common periods (5 ns) with no window.
 IIP3 = Pin + (P_fund - P_im3)/2 with the weaker fundamental and the stronger
@@ -10,6 +12,7 @@ iip3_tr_dbm (the lower of the levels) and iip3_spread_db (their difference),
 and the block currents of the first level (means over whole periods).
 
   --level LABEL:FILE:PIN_DBM   (repeatable, at least one)
+  --f1 HZ, --f2 HZ, --lo HZ    the RF tones and the LO (default 26.0e9, 26.2e9, 22e9)
 """
 
 import numpy as np
