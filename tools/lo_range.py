@@ -154,7 +154,7 @@ def report(benches, corners, levels, rows_cfg, corner_cfg, run_commit):
             for p in levels:
                 if cases[p] is None or not cases[p]["rows"]:
                     holds[p] = False
-                    missing[p].append(bench + (" (not run)" if cases[p] is None else " (no row judged: run failed)"))
+                    missing[p].append(bench + (" (not run)" if cases[p] is None else " (no row judged: run failed or unfinished)"))
                     continue
                 for n in cases[p]["rows"]:
                     if n not in names:
@@ -208,7 +208,7 @@ def report(benches, corners, levels, rows_cfg, corner_cfg, run_commit):
             rng = "none: not every row holds at 0 dBm"
         bad = [f"{p:+g} dBm" + (f" ({'; '.join(missing[p])})" if missing[p] else "") for p in levels if not holds[p]]
         line = (f"{corner}: every required row holds from {rng} available in total (levels run: "
-                f"{', '.join(f'{p:+g}' for p in levels)} dBm)"
+                f"{', '.join(f'{p:+g}' for p in levels)} dBm; a range that reaches an end level may reach beyond it)"
                 + (f"; not held or not complete at: {', '.join(bad)}" if bad else ""))
         w(line)
         summary.append(line)

@@ -93,6 +93,10 @@ match the drawn core in seconds.
     make compare    # the locked rows' benches on the LNA core's schematic, for the schematic-against-extracted
                     # table of docs/results.md (tools/results.py reads build/compare/)
     make crossed    # the crossed corners of supply, temperature and process, outside CI (crossed/run.sh)
+    make lo-range   # rx, rxband, rx2t, dc at LO -6, -3, 0, +3 dBm at tt and slow_hot, outside CI
+                    # (tools/lo_range.py: build/records/lo_range.txt; the LO is the decks' .param lo_emf)
+    make iip3-wide  # the transistors' two-tone IIP3 at tt with tones 26.0 and 27.0 GHz, outside CI
+                    # (benches/rx2t_wide.sp through records/records.toml; build/records/iip3_wide.txt)
 
 ## The flow
 
@@ -118,8 +122,10 @@ common periods (no window, tones on integer bins or an error); conversion gain; 
     cdflow/    the composite-device flow and the bench posts
     flow/      the flow's S-parameter decks and flow.toml (outside signoff/: judged by no row)
     crossed/   crossed.toml and run.sh: the crossed corners (outside signoff/ and CI)
+    records/   records.toml: benches run as records outside signoff/ and CI (rx2t_wide)
     signoff/   ikamix.toml (the receiver), lna_core.toml (the drawn core), their locked limits, pending
     tests/     pytest; cases/ (inputs written here, with their generator), faults/ (deliberate-bug patches)
     docs/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their
                tests), results.md (generated), lna_core_layout.png
-    tools/     results.py (the results tables), bench_cpu.py (CPU seconds a bench)
+    tools/     results.py (the results tables), bench_cpu.py (CPU seconds a bench), lo_range.py and
+               iip3_wide.py (the records outside CI)

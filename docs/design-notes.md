@@ -443,3 +443,118 @@ The split process cases (res and cap at one end, the HBT at the other) are not c
 row of signoff/ikamix.toml can reach (see the mend above), so they are held by this command
 outside CI; the fast and slow crossings (fast_1v71_70c, slow_1v89_0c) are likewise kept here
 rather than as rows, since each bench there meets every row with margin.
+
+## Records outside CI
+
+Two records that are too long for CI run on the transistors (the LNA core extracted, C only, the
+other blocks from their schematics) by their own make targets, outside CI and `make test`; each
+writes a generated table to build/records/ and prints it. Neither eases or replaces a row: they
+run the project's benches and rows (`make lo-range`) or one more bench judged by no row (`make
+iip3-wide`).
+
+**The LO level is a deck parameter.** `lo_emf`, the EMF amplitude of each of the two 50 Ω LO
+sources, is a `.param` of the receiver's fixture (benches/rxfix.inc: rx, rxband, rx2t) and of the
+dc bench; its default 0.44721 V is the benches' own level, -3 dBm available each, 0 dBm in total.
+For P dBm in total, lo_emf = sqrt(0.2 · 10^(P/10)) V: -6 dBm 0.22414 V, -3 dBm 0.31660 V, +3 dBm
+0.63171 V. signoff sets it from outside with `--at lo_emf=V` (it appends the `.param` after the
+deck's own, and ngspice takes the last definition, also across the `alterparam`/`reset` of rxband
+and rx2t). It moves the LO: on the rx bench at tt, lo_leak_dbm reads -24.48, -23.73, -23.22 and
+-22.81 dBm and the mixer current 4.997 to 5.024 mA from -6 to +3 dBm (table below).
+
+**With the default, the rx bench did not give bit-identical figures before and after.** Runs:
+`signoff sim signoff/ikamix.toml rx --corner tt --samples 0` at commit 8793f01 (before) and at
+dfcc44e (after). Every figure agreed to its printed digits (currents 3.98825, 4.9756, 8.1413 mA,
+lo_leak_dbm -23.2242, i_q_ma 23.9832) but conversion gain, 18.8635 dB before and 18.8620 dB after,
+and the mixer current, 5.01161 against 5.01158 mA; the record held 3975 and 3979 time points. The dc
+bench (`signoff sim signoff/ikamix.toml dc --corner tt --samples 0`, same commits) gave the same
+figures to every digit at 27 °C (values.csv identical); its second run at 70 °C, for vce_hot, read
+p_mw 42.4854 and 42.4856 mW (not a row there; its cause was not run down separately). Cause of the rx difference: ngspice reads the
+literal `0.44721` as 44721 × 1e-5 = 0.44721000000000005 V, one unit in the last place above the
+correctly rounded double, while the parameter reaches the source as `4.472100000000000e-01`, read
+as 0.44720999999999999641 V (a test deck printing `@v[sin]` of both forms); the 1.2e-16 change
+of the LO amplitude moves the integrator's step sequence. The "before" deck with its literal
+written `4.472100000000000e-01` (a copy of its run netlist, run by ngspice directly) gives the
+"after" figures to every digit (18.8620 dB, 3979 points), so the parameter changes nothing else.
+Not mended: no parameter form reproduces the old literal's rounding, and 0.0015 dB is the rx
+bench's step-control floor, not a circuit change; the CI figures move by that much at the next run.
+
+**The dc bench's power "with the LO applied" sees no LO.** Found by `make lo-range`: every dc figure,
+p_mw included, is the same at -6, -3, 0 and +3 dBm, at tt and slow_hot. Cause: the deck's transient
+steps at up to 5 ns to 5.103 µs and the LO starts at 5.1 µs; the record steps from 5.0987 µs
+straight to its end at 5.103 µs, where the 22 GHz sine is at zero after exactly 66 periods,
+and the post's mean over 22 LO periods interpolates between two LO-free points: p_mw is VCC times
+the quiescent current (43.131 mW at tt = 1.8 V × 23.962 mA, the dc bench's i_q_ma). The supply
+power with the LO on, from the rx bench (LO at 0 dBm, RF at -40 dBm; VCC × i_q_ma), is 43.169 mW at
+tt and 43.191 mW at +3 dBm, 0.04–0.06 mW above it, so the locked power row (≤ 50 mW, at tt) is
+not at risk. Not mended here (the dc bench feeds the locked power row and this work leaves the CI
+benches as they are): the deck needs a resolved LO window, for example a second transient from
+5.1 µs at ≤ 1 ps steps over whole LO periods, or a step limit that the LO start sets.
+
+### The LO drive range (`make lo-range`)
+
+Command: `make lo-range` (tools/lo_range.py: for each bench, corner and level, `signoff sim
+signoff/ikamix.toml BENCH --corner C --samples 0 --at temp=T --at lo_emf=V`, T the corner's own
+temperature, at most three runs at a time), run as two invocations of the script beside the
+iip3-wide run (`--benches rx2t,rxband --jobs 2` at commit 57a0042, `--benches rx,dc --jobs 1` at
+22a2805, whose decks and posts are the same), then `--report-only` for the table. 32 runs, all
+went through. Every row that signoff judged on each run, with signoff's verdict; the limits are
+those of the locked limits file and signoff/ikamix.toml. LO levels are dBm available in total.
+
+| bench | row | limit | tt -6 | tt -3 | tt 0 | tt +3 | slow_hot -6 | slow_hot -3 | slow_hot 0 | slow_hot +3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rx | conversion_gain | ≥ 10 dB | 17.16 | 18.53 | 18.86 | 18.85 | 13.29 | 14.93 | 15.32 | 15.28 |
+| rx | rx_ic_lna1 | 3 to 5 mA | 3.988 | 3.988 | 3.988 | 3.988 | 3.516 | 3.516 | 3.516 | 3.516 |
+| rx | rx_ic_lna2 | 3.75 to 6.25 mA | 4.976 | 4.976 | 4.976 | 4.976 | 4.397 | 4.397 | 4.397 | 4.397 |
+| rx | rx_ic_mix | 3.75 to 6.25 mA | 4.997 | 5.002 | 5.012 | 5.024 | 4.395 | 4.400 | 4.409 | 4.423 |
+| rx | rx_ic_buf | 6 to 10 mA | 8.140 | 8.141 | 8.141 | 8.142 | 6.968 | 6.968 | 6.969 | 6.970 |
+| rx | rx_supply_current | 18 to 30 mA | 23.97 | 23.97 | 23.98 | 24.00 | 20.92 | 20.92 | 20.93 | 20.95 |
+| rxband | cg_band_low | ≥ 10 dB | 16.83 | 18.14 | 18.45 | 18.47 | 14.16 | 15.74 | 16.15 | 16.16 |
+| rxband | cg_band_high | ≥ 10 dB | 16.79 | 18.22 | 18.56 | 18.54 | 12.32 | 14.02 | 14.41 | 14.34 |
+| rx2t | iip3_transistors | ≥ -18 dBm | -13.01 | -11.93 | -11.76 | -12.27 | -12.03 | -11.05 | -10.83 | -11.28 |
+| rx2t | iip3_levels_agree | ≤ 1 dB | 0.013 | 0.23 | 0.35 | 0.31 | 0.10 | 0.075 | 0.12 | 0.15 |
+| dc | power | ≤ 50 mW (tt only) | 43.13 | 43.13 | 43.13 | 43.13 | 35.77 (n/r) | 35.77 (n/r) | 35.77 (n/r) | 35.77 (n/r) |
+| dc | vce | ≤ 1.6 V | 1.340 | 1.340 | 1.340 | 1.340 | 1.278 | 1.278 | 1.278 | 1.278 |
+| dc | dc_ic_lna1 | 3 to 5 mA | 3.988 | 3.988 | 3.988 | 3.988 | 3.516 | 3.516 | 3.516 | 3.516 |
+| dc | dc_ic_lna2 | 3.75 to 6.25 mA | 4.975 | 4.975 | 4.975 | 4.975 | 4.397 | 4.397 | 4.397 | 4.397 |
+| dc | dc_ic_mix | 3.75 to 6.25 mA | 4.991 | 4.991 | 4.991 | 4.991 | 4.392 | 4.392 | 4.392 | 4.392 |
+| dc | dc_ic_buf | 6 to 10 mA | 8.140 | 8.140 | 8.140 | 8.140 | 6.967 | 6.967 | 6.967 | 6.967 |
+| dc | shutdown_current | ≤ 10 µA | 0.00064 | 0.00064 | 0.00064 | 0.00064 | 0.0014 | 0.0014 | 0.0014 | 0.0014 |
+| rx | lo_leak_dbm (no row) | – | -24.48 | -23.73 | -23.22 | -22.81 | -28.12 | -27.24 | -26.65 | -26.16 |
+| rx | VCC × i_q_ma, mW (no row) | – | 43.14 | 43.15 | 43.17 | 43.19 | 35.77 | 35.78 | 35.80 | 35.82 |
+| rx2t | IIP3 at -35 dBm a tone (no row) | – | -13.01 | -11.70 | -11.42 | -11.97 | -12.03 | -10.98 | -10.71 | -11.14 |
+| rx2t | IM3 at -35 dBm a tone, dBc (no row) | – | -43.99 | -46.59 | -47.17 | -46.06 | -45.95 | -48.04 | -48.58 | -47.73 |
+
+Every row was met by signoff on all 32 runs; n/r marks the power row at slow_hot, which the
+configuration holds at tt only (printed, met, not required). vce_hot, which the configuration holds
+at fast_cold and 70 °C, also ran on the dc cases and read the vce figure (met, not required).
+**Every row holds over the whole range run, -6 to +3 dBm available in total, at tt and at
+slow_hot.** The ends of that range are the ends of the run, not where a row fails: lower LO levels
+and the other corners (slow_cold, fast_cold) were not run. The least margin is cg_band_high at
+slow_hot and -6 dBm, 12.32 dB against ≥ 10 dB; conversion gain falls 1.7 dB (tt) and 2.0 dB
+(slow_hot) from 0 to -6 dBm and is flat from 0 to +3 dBm (within 0.07 dB), so 0 dBm sits at the
+knee of the switching pair. IIP3 on the transistors is best at 0 dBm (-11.76 dBm at tt, -10.83
+dBm at slow_hot) and 1.2 dB lower at -6 dBm, 0.5 dB lower at +3 dBm. The block currents barely
+move with the LO (the mixer's transconductor 4.997 to 5.024 mA at tt); the dc bench's figures do
+not move at all, because that bench sees no LO (the failure above): its power row is the quiescent
+power at every level, and the power with the LO on is the rx bench's VCC × i_q_ma.
+
+### The two-tone IIP3 at 1 GHz spacing (`make iip3-wide`)
+
+benches/rx2t_wide.sp is the rx2t bench with tones 26.0 and 27.0 GHz (IF 4.0 and 5.0 GHz, IM3 at
+3.0 and 6.0 GHz, common period 1 ns), the same steps (0.5 ps, trapezoidal), settling (10 ns) and
+record (10 ns, ten common periods), at -35 and -30 dBm a tone; cdflow.post.rx2t reads it with
+`--f1 26.0e9 --f2 27.0e9` (its defaults stay 26.0 and 26.2 GHz). It is judged by no row and runs
+through records/records.toml, which includes signoff/ikamix.toml whole and adds the bench.
+Command: `signoff sim records/records.toml rx2t_wide --corner tt --samples 0 --out
+build/records/iip3_wide` (what `make iip3-wide` runs, tools/iip3_wide.py), at commit dfcc44e, tt,
+LO at 0 dBm in total; 384 CPU-s of analysis for the two levels.
+
+| tones | IIP3 at -35 dBm a tone | IM3 at -35 dBm | IIP3 at -30 dBm a tone | IM3 at -30 dBm | spread | run |
+|---|---|---|---|---|---|---|
+| 26.0, 27.0 GHz (rx2t_wide) | -11.43 dBm | -47.14 dBc | -11.70 dBm | -36.59 dBc | 0.28 dB | the command above |
+| 26.0, 26.2 GHz (rx2t) | -11.42 dBm | -47.17 dBc | -11.76 dBm | -36.47 dBc | 0.35 dB | `make lo-range`, rx2t at tt, 0 dBm, commit 57a0042 |
+
+The lower reading at 1 GHz spacing, -11.70 dBm, is within 0.06 dB of the 0.2 GHz spacing's
+-11.76 dBm, and the -35 dBm readings agree within 0.02 dB: the transistors' IIP3 shows no
+dependence on the tone spacing between 0.2 and 1 GHz. These are the transistors'
+figures for the model's IIP3 at the same spacing; the comparison with the model is not made here.
