@@ -72,14 +72,14 @@ compare: deps layout
 # table to build/records/ and prints it.
 # lo-range: the receiver benches that the LO bears on (rx, rxband, rx2t, dc) at LO levels of -6,
 # -3, 0 and +3 dBm available in total, at tt and slow_hot, one `signoff sim --at lo_emf=V` a case,
-# at most three at a time (tools/lo_range.py; about 32 runs, 1.5 h of wall time under load).
+# at most three at a time (tools/lo_range.py; 32 runs, about 45 min of wall time under load).
 LO_LEVELS ?= -6,-3,0,3
 LO_CORNERS ?= tt,slow_hot
 lo-range: deps layout
 	$(PYTHON) tools/lo_range.py --levels=$(LO_LEVELS) --corners $(LO_CORNERS) --jobs 3
 
 # iip3-wide: the transistors' two-tone IIP3 at tt with tones 26.0 and 27.0 GHz (benches/rx2t_wide.sp,
-# through records/records.toml; tools/iip3_wide.py; one run, about 15 min).
+# through records/records.toml; tools/iip3_wide.py; one run, about 7 min).
 iip3-wide: deps layout
 	$(PYTHON) tools/iip3_wide.py
 

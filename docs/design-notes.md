@@ -497,7 +497,8 @@ signoff/ikamix.toml BENCH --corner C --samples 0 --at temp=T --at lo_emf=V`, T t
 temperature, at most three runs at a time), run as two invocations of the script beside the
 iip3-wide run (`--benches rx2t,rxband --jobs 2` at commit 57a0042, `--benches rx,dc --jobs 1` at
 22a2805, whose decks and posts are the same), then `--report-only` for the table. 32 runs, all
-went through. Every row that signoff judged on each run, with signoff's verdict; the limits are
+went through, in about 45 min of wall time. `make lo-range LO_LEVELS=0 LO_CORNERS=tt` at commit
+4b1de4c ran the target itself and gave the four tt 0 dBm cases again, identical to every digit. Every row that signoff judged on each run, with signoff's verdict; the limits are
 those of the locked limits file and signoff/ikamix.toml. LO levels are dBm available in total.
 
 | bench | row | limit | tt -6 | tt -3 | tt 0 | tt +3 | slow_hot -6 | slow_hot -3 | slow_hot 0 | slow_hot +3 |
