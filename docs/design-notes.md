@@ -548,7 +548,8 @@ record (10 ns, ten common periods), at -35 and -30 dBm a tone; cdflow.post.rx2t 
 through records/records.toml, which includes signoff/ikamix.toml whole and adds the bench.
 Command: `signoff sim records/records.toml rx2t_wide --corner tt --samples 0 --out
 build/records/iip3_wide` (what `make iip3-wide` runs, tools/iip3_wide.py), at commit dfcc44e, tt,
-LO at 0 dBm in total; 384 CPU-s of analysis for the two levels.
+LO at 0 dBm in total; 384 CPU-s of analysis for the two levels. `make iip3-wide` at commit 84f0097
+gave the same figures to every digit.
 
 | tones | IIP3 at -35 dBm a tone | IM3 at -35 dBm | IIP3 at -30 dBm a tone | IM3 at -30 dBm | spread | run |
 |---|---|---|---|---|---|---|
