@@ -95,6 +95,10 @@ match the drawn core in seconds.
     make crossed    # the crossed corners of supply, temperature and process, outside CI (crossed/run.sh)
     make datasheet  # docs/datasheet.md and its plots from a finished sign-off run (tools/datasheet.py;
                     # RUN_DIR=... for another run folder, COMMIT=... when HEAD has moved on since the run)
+    make lo-range   # rx, rxband, rx2t, dc at LO -6, -3, 0, +3 dBm at tt and slow_hot, outside CI
+                    # (tools/lo_range.py: build/records/lo_range.txt; the LO is the decks' .param lo_emf)
+    make iip3-wide  # the transistors' two-tone IIP3 at tt with tones 26.0 and 27.0 GHz, outside CI
+                    # (benches/rx2t_wide.sp through records/records.toml; build/records/iip3_wide.txt)
 
 ## The flow
 
@@ -159,6 +163,7 @@ IF 2, 4 or 6 GHz), and its tones lie within a few hundred MHz of it.
     cdflow/    the composite-device flow and the bench posts
     flow/      the flow's S-parameter decks and flow.toml (outside signoff/: judged by no row)
     crossed/   crossed.toml and run.sh: the crossed corners (outside signoff/ and CI)
+    records/   records.toml: benches run as records outside signoff/ and CI (rx2t_wide)
     signoff/   ikamix.toml (the receiver), lna_core.toml (the drawn core), their locked limits, pending
     tests/     pytest; cases/ (inputs written here, with their generator), faults/ (deliberate-bug patches)
     docs/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their
@@ -166,5 +171,6 @@ IF 2, 4 or 6 GHz), and its tones lie within a few hundred MHz of it.
                lna_core_layout.png
     model/     the Verilog-A receiver model (lna.va, mixer.va, ifbuf.va), its bench decks (bench/), the
                tt corner's cards (ikamix_tt.lib, generated) and an example deck (example.sp)
+    records/   records.toml: the configuration of the records outside CI (the wide two-tone)
     tools/     results.py (the results tables), datasheet.py and datasheet.md.in (the datasheet),
-               bench_cpu.py (CPU seconds a bench)
+               bench_cpu.py (CPU seconds a bench), lo_range.py and iip3_wide.py (the records outside CI)
