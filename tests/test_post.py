@@ -237,3 +237,16 @@ def test_rx2t_post_gives_the_known_iip3_at_both_spacings(tmp_path, tones):
     assert fig["iip3_spread_db"] == pytest.approx(0.0, abs=0.02)
     assert fig["ic_buf_ma"] == pytest.approx(8.0, rel=1e-6)
 
+
+
+def test_dc_power_refuses_a_record_that_does_not_resolve_the_lo():
+    # the dc bench's first form: steps of up to 5 ns over the LO window, the sine read at zero at
+    # both ends; the mean over LO periods must refuse it rather than give the quiescent power
+    from cdflow.post.dc import mean_over_periods
+    period = 1 / 22e9
+    t_coarse = np.array([0.0, 5.0987e-6, 5.103e-6])
+    with pytest.raises(FlowError):
+        mean_over_periods(t_coarse, np.ones(3), period, 22, max_step=period / 20)
+    t_fine = np.arange(0, 22 * period + 1e-18, 0.5e-12)
+    x = 1.0 + 0.1 * np.sin(2 * np.pi * 22e9 * t_fine)
+    assert mean_over_periods(t_fine, x, period, 22, max_step=period / 20) == pytest.approx(1.0, abs=1e-4)

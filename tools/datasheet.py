@@ -497,8 +497,9 @@ def main(argv=None):
                f"{stamp:%Y-%m-%d %H:%M} UTC, verdict {run.report.get('verdict', '?')}")
 
     tab, missing = table(run, pending, drawn)
-    missing.insert(0, "The range of LO power that still meets every row: every figure was taken at 0 dBm "
-                      "available in total (no LO sweep was run).")
+    missing.insert(0, "The LO drive range: every figure of this run was taken at 0 dBm available in total; "
+                      "the range (−6 to +3 dBm at tt and slow_hot, every row held) is `make lo-range`'s, "
+                      "outside this run (\"Driving the LO\" above).")
     plots = []
     name = plot_lna(run, out)
     plots += [f"![LNA S11, S21 and NF at the four corners]({name})", "",

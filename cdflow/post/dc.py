@@ -10,7 +10,8 @@ npn13G2's collector and emitter.  Prints:
   i_shdn_ua          supply current with EN low (at t_off)
   i_q_ma             supply current at t_read (EN high, no LO)
   p_mw               supply power with the LO on: VDD times the mean supply
-                     current over whole LO periods at the end of the record
+                     current over whole LO periods at the end of the record, whose
+                     steps there must resolve the LO (20 points a period or finer)
   NAME_v             each --node NAME=NET voltage at t_read (vcas1_v, vblo_v ...)
   ic_..._ma          each --probe NAME=VECTOR[+VECTOR...] at t_read, in mA
 """
@@ -55,11 +56,17 @@ def probe_sum(plot, spec):
     return total
 
 
-def mean_over_periods(t, x, period, nper):
+def mean_over_periods(t, x, period, nper, max_step=None):
     tend = t[-1]
     t0 = tend - nper * period
     if t0 < t[0]:
         raise FlowError("the LO-on part of the record is shorter than the periods asked for")
+    if max_step is not None:
+        steps = np.diff(t[t >= t0 - 1e-18])
+        if steps.size == 0 or np.max(steps) > max_step * (1 + 1e-6):
+            big = np.max(steps) if steps.size else float("nan")
+            raise FlowError(f"the record steps up to {big:g} s over the last {nper} LO periods: "
+                            f"coarser than {max_step:g} s, it does not resolve the LO")
     n = max(64 * nper, 1)
     tu = t0 + nper * period * np.arange(n) / n
     return float(np.mean(np.interp(tu, t, x)))
@@ -101,7 +108,8 @@ def main():
     isup = -vector(plot, args.supply).real  # a source's branch current flows in at +
     emit("i_shdn_ua", at(t, isup, args.t_off) * 1e6)
     emit("i_q_ma", at(t, isup, args.t_read) * 1e3)
-    emit("p_mw", vdd * mean_over_periods(t, isup, 1 / args.lo, args.lo_periods) * 1e3)
+    emit("p_mw", vdd * mean_over_periods(t, isup, 1 / args.lo, args.lo_periods,
+                                         max_step=1 / (args.lo * 20)) * 1e3)
     for spec in args.node:
         name, _, net = spec.partition("=")
         emit(f"{name}_v", at(t, vector(plot, net).real, args.t_read))

@@ -575,6 +575,14 @@ tt and 43.191 mW at +3 dBm, 0.04–0.06 mW above it, so the locked power row (�
 not at risk. Not mended here (the dc bench feeds the locked power row and this work leaves the CI
 benches as they are): the deck needs a resolved LO window, for example a second transient from
 5.1 µs at ≤ 1 ps steps over whole LO periods, or a step limit that the LO start sets.
+Mended at the merge of this record: benches/dc.sp has a step clock (a pulse source into its own
+resistor, edges every 0.5 ps from 5.1 µs), which holds the transient's steps at 0.5 ps over the LO
+window, and cdflow.post.dc refuses a window whose steps are coarser than 1/20 of the LO period
+(pytest `test_dc_power_refuses_a_record_that_does_not_resolve_the_lo`). Then p_mw reads 43.194 mW at
+tt (with the LO; 43.131 mW before), beside the rx bench's 43.169 mW, whose record starts 10 ns
+after the LO where this one starts 2 ns after it; the quiescent figures are unchanged to every digit
+(`signoff sim signoff/ikamix.toml dc --corner tt --samples 0`, before the commit that adds it). The
+dc run's analysis time rose from about 8 to 65 s.
 
 ### The LO drive range (`make lo-range`)
 
@@ -646,3 +654,31 @@ The lower reading at 1 GHz spacing, -11.70 dBm, is within 0.06 dB of the 0.2 GHz
 -11.76 dBm, and the -35 dBm readings agree within 0.02 dB: the transistors' IIP3 shows no
 dependence on the tone spacing between 0.2 and 1 GHz. These are the transistors'
 figures for the model's IIP3 at the same spacing; the comparison with the model is not made here.
+
+### On the Verilog-A model (`make records`)
+
+Command: `make records` at commit 2e0748f: the model bench at tt (`signoff sim signoff/ikamix.toml
+model --corner tt --samples 0`), then `python3 -m cdflow.records` on its params.json, every run on
+the model cascade (model/bench/m_rx.sp) with the tt parameters of 26 GHz. It also wrote
+model/ikamix_tt.lib, the tt cards that model/example.sp uses.
+
+Input-power sweep at 26 GHz, one tone for the conversion gain and two tones (26.0/26.2 GHz, the
+level a tone) for the IM3 lines, from −45 to −7.5 dBm in 2.5 dB steps (build/records/model_pin.csv,
+the datasheet's plot): small-signal conversion gain 18.85 dB, 18.73 dB at −30 dBm, 17.71 dB at −20
+dBm; **input P1dB −20.7 dBm**; IIP3 −11.42 dBm read at −35 dBm a tone, the same within 0.1 dB from
+−42.5 to −27.5 dBm (the third-order regime), −11.32 dBm at −45 dBm (the IM3 at −67 dBc, near the
+record's floor) and rising above −25 dBm as the tones compress. P1dB lies 9.3 dB under IIP3, as a
+cubic that saturates gives (9.6 dB for a pure cubic); the transistors' P1dB was not run.
+
+IIP3 at a wider tone spacing, 26.0 and 27.0 GHz, on the model with the parameters of 26 GHz (a
+single-frequency model), against the transistors' `make iip3-wide` above:
+
+| tones | model, −35 dBm | model, −30 dBm | transistors, −35 dBm | transistors, −30 dBm |
+|---|---|---|---|---|
+| 26.0, 27.0 GHz | −11.52 dBm | −11.45 dBm | −11.43 dBm | −11.70 dBm |
+| 26.0, 26.2 GHz | −11.42 dBm | −11.37 dBm | −11.42 dBm | −11.76 dBm |
+
+The model's figures agree with the transistors' within 0.1 dB at −35 dBm and 0.4 dB at −30 dBm at
+both spacings: the receiver's IM3 has no memory that 1 GHz of spacing shows, so the memoryless
+model holds there. The model's readings at the two levels stay within 0.07 dB of each other, the
+transistors' within 0.35 dB; the model bench reads model.iip3_dbm as the lower of its two.
