@@ -102,14 +102,33 @@ def test_model_figures_when_the_run_has_them(tmp_path):
     with open(run / "spec" / "values.csv", "a") as fh:
         for c in ("tt", "slow_cold", "slow_hot", "fast_cold"):
             fh.write(f"iip3,{c},-14.5,dBm,model\n")
+            fh.write(f"model_agreement,{c},0.1,dB,model\n")
+            fh.write(f"rx_noise_figure,{c},4.5,dB,model\n")
+            fh.write(f"sfdr,{c},43,dB,model\n")
     for k, c in enumerate(("tt", "slow_cold", "slow_hot", "fast_cold")):
         d = run / "spec" / "model" / c
         d.mkdir(parents=True)
-        d.joinpath("post.log").write_text(f"cg_db = {18 + k}\ncg_24_db = {17 + k}\ncg_28_db = {16 + k}\n")
+        # a command bench prints its figures into command.log (it has no post.log)
+        d.joinpath("command.log").write_text(f"cg_db = {18 + k}\ncg_24_db = {17 + k}\ncg_28_db = {16 + k}\n")
     r = run_gen(run, tmp_path / "docs")
     assert r.returncode == 0, r.stderr
     text = (tmp_path / "docs" / "datasheet.md").read_text()
     assert "| iip3 (locked) | `model.iip3_dbm` | -14.5 (tt) |" in text
     assert "| model_cg_26 (no row) | `model.cg_db` | 18 (tt) | 18 | 21 (fast_cold) |" in text
     assert "crosses: the Verilog-A model" in text
-    assert "| model_agreement (locked) | `model.cg_err_db` | not in this run |" in text
+    assert "| model_agreement (locked) | `model.cg_err_db` | 0.1 (tt) |" in text
+
+
+def test_a_model_figure_missing_from_a_run_with_the_model_bench_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE, run)
+    with open(run / "spec" / "values.csv", "a") as fh:
+        for c in ("tt", "slow_cold", "slow_hot", "fast_cold"):
+            fh.write(f"iip3,{c},-14.5,dBm,model\n")
+    for c in ("tt", "slow_cold", "slow_hot", "fast_cold"):
+        d = run / "spec" / "model" / c
+        d.mkdir(parents=True)
+        d.joinpath("command.log").write_text("cg_db = 18\n")
+    r = run_gen(run, tmp_path / "docs")
+    assert r.returncode != 0
+    assert "model_agreement" in r.stderr

@@ -133,7 +133,9 @@ class Run:
             corner, temp, sample = parse_where(d.name)
             if sample is not None or corner not in self.corners:
                 continue
-            figs = post_figures(d / "post.log")
+            # a deck bench's post prints into post.log; a command bench (model) into command.log
+            log = d / "post.log" if (d / "post.log").is_file() else d / "command.log"
+            figs = post_figures(log)
             if name in figs:
                 out.append((d.name.replace("_temp_", " temp="), figs[name]))
         return out
@@ -225,7 +227,7 @@ def table(run, pending, drawn):
         label = f"{name}{' (' + ', '.join(tags) + ')' if tags else ''}"
         vals = run.values.get(name, [])
         if not vals:
-            if bench == "model":
+            if bench == "model" and not (run.path / "spec" / "model").is_dir():
                 missing.append(f"`{fig}` (row {name}): the model bench is not in this run.")
                 lines.append(f"| {label} | `{fig}` | {NOT_IN_RUN} | | | {unit} | | {results.limit_text(r)} | "
                              f"{row_status(run, r, pending, vals)} | {src} |")
@@ -254,11 +256,11 @@ def table(run, pending, drawn):
         src = f"{results.provenance(fig, drawn)}, `{bench}` bench"
         vals = run.figure_at_corners(fig)
         if not vals:
-            if bench == "model":
+            if bench == "model" and not (run.path / "spec" / "model").is_dir():
                 missing.append(f"`{fig}` ({what}): the model bench is not in this run.")
                 lines.append(f"| {label} (no row) | `{fig}` | {NOT_IN_RUN} | | | {unit} | | – | – | {src} |")
                 continue
-            raise DatasheetError(f"no corner of bench {bench} printed {fig} (post.log)")
+            raise DatasheetError(f"no corner of bench {bench} printed {fig} (post.log or command.log)")
         lo, hi, over = spread(vals, corners)
         tt = [(w, v) for w, v in vals if parse_where(w)[0] == "tt"]
         lines.append(f"| {label} (no row) | `{fig}` | {cell(lo)} | {typ_text(tt)} | {cell(hi)} | {unit} | "
