@@ -39,6 +39,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -426,12 +427,18 @@ def main():
     r = Runner(root, run_dir, header, netlist, osdi)
     subs = {"HEADER": header, "NETLIST": netlist, "ROOT": root}
 
-    lna = lna_block(r, subs)
-    mix = mixer_block(r, subs)
+    # the block runs are independent but for the buffer's input level, which the mixer's run
+    # gives: four workers, one ngspice run each (one thread a run), so that the bench's wall time is
+    # its longest run's, not their sum (review R15: a planted fault reruns it at every corner)
+    def mixer_then_ifbuf():
+        m = mixer_block(r, subs)
+        return m, ifbuf_block(r, subs, m["ifp_dc_v"])
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = [pool.submit(rx_block, r, subs), pool.submit(mixbuf_block, r, subs),
+                pool.submit(lna_block, r, subs), pool.submit(mixer_then_ifbuf)]
+        cg_tr, mixbuf, lna, (mix, buf) = [j.result() for j in jobs]
     mix["vk"] = 2 * K_B * (temp_c + 273.15) / 1.602176634e-19
-    buf = ifbuf_block(r, subs, mix["ifp_dc_v"])
-    mixbuf = mixbuf_block(r, subs)
-    cg_tr = rx_block(r, subs)
 
     m = ModelRuns(r)
     am, a3m, fit = fit_mixer(m, mix, buf, mixbuf)
