@@ -2,7 +2,8 @@ model bench, IF buffer block run: gain, input and output impedance at 2, 4, 6 GH
 * The bias cell feeds the buffer's reference, as in the receiver.  The inputs are driven by ideal
 * sources at {vicm}, the mixer's IF port voltage at its quiescent point (the mixer block run prints
 * it), differentially: ac 0.5 and -0.5, and in the two-tone {at} a tone on each side in antiphase
-* (0.15 V differential a tone: about twice the buffer's swing at the receiver's two-tone levels).
+* (0.15 V differential a tone: the buffer's input in the receiver's two-tone at -30 dBm a tone,
+* about twice its input at -35 dBm).
 * The load is the receiver's: 50 ohm a side behind 100 pF.
 * Noise: the differential output noise (onoise), referred to the input by the gain of the AC run.
 * Two-tone: 2 ns from .op, then one common period (5 ns) at 2 ps.

@@ -513,7 +513,7 @@ the tones' own 0.2 dB of compression).
 **The mixer with buffer read IIP3 +8.0 dBm at −25 dBm a tone and +4.5 dBm at −20 dBm.** Run:
 mixbuf.sp at tt (development copy, on 8793f01). Cause: at −25 dBm its IM3 lay at −66 dBc, under the transient's
 floor. Fix: −20 dBm a tone (IM3 −49 dBc); the model cascade with that fit reads the receiver's IIP3
-within 0.35 dB of the rx2t bench's transistors at every corner (table below).
+within 0.35 dB of the rx2t bench's transistors at every corner (the table after these notes).
 
 **The transistors' three-tone run read 0.12–0.16 dB under the rx bench.** Run: rx.sp at −40 dBm a
 tone, the four corners, commit 5df0255 (`signoff sim signoff/ikamix.toml model --samples 0`): 18.74
@@ -529,6 +529,33 @@ but left the receiver's IIP3 at −12.9 dBm; the transconductor's five devices e
 each (Nx=1 for Nx=5) halved its current and left −12.4 dBm. Neither fails a model row, so neither is
 planted. Kept: the LNA's stage-2 emitter coil entered as 33.6 pH for 336 pH (fault
 lna_le2_value_slip): the LNA's gain rose by 7.3 dB and the model's IIP3 read −18.32 dBm at tt.
+
+**The model against the transistors at the four corners.** Model bench: `bash .ci/run` on a clean
+clone at a7bd85a (the same figures as `signoff sim signoff/ikamix.toml model --samples 0` at
+0777db1); the transistors' rx, rxband and rx2t benches of that run. CG in dB, IIP3 in dBm.
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| CG 26 GHz: model / short run / rx bench | 18.84 / 18.87 / 18.86 | 18.11 / 18.10 / 18.08 | 15.32 / 15.31 / 15.32 | 20.22 / 20.27 / 20.27 |
+| cg_err_db (model_agreement) | 0.034 | 0.005 | 0.007 | 0.044 |
+| CG 24 GHz: model / short run / rxband | 18.34 / 18.46 / 18.45 | 18.54 / 18.63 / 18.61 | 16.07 / 16.16 / 16.15 | 18.77 / 18.88 / 18.89 |
+| CG 28 GHz: model / short run / rxband | 18.59 / 18.58 / 18.56 | 17.37 / 17.30 / 17.30 | 14.41 / 14.43 / 14.41 | 20.72 / 20.71 / 20.70 |
+| IIP3: model (iip3 row) / rx2t transistors | −11.42 / −11.76 | −12.11 / −12.45 | −10.66 / −10.83 | −10.92 / −11.14 |
+| LNA IIP3 / mixer-with-buffer IIP3 (blocks) | −5.45 / +4.52 | −6.35 / +3.87 | −5.71 / +4.05 | −4.44 / +5.05 |
+| LNA S22 / mixer S11 at 26 GHz (dB) | −28.1 / −30.4 | −23.3 / −23.4 | −23.1 / −17.1 | −16.8 / −17.8 |
+| NF terms: F_LNA(26) / image / mixer | 1.832 / 0.427 / 0.391 | 1.909 / 0.519 / 0.414 | 2.416 / 0.706 / 0.865 | 1.572 / 0.323 / 0.271 |
+| F_mix (SSB, dB) | 11.33 | 11.55 | 13.00 | 10.27 |
+| nf_db (stretch ≤ 6 dB) | 4.23 | 4.54 | **6.006** | 3.36 |
+| sfdr_db (stretch ≥ 38 dB) | 43.55 | 42.90 | 42.88 | 44.48 |
+| the bench's CPU (cpu_s, s) | 240 | 243 | 253 | 239 |
+
+The model is 0.17–0.34 dB optimistic on IIP3 against the transistors' two-tone: the fit holds the
+mixer with buffer and the LNA each to its own two-tone, and the cascade adds their IM3 in phase
+(memoryless), where the transistors' LNA output meets the mixer's input through two
+frequency-dependent networks. At slow_hot the receiver NF estimate misses its 6 dB stretch row by
+0.006 dB; the LNA's own noise (3.83 dB at 26 GHz) sets it, with the image term 0.71 and the mixer
+0.86 on top (signoff/pending). The plan's lever is a trap at the 18 GHz image in the LNA, which
+would take most of the image term (the LNA's image rejection is 4.7 dB at slow_hot); not built.
 
 ## Records outside CI
 
