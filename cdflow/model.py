@@ -38,7 +38,6 @@ import re
 import resource
 import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -48,7 +47,7 @@ from . import FlowError
 from .spice import read_wrdata
 from .touchstone import read_wrdata_sparams, network_at
 from .twotone import tone_amplitudes, dbm, iip3_dbm
-from .post import emit
+from .post import emit, main_guard
 
 K_B = 1.380649e-23
 T0 = 290.0
@@ -80,12 +79,11 @@ class Runner:
     def __init__(self, root, run_dir, header, netlist, osdi_dir):
         self.root, self.dir = Path(root), Path(run_dir)
         self.header, self.netlist, self.osdi = header, netlist, Path(osdi_dir)
-        self.env = dict(os.environ, PDK=os.environ.get("PDK_SG13G2", "ihp-sg13g2"))
+        self.env = dict(os.environ, PDK="ihp-sg13g2")   # the kit's .spiceinit reads $PDK
         init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         if not init.is_file():
             raise FlowError(f"{init}: the kit's ngspice set-up is missing")
         shutil.copy(init, self.dir / ".spiceinit")
-        self.env["PDK"] = "ihp-sg13g2"
 
     def deck(self, name, out, subs):
         text = (self.root / "model" / "bench" / name).read_text()
@@ -517,8 +515,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except FlowError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        sys.exit(2)
+    main_guard(main)

@@ -22,7 +22,6 @@ import argparse
 import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +30,7 @@ from . import FlowError
 from . import model as M
 from .spice import read_wrdata
 from .twotone import tone_amplitudes, dbm, iip3_dbm
+from .post import main_guard
 
 
 class Runner(M.Runner):
@@ -140,8 +140,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except FlowError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        sys.exit(2)
+    main_guard(main)

@@ -101,6 +101,19 @@ def run_case(bench, corner, temp, level):
     return rc
 
 
+def summary_figures(line):
+    """The figures of one `signoff sim` summary line, "BENCH CORNER[ temp=T]: a=1, b=2, ...": a dict
+    name -> value (items that are not numbers are skipped)."""
+    figs = {}
+    for item in line.split(": ", 1)[1].split(", "):
+        k, _, v = item.partition("=")
+        try:
+            figs[k.strip()] = float(v)
+        except ValueError:
+            pass
+    return figs
+
+
 def read_case(bench, corner, level):
     """Figures printed by the bench and signoff's row verdicts, or None if there is no log."""
     log = Path(str(case_dir(bench, corner, level)) + ".log")
@@ -109,12 +122,7 @@ def read_case(bench, corner, level):
     figs, rows = {}, {}
     for line in log.read_text().splitlines():
         if line.startswith(f"{bench} {corner}") and ": " in line:
-            for item in line.split(": ", 1)[1].split(", "):
-                k, _, v = item.partition("=")
-                try:
-                    figs[k.strip()] = float(v)
-                except ValueError:
-                    pass
+            figs.update(summary_figures(line))
         m = ROW_RE.match(line)
         if m:
             rows[m.group(1)] = (m.group(2), float(m.group(3)))
