@@ -148,8 +148,14 @@ model/ikamix_tt.lib, which `make records` writes from the model bench's tt run):
     tran 0.5p 8n 3n 0.5p
     .endc
 
-The model is single-frequency: each corner's cards hold at one RF frequency (24, 26 or 28 GHz, and
-IF 2, 4 or 6 GHz), and its tones lie within a few hundred MHz of it.
+In model/, after `make model`, `ngspice -b example.sp` prints the IF tone, the IM3 product, the
+conversion gain (18.74 dB with two tones at −35 dBm each) and the IIP3 (−11.40 dBm) at tt, with the
+cards that `make records` wrote at commit 2e0748f.
+
+The model is single-frequency: each card holds its parameters at one RF frequency (mlna, mmix and
+mbuf at 26 GHz, IF 4 GHz; the _24 and _28 cards at 24 and 28 GHz), and a tone away from it sees
+that frequency's impedances and gain. With tones at 26.0 and 27.0 GHz on the 26 GHz cards, its IIP3
+agreed with the transistors' within 0.4 dB (docs/design-notes.md, "Records outside CI").
 
     make records    # outside CI: the model bench at tt, then on the model the input-power sweep
                     # (conversion gain, P1dB, tone and IM3 lines) and the IIP3 at 26.0/27.0 GHz
