@@ -8,7 +8,8 @@ dc bench: quiescent point from EN low (review R8), supply power with the LO on, 
 * Vclk (into Rclk alone) is a step clock: its edges, every 0.5 ps from 5.1 us, hold the
 * transient's steps at 0.5 ps over the LO window.  Without it the steps ran at up to 5 ns to the
 * end and read the LO's sine at zero at both ends of the window, so the power saw no LO (design
-* notes, "Records outside CI"); the post refuses a window coarser than 2 ps.
+* notes, "Records outside CI"); the post refuses a window coarser than 1/20 of an LO
+* period (2.3 ps).
 * lo_emf: the EMF amplitude of each LO source (0.44721 V: -3 dBm available each), set from
 * outside by `make lo-range` as in the receiver's fixture (benches/rxfix.inc).
 .include ../ip/lna.spice

@@ -46,7 +46,7 @@ import numpy as np
 from . import FlowError
 from .spice import read_wrdata
 from .touchstone import read_wrdata_sparams, network_at
-from .twotone import tone_amplitudes, dbm, iip3_dbm
+from .twotone import tone_amplitudes, dbm, two_tone_iip3
 from .post import emit, main_guard
 
 K_B = 1.380649e-23
@@ -183,7 +183,7 @@ def lna_block(r, subs):
     y1a, y1b, y3a, y3b = two_tone(t, d[:, 3], 26.0e9, 26.2e9)
     a_in, y1, y3 = (ai1 + ai2) / 2, (y1a + y1b) / 2, max(y3a, y3b)
     p["a3"] = cubic_from_two_tone(a_in, y1, y3)
-    p["iip3_dbm"] = iip3_dbm(P_LNA2T, dbm(y1, Z0), dbm(y3, Z0))
+    p["iip3_dbm"] = two_tone_iip3(t, d[:, 3], 26.0e9, 26.2e9, P_LNA2T, Z0)[2]
     return p
 
 
@@ -253,12 +253,11 @@ def cg_from_record(path, freqs, p_dbm, tstart=None):
 
 
 def im3_from_record(path, p_dbm):
-    """(fundamental dBm, IM3 dBm, IIP3 dBm, IM3/fund amplitude ratio) of a 26.0/26.2 GHz two-tone."""
+    """(tone dBm, IM3 dBm, IIP3 dBm, IM3/tone amplitude ratio) of a 26.0/26.2 GHz two-tone at the IF
+    load, read as the rx2t bench reads the transistors' (cdflow.twotone.two_tone_iip3: the weaker
+    tone, the stronger product)."""
     d = read_wrdata(path)
-    y1a, y1b, y3a, y3b = two_tone(d[:, 0], d[:, 1], 4.0e9, 4.2e9)
-    y1, y3 = (y1a + y1b) / 2, max(y3a, y3b)
-    pf, pi = dbm(y1, RL_IF), dbm(y3, RL_IF)
-    return pf, pi, iip3_dbm(p_dbm, pf, pi), y3 / y1
+    return two_tone_iip3(d[:, 0], d[:, 1], 4.0e9, 4.2e9, p_dbm, RL_IF, also=(26.0e9, 26.2e9, F_LO))
 
 
 def mixbuf_block(r, subs):

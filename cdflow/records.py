@@ -29,7 +29,7 @@ import numpy as np
 from . import FlowError
 from . import model as M
 from .spice import read_wrdata
-from .twotone import tone_amplitudes, dbm, iip3_dbm
+from .twotone import tone_amplitudes, dbm, two_tone_iip3
 from .post import main_guard
 
 
@@ -71,10 +71,7 @@ def wide(m, p):
         path = m.run("m_rx.sp", p["lna"], p["mixer"], p["ifbuf"], [(26.0e9, a), (27.0e9, a)],
                      6.99e-9, 2.99e-9, 0.25e-12)
         d = read_wrdata(path)
-        lo, f1, f2, hi = tone_amplitudes(d[:, 0], d[:, 1], [3e9, 4e9, 5e9, 6e9])
-        pf = dbm((f1 + f2) / 2, M.RL_IF)
-        pi = dbm(max(lo, hi), M.RL_IF)
-        out[pin] = iip3_dbm(pin, pf, pi)
+        out[pin] = two_tone_iip3(d[:, 0], d[:, 1], 4e9, 5e9, pin, M.RL_IF, also=(26.0e9, 27.0e9, M.F_LO))[2]
     return out
 
 

@@ -122,3 +122,16 @@ def iip3_dbm(pin_dbm, pout_fund_dbm, pout_im3_dbm):
     if not all(math.isfinite(v) for v in (pin_dbm, pout_fund_dbm, pout_im3_dbm)):
         raise FlowError("a two-tone power is not finite (no IM3 product found?)")
     return pin_dbm + (pout_fund_dbm - pout_im3_dbm) / 2.0
+
+
+def two_tone_iip3(t, x, f1, f2, pin_dbm, r_ohm, also=(), tstart=None):
+    """One two-tone reading of the record (t, x) across r_ohm, the project's way (the rx2t bench):
+    the tones f1, f2 and their third-order products 2f1-f2, 2f2-f1; the weaker tone and the
+    stronger product give IIP3 = Pin + (P_tone - P_im3)/2, the lower reading.  `also` adds tones
+    that set the common period and the resampling (the RF tones and the LO of a mixer's record).
+    Returns (P_tone dBm, P_im3 dBm, IIP3 dBm, IM3/tone amplitude ratio)."""
+    im_lo, im_hi = abs(2 * f1 - f2), abs(2 * f2 - f1)
+    a = tone_amplitudes(t, x, [f1, f2, im_lo, im_hi, *also], tstart=tstart)
+    y1, y3 = min(a[0], a[1]), max(a[2], a[3])
+    pf, pim = dbm(y1, r_ohm), dbm(y3, r_ohm)
+    return pf, pim, iip3_dbm(pin_dbm, pf, pim), y3 / y1

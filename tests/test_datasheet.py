@@ -96,21 +96,29 @@ def test_fails_on_a_missing_run_folder(tmp_path):
     assert "no such run folder" in r.stderr
 
 
-def test_model_figures_when_the_run_has_them(tmp_path):
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+MODEL_ROWS = (("iip3", -14.5, "dBm"), ("model_agreement", 0.1, "dB"), ("rx_noise_figure", 4.5, "dB"),
+              ("sfdr", 43, "dB"))
+
+
+def run_with_model_bench(tmp_path, rows):
+    """The case run with a model bench: values.csv gets `rows` at every corner, and each corner's
+    command.log (a command bench has no post.log) the model's conversion gains."""
     run = tmp_path / "run"
     shutil.copytree(CASE, run)
     with open(run / "spec" / "values.csv", "a") as fh:
-        for c in ("tt", "slow_cold", "slow_hot", "fast_cold"):
-            fh.write(f"iip3,{c},-14.5,dBm,model\n")
-            fh.write(f"model_agreement,{c},0.1,dB,model\n")
-            fh.write(f"rx_noise_figure,{c},4.5,dB,model\n")
-            fh.write(f"sfdr,{c},43,dB,model\n")
-    for k, c in enumerate(("tt", "slow_cold", "slow_hot", "fast_cold")):
+        for c in CORNERS:
+            for name, value, unit in rows:
+                fh.write(f"{name},{c},{value},{unit},model\n")
+    for k, c in enumerate(CORNERS):
         d = run / "spec" / "model" / c
         d.mkdir(parents=True)
-        # a command bench prints its figures into command.log (it has no post.log)
         d.joinpath("command.log").write_text(f"cg_db = {18 + k}\ncg_24_db = {17 + k}\ncg_28_db = {16 + k}\n")
-    r = run_gen(run, tmp_path / "docs")
+    return run
+
+
+def test_model_figures_when_the_run_has_them(tmp_path):
+    r = run_gen(run_with_model_bench(tmp_path, MODEL_ROWS), tmp_path / "docs")
     assert r.returncode == 0, r.stderr
     text = (tmp_path / "docs" / "datasheet.md").read_text()
     assert "| iip3 (locked) | `model.iip3_dbm` | -14.5 (tt) |" in text
@@ -120,15 +128,6 @@ def test_model_figures_when_the_run_has_them(tmp_path):
 
 
 def test_a_model_figure_missing_from_a_run_with_the_model_bench_fails(tmp_path):
-    run = tmp_path / "run"
-    shutil.copytree(CASE, run)
-    with open(run / "spec" / "values.csv", "a") as fh:
-        for c in ("tt", "slow_cold", "slow_hot", "fast_cold"):
-            fh.write(f"iip3,{c},-14.5,dBm,model\n")
-    for c in ("tt", "slow_cold", "slow_hot", "fast_cold"):
-        d = run / "spec" / "model" / c
-        d.mkdir(parents=True)
-        d.joinpath("command.log").write_text("cg_db = 18\n")
-    r = run_gen(run, tmp_path / "docs")
+    r = run_gen(run_with_model_bench(tmp_path, MODEL_ROWS[:1]), tmp_path / "docs")
     assert r.returncode != 0
     assert "model_agreement" in r.stderr

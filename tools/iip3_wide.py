@@ -21,7 +21,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lo_range import summary_figures  # noqa: E402  (the parser of a `signoff sim` summary line)
+from lo_range import summary_figures, commit as head_commit  # noqa: E402  (a `signoff sim` summary line; HEAD)
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "records/records.toml"
@@ -29,14 +29,6 @@ BENCH = "rx2t_wide"
 OUT = ROOT / "build/records/iip3_wide"
 LOG = ROOT / "build/records/iip3_wide.log"
 TXT = ROOT / "build/records/iip3_wide.txt"
-
-
-def head_commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head + (" (with uncommitted changes)" if dirty else "")
 
 
 def main():

@@ -15,12 +15,9 @@ and the block currents of the first level (means over whole periods).
   --f1 HZ, --f2 HZ, --lo HZ    the RF tones and the LO (default 26.0e9, 26.2e9, 22e9)
 """
 
-import numpy as np
-
 from .. import FlowError
-from ..twotone import tone_amplitudes, dbm, iip3_dbm
+from ..twotone import two_tone_iip3, common_period
 from .rx import load_record, emit_currents
-from ..twotone import common_period
 from . import parser, run_dir, emit, main_guard
 
 RL = 100.0
@@ -36,7 +33,6 @@ def main():
     args = ap.parse_args()
     d = run_dir(args)
     fi1, fi2 = abs(args.f1 - args.lo), abs(args.f2 - args.lo)
-    im_lo, im_hi = 2 * fi1 - fi2, 2 * fi2 - fi1
     vals = []
     for text in args.level:
         parts = text.split(":")
@@ -51,10 +47,7 @@ def main():
         if not vals:
             span = common_period([args.f1, args.f2, args.lo])
             emit_currents(t, cols, span * int((t[-1] - t[0]) / span * (1 + 1e-9)))
-        a = tone_amplitudes(t, v, [fi1, fi2, im_lo, im_hi, args.f1, args.f2, args.lo])
-        pf = dbm(min(a[0], a[1]), RL)
-        pim = dbm(max(a[2], a[3]), RL)
-        val = iip3_dbm(pin, pf, pim)
+        pf, pim, val, _ = two_tone_iip3(t, v, fi1, fi2, pin, RL, also=(args.f1, args.f2, args.lo))
         emit(f"iip3_{label}_dbm", val)
         emit(f"im3_{label}_dbc", pim - pf)
         vals.append(val)
