@@ -209,6 +209,7 @@ def mixer_block(r, subs):
             z = at_f(fi, zif, fif)
             entry["zif"] = [z.real, z.imag]
             entry["zdd_if"] = abs(at_f(fi, zdd, fif))
+            entry["zdd_if_re"] = float(at_f(fi, zdd, fif).real)
             entry["nbal_if"] = float(np.interp(fif, nbal[:, 0], nbal[:, 1]))
         # full steering: the on collector's current from the source EMF, and the noise factor
         gm = at_f(fs, vst, fr) / at_f(fs, zc, fr)
@@ -375,33 +376,47 @@ def fit_mixer(m, mix, buf, mixbuf):
 # ---------------------------------------------------------------------------------------------
 # the receiver noise figure, an estimate by formula (review R14)
 
-def noise_estimate(lna, mix, mixbuf, temp_c):
+def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
     """F_rx = F_LNA(26) + (G18/G26)*F_LNA(18) + (F_mix - 2)/G26, with no image filter.
 
-    F_mix, the mixer's SSB noise factor with a 50 ohm source, from .noise at two static LO states:
+    F_mix, the mixer's SSB noise factor with a 50 ohm source (with its IF load and the IF buffer's
+    input noise), from .noise at two static LO states and the IF port's impedance:
       full steering: the on collector carries the transconductor's noise and the source's at 26 and
         18 GHz: F_st(f) from .noise, Gm(f) the on collector's current per volt of EMF;
-      balance: the switching pair's differential noise at the collectors at the IF, N_bal, present
-        for a fraction delta = 4*VT/(pi*V_LO) of the LO period (V_LO the pair's differential LO
-        swing in the mixer-with-buffer run), referred through the square-wave conversion (1/pi)
-        and the collectors' differential impedance Zdd at the IF.
-      F_mix = F_st(26) + |Gm18/Gm26|^2 * F_st(18) + delta*N_bal / ((1/pi)^2 |Gm26|^2 |Zdd|^2 4kT0*50)
+      at the IF, the differential noise at the collectors, referred through the square-wave
+        conversion (1/pi) and the collectors' differential impedance Zdd at the IF:
+        - the IF load's own (its resistors and coil losses), present at every LO phase: by Nyquist,
+          N_load = 4kT Re(Zdd) at the circuit's temperature;
+        - the IF buffer's input-referred noise en^2 (its .noise), at every LO phase; the ladder
+          between the collectors and the buffer passes the IF, so it is taken at the collectors;
+        - the switching pair's, N_bal - N_load with N_bal the collectors' differential noise at LO
+          balance, present for a fraction delta = 4*VT/(pi*V_LO) of the LO period (V_LO the
+          pair's differential LO swing in the mixer-with-buffer run).
+      F_mix = F_st(26) + |Gm18/Gm26|^2 F_st(18)
+              + (N_load + en^2 + delta (N_bal - N_load)) / ((1/pi)^2 |Gm26|^2 |Zdd|^2 4kT0*50)
     Assumed: hard switching (square-wave conversion 2/pi of each sideband), white transconductor
     noise at the LO's higher harmonic sidebands neglected (filtered at the input), the switching
     pair's noise at balance taken for the whole window delta.  Gains G are the LNA's |S21|^2."""
-    vt = K_B * (temp_c + 273.15) / 1.602176634e-19
+    t_k = temp_c + 273.15
+    vt = K_B * t_k / 1.602176634e-19
     m26, m18 = mix["26"], mix["18"]
     delta = min(4 * vt / (math.pi * mixbuf["vlo_v"]), 1.0)
     r18 = (m18["gm_steer"] / m26["gm_steer"]) ** 2
-    t_bal = delta * m26["nbal_if"] ** 2 / ((1 / math.pi) ** 2 * m26["gm_steer"] ** 2 * m26["zdd_if"] ** 2
-                                         * 4 * K_B * T0 * Z0)
-    f_mix = m26["f_steer"] + r18 * m18["f_steer"] + t_bal
+    ref = (1 / math.pi) ** 2 * m26["gm_steer"] ** 2 * m26["zdd_if"] ** 2 * 4 * K_B * T0 * Z0
+    n_load = 4 * K_B * t_k * m26["zdd_if_re"]
+    n_bal = m26["nbal_if"] ** 2
+    if n_bal < n_load:
+        raise FlowError(f"the collectors' noise at LO balance ({n_bal:.3g} V^2/Hz) is under the IF load's "
+                        f"own ({n_load:.3g} V^2/Hz): the noise runs do not agree")
+    t_load, t_buf, t_sw = n_load / ref, buf_en ** 2 / ref, delta * (n_bal - n_load) / ref
+    f_mix = m26["f_steer"] + r18 * m18["f_steer"] + t_load + t_buf + t_sw
     g26 = 10 ** (lna["26"]["s21_db"] / 10)
     g18 = 10 ** (lna["18"]["s21_db"] / 10)
     t_lna, t_img, t_mix = lna["26"]["f"], g18 / g26 * lna["18"]["f"], (f_mix - 2) / g26
     return {"nf_db": 10 * math.log10(t_lna + t_img + t_mix), "term_lna": t_lna, "term_image": t_img,
             "term_mixer": t_mix, "f_mix_db": 10 * math.log10(f_mix), "f_mix_steer26": m26["f_steer"],
-            "f_mix_steer18": m18["f_steer"], "f_mix_gm_ratio18": r18, "f_mix_balance": t_bal,
+            "f_mix_steer18": m18["f_steer"], "f_mix_gm_ratio18": r18, "f_mix_if_load": t_load,
+            "f_mix_if_buffer": t_buf, "f_mix_switching": t_sw,
             "delta": delta, "nf_lna26_db": 10 * math.log10(lna["26"]["f"]),
             "nf_lna18_db": 10 * math.log10(lna["18"]["f"]), "g26_db": lna["26"]["s21_db"],
             "g18_db": lna["18"]["s21_db"]}
@@ -439,7 +454,7 @@ def main():
 
     m = ModelRuns(r)
     am, a3m, fit = fit_mixer(m, mix, buf, mixbuf)
-    ne = noise_estimate(lna, mix, mixbuf, temp_c)
+    ne = noise_estimate(lna, mix, mixbuf, temp_c, buf["4"]["en"])
     en_mix = math.sqrt(max(10 ** (ne["f_mix_db"] / 10) - 1, 0) * 4 * K_B * T0 * Z0)
 
     params, cg = {}, {}
@@ -503,7 +518,8 @@ def main():
     emit("iip3_dbm", iip3_model)
     # ... the noise estimate and the SFDR
     for k in ("nf_lna26_db", "nf_lna18_db", "g26_db", "g18_db", "f_mix_db", "f_mix_steer26",
-              "f_mix_steer18", "f_mix_gm_ratio18", "f_mix_balance", "delta",
+              "f_mix_steer18", "f_mix_gm_ratio18", "f_mix_if_load", "f_mix_if_buffer",
+              "f_mix_switching", "delta",
               "term_lna", "term_image", "term_mixer"):
         emit(k, ne[k])
     emit("nf_db", ne["nf_db"])

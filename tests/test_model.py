@@ -155,7 +155,7 @@ wrdata m.txt v(op,on)
 
 def test_noise_estimate_of_a_noiseless_flat_mixer_is_two_sidebands():
     lna = {"26": {"f": 1.5, "s21_db": 15.0}, "18": {"f": 3.0, "s21_db": 5.0}}
-    mix = {"26": {"gm_steer": 0.02, "f_steer": 1.0, "nbal_if": 0.0, "zdd_if": 200.0},
+    mix = {"26": {"gm_steer": 0.02, "f_steer": 1.0, "nbal_if": 0.0, "zdd_if": 200.0, "zdd_if_re": 0.0},
            "18": {"gm_steer": 0.02, "f_steer": 1.0}}
     ne = M.noise_estimate(lna, mix, {"vlo_v": 0.5}, 27.0)
     assert ne["f_mix_db"] == pytest.approx(10 * math.log10(2.0))
@@ -181,3 +181,27 @@ def test_example_deck_runs_with_the_committed_tt_cards(tmp_path, osdi):
     # the specification's conversion_gain and iip3 rows, at tt
     assert cg >= 10
     assert iip3 >= -18
+
+
+def test_noise_estimate_counts_the_if_load_at_every_phase_and_the_pair_in_its_window():
+    # balance noise that is the load's own Nyquist noise alone leaves no switching term; the load
+    # term is its noise over the converted source noise, whatever the LO window
+    lna = {"26": {"f": 1.5, "s21_db": 15.0}, "18": {"f": 3.0, "s21_db": 5.0}}
+    k, t_k = 1.380649e-23, 300.15
+    n_load = 4 * k * t_k * 150.0
+    mix = {"26": {"gm_steer": 0.02, "f_steer": 1.0, "nbal_if": math.sqrt(n_load), "zdd_if": 200.0,
+                  "zdd_if_re": 150.0},
+           "18": {"gm_steer": 0.02, "f_steer": 1.0}}
+    ref = (1 / math.pi) ** 2 * 0.02 ** 2 * 200.0 ** 2 * 4 * k * 290.0 * 50.0
+    for vlo in (0.3, 0.6):
+        ne = M.noise_estimate(lna, mix, {"vlo_v": vlo}, 27.0)
+        assert ne["f_mix_switching"] == pytest.approx(0.0, abs=1e-12)
+        assert ne["f_mix_if_load"] == pytest.approx(n_load / ref)
+    # the buffer's input noise adds at every phase too
+    ne = M.noise_estimate(lna, mix, {"vlo_v": 0.5}, 27.0, buf_en=1e-9)
+    assert ne["f_mix_if_buffer"] == pytest.approx(1e-18 / ref)
+    # balance noise under the load's own is refused
+    mix["26"]["nbal_if"] = 0.5 * math.sqrt(n_load)
+    with pytest.raises(FlowError):
+        M.noise_estimate(lna, mix, {"vlo_v": 0.5}, 27.0)
+
