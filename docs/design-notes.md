@@ -474,19 +474,25 @@ tt the LNA's S22 is −28.1 dB and the mixer's S11 −30.4 dB at 26 GHz, at fast
 **The receiver noise figure is an estimate by formula (review R14).** `.noise` of a small-signal
 analysis never moves RF noise to the IF, so model.nf_db = 10·log10(F_LNA(26) + (G18/G26)·F_LNA(18) +
 (F_mix − 2)/G26), with no image filter; the F and G of the LNA from its `.noise` and S21 at 26 and
-18 GHz. F_mix, the mixer's SSB noise factor with a 50 Ω source, comes from `.noise` of the mixer at
-two static LO states: at full steering (2 mA taken from one switch base into the other: 0.28 V
-apart) the on collector carries the transconductor's and the source's noise, F_st(f) at 26 and 18
-GHz, and Gm(f) is its current per volt of EMF (its transfer over the node's impedance); at balance
-the pair's differential noise at the collectors at the IF, N_bal, counts for a window
-δ = 4·VT/(π·V_LO) of the LO period (V_LO the pair's differential swing in the mixer-with-buffer
-run, 0.50 V at tt: δ = 0.066), referred through the square-wave conversion (1/π) and the collectors'
-differential impedance Zdd at the IF:
-F_mix = F_st(26) + |Gm(18)/Gm(26)|²·F_st(18) + δ·N_bal / ((1/π)²·|Gm(26)|²·|Zdd|²·4kT0·50).
-A noiseless mixer with a flat Gm gives F_mix = 2 (the source at the signal and the image; tested).
-Assumed and not checked by a periodic noise analysis (ngspice has none): hard switching; the
-transconductor's white noise at the LO's higher harmonic sidebands left out (the input match
-filters the source's, not the collector's shot noise); the balance noise held for the whole window.
+18 GHz. F_mix, the mixer's SSB noise factor with a 50 Ω source (with its IF load and the IF
+buffer's input noise), comes from `.noise` of the mixer at two static LO states and from the IF
+port's impedance. At full steering (2 mA taken from one switch base into the other: 0.28 V apart)
+the on collector carries the transconductor's and the source's noise, F_st(f) at 26 and 18 GHz,
+and Gm(f) is its current per volt of EMF (its transfer over the node's impedance). At the IF, the
+differential noise at the collectors is referred through the square-wave conversion (1/π) and the
+collectors' differential impedance Zdd at the IF, and has three parts: the IF load's own (its
+resistors and coil losses), N_load = 4kT·Re(Zdd) by Nyquist at the circuit's temperature, at every
+LO phase; the IF buffer's input-referred noise en² (its `.noise`), at every phase (the ladder
+between the collectors and the buffer passes the IF, so it is taken at the collectors); and the
+switching pair's, N_bal − N_load, with N_bal the collectors' differential noise at LO balance,
+for a window δ = 4·VT/(π·V_LO) of the LO period (V_LO the pair's differential swing in the
+mixer-with-buffer run, 0.50 V at tt: δ = 0.066):
+F_mix = F_st(26) + |Gm(18)/Gm(26)|²·F_st(18) + (N_load + en² + δ·(N_bal − N_load)) / ((1/π)²·|Gm(26)|²·|Zdd|²·4kT0·50).
+A noiseless mixer with a flat Gm gives F_mix = 2 (the source at the signal and the image; tested),
+and balance noise that is the load's own gives no switching term (tested). Assumed and not checked
+by a periodic noise analysis (ngspice has none): hard switching; the transconductor's white noise
+at the LO's higher harmonic sidebands left out (the input match filters the source's, not the
+collector's shot noise); the pair's excess noise at balance held for the whole window.
 
 Failures met while building the bench:
 
@@ -530,9 +536,20 @@ each (Nx=1 for Nx=5) halved its current and left −12.4 dBm. Neither fails a mo
 planted. Kept: the LNA's stage-2 emitter coil entered as 33.6 pH for 336 pH (fault
 lna_le2_value_slip): the LNA's gain rose by 7.3 dB and the model's IIP3 read −18.32 dBm at tt.
 
+**The first noise estimate weighted the IF load's noise by the switching window.** Found when the
+bench was read again at review (commit 4539a9b). The collectors' noise at LO balance, N_bal, holds
+the IF load's own noise with the switching pair's, and all of it was counted for the window δ
+(0.066 at tt) only; the load's noise is there at every LO phase, and the IF buffer's input noise
+was left out. At tt the load alone is 2.96 and the buffer 0.77 in F_mix's units, against 3.93 for
+all of N_bal in its window: F_mix was 11.33 dB and the receiver estimate 4.23 dB at tt (6.006 dB at
+slow_hot), where the mended formula above gives 12.34 and 4.43 dB at tt, 6.30 dB at slow_hot
+(`bash .ci/run` on a clean clone at e2bf836; the table below has every corner). Fix: N_load = 4kT·Re(Zdd) and en²
+at every phase, N_bal − N_load in the window. Also at that review: the model's two-tone IIP3 took
+the mean of the two IF tones where the rx2t bench takes the weaker; both now read through one
+function (cdflow.twotone.two_tone_iip3), which moved the model's IIP3 by 0.02 dB at most.
+
 **The model against the transistors at the four corners.** Model bench: `bash .ci/run` on a clean
-clone at a7bd85a (the same figures as `signoff sim signoff/ikamix.toml model --samples 0` at
-0777db1); the transistors' rx, rxband and rx2t benches of that run. CG in dB, IIP3 in dBm.
+clone at e2bf836; the transistors' rx, rxband and rx2t benches of that run. CG in dB, IIP3 in dBm.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -540,21 +557,23 @@ clone at a7bd85a (the same figures as `signoff sim signoff/ikamix.toml model --s
 | cg_err_db (model_agreement) | 0.034 | 0.005 | 0.007 | 0.044 |
 | CG 24 GHz: model / short run / rxband | 18.34 / 18.46 / 18.45 | 18.54 / 18.63 / 18.61 | 16.07 / 16.16 / 16.15 | 18.77 / 18.88 / 18.89 |
 | CG 28 GHz: model / short run / rxband | 18.59 / 18.58 / 18.56 | 17.37 / 17.30 / 17.30 | 14.41 / 14.43 / 14.41 | 20.72 / 20.71 / 20.70 |
-| IIP3: model (iip3 row) / rx2t transistors | −11.42 / −11.76 | −12.11 / −12.45 | −10.66 / −10.83 | −10.92 / −11.14 |
-| LNA IIP3 / mixer-with-buffer IIP3 (blocks) | −5.45 / +4.52 | −6.35 / +3.87 | −5.71 / +4.05 | −4.44 / +5.05 |
+| IIP3: model (iip3 row) / rx2t transistors | −11.44 / −11.76 | −12.13 / −12.45 | −10.68 / −10.83 | −10.92 / −11.14 |
+| LNA IIP3 / mixer-with-buffer IIP3 (blocks) | −5.46 / +4.51 | −6.36 / +3.84 | −5.73 / +4.03 | −4.45 / +5.05 |
 | LNA S22 / mixer S11 at 26 GHz (dB) | −28.1 / −30.4 | −23.3 / −23.4 | −23.1 / −17.1 | −16.8 / −17.8 |
-| NF terms: F_LNA(26) / image / mixer | 1.832 / 0.427 / 0.391 | 1.909 / 0.519 / 0.414 | 2.416 / 0.706 / 0.865 | 1.572 / 0.323 / 0.271 |
-| F_mix (SSB, dB) | 11.33 | 11.55 | 13.00 | 10.27 |
-| nf_db (stretch ≤ 6 dB) | 4.23 | 4.54 | **6.006** | 3.36 |
-| sfdr_db (stretch ≥ 38 dB) | 43.55 | 42.90 | 42.88 | 44.48 |
-| the bench's CPU (cpu_s, s) | 240 | 243 | 253 | 239 |
+| NF terms: F_LNA(26) / image / mixer | 1.832 / 0.427 / 0.511 | 1.909 / 0.519 / 0.542 | 2.416 / 0.706 / 1.145 | 1.572 / 0.323 / 0.350 |
+| F_mix parts at the IF: load / buffer / switching pair | 2.96 / 0.77 / 3.73 | 2.97 / 1.00 / 3.14 | 4.53 / 1.62 / 5.05 | 2.22 / 0.43 / 3.31 |
+| F_mix (SSB, dB) | 12.34 | 12.58 | 14.11 | 11.19 |
+| nf_db (stretch ≤ 6 dB) | 4.43 | 4.73 | **6.30** | 3.51 |
+| sfdr_db (stretch ≥ 38 dB) | 43.42 | 42.76 | 42.68 | 44.37 |
+| the bench's CPU (cpu_s, s) | 268 | 266 | 275 | 268 |
 
-The model is 0.17–0.34 dB optimistic on IIP3 against the transistors' two-tone: the fit holds the
+The model is 0.15–0.33 dB optimistic on IIP3 against the transistors' two-tone: the fit holds the
 mixer with buffer and the LNA each to its own two-tone, and the cascade adds their IM3 in phase
 (memoryless), where the transistors' LNA output meets the mixer's input through two
 frequency-dependent networks. At slow_hot the receiver NF estimate misses its 6 dB stretch row by
-0.006 dB; the LNA's own noise (3.83 dB at 26 GHz) sets it, with the image term 0.71 and the mixer
-0.86 on top (signoff/pending). The plan's lever is a trap at the 18 GHz image in the LNA, which
+0.30 dB; the LNA's own noise (3.83 dB at 26 GHz, the term 2.42) is the largest part, with the mixer
+1.14 (the IF load and the switching pair, each about a third of F_mix) and the image 0.71 on top
+(signoff/pending). The plan's lever is a trap at the 18 GHz image in the LNA, which
 would take most of the image term (the LNA's image rejection is 4.7 dB at slow_hot); not built.
 
 ## Records outside CI
@@ -684,7 +703,7 @@ figures for the model's IIP3 at the same spacing; the comparison with the model 
 
 ### On the Verilog-A model (`make records`)
 
-Command: `make records` at commit 2e0748f: the model bench at tt (`signoff sim signoff/ikamix.toml
+Command: `make records` at commit 4539a9b: the model bench at tt (`signoff sim signoff/ikamix.toml
 model --corner tt --samples 0`), then `python3 -m cdflow.records` on its params.json, every run on
 the model cascade (model/bench/m_rx.sp) with the tt parameters of 26 GHz. It also wrote
 model/ikamix_tt.lib, the tt cards that model/example.sp uses.
@@ -692,9 +711,9 @@ model/ikamix_tt.lib, the tt cards that model/example.sp uses.
 Input-power sweep at 26 GHz, one tone for the conversion gain and two tones (26.0/26.2 GHz, the
 level a tone) for the IM3 lines, from −45 to −7.5 dBm in 2.5 dB steps (build/records/model_pin.csv,
 the datasheet's plot): small-signal conversion gain 18.85 dB, 18.73 dB at −30 dBm, 17.71 dB at −20
-dBm; **input P1dB −20.7 dBm**; IIP3 −11.42 dBm read at −35 dBm a tone, the same within 0.1 dB from
-−42.5 to −27.5 dBm (the third-order regime), −11.32 dBm at −45 dBm (the IM3 at −67 dBc, near the
-record's floor) and rising above −25 dBm as the tones compress. P1dB lies 9.3 dB under IIP3, as a
+dBm; **input P1dB −20.7 dBm**; IIP3 −11.44 dBm read at −35 dBm a tone, the same within 0.15 dB
+from −42.5 to −27.5 dBm (the third-order regime), −11.33 dBm at −45 dBm (the IM3 at −67 dBc, near
+the record's floor) and rising above −25 dBm as the tones compress. P1dB lies 9.3 dB under IIP3, as a
 cubic that saturates gives (9.6 dB for a pure cubic); the transistors' P1dB was not run.
 
 IIP3 at a wider tone spacing, 26.0 and 27.0 GHz, on the model with the parameters of 26 GHz (a
@@ -702,10 +721,10 @@ single-frequency model), against the transistors' `make iip3-wide` above:
 
 | tones | model, −35 dBm | model, −30 dBm | transistors, −35 dBm | transistors, −30 dBm |
 |---|---|---|---|---|
-| 26.0, 27.0 GHz | −11.52 dBm | −11.45 dBm | −11.43 dBm | −11.70 dBm |
-| 26.0, 26.2 GHz | −11.42 dBm | −11.37 dBm | −11.42 dBm | −11.76 dBm |
+| 26.0, 27.0 GHz | −11.56 dBm | −11.49 dBm | −11.43 dBm | −11.70 dBm |
+| 26.0, 26.2 GHz | −11.44 dBm | −11.38 dBm | −11.42 dBm | −11.76 dBm |
 
-The model's figures agree with the transistors' within 0.1 dB at −35 dBm and 0.4 dB at −30 dBm at
+The model's figures agree with the transistors' within 0.15 dB at −35 dBm and 0.4 dB at −30 dBm at
 both spacings: the receiver's IM3 has no memory that 1 GHz of spacing shows, so the memoryless
 model holds there. The model's readings at the two levels stay within 0.07 dB of each other, the
 transistors' within 0.35 dB; the model bench reads model.iip3_dbm as the lower of its two.
