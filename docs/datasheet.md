@@ -139,7 +139,7 @@ Conversion gain at RF 24, 26 and 28 GHz (IF 2, 4 and 6 GHz) at the four corners:
 
 ![IF output and IM3 against input power](datasheet_pin.png)
 
-IF output and third-order product against input power, input P1dB -20.73 dBm and IIP3 -11.44 dBm marked: the Verilog-A model's input-power sweep at 26 GHz, from model_pin.csv and model_pin.txt of `make records` (small-signal conversion gain 18.85 dB; written by `python3 -m cdflow.records` from build/signoff/ikamix.sim.model/spec/model/tt/params.json (corner tt, commit 4539a9b): the Verilog-A model cascade at 26 GHz).
+IF output and third-order product against input power, input P1dB -20.73 dBm and IIP3 -11.44 dBm marked: the Verilog-A model's input-power sweep at 26 GHz, from model_pin.csv and model_pin.txt of `make records` (small-signal conversion gain 18.85 dB; written by `python3 -m cdflow.records` from build/signoff/ikamix.sim.model/spec/model/tt/params.json (corner tt, commit a4707a8): the Verilog-A model cascade at 26 GHz).
 
 ![Start-up from EN at tt](datasheet_startup.png)
 

@@ -703,7 +703,7 @@ figures for the model's IIP3 at the same spacing; the comparison with the model 
 
 ### On the Verilog-A model (`make records`)
 
-Command: `make records` at commit 4539a9b: the model bench at tt (`signoff sim signoff/ikamix.toml
+Command: `make records` at commit a4707a8 (the same figures at 4539a9b, whose cards held the mixer's noise of the first estimate): the model bench at tt (`signoff sim signoff/ikamix.toml
 model --corner tt --samples 0`), then `python3 -m cdflow.records` on its params.json, every run on
 the model cascade (model/bench/m_rx.sp) with the tt parameters of 26 GHz. It also wrote
 model/ikamix_tt.lib, the tt cards that model/example.sp uses.
