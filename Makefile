@@ -13,7 +13,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # The main job: the receiver's sign-off at every corner and sample, on the drawn LNA core
-# (built first: a fresh clone has no GDS), then its results table (docs/results.md, generated
+# (built first: a fresh clone has no GDS), then its results table (doc/results.md, generated
 # from build/signoff/ikamix/report.json).
 signoff: deps layout model
 	signoff run $(CONFIG)
@@ -41,7 +41,7 @@ build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Records on the model, outside CI (recorded in docs/design-notes.md, "Records outside CI"): the
+# Records on the model, outside CI (recorded in doc/design-notes.md, "Records outside CI"): the
 # model bench at tt for its parameters, then on the model cascade the input-power sweep (conversion
 # gain, P1dB, the two-tone lines) and the IIP3 at 26.0/27.0 GHz (cdflow.records, build/records/).
 records: deps layout model
@@ -58,7 +58,7 @@ export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/lna_core.py
 
-# Its picture for the docs (docs/lna_core_layout.png, committed)
+# Its picture for the docs (doc/lna_core_layout.png, committed)
 layout-png: layout
 	klayout -zz -r layout/plot.py
 
@@ -74,7 +74,7 @@ crossed: layout
 	sh crossed/run.sh $(BENCHES)
 
 # The locked rows' transistor benches at the four corners on the LNA core's schematic (no wire
-# parasitics), for the schematic-against-extracted table of docs/results.md (tools/results.py
+# parasitics), for the schematic-against-extracted table of doc/results.md (tools/results.py
 # reads build/compare/): `signoff sim --schematic`, no mismatch samples.
 COMPARE_BENCHES := lna rx dc startup
 compare: deps layout
@@ -84,7 +84,7 @@ compare: deps layout
 	  cp build/signoff/ikamix.sim.$$b/spec/values.csv build/compare/$$b.csv; echo "compare: $$b on the schematic, build/compare/$$b.csv"; \
 	done
 
-# The datasheet (docs/datasheet.md and its plots docs/datasheet_*.png, generated files) from a
+# The datasheet (doc/datasheet.md and its plots doc/datasheet_*.png, generated files) from a
 # finished `signoff run signoff/ikamix.toml` (`make signoff`); RUN_DIR names another run folder and
 # COMMIT the commit it was made at, when HEAD has moved on since.  A missing file or figure fails.
 RUN_DIR ?= build/signoff/ikamix

@@ -1,10 +1,10 @@
-# Generates docs/lna_core_layout.png, the picture of the drawn LNA core, from build/gds/lna_core.gds
+# Generates doc/lna_core_layout.png, the picture of the drawn LNA core, from build/gds/lna_core.gds
 # with the kit's layer colours.  Run: make layout-png  (klayout -zz -r layout/plot.py).
 import os
 import pya
 
 GDS = "build/gds/lna_core.gds"
-PNG = "docs/lna_core_layout.png"
+PNG = "doc/lna_core_layout.png"
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = pya.LayoutView()

@@ -53,7 +53,7 @@ def test_records_plot(tmp_path):
         lines.append(f"{pin},16,{pin + 16 - max(0, pin + 20) ** 2 / 40:.3f},{3 * pin + 16 + 2 * 13:.3f}")
     (rec / "model_pin.csv").write_text("\n".join(lines) + "\n")
     (rec / "model_pin.txt").write_text("p1db_in_dbm = -24.5\niip3_dbm = -13.0\ncorner = tt\n")
-    out = tmp_path / "docs"
+    out = tmp_path / "doc"
     r = run_gen(CASE, out, rec)
     assert r.returncode == 0, r.stderr
     text = (out / "datasheet.md").read_text()
@@ -65,7 +65,7 @@ def test_fails_on_a_missing_figure_file(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(CASE, run)
     (run / "spec" / "lna" / "slow_hot" / "lna_sp.txt").unlink()
-    out = tmp_path / "docs"
+    out = tmp_path / "doc"
     r = run_gen(run, out)
     assert r.returncode != 0
     assert "lna_sp.txt" in r.stderr
@@ -77,7 +77,7 @@ def test_fails_on_a_missing_figure(tmp_path):
     shutil.copytree(CASE, run)
     csv = run / "spec" / "values.csv"
     csv.write_text("".join(l for l in csv.read_text().splitlines(True) if not l.startswith("lna_gain,")))
-    r = run_gen(run, tmp_path / "docs")
+    r = run_gen(run, tmp_path / "doc")
     assert r.returncode != 0
     assert "lna_gain" in r.stderr
     # a figure that is no row, missing from every post.log, fails too
@@ -85,13 +85,13 @@ def test_fails_on_a_missing_figure(tmp_path):
     shutil.copytree(CASE, run)
     for log in (run / "spec" / "rx").glob("*/post.log"):
         log.write_text("cg_db = 18\n")
-    r = run_gen(run, tmp_path / "docs")
+    r = run_gen(run, tmp_path / "doc")
     assert r.returncode != 0
     assert "lo_leak_dbm" in r.stderr
 
 
 def test_fails_on_a_missing_run_folder(tmp_path):
-    r = run_gen(tmp_path / "nothing", tmp_path / "docs")
+    r = run_gen(tmp_path / "nothing", tmp_path / "doc")
     assert r.returncode != 0
     assert "no such run folder" in r.stderr
 
@@ -118,9 +118,9 @@ def run_with_model_bench(tmp_path, rows):
 
 
 def test_model_figures_when_the_run_has_them(tmp_path):
-    r = run_gen(run_with_model_bench(tmp_path, MODEL_ROWS), tmp_path / "docs")
+    r = run_gen(run_with_model_bench(tmp_path, MODEL_ROWS), tmp_path / "doc")
     assert r.returncode == 0, r.stderr
-    text = (tmp_path / "docs" / "datasheet.md").read_text()
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
     assert "| iip3 (locked) | `model.iip3_dbm` | -14.5 (tt) |" in text
     assert "| model_cg_26 (no row) | `model.cg_db` | 18 (tt) | 18 | 21 (fast_cold) |" in text
     assert "crosses: the Verilog-A model" in text
@@ -128,6 +128,6 @@ def test_model_figures_when_the_run_has_them(tmp_path):
 
 
 def test_a_model_figure_missing_from_a_run_with_the_model_bench_fails(tmp_path):
-    r = run_gen(run_with_model_bench(tmp_path, MODEL_ROWS[:1]), tmp_path / "docs")
+    r = run_gen(run_with_model_bench(tmp_path, MODEL_ROWS[:1]), tmp_path / "doc")
     assert r.returncode != 0
     assert "model_agreement" in r.stderr

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the datasheet of ikamix (docs/datasheet.md and its plots) from a sign-off run.
+"""Writes the datasheet of ikamix (doc/datasheet.md and its plots) from a sign-off run.
 
     python3 tools/datasheet.py [RUN_DIR] [--commit HASH] [--out DIR] [--records DIR]
 
 RUN_DIR is a finished `signoff run signoff/ikamix.toml` (default build/signoff/ikamix).  --commit
 names the commit the run was made at, when HEAD has moved on since (default: HEAD, as
-tools/results.py).  --out is where datasheet.md and the plots go (default docs/); --records holds
+tools/results.py).  --out is where datasheet.md and the plots go (default doc/); --records holds
 model_pin.csv (columns pin_dbm, pif_dbm, pim3_dbm among others, one row a level, '#' lines skipped)
 and model_pin.txt (`p1db_in_dbm = X`, `iip3_dbm = Y`) of `make records` (default build/records).
 
@@ -15,7 +15,7 @@ figures that are no row (`NAME = value`), the limits of signoff/ikamix.toml with
 signoff/pending, and the bench records in RUN_DIR/spec/BENCH/CORNER/ for the plots.  A missing run
 folder, file, figure or plot ends the run with an error and a non-zero exit; the only figures that
 may be absent are the model bench's (model.*), printed as "not in this run", and the IF-output plot
-of `make records`, skipped with a printed line.  docs/datasheet.md and its PNGs are generated files:
+of `make records`, skipped with a printed line.  doc/datasheet.md and its PNGs are generated files:
 this script is their generator.
 """
 
@@ -47,7 +47,7 @@ from cdflow.post.lna import nf_db  # noqa: E402
 from cdflow.post.startup import rising_edges  # noqa: E402
 
 TEMPLATE = ROOT / "tools" / "datasheet.md.in"
-LAYOUT_PNG = ROOT / "docs" / "lna_core_layout.png"
+LAYOUT_PNG = ROOT / "doc" / "lna_core_layout.png"
 MAX_PNG = 100_000
 NOT_IN_RUN = "not in this run"
 
@@ -473,7 +473,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/ikamix"))
     ap.add_argument("--commit")
-    ap.add_argument("--out", default=str(ROOT / "docs"))
+    ap.add_argument("--out", default=str(ROOT / "doc"))
     ap.add_argument("--records", default=str(ROOT / "build/records"))
     args = ap.parse_args(argv)
 

@@ -43,7 +43,7 @@ Run: `signoff run signoff/ikamix.toml` at commit e2bf836, 2026-12-20 05:39 UTC; 
 | rx_noise_figure (locked) | `model.nf_db` | ≤ 6 dB | model | 4.426 | 6.301 (slow_hot) | stretch: not judged |
 | sfdr (locked) | `model.sfdr_db` | ≥ 38 dB | model | 43.42 | 42.68 (slow_hot) | stretch: not judged |
 
-Faults: pass; pending items: 2 (signoff/pending). Every row: docs/results.md.
+Faults: pass; pending items: 2 (signoff/pending). Every row: doc/results.md.
 <!-- end of results -->
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/ikamix.toml`, signs ikamix off. Until then
@@ -74,7 +74,7 @@ fresh machine:
 
     make signoff    # the main job: installs the Python packages, draws the LNA core (make layout), runs
                     # the receiver's sign-off at every corner and mismatch sample on the extracted core,
-                    # and writes the results table (above, and docs/results.md)
+                    # and writes the results table (above, and doc/results.md)
     make test       # the tests: installs the Python packages, runs pytest, draws the LNA core, then
                     # `signoff run` on signoff/lna_core.toml (DRC, LVS, extraction, the core's NF row)
                     # and on signoff/ikamix.toml; both plant their faults of tests/faults/
@@ -88,12 +88,12 @@ schematic instead of its extracted layout), and `signoff extract signoff/lna_cor
 match the drawn core in seconds.
 
     make layout     # build/gds/lna_core.gds from layout/lna_core.py (KLayout, the kit's PCells); never committed
-    make layout-png # docs/lna_core_layout.png
+    make layout-png # doc/lna_core_layout.png
     make flow       # the composite-device flow at tt (below)
     make compare    # the locked rows' benches on the LNA core's schematic, for the schematic-against-extracted
-                    # table of docs/results.md (tools/results.py reads build/compare/)
+                    # table of doc/results.md (tools/results.py reads build/compare/)
     make crossed    # the crossed corners of supply, temperature and process, outside CI (crossed/run.sh)
-    make datasheet  # docs/datasheet.md and its plots from a finished sign-off run (tools/datasheet.py;
+    make datasheet  # doc/datasheet.md and its plots from a finished sign-off run (tools/datasheet.py;
                     # RUN_DIR=... for another run folder, COMMIT=... when HEAD has moved on since the run)
     make lo-range   # rx, rxband, rx2t, dc at LO -6, -3, 0, +3 dBm at tt and slow_hot, outside CI
                     # (tools/lo_range.py: build/records/lo_range.txt; the LO is the decks' .param lo_emf)
@@ -132,7 +132,7 @@ block runs of the LNA, the mixer, the IF buffer and the mixer with the buffer on
 printed); the model cascade in the rx bench's fixture (model/bench/m_rx.sp) then gives the
 conversion gain at 24, 26 and 28 GHz, against the transistors' own short run of the whole receiver,
 and the two-tone IIP3; the receiver noise figure is an estimate by formula from `.noise`, and the
-SFDR follows from both. The method and its assumptions: docs/design-notes.md, "The Verilog-A model".
+SFDR follows from both. The method and its assumptions: doc/design-notes.md, "The Verilog-A model".
 
 To use the model in your own ngspice deck (model/example.sp is one, with the tt corner's cards of
 model/ikamix_tt.lib, which `make records` writes from the model bench's tt run):
@@ -155,11 +155,11 @@ cards that `make records` wrote at commit a4707a8.
 The model is single-frequency: each card holds its parameters at one RF frequency (mlna, mmix and
 mbuf at 26 GHz, IF 4 GHz; the _24 and _28 cards at 24 and 28 GHz), and a tone away from it sees
 that frequency's impedances and gain. With tones at 26.0 and 27.0 GHz on the 26 GHz cards, its IIP3
-agreed with the transistors' within 0.4 dB (docs/design-notes.md, "Records outside CI").
+agreed with the transistors' within 0.4 dB (doc/design-notes.md, "Records outside CI").
 
     make records    # outside CI: the model bench at tt, then on the model the input-power sweep
                     # (conversion gain, P1dB, tone and IM3 lines) and the IIP3 at 26.0/27.0 GHz
-                    # (cdflow.records; build/records/, recorded in docs/design-notes.md)
+                    # (cdflow.records; build/records/, recorded in doc/design-notes.md)
 
 ## Files
 
@@ -172,7 +172,7 @@ agreed with the transistors' within 0.4 dB (docs/design-notes.md, "Records outsi
     records/   records.toml: benches run as records outside signoff/ and CI (rx2t_wide)
     signoff/   ikamix.toml (the receiver), lna_core.toml (the drawn core), their locked limits, pending
     tests/     pytest; cases/ (inputs written here, with their generator), faults/ (deliberate-bug patches)
-    docs/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their
+    doc/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their
                tests), results.md (generated), datasheet.md and datasheet_*.png (generated),
                lna_core_layout.png
     model/     the Verilog-A receiver model (lna.va, mixer.va, ifbuf.va), its bench decks (bench/), the

@@ -5,7 +5,7 @@ the run that made them (`signoff sim signoff/ikamix.toml BENCH --corner C`, at t
 that added the note unless another is named). Runs named `build/dev/...` are the development
 harness used while sizing the blocks: configurations and decks under build/, which is not
 committed, so those figures cannot be re-run from the repository; the sign-off's own figures
-are in docs/results.md.
+are in doc/results.md.
 
 ## Measurement and benches
 

@@ -51,7 +51,7 @@ Run: `signoff run signoff/ikamix.toml` at commit e2bf836, 2026-12-20 05:39 UTC; 
 | nf_method | `nfcheck.nf_pad_db` | ≥ 3.34 dB, ≤ 3.44 dB | method | – | 3.391 (tt temp=70) | pass |
 | vce_hot | `dc.vce_max_v` | ≤ 1.6 V | extracted core | 1.34 | 1.371 (fast_cold temp=70) | pass |
 
-Faults: pass; pending items: 2 (signoff/pending). Every row: docs/results.md.
+Faults: pass; pending items: 2 (signoff/pending). Every row: doc/results.md.
 
 ## Schematic against extracted core
 
