@@ -16,7 +16,8 @@ dc bench: quiescent point from EN low (review R8), supply power with the LO on, 
 .include ../ip/ikamix.spice
 .param lo_emf=0.44721
 
-Vcc vcc 0 {vdd}
+Vcc vsup 0 {vdd}
+.include supply.inc
 Ven en 0 pwl(0 0 100n 0 110n {vdd})
 Rrf rfin 0 50
 Vlop lsp 0 dc 0 sin(0 {lo_emf} 22e9 5.1u)

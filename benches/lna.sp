@@ -8,7 +8,8 @@ lna bench: bias cell + LNA, EN high; S-parameters 1-60 GHz and noise 24-28 GHz (
 * 290 K at every circuit temperature; the nfcheck bench proves it at 70 C.
 .include ../ip/lna.spice
 
-Vcc vcc 0 {vdd}
+Vcc vsup 0 {vdd}
+.include supply.inc
 Ven en 0 {vdd}
 Xbias en vcc 0 ib1 ib2 imix ibuf bias
 * the bias core starts running (tt node values of the bias cell; see nodeset.inc)

@@ -8,7 +8,8 @@
 * IF load: 100 ohm differential (50 ohm a side to ground), each side AC-coupled by 100 pF
 *     (0.8 ohm at 2 GHz).
 .param lo_emf=0.44721
-Vcc vcc 0 {vdd}
+Vcc vsup 0 {vdd}
+.include supply.inc
 Ven en 0 {vdd}
 Rrs rs rfin 50
 Vlop lsp 0 dc 0 sin(0 {lo_emf} 22e9)

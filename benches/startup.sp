@@ -12,7 +12,8 @@ startup bench: bias start-up from EN (locked row, review R2) and from a supply r
 .include ../ip/ikamix.spice
 .param tr=1n entie=0
 
-Vcc vcc 0 pwl(0 0 {tr} {vdd})
+Vcc vsup 0 pwl(0 0 {tr} {vdd})
+.include supply.inc
 Ven en enx pwl(0 0 100n 0 110n {vdd*(1-entie)} 3u {vdd*(1-entie)} 3.01u 0 4u 0 4.01u {vdd*(1-entie)})
 Een enx 0 vcc 0 {entie}
 Rrf rfin 0 50
@@ -23,7 +24,7 @@ Cop ifp oup 100p
 Rop oup 0 50
 Con ifn oun 100p
 Ron oun 0 50
-.save v(en) v(vcc)
+.save v(en) v(vsup)
 .include probes.inc
 
 .control
@@ -43,7 +44,7 @@ let ic1 = i(l.xdut.xlna.xle1.l1)
 let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
-wrdata start_ramp.txt v(vcc) ic1 ic2 icm icb
+wrdata start_ramp.txt v(vsup) ic1 ic2 icm icb
 * the analyses' CPU seconds into run.log, summed a bench by tools/bench_cpu.py (review R15)
 rusage time
 .endc

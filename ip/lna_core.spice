@@ -15,6 +15,7 @@ XQ2 lc1_c vcas1 m1 gnd npn13G2 Nx=10         ; cascode, 0.4 mA per emitter
 XRE1 le1_g gnd gnd rppd w=31u l=2.02u        ; RE1 about 19 ohm: 3 VT of DC degeneration at 4 mA (mirror accuracy), bypassed by XCE1
 XCE1 le1_g gnd cap_cmim w=51.59u l=77.53u    ; CE1 6 pF: RF ground for RE1; 4 pF left the input with a negative resistance near 3.5 GHz on the extracted core at slow_cold (design notes, "LNA core layout")
 XRC1 lc1_c vcc gnd rppd w=4.5u l=2.7u        ; RC1 171 ohm: just below RCmax (175 ohm on the extracted node, make flow), stage-1 QL 1.86 (<= 2, review R9); 131 ohm left lna_gain at 11.3 dB with res bcs, HBT wcs, 70 C (design notes, "Crossed corners")
+XCD1 vcc gnd cap_cmim w=44.67u l=44.67u      ; CD1 3 pF: stage-1 supply decoupling at RC1 and LC1's supply pin, onto the ground plane
 XCK lc1_c b2 cap_cmim w=18.2u l=18.2u        ; 500 fF interstage coupling, small against the stage-2 input impedance
 
 *** stage 2: CE-CB cascode, 5 mA
@@ -26,6 +27,7 @@ XQ4 lc2_c vcas2 m2 gnd npn13G2 Nx=10         ; cascode, 0.5 mA per emitter
 XRE2 le2_g gnd gnd rppd w=39u l=2.0u         ; RE2 about 15 ohm: 3 VT at 5 mA, bypassed by XCE2
 XCE2 le2_g gnd cap_cmim w=44.67u l=44.67u    ; CE2 3 pF: RF ground for RE2
 XRC2 lc2_c vcc gnd rppd w=2.5u l=2.16u       ; RC2 about 250 ohm: just below RCmax (252 ohm on the extracted node, make flow), for output power (IIP3); the output L-match takes the node to 50 ohm
+XCD2 vcc gnd cap_cmim w=44.67u l=44.67u      ; CD2 3 pF: stage-2 supply decoupling at RC2 and LC2's supply pin
 XCOUT lc2_c rfout cap_cmim w=7.25u l=7.25u   ; 80 fF series MIM: with LC2 as shunt element, the L-match to 50 ohm
 XRSH rfout gnd gnd rppd w=1.5u l=2.65u       ; 500 ohm output shunt: below 10 GHz rfout would see only XCOUT into LC2 (|S22| near 1); this keeps mu above 1 there
 

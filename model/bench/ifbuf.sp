@@ -11,7 +11,8 @@ model bench, IF buffer block run: gain, input and output impedance at 2, 4, 6 GH
 .include @NETLIST@
 .param vicm=@VICM@ at=0
 
-Vcc vcc 0 {vdd}
+Vcc vsup 0 {vdd}
+.include @ROOT@/benches/supply.inc
 Ven en 0 {vdd}
 Xbias en vcc 0 ib1 ib2 imix ibuf bias
 .nodeset v(xbias.qb)=0.72 v(xbias.qe)=0.055 v(xbias.pg)=0.83 v(xbias.x)=0.81

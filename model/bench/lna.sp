@@ -10,7 +10,8 @@ model bench, LNA block run: S-parameters and noise at 18-28 GHz, two-tone at 26.
 .include @ROOT@/ip/lna.spice
 .param at=0
 
-Vcc vcc 0 {vdd}
+Vcc vsup 0 {vdd}
+.include @ROOT@/benches/supply.inc
 Ven en 0 {vdd}
 Xbias en vcc 0 ib1 ib2 imix ibuf bias
 .nodeset v(xbias.qb)=0.72 v(xbias.qe)=0.055 v(xbias.pg)=0.83 v(xbias.x)=0.81

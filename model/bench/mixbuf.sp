@@ -12,7 +12,8 @@ model bench, mixer with IF buffer block run at the rx bench's LO drive: conversi
 .include @NETLIST@
 .param a24=6.3246m a26=6.3246m a28=6.3246m a262=0
 
-Vcc vcc 0 {vdd}
+Vcc vsup 0 {vdd}
+.include @ROOT@/benches/supply.inc
 Ven en 0 {vdd}
 Xbias en vcc 0 ib1 ib2 imix ibuf bias
 .nodeset v(xbias.qb)=0.72 v(xbias.qe)=0.055 v(xbias.pg)=0.83 v(xbias.x)=0.81

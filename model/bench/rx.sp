@@ -11,7 +11,8 @@ model bench, the transistors' own short run: conversion gain of the receiver at 
 .include @ROOT@/ip/lna.spice
 .include @ROOT@/ip/ikamix.spice
 
-Vcc vcc 0 {vdd}
+Vcc vsup 0 {vdd}
+.include @ROOT@/benches/supply.inc
 Ven en 0 {vdd}
 Vr1 r1 0 dc 0 sin(0 2.0m 24e9)
 Vr2 r2 r1 dc 0 sin(0 2.0m 26e9)
