@@ -1,0 +1,230 @@
+Design review
+=============
+
+The plan of ikamix was reviewed before any circuit existed, and again after the first, third and
+fourth steps were planned or built. Each finding below gives the case that fails, its severity, the
+fix (or the reason for none), the test or run that covers it, and its status. A row whose status is
+open stands in signoff/pending or names the step that closes it. The findings are numbered as in the
+review (R1 to R30); S1 is a case of the second review of the plan, and X1 to X4 are the crossed
+corners that no signoff corner reaches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 22 20 21
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A 5 mA device fed through a 3 kΩ choke from a diode reference runs at 3.2 mA at tt and 2.6 mA at slow_hot, because β runs from 400 to 1500.
+     - high
+     - The reference HBT carries the matched base resistor N·RB in every mirror (N ≥ 10).
+     - Own rows ``lna_ic*``, ``rx_ic*``, ``dc_ic*``, ``startup_ic*`` hold each block current within ±25 % of design at every corner.
+     - Met. Stage 1 3.52–4.44 mA, stage 2 4.40–5.50 mA, mixer 4.39–5.56 mA, buffer 6.97–9.19 mA (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - R2
+     - A start-up figure taken against its own final value passes a core that never starts.
+     - high
+     - The final value must lie within ±20 % of design or t_start_us reads 99; EN is toggled twice and the later edge counts.
+     - pytest ``test_startup_post_fails_a_dead_core_with_99``; fault startup_device_removed must fail spec:startup.
+     - Met. t_start_us ≤ 0.40 µs at every corner at 0 and 70 °C, ≤ 0.37 µs on 60 samples; the fault is caught (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - R3
+     - In a 10 µs supply ramp the reference taken at 5 µs is mid-ramp, so the ramp case fails for any design.
+     - medium
+     - The ramp is its own figure t_ramp_us, timed from the supply reaching its value, final value 5 µs later.
+     - Own row ramp_startup (≤ 1 µs, every corner, 0 and 70 °C).
+     - Met. t_ramp_us = 0 at every corner (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - R4
+     - Without FFTW, ngspice's fft pads and windows a record and reads tones 4–6 dB low.
+     - high
+     - A numpy DFT over whole common periods of a uniformly resampled record, no window, integer bins asserted (cdflow.twotone).
+     - pytest test_twotone (a 3001-point record with a known IM3; short and off-grid records refused).
+     - Met (``make pytest``).
+   * - R5
+     - At 70 °C the 50 Ω source is noisier than T0, so a true 5.0 dB NF reads 4.5 dB.
+     - high
+     - Source resistor at 290 K (``temp=-10.15`` in this ngspice), noiseless termination.
+     - nfcheck bench, own row nf_method (3.39 ± 0.05 dB for a 3.01 dB pad at 70 °C).
+     - Met. nf_pad_db = 3.391 dB (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - R6
+     - RF 24 and 28 GHz land on IF 2 and 6 GHz, where a QL ≈ 1 IF load droops 3 dB: CG ≈ 5 dB at slow_hot.
+     - high
+     - IF load of QL ≈ 0.4 with a third-order ladder.
+     - rxband bench, own rows cg_band_low and cg_band_high (≥ 10 dB, every corner).
+     - Met. cg_24_db ≥ 16.1 dB, cg_28_db ≥ 14.4 dB, worst slow_hot (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - R7
+     - On ideal bias currents the LNA rows never see the PTAT current's −17 % at slow_cold nor its mismatch.
+     - medium
+     - The lna bench instantiates the bias cell with EN high and a .nodeset on its core.
+     - Own rows lna_ic1 and lna_ic2, every corner.
+     - Met (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - R8
+     - A failed .op leaves the PTAT core at zero and the dc bench reads 0 mW and passes.
+     - medium
+     - dc starts with EN low and reads 5 µs after EN rises; RF benches print block currents and i_q_ma.
+     - Own rows ``dc_ic*``, ``rx_ic*``, rx_supply_current, shutdown_current.
+     - Met. Shut-down current ≤ 1.4 nA, rx supply current 20.9–26.8 mA (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - R9
+     - Two synchronous tanks of QL ≈ 3 use 1.8 dB of the 3 dB flatness before the corners move f0 by ±5 %.
+     - medium
+     - Per-tank QL ≤ 2; the coil's parallel loss counted in QUN by cdflow.
+     - Locked lna_flatness and its twin; pytest ``test_coil_loss_is_counted_in_qun``, ``test_lossy_tank_hits_f0_and_bw``.
+     - Met. Flatness ≤ 0.84 dB at every corner, ≤ 0.58 dB on 30 samples (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - R10
+     - µs bias settling at ps steps over about 100 runs costs about 28 CPU-hours.
+     - medium
+     - RF benches start from .op with a .nodeset and fixed windows at ≤ 1 ps; only dc and startup run µs, at coarse steps.
+     - ``.ci/run`` prints both sign-offs' wall times.
+     - Open: the work is under way.
+   * - R11
+     - Block gains taken at 50 Ω and multiplied ignore the LNA-to-mixer mismatch: ±0.9 dB at −10 dB each side.
+     - medium
+     - Each model block carries its port impedances at 26 GHz from the block S-parameters; LNA S22 and mixer S11 printed.
+     - Locked row model_agreement; the model bench's lna_s22_26_db and mix_s11_26_db.
+     - Met as built, but see R21: the row compares a gain the model was fitted to. LNA S22 −28.1 to −16.8 dB, mixer S11 −30.4 to −17.1 dB at 26 GHz (``bash .ci/run`` on a clean clone at e2bf836, extracted core).
+   * - R12
+     - With the core drawn, a schematic-only fault leaves the GDS unmatched and the bench cannot run; a fresh clone has no GDS.
+     - high
+     - Every fault on the core patches the schematic and the layout script with ``build = "make layout"``; ``make test`` draws the core first.
+     - The faults checks of both configurations in CI.
+     - Open: the work is under way.
+   * - R13
+     - C-only extraction hides about 30 pH of emitter lead: Re(Zin) 61 Ω and lna_gain 11.6 dB at slow_hot.
+     - medium
+     - A lumped lead in series with each coil in ip/lna.spice from the drawn run lengths; Le1 re-sized.
+     - The lna and rx rows on the extracted core with the leads.
+     - Open: the work is under way.
+   * - R14
+     - The model's .noise gives no RF-to-IF gain, and the image adds at least 1.66 to F at slow_hot.
+     - medium
+     - nf_db by formula with the image term, F_mix estimated from .noise, each term printed.
+     - The model bench prints nf_db and its terms at every corner (stretch row); two pytests of the estimate.
+     - Met as a test. nf_db 4.43 (tt) to 6.30 dB (slow_hot); the stretch row stands in signoff/pending (``bash .ci/run`` on a clean clone at e2bf836, extracted core). Its formula is mended under R20.
+   * - R15
+     - The first step's lines summed to 69 CPU-min but the run took 105; the model and the drawn core add more.
+     - medium
+     - Budget re-based on measured CPU a bench; the largest shortened first, never by fewer samples.
+     - Every deck prints its CPU seconds; ``.ci/run`` prints them a bench with the wall times.
+     - Open: the work is under way.
+   * - R16
+     - Rows with samples were judged on the tt samples alone: an LNA at 5.5 dB NF at slow_hot would pass.
+     - high
+     - Each such row holds at every corner without samples, and a twin NAME_mismatch carries the samples at tt. signoff did what it documents (samples at the typical corner), so the fault lay in the lock.
+     - The locked rows themselves.
+     - Met (``bash .ci/run`` on a clean clone at 0743e57, extracted core).
+   * - S1
+     - The largest VCE sits at fast process, 1.89 V and 70 °C, which no corner runs.
+     - medium
+     - VCAS and VBLO made as VBE + I·R from the reference current, so the upper emitters track.
+     - Own row vce_hot (dc bench at fast process, 1.89 V, 70 °C, ≤ 1.6 V).
+     - Open: the work is under way.
+   * - R17
+     - XCB1 and XCB2 sat in the bias band, 80 and 200 µm of narrow metal from the cascode bases (about 70 and 150 pH): at tt LNA gain 13.2 → 15.4 dB with peaking at 30 GHz, S22 −9.4 dB.
+     - high
+     - Each bypass MIM beside its cascode HBT, strap ≤ 10 µm.
+     - The locked LNA rows on the redrawn core; the RF-run table of the design notes.
+     - Open: the work is under way.
+   * - R18
+     - CE1 returned to one gnd pin along 100 µm of Metal5: 50 pH there dropped S11 from −16.6 to −11.4 dB; the 135 µm rfout run was not counted.
+     - high
+     - A ground plane under the RF band, every return on it within 10 µm, gnd pins beside the coils' ground pins, a lead for rfout.
+     - As R17.
+     - Open: the work is under way.
+   * - R19
+     - Each follower's input resistance is −11 to −16 Ω from 5–9 GHz to beyond 60 GHz; 100–400 pH of wiring made the receiver oscillate at 50–100 GHz.
+     - high
+     - A series rppd base stopper on each follower.
+     - Locked row ifbuf_stability (ifz bench, Re(Zin) ≥ 0 from 0.1 to 100 GHz, both modes, every corner).
+     - Open: the work is under way.
+   * - R20
+     - r18 = (Gm18/Gm26)², in magnitude, is 1.7 at tt, which F_mix counts but the cascade formula does not: nf_db reads about 0.4 dB optimistic.
+     - medium
+     - The image term carries r18 and the mixer term subtracts 1 + r18.
+     - pytest with r18 ≠ 1; nf_db printed with r18 at every corner.
+     - Open: the model's repairs come after the redrawn core.
+   * - R21
+     - The mixer's gain is fitted so that the model's mixer with buffer equals the transistors', so model_agreement is true by construction.
+     - medium
+     - No parameter fitted on the compared figure: the mixer's gain from the block runs by its equation; clo and rlo from the netlist at the corner.
+     - The locked row, and a pytest in which a wrong mixer parameter moves cg_err_db.
+     - Open: the model's repairs come after the redrawn core.
+   * - R22
+     - The bias cell's loop and the cascode-base regulator had no bench.
+     - medium
+     - The loops bench: each loop broken by a probe in a copy of the sign-off's netlists, double injection.
+     - Locked rows bias_loop_stability and cascode_bias_stability; own rows on the gain margins.
+     - Open: the work is under way.
+   * - R23
+     - The transistors' input P1dB at tt is −21.7 dBm against the model's −20.7 dBm.
+     - low
+     - The buffer model carries its class-A limit.
+     - A record of the transistors' P1dB against the model's at tt, within 0.5 dB.
+     - Open: the model's repairs come after the redrawn core.
+   * - R24
+     - CG at 26 GHz less that at 18 GHz is 4.4 dB at tt and 2.5 dB at slow_hot: the receiver converts its image at nearly full gain.
+     - medium
+     - An image trap in the LNA, beyond the specification.
+     - A printed image-rejection figure at every corner (lna.image_rej_db today), an own row once the trap exists.
+     - Open: the trap is not built.
+   * - R25
+     - Q3 was drawn as Nx 10 + 10 + 5 and extracted as five devices of Nx 5, so mismatch drew five devices against three.
+     - low
+     - Q3 as equal units in the schematic and the layout.
+     - LVS with the names kept.
+     - Open: the work is under way.
+   * - R26
+     - No capacitor from vcc to gnd and every bench on an ideal source: 50 pH in the LNA's supply feed at slow_hot gives μ 0.81 and flatness 4.03 dB.
+     - high
+     - Supply decoupling at each tank's supply end on the plane, separate straps a stage, decoupling in the mixer and the buffer, a bond-wire supply model in every bench.
+     - Every locked row with the supply model in place.
+     - Open: the work is under way.
+   * - R27
+     - The two faults on the core carried context lines that the redrawing removes, so they stop applying.
+     - medium
+     - Both re-cut against the redrawn script in the same commit; the missing via opens a net.
+     - The faults checks of both configurations.
+     - Open: the work is under way.
+   * - R28
+     - With "rc" extraction XQS's base lands on a piece such as wcas__2 and a finder by net name matches nothing.
+     - medium
+     - The device is found by model and terminal roles with net stems; its own terminal is split.
+     - pytest on a C-style and an rc-style netlist; no match and two matches refused.
+     - Open: the work is under way.
+   * - R29
+     - Fitting the mixer on one LO level leaves R21 standing.
+     - medium
+     - The equation route only.
+     - The pytest of R21; the equation route recorded at the four corners.
+     - Open: the model's repairs come after the redrawn core.
+   * - R30
+     - With 100 Ω floating between the AC-coupled outputs nothing terminates the common mode: about −60 Ω at 60 GHz by hand.
+     - medium
+     - ifz runs both load readings; common-mode damping at the outputs where it costs no row, else the datasheet states the load.
+     - Locked row ifbuf_stability on the datasheet's load; own row on the floating load.
+     - Open: the work is under way.
+   * - X1
+     - Crossed corner: fast process at 1.71 V and 70 °C.
+     - medium
+     - None needed.
+     - ``make crossed``, case fast_1v71_70c (outside CI).
+     - Met at 538421e on the first drawing of the core: LNA gain 14.17 dB, S11 max −12.6 dB, CG 18.57 dB. Not re-run on the redrawn core.
+   * - X2
+     - Crossed corner: slow process at 1.89 V and 0 °C.
+     - medium
+     - None needed.
+     - ``make crossed``, case slow_1v89_0c.
+     - Met at 538421e: NF max 3.01 dB, VCE 1.395 V, CG 18.11 dB. Not re-run on the redrawn core.
+   * - X3
+     - Crossed corners: res and cap bcs, HBT wcs, at 1.71 and 1.89 V, 0 and 70 °C (lna_gain 11.28 dB on the first drawing).
+     - medium
+     - RC1 131 → 171 Ω.
+     - ``make crossed``, cases ``rcbcs_hwcs_*``; no signoff row reaches these corners (signoff/pending, crossed_split_passives_hot).
+     - Met at 538421e after the fix: 12.44 and 12.45 dB. Not re-run on the redrawn core.
+   * - X4
+     - Crossed corners: res and cap wcs, HBT bcs, at 1.71 and 1.89 V, 0 and 70 °C.
+     - medium
+     - None needed.
+     - ``make crossed``, cases ``rcwcs_hbcs_*``.
+     - Met at 538421e: S11 max −11.2 dB the least margin. Not re-run on the redrawn core.

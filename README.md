@@ -172,9 +172,9 @@ agreed with the transistors' within 0.4 dB (doc/design-notes.md, "Records outsid
     records/   records.toml: benches run as records outside signoff/ and CI (rx2t_wide)
     signoff/   ikamix.toml (the receiver), lna_core.toml (the drawn core), their locked limits, pending
     tests/     pytest; cases/ (inputs written here, with their generator), faults/ (deliberate-bug patches)
-    doc/      design-notes.md (each design failure: cause, fix), review.md (the review findings and their
-               tests), results.md (generated), datasheet.md and datasheet_*.png (generated),
-               lna_core_layout.png
+    doc/       design-notes.md (each design failure: cause, fix), design_review.rst (each review finding:
+               failing case, severity, fix, test or run, status), results.md (generated), datasheet.md
+               and datasheet_*.png (generated), lna_core_layout.png
     model/     the Verilog-A receiver model (lna.va, mixer.va, ifbuf.va), its bench decks (bench/), the
                tt corner's cards (ikamix_tt.lib, generated) and an example deck (example.sp)
     records/   records.toml: the configuration of the records outside CI (the wide two-tone)
