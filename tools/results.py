@@ -64,6 +64,8 @@ def provenance(figure, drawn):
         return "model"
     if bench == "nfcheck":
         return "method"
+    if bench == "ifz":
+        return "schematic"      # bias cell and IF buffer alone: no LNA core on that bench
     return "extracted core" if drawn else "schematic"
 
 
