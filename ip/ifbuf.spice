@@ -12,10 +12,17 @@ XCVBB ibuf gnd cap_cmim w=25u l=25u
 *** emitter followers: 4 mA each side, 2 x Nx=5 = 10 units (0.4 mA a unit).  The kit's emitter
 * resistance and IKF per unit make a small follower resistive at its output, which loses gain
 * into the 50 ohm load (design notes, "Mixer and IF buffer").
-XQFP1 vcc inp outp gnd npn13G2 Nx=5
-XQFP2 vcc inp outp gnd npn13G2 Nx=5
-XQFN1 vcc inn outn gnd npn13G2 Nx=5
-XQFN2 vcc inn outn gnd npn13G2 Nx=5
+* RSP/RSN: 130 ohm base stoppers.  Each follower drives the sinks' capacitance, so its input
+* resistance goes negative from a few GHz up: -14 ohm in differential mode, and near -100 ohm in
+* common mode with the floating load, which leaves the common mode unterminated (ifz bench).
+* A passive input is stable with any wiring at the IF port.  Against the input's -j1.4 kohm at
+* 4 GHz the stopper costs about 0.1 dB of conversion gain.
+XRSP inp bp gnd rppd w=2u l=0.74u
+XRSN inn bn gnd rppd w=2u l=0.74u
+XQFP1 vcc bp outp gnd npn13G2 Nx=5
+XQFP2 vcc bp outp gnd npn13G2 Nx=5
+XQFN1 vcc bn outn gnd npn13G2 Nx=5
+XQFN2 vcc bn outn gnd npn13G2 Nx=5
 *** current sinks: 4 mA each side, 4 x Nx=5 + 1 x Nx=1 = 21 units against the 1-unit reference: the
 * sinks' 2 x 4 mA/beta base current comes out of the 200 uA reference; the 21st unit restores it.
 * Base via RB = 0.3 kohm.
