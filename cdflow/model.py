@@ -76,9 +76,11 @@ def db20(x):
 # running ngspice
 
 class Runner:
-    def __init__(self, root, run_dir, header, netlist, osdi_dir):
+    def __init__(self, root, run_dir, header, netlist, osdi_dir=None, decks="model/bench"):
         self.root, self.dir = Path(root), Path(run_dir)
-        self.header, self.netlist, self.osdi = header, netlist, Path(osdi_dir)
+        self.header, self.netlist = header, netlist
+        self.osdi = Path(osdi_dir) if osdi_dir else None
+        self.decks = self.root / decks
         self.env = dict(os.environ, PDK="ihp-sg13g2")   # the kit's .spiceinit reads $PDK
         init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         if not init.is_file():
@@ -86,12 +88,13 @@ class Runner:
         shutil.copy(init, self.dir / ".spiceinit")
 
     def deck(self, name, out, subs):
-        text = (self.root / "model" / "bench" / name).read_text()
+        source = self.decks / name
+        text = source.read_text()
         for k, v in subs.items():
             text = text.replace(f"@{k}@", str(v))
-        left = re.findall(r"@[A-Z0-9]+@", text)
+        left = re.findall(r"@[A-Z0-9_]+@", text)
         if left:
-            raise FlowError(f"model/bench/{name}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
+            raise FlowError(f"{source}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
         path = self.dir / out
         path.write_text(text)
         return path
