@@ -37,4 +37,7 @@ XQKN3 outn kbn ken gnd npn13G2 Nx=5
 XQKN4 outn kbn ken gnd npn13G2 Nx=5
 XQKN5 outn kbn ken gnd npn13G2 Nx=1
 XREKN ken gnd gnd rppd w=8u l=0.8u
+* CDB: 2 pF MIM at the follower collectors (-j1.3 ohm at 60 GHz), so they stay at AC ground
+* over the band where the follower inputs can show a negative resistance.
+XCDB vcc gnd cap_cmim w=36.46u l=36.46u
 .ends ifbuf

@@ -99,4 +99,9 @@ XL2N cn ifn coil l=4.2n f0=4e9
 * C3P/C3N: 70 fF MIM, the ladder's shunt C at the port, with the ifbuf input.
 XC3P ifp vcc cap_cmim w=6.8u l=6.8u
 XC3N ifn vcc cap_cmim w=6.8u l=6.8u
+
+*** supply decoupling
+* CDM: 2 pF MIM (-j3 ohm at 26 GHz, a tenth of C1's reactance), so the loads' common-mode RF
+* and LO currents return to gnd here rather than through the supply wiring.
+XCDM vcc gnd cap_cmim w=36.46u l=36.46u
 .ends mixer
