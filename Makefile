@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 
-.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide supply-check
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -105,6 +105,13 @@ lo-range: deps layout
 # through records/records.toml; tools/iip3_wide.py; one run, about 7 min).
 iip3-wide: deps layout
 	$(PYTHON) tools/iip3_wide.py
+
+# supply-check: conversion gain at 24, 26 and 28 GHz behind the bond wire of benches/supply.inc and
+# on an ideal supply (--at lwire=0 --at rwire=0), rx and rxband at tt; every difference must lie
+# within 0.5 dB (tools/supply_check.py; four runs, two at a time, about 4 min).  SCHEMATIC=1 runs
+# the LNA core's schematic.
+supply-check: deps layout
+	$(PYTHON) tools/supply_check.py $(if $(SCHEMATIC),--schematic)
 
 clean:
 	rm -rf build

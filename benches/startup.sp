@@ -2,8 +2,9 @@ startup bench: bias start-up from EN (locked row, review R2) and from a supply r
 * The plan of record, "Benches and figures", bench startup: the bias cell with every block.
 * Run 1: supply steady (VCC rises in 1 ns at t = 0 with EN low), EN 0 -> VCC in 10 ns at
 *        100 ns, low at 3 us, high again at 4 us; record to 7 us.
-* Run 2: EN tied to VCC, VCC ramps 0 -> VDD over 10 us; record to 15 us (the final value is
-*        taken 5 us after VCC reaches VDD).
+* Run 2: EN tied to VCC, the source ramps 0 -> VDD over 10 us; record to 15 us (the final
+*        value is taken 5 us after the source reaches VDD).  The ramp is timed on v(vsup),
+*        since v(vcc) sits a few mV under the source behind the supply wire.
 * Both runs are one sample: alterparam and reset keep its mismatch.  No RF, no LO.
 * Run 1 steps at most 5 ns: at 10 ns one mismatch sample stopped on 'timestep too small' in the
 * mixer's reference HBT during the start-up (design notes, "Receiver").

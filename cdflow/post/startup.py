@@ -2,13 +2,14 @@
 
 start_en.txt: `wrdata` of v(en) and the block currents (each as time, value
 column pairs) over EN 0 -> VCC at 100 ns, low at 3 us, high again at 4 us.
-start_ramp.txt: the same with v(vcc) first, over a supply ramp with EN tied high.
+start_ramp.txt: the same with the supply source's voltage v(vsup) first, over a supply ramp
+with EN tied high.
 
 t_start_us: from EN crossing VCC/2 on the later rising edge until every block
 current stays within +-2 % of its final value (the end of the record), where
 that final value must itself lie within +-20 % of the block's design current;
 else 99.  t_start_first_us: the same from the first edge, with the value just
-before EN falls as its final value.  t_ramp_us: from VCC reaching its corner
+before EN falls as its final value.  t_ramp_us: from the source reaching its corner
 value until every current stays within 2 % of its value 5 us later (0 when it
 is there already), 99 under the same 20 % rule.  The block currents at the end
 are printed as NAME_ma.
@@ -108,11 +109,13 @@ def main():
     emit("t_start_us", us(worst2))
     emit("t_start_first_us", us(worst1))
 
-    t, vcc, cur = columns(d / "start_ramp.txt", n)
+    # time the ramp on the source: v(vcc) sits a few mV under it behind the supply wire, short of
+    # the 0.1 % threshold
+    t, vsup, cur = columns(d / "start_ramp.txt", n)
     cur = [np.abs(c) for c in cur]
-    reach = np.where(vcc >= vdd * (1 - 1e-3))[0]
+    reach = np.where(vsup >= vdd * (1 - 1e-3))[0]
     if reach.size == 0:
-        raise FlowError("start_ramp.txt: VCC never reaches its corner value")
+        raise FlowError("start_ramp.txt: the supply source never reaches its corner value")
     tr = float(t[reach[0]])
     tfin = tr + args.ramp_final_delay
     if tfin > t[-1] + 1e-12:
