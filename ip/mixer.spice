@@ -104,10 +104,10 @@ XC3N ifn vcc cap_cmim w=6.8u l=6.8u
 * CDM: 2 pF MIM (-j3 ohm at 26 GHz, a tenth of C1's reactance), so the loads' common-mode RF
 * and LO currents return to gnd here rather than through the supply wiring.
 XCDM vcc gnd cap_cmim w=36.46u l=36.46u
-* RDMP with CDMP1-4: damping of the bond wire's resonance with the on-chip decoupling (0.5 nH
-* against about 11 pF: 2.1 GHz, in the IF band).  CDMP is 20 pF, about twice the rest, in four
-* 5 pF cells (the kit's cell stops at 8 pF); RDMP 5 ohm sits below sqrt(L/C) = 6.7 ohm of the
-* rest.  The resonance moves to 1.4 GHz and its peak falls from 15 to 6 ohm (design notes).
+* RDMP with CDMP1-4: damps the bond wire's resonance with the on-chip decoupling (0.5 nH against
+* about 10 pF: 2.2 GHz, in the IF band).  CDMP is 20 pF, twice the rest, in four 5 pF cells (the
+* kit's cell stops at 8 pF); RDMP is 5 ohm, under sqrt(L/C) = 7 ohm of the rest.  The resonance
+* moves to 1.4 GHz and its peak falls from 15 to 6 ohm (design notes, "Supply").
 XRDMP vcc dmp gnd rppd w=40u l=0.5u
 XCDMP1 dmp gnd cap_cmim w=57.6u l=57.6u
 XCDMP2 dmp gnd cap_cmim w=57.6u l=57.6u
