@@ -107,7 +107,7 @@ iip3-wide: deps layout
 	$(PYTHON) tools/iip3_wide.py
 
 # supply-check: conversion gain at 24, 26 and 28 GHz behind the bond wire of benches/supply.inc and
-# on an ideal supply (--at lwire=0 --at rwire=0), rx and rxband at tt; every difference must lie
+# on an ideal supply (--at lwire=0 --at rwire=1e-3), rx and rxband at tt; every difference must lie
 # within 0.5 dB (tools/supply_check.py; four runs, two at a time, about 4 min).  SCHEMATIC=1 runs
 # the LNA core's schematic.
 supply-check: deps layout
