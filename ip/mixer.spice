@@ -99,4 +99,18 @@ XL2N cn ifn coil l=4.2n f0=4e9
 * C3P/C3N: 70 fF MIM, the ladder's shunt C at the port, with the ifbuf input.
 XC3P ifp vcc cap_cmim w=6.8u l=6.8u
 XC3N ifn vcc cap_cmim w=6.8u l=6.8u
+
+*** supply decoupling
+* CDM: 2 pF MIM (-j3 ohm at 26 GHz, a tenth of C1's reactance), so the loads' common-mode RF
+* and LO currents return to gnd here rather than through the supply wiring.
+XCDM vcc gnd cap_cmim w=36.46u l=36.46u
+* RDMP with CDMP1-4: damps the bond wire's resonance with the on-chip decoupling (0.5 nH against
+* about 10 pF: 2.2 GHz, in the IF band).  CDMP is 20 pF, twice the rest, in four 5 pF cells (the
+* kit's cell stops at 8 pF); RDMP is 5 ohm, under sqrt(L/C) = 7 ohm of the rest.  The resonance
+* moves to 1.4 GHz and its peak falls from 15 to 6 ohm (design notes, "Supply").
+XRDMP vcc dmp gnd rppd w=40u l=0.5u
+XCDMP1 dmp gnd cap_cmim w=57.6u l=57.6u
+XCDMP2 dmp gnd cap_cmim w=57.6u l=57.6u
+XCDMP3 dmp gnd cap_cmim w=57.6u l=57.6u
+XCDMP4 dmp gnd cap_cmim w=57.6u l=57.6u
 .ends mixer
