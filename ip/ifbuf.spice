@@ -21,10 +21,10 @@ XCVBB ibuf gnd cap_cmim w=25u l=25u
 * the input resistance far lower than a stopper can cover.
 XRSP inp bp gnd rppd w=2u l=0.74u
 XRSN inn bn gnd rppd w=2u l=0.74u
-XQFP1 vcc bp outp gnd npn13G2 Nx=5
-XQFP2 vcc bp outp gnd npn13G2 Nx=5
-XQFN1 vcc bn outn gnd npn13G2 Nx=5
-XQFN2 vcc bn outn gnd npn13G2 Nx=5
+XQFP1 vcf bp outp gnd npn13G2 Nx=5
+XQFP2 vcf bp outp gnd npn13G2 Nx=5
+XQFN1 vcf bn outn gnd npn13G2 Nx=5
+XQFN2 vcf bn outn gnd npn13G2 Nx=5
 *** current sinks: 4 mA each side, 4 x Nx=5 + 1 x Nx=1 = 21 units against the 1-unit reference: the
 * sinks' 2 x 4 mA/beta base current comes out of the 200 uA reference; the 21st unit restores it.
 * Base via RB = 0.3 kohm.
@@ -46,7 +46,12 @@ XQKN3 outn kbn ken gnd npn13G2 Nx=5
 XQKN4 outn kbn ken gnd npn13G2 Nx=5
 XQKN5 outn kbn ken gnd npn13G2 Nx=1
 XREKN ken gnd gnd rppd w=8u l=0.8u
-* CDB: 2 pF MIM at the follower collectors (-j1.3 ohm at 60 GHz), so they stay at AC ground
-* over the band where the follower inputs can show a negative resistance.
-XCDB vcc gnd cap_cmim w=36.46u l=36.46u
+*** follower collector supply: RCF and CDB filter vcc for the four collectors
+* In common mode the followers' collector currents add up in the supply; behind an inductive
+* supply (the bond wire) the collector swing, fed back through each Cbc, drove the inputs to
+* -250 to -560 ohm from 4 to 6 GHz (ifz bench).  RCF (about 10 ohm, 80 mV at 8 mA) isolates the
+* collectors from vcc and CDB (5 pF, -j8 ohm at 4 GHz) holds them at AC ground; the differential
+* collector currents cancel at vcf, so gain and linearity do not see it.
+XRCF vcc vcf gnd rppd w=20u l=0.5u
+XCDB vcf gnd cap_cmim w=57.7u l=57.7u
 .ends ifbuf
