@@ -2,7 +2,7 @@ cas1: composite device of LNA stage 1 (Q1 with Le1, Q2 cascode), S-parameters 20
 * The composite-device flow (the plan of record, "Blocks and budgets" and "LNA core
 * layout"): the single-frequency model of the stage-1 degenerated cascode, read by
 * `python3 -m cdflow.post.composite` at 26 GHz.  The deck instantiates lna_core; its coils, each
-* with its lead inductor, are the deck's elements, copied from ip/lna.spice (cdflow.flow checks
+* with its lead inductor where it has one, are the deck's elements, copied from ip/lna.spice (cdflow.flow checks
 * the copies), except the two that the ports replace.
 * Port 1 at lb_base (the Q1 bases): Lb is replaced by an ideal DC feed, so the port sees the
 *   device input (with the lb_base wire load of the schematic, or what extraction gives there).
@@ -23,11 +23,10 @@ Rsrc rfin 0 50
 Lfb lb_in lb_base 1m                    ; ideal DC feed in place of Lb and its lead (RB1's base current)
 XLE1 le1_e nle1 coil l=118p f0=26e9     ; Le1 and its lead, as ip/lna.spice
 XLE1L nle1 le1_g coil l=22p f0=26e9
-Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1 and its lead
-XLE2 le2_e nle2 coil l=336p f0=26e9     ; Le2 and its lead, as ip/lna.spice
-XLE2L nle2 le2_g coil l=24p f0=26e9
-XLC2 lc2_c nlc2 coil l=380p f0=26e9     ; LC2 and its lead, as ip/lna.spice
-XLC2L nlc2 vcc coil l=30p f0=26e9
+Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1
+XLE2 le2_e nle2 coil l=334p f0=26e9     ; Le2 and its lead, as ip/lna.spice
+XLE2L nle2 le2_g coil l=26p f0=26e9
+XLC2 lc2_c vcc coil l=354p f0=26e9      ; LC2, as ip/lna.spice
 Rl rfout 0 50                           ; the mixer's 50 ohm input
 * 50 ohm ports behind ideal DC blocks
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50

@@ -2,7 +2,7 @@ cas2: composite device of LNA stage 2 (Q3 with Le2, Q4 cascode), S-parameters 20
 * The composite-device flow (the plan of record, "Blocks and budgets" and "LNA core layout"):
 * the single-frequency model of the stage-2 degenerated cascode, read by
 * `python3 -m cdflow.post.composite` at 26 GHz.  The deck instantiates lna_core; its coils, each
-* with its lead inductor, are the deck's elements, copied from ip/lna.spice (cdflow.flow checks
+* with its lead inductor where it has one, are the deck's elements, copied from ip/lna.spice (cdflow.flow checks
 * the copies), except the two that the ports replace.
 * Port 1 at lc1_c: LC1 is replaced by an ideal DC feed, and the port drives stage 2 through XCK
 *   as the stage-1 tank does (Y11 is therefore the whole stage-1 node, as cas1's Y22; Y21 is
@@ -24,10 +24,10 @@ XLB lb_in nlb coil l=338p f0=26e9       ; Lb and its lead, as ip/lna.spice
 XLBL nlb lb_base coil l=32p f0=26e9
 XLE1 le1_e nle1 coil l=118p f0=26e9     ; Le1 and its lead, as ip/lna.spice
 XLE1L nle1 le1_g coil l=22p f0=26e9
-Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1 and its lead
-XLE2 le2_e nle2 coil l=336p f0=26e9     ; Le2 and its lead, as ip/lna.spice
-XLE2L nle2 le2_g coil l=24p f0=26e9
-Lf2 vcc lc2_c 1m                        ; ideal DC feed in place of LC2 and its lead
+Lf1 vcc lc1_c 1m                        ; ideal DC feed in place of LC1
+XLE2 le2_e nle2 coil l=334p f0=26e9     ; Le2 and its lead, as ip/lna.spice
+XLE2L nle2 le2_g coil l=26p f0=26e9
+Lf2 vcc lc2_c 1m                        ; ideal DC feed in place of LC2
 Rl rfout 0 50                           ; the mixer's 50 ohm input
 * 50 ohm ports behind ideal DC blocks
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50

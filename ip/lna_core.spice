@@ -14,19 +14,21 @@ XQ1B m1 lb_base le1_e gnd npn13G2 Nx=10      ; second half of Q1 (two instances:
 XQ2 lc1_c vcas1 m1 gnd npn13G2 Nx=10         ; cascode, 0.4 mA per emitter
 XRE1 le1_g gnd gnd rppd w=31u l=2.02u        ; RE1 about 19 ohm: 3 VT of DC degeneration at 4 mA (mirror accuracy), bypassed by XCE1
 XCE1 le1_g gnd cap_cmim w=51.59u l=77.53u    ; CE1 6 pF: RF ground for RE1; 4 pF left the input with a negative resistance near 3.5 GHz on the extracted core at slow_cold (design notes, "LNA core layout")
-XRC1 lc1_c vcc gnd rppd w=4.5u l=2.7u        ; RC1 171 ohm: just below RCmax (175 ohm on the extracted node, make flow), stage-1 QL 1.86 (<= 2, review R9); 131 ohm left lna_gain at 11.3 dB with res bcs, HBT wcs, 70 C (design notes, "Crossed corners")
+XRC1 lc1_c vcc gnd rppd w=4.5u l=2.7u        ; RC1 171 ohm: at RCmax (170 ohm on the extracted node, make flow), stage-1 QL 1.97 (<= 2, review R9); 131 ohm left lna_gain at 11.3 dB with res bcs, HBT wcs, 70 C (design notes, "Crossed corners")
 XCD1 vcc gnd cap_cmim w=44.67u l=44.67u      ; CD1 3 pF: stage-1 supply decoupling at RC1 and LC1's supply pin, onto the ground plane
 XCK lc1_c b2 cap_cmim w=18.2u l=18.2u        ; 500 fF interstage coupling, small against the stage-2 input impedance
 
 *** stage 2: CE-CB cascode, 5 mA
 XRB2 ib2 b2 gnd rppd w=1u l=3.62u            ; RB2 about 1 k: base feed of stage 2, whose noise the stage-1 gain divides
-XQ3A m2 b2 le2_e gnd npn13G2 Nx=10           ; Q3 (with XQ3B, XQ3C): 25 emitters for 5 mA at 0.2 mA each
-XQ3B m2 b2 le2_e gnd npn13G2 Nx=10           ; Q3, second instance
-XQ3C m2 b2 le2_e gnd npn13G2 Nx=5            ; Q3, third instance
+XQ3A m2 b2 le2_e gnd npn13G2 Nx=5            ; Q3 as five equal units (XQ3A-XQ3E): 25 emitters for 5 mA at 0.2 mA each
+XQ3B m2 b2 le2_e gnd npn13G2 Nx=5            ; equal units, so that the extracted devices are the drawn ones (review R25)
+XQ3C m2 b2 le2_e gnd npn13G2 Nx=5
+XQ3D m2 b2 le2_e gnd npn13G2 Nx=5
+XQ3E m2 b2 le2_e gnd npn13G2 Nx=5
 XQ4 lc2_c vcas2 m2 gnd npn13G2 Nx=10         ; cascode, 0.5 mA per emitter
 XRE2 le2_g gnd gnd rppd w=39u l=2.0u         ; RE2 about 15 ohm: 3 VT at 5 mA, bypassed by XCE2
 XCE2 le2_g gnd cap_cmim w=44.67u l=44.67u    ; CE2 3 pF: RF ground for RE2
-XRC2 lc2_c vcc gnd rppd w=2.5u l=2.16u       ; RC2 about 250 ohm: just below RCmax (252 ohm on the extracted node, make flow), for output power (IIP3); the output L-match takes the node to 50 ohm
+XRC2 lc2_c vcc gnd rppd w=2.5u l=2.16u       ; RC2 about 250 ohm, for output power (IIP3): 19 % over RCmax on the redrawn core's node (211 ohm, make flow), kept because 211 ohm costs lna_gain at slow_hot; stage-2 QL 1.66 (<= 2); the output L-match takes the node to 50 ohm
 XCD2 vcc gnd cap_cmim w=44.67u l=44.67u      ; CD2 3 pF: stage-2 supply decoupling at RC2 and LC2's supply pin
 XCOUT lc2_c rfout cap_cmim w=7.25u l=7.25u   ; 80 fF series MIM: with LC2 as shunt element, the L-match to 50 ohm
 XRSH rfout gnd gnd rppd w=1.5u l=2.65u       ; 500 ohm output shunt: below 10 GHz rfout would see only XCOUT into LC2 (|S22| near 1); this keeps mu above 1 there
@@ -55,8 +57,8 @@ XRBM ib1 bm gnd rppd w=0.5u l=77.55u         ; as XRBR1
 XREM em gnd gnd rppd w=15u l=24.62u          ; as XRER1
 XRCAS vcas1 wcas gnd rppd w=0.5u l=5.13u     ; about 2.7 k: VCAS 0.55 V above VBE, for VCE headroom of Q1/Q3 and below 1.6 V on Q2/Q4 (the 1.6 V rule); tracks as VBE + PTAT*R
 XQS vcas1 wcas gnd gnd npn13G2 Nx=1          ; shunt: takes what XQM and the cascode bases leave of the XMP2 current and holds wcas at its VBE
-XCB1 vcas1 gnd cap_cmim w=36.46u l=36.46u    ; stage-1 cascode base bypass, 2 pF; also the regulator's dominant pole
+XCB1 vcas1 gnd cap_cmim w=36.46u l=36.46u    ; stage-1 cascode base bypass, 2 pF, drawn over Q2 (base strap 5.5 um); also the regulator's dominant pole
 XRISO vcas1 vcas2 gnd rppd w=0.5u l=3.62u    ; about 2 k: keeps stage-2 RF off the shared VCAS node
-XCB2 vcas2 gnd cap_cmim w=36.46u l=36.46u    ; stage-2 cascode base bypass, 2 pF; without it stage 2 loses its cascode (the fault stage2_cascode_bypass_open)
+XCB2 vcas2 gnd cap_cmim w=36.46u l=36.46u    ; stage-2 cascode base bypass, 2 pF, drawn over Q4; without it stage 2 loses its cascode (the fault stage2_cascode_bypass_open)
 
 .ends lna_core

@@ -1,9 +1,4 @@
-# lna_core layout: the LNA's active core from the kit's device cells (SG13_dev PCells), every wire
-# drawn by explicit coordinates.  Run: make layout  (writes build/gds/lna_core.gds).
-# Floor plan (um, origin lower left): stage 1 on the left, stage 2 and rfout on the right; the coil
-# ends (Lb, Le1, LC1, LC2, Le2) on TopMetal2 at the bottom edge; rfin at the left edge, rfout at the
-# right; a routing channel (Metal4 tracks, a Metal5 ground track) between the RF band (y < 58) and
-# the bias band above it, where the ports vcc, ib1, ib2 and gnd are labelled at the left edge.
+# lna_core layout
 import os
 import pya
 
@@ -23,6 +18,29 @@ VIAS = [("V1", 0.19, 0.30, 0.06, 0.06), ("V2", 0.19, 0.30, 0.06, 0.06),
         ("V3", 0.19, 0.30, 0.06, 0.06), ("V4", 0.19, 0.30, 0.06, 0.06),
         ("TV1", 0.42, 0.45, 0.12, 0.44), ("TV2", 0.9, 1.1, 0.52, 0.52)]
 _li = {}
+GND_DT = 99                    # scratch datatype of ground Metal5, merged into the plane at the end
+_ground = [False]
+_quiet = [False]
+quiet = []                     # upper-metal boxes of the RF signal nets, which the plane keeps clear of
+keepout = []                   # Metal5 of other nets inside device cells (MIM bottom plates)
+
+
+class signal:
+    """Upper metal drawn inside this block carries an RF signal: the plane is cut away under it."""
+    def __enter__(self):
+        _quiet[0] = True
+
+    def __exit__(self, *exc):
+        _quiet[0] = False
+
+
+class ground:
+    """Metal5 drawn inside this block belongs to gnd and joins the plane."""
+    def __enter__(self):
+        _ground[0] = True
+
+    def __exit__(self, *exc):
+        _ground[0] = False
 
 
 def li(name, dt=0):
@@ -33,8 +51,11 @@ def li(name, dt=0):
 
 
 def box(layer, x0, y0, x1, y1):
-    """A rectangle on a layer, in um."""
-    top.shapes(li(layer)).insert(pya.Box(round(min(x0, x1) * U), round(min(y0, y1) * U),
+    """A rectangle on a layer, in um; Metal5 drawn under ground() is kept apart for the plane."""
+    target = ly.layer(LAY["M5"], GND_DT) if layer == "M5" and _ground[0] else li(layer)
+    if _quiet[0] and layer in ("M5", "TM1", "TM2"):
+        quiet.append((x0, y0, x1, y1))
+    top.shapes(target).insert(pya.Box(round(min(x0, x1) * U), round(min(y0, y1) * U),
                                          round(max(x0, x1) * U), round(max(y0, y1) * U)))
 
 
@@ -76,19 +97,24 @@ def pin(x0, y0, x1, y1, text, layer="TM2"):
     label(layer, (x0 + x1) / 2, (y0 + y1) / 2, text, port=True)
 
 
-def place(pcell, params, x, y, rot=0):
+def place(pcell, params, x, y, rot=0, mirror=False):
     cell = ly.create_cell(pcell, "SG13_dev", params)
     assert cell is not None, pcell
     top.insert(pya.CellInstArray(cell.cell_index(),
-                                 pya.Trans(rot, False, pya.Point(round(x * U), round(y * U)))))
+                                 pya.Trans(rot, mirror, pya.Point(round(x * U), round(y * U)))))
     return cell
 
 
 # ---- device helpers: each returns its terminal boxes (um, in the top cell) ----
-def npn(x, y, nx):
-    """npn13G2 with origin (x, y): emitter Metal2 bar, base Metal1 bar below it, collector above."""
-    place("npn13G2", {"Nx": nx}, x, y)
+def npn(x, y, nx, flip=False):
+    """npn13G2 with origin (x, y): emitter Metal2 bar, base Metal1 bar below it, collector above
+    (flipped: base above, collector below)."""
+    place("npn13G2", {"Nx": nx}, x, y, mirror=flip)
     s = (nx - 1) * 1.85
+    if flip:
+        return {"e": (x - 0.925, y - 0.77, x + s + 0.925, y + 0.785),
+                "b": (x - 0.975, y + 1.02, x + s + 0.975, y + 1.26),
+                "c": (x - 0.925, y - 1.46, x + s + 0.925, y - 1.02), "w": s}
     return {"e": (x - 0.925, y - 0.785, x + s + 0.925, y + 0.77),
             "b": (x - 0.975, y - 1.26, x + s + 0.975, y - 1.02),
             "c": (x - 0.925, y + 1.02, x + s + 0.925, y + 1.24),
@@ -108,10 +134,12 @@ def rppd(x, y, w, l, horizontal=False):
             "b": (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02)}
 
 
-def cmim(x, y, s, l=None):
+def cmim(x, y, s, l=None, bottom="gnd"):
     """cap_cmim, s wide and l (default s) high: top plate TopMetal1 't', bottom plate Metal5 'b'."""
     l = s if l is None else l
     place("cmim", {"w": f"{s}u", "l": f"{l}u"}, x, y)
+    if bottom != "gnd":
+        keepout.append((x - 0.6, y - 0.6, x + s + 0.6, y + l + 0.6))
     return {"t": (x + 0.285, y + 0.285, x + s - 0.285, y + l - 0.285),
             "b": (x - 0.6, y - 0.6, x + s + 0.6, y + l + 0.6)}
 
@@ -146,7 +174,7 @@ def pmos(x, y, wf, ng):
 
 
 # ---- the routing channel: Metal4 tracks (0.8 um) between the RF band and the bias band ----
-YG0, YG1 = 58.5, 62.5          # ground track, Metal5
+YG0, YG1 = 58.5, 62.5          # ground track on Metal5, the top of the plane
 TRACKS = ["vcc", "ib1", "ib2", "vcas1", "vcas2", "br1", "er1", "br2", "er2",
           "bm", "em", "bm2", "em2", "wcas", "pd"]
 TY = {n: 63.5 + 1.6 * i for i, n in enumerate(TRACKS)}
@@ -158,7 +186,8 @@ def drop(net, x0, x1, y):
     """A Metal3 vertical from height y (where a stack already lands on Metal3) to the net's track."""
     if net == "gnd":
         ylo, yhi = (YG0, y) if y > YG1 else (y, YG1)
-        stack(x0, YG0, x1, YG1, "M3", "M5")
+        with ground():
+            stack(x0, YG0, x1, YG1, "M3", "M5")
     else:
         t = TY[net]
         ylo, yhi = (t, y) if y > t else (y, t + 0.8)
@@ -225,7 +254,8 @@ def bias_cap(x, y, s, net):
     """A bypass MIM to ground in the bias band: bottom plate joined to the ground track by a
     Metal5 leg, top plate out on TopMetal1 and down a stack to the net's track."""
     c = cmim(x, y, s)
-    box("M5", x + 2, YG0 + 1, x + 8, y - 0.5)
+    with ground():
+        box("M5", x + 2, YG0 + 1, x + 8, y - 0.5)
     box("TM1", x + s - 8, y - 4, x + s - 2, y + 0.3)
     stack(x + s - 8, y - 4, x + s - 2, y - 2, "M3", "TM1")
     drop(net, x + s - 7.5, x + s - 6, y - 4)
@@ -282,128 +312,199 @@ def gain_row(xs, nxs, yq, xpin_b0, xe):
     return qs, x0, x1
 
 
-def cascode(x, y, xb):
-    """Cascode HBT (Nx=10) at (x, y): emitter Metal2 bar joined by a Metal2 plate to the collector bus
-    below; base out to the left on Metal1 to a stack at xb; collector strap up to y + 6."""
-    q = npn(x, y, 10)
-    box("M2", q["e"][0], y - 8.0, q["e"][2], q["e"][3])
-    box("M1", xb, y - 3.5, q["b"][0] + 0.1, q["b"][3])
-    stack(xb, y - 3.5, xb + 3.0, y - 1.0, "M1", "M3")
-    box("M1", q["c"][0], q["c"][1], q["c"][2], y + 6.0)
-    return q
+def cascode(x, y, ym, net):
+    """Cascode HBT (Nx=10), flipped: emitter down a Metal2 plate to the collector bus at ym; collector
+    strap below, out to a stack at the right end (returned); base strap above, up to TopMetal1, where
+    base_bypass() puts the MIM."""
+    q = npn(x, y, 10, flip=True)
+    box("M2", q["e"][0], ym, q["e"][2], q["e"][3])
+    c0, c2 = q["c"][0], q["c"][2]
+    box("M1", c0, y - 2.8, c2, y - 1.02)
+    box("M1", c2 - 1.0, y - 4.5, c2 + 7.5, y - 1.02)
+    col = (c2 + 1.5, y - 4.5, c2 + 7.5, y - 1.02)
+    stack(*col, "M1", "TM2")
+    b0, b2 = q["b"][0], q["b"][2]
+    box("M1", b0, y + 1.02, b2, y + 5.0)
+    stack(b0 + 0.5, y + 2.5, b2 - 0.5, y + 5.0, "M1", "TM1")
+    drop(net, b0 + 1.0, b0 + 2.5, y + 5.0)
+    return q, col
 
 
-YQ, YC = 14.0, 26.0            # RF rows: gain devices, cascodes
-W = 346.0                      # cell width
-H = 131.0                      # cell height
+def base_bypass(q, y, s=36.46):
+    """A base bypass MIM (s square) over a flipped cascode at height y, its top plate reached by a
+    TopMetal1 strap as wide as the device from the base stack."""
+    b0, b2 = q["b"][0], q["b"][2]
+    ycap = y + 6.5
+    cmim(round((b0 + b2 - s) / 2, 2), ycap, s)
+    box("TM1", b0 + 0.5, y + 2.5, b2 - 0.5, ycap + 1.0)
 
-# ================= stage 1 (left) =================
+
+def tap_row(x0, x1, y):
+    """A ptap1 row (1 um high) tied up to the Metal5 plane by a via stack every 8 um."""
+    place("ptap1", {"w": f"{round(x1 - x0, 2)}u", "l": "1u"}, x0, y)
+    with ground():
+        xs = x0 + 0.5
+        while xs + 2.0 <= x1 - 0.5:
+            stack(xs, y, xs + 2.0, y + 1.0, "M1", "M5")
+            xs += 8.0
+
+
+def pad(x0, y0, x1, y1, text):
+    """A coil or supply pin on TopMetal2 with TopMetal1 under it (TopVia2 between)."""
+    vias(x0, y0, x1, y1, "TM1")
+    pin(x0, y0, x1, y1, text)
+
+
+YQ, YC = 14.0, 26.0            # RF rows: gain devices, cascodes (flipped)
+YM = YQ + 4.0                  # bottom of each gain row's collector bus
+W = 421.0                      # cell width
+
+# ================= stage 1 =================
 # rfin: TopMetal2 pad at the left edge onto XCIN's top plate
-xcin = cmim(8, 22, 25.77)                                   # XCIN: top rfin, bottom lb_in
-box("TM1", 0, 30, 9, 38)
-vias(0, 30, 6, 38, "TM1")
-pin(0, 30, 6, 38, "rfin")
+xcin = cmim(8, 22, 25.77, bottom="lb_in")                   # XCIN: top rfin, bottom lb_in
+with signal():
+    box("TM1", 0, 30, 9, 38)
+    vias(0, 30, 6, 38, "TM1")
+    pin(0, 30, 6, 38, "rfin")
+
 # lb_in: XCIN's bottom plate down a Metal5 strip to its pin; RB1 from ib1
-box("M5", 14, 0, 18, 22)
-stack(12, 0, 20, 9, "M5", "TM2")
-pin(12, 0, 20, 9, "lb_in")
+with signal():
+    box("M5", 14, 0, 18, 22)
+    stack(12, 0, 20, 9, "M5", "TM2")
+    pin(12, 0, 20, 9, "lb_in")
 rppd(3, 9, 0.5, 3.62)                                       # XRB1 (ib1 - lb_in)
 box("M1", 3.02, 12.75, 6.0, 17.0)
-stack(3.0, 14.0, 7.0, 17.0, "M1", "M5")
-box("M5", 3.0, 14.0, 20, 17.0)
+with signal():
+    stack(3.0, 14.0, 7.0, 17.0, "M1", "M5")
+    box("M5", 3.0, 14.0, 20, 17.0)
 box("M1", 3.02, 5.0, 3.48, 8.87)
 stack(0.5, 3.5, 3.5, 6.0, "M1", "M3")
 drop("ib1", 0.5, 2.0, 3.5)
-# lb_base pin and the Q1 base bus; Q1A, Q1B with their reference QR1 beside them
-stack(37, 0, 41, 10, "M1", "TM1")
-vias(35, 0, 43, 9, "TM1")
-pin(35, 0, 43, 9, "lb_base")
-q1, e0, e1 = gain_row([44.0, 68.35], [10, 10], YQ, 37.0, (57, 71))
-pin(57, 0, 71, 9, "le1_e")
+
+# lb_base pin and the Q1 base bus; Q1A, Q1B with their reference XQR1 beside them
+with signal():
+    stack(37, 0, 41, 10, "M1", "TM1")
+    vias(35, 0, 43, 9, "TM1")
+    pin(35, 0, 43, 9, "lb_base")
+    q1, e0, e1 = gain_row([44.0, 68.35], [10, 10], YQ, 37.0, (57, 71))
+    pin(57, 0, 71, 9, "le1_e")
 rf_ref(95.0, "ib1", "br1", "er1")                            # XQR1
-# Q2 cascode over Q1; its base (vcas1) out to the left
-q2 = cascode(56.0, YC, 49.5)
-drop("vcas1", 49.5, 51.0, YC - 1.0)
-# lc1_c: Q2 collector up a stack to TopMetal2, east to XCK, and down over CE1 to the LC1 pin
-stack(60, 29.5, 68, 31.7, "M1", "TM2")
-box("TM2", 60, 29.5, 164, 31.7)
-box("TM2", 120, 0, 124, 29.5)                               # down over CE1 to the LC1 pin
-pin(118, 0, 126, 9, "lc1_c")
-RC1_L = 2.7
-rppd(78, 26, 4.5, RC1_L)                                    # XRC1 (vcc - lc1_c)
-box("M1", 78.02, 26 + RC1_L + 0.13, 82.48, 31.5)
-box("M1", 73, 29.5, 82.48, 31.5)
-box("M1", 78.02, 22.0, 82.48, 25.87)
-stack(78, 21, 82.5, 23.5, "M1", "M3")
-drop("vcc", 80, 81.5, 23.5)
-# Le1 ground end: le1_g pin, TopMetal1 onto CE1's top plate; RE1 beside it
+
+# Q2 over Q1 with XCB1 over Q2; its collector east on TopMetal2 to the stage-1 tank
+with signal():
+    q2, col2 = cascode(56.0, YC, YM, "vcas1")                    # XQ2
+    box("TM2", col2[0], col2[3] - 2.0, 206, col2[3])
+base_bypass(q2, YC)                                         # XCB1
+
+# Le1 ground end: le1_g pin onto CE1's top plate, RE1 beside it, a gnd pin next to them
 vias(90, 0, 100, 9, "TM1")
 pin(90, 0, 100, 9, "le1_g")
 box("TM1", 90, 0, 101, 9)
-ce1 = cmim(100, 3, 51.59, 77.53)                                 # XCE1: top le1_g, bottom gnd
+ce1 = cmim(100, 3, 51.59, 77.53)                            # XCE1: top le1_g, bottom gnd
 rppd(66, 3, 31, 2.02)                                       # XRE1 (le1_g - gnd)
 box("M1", 66.02, 0.8, 96.98, 2.87)
-stack(93, 0.8, 97, 2.87, "M1", "M5")
-box("M5", 93, 0.8, 100, 4.0)
+with ground():
+    stack(93, 0.8, 97, 2.87, "M1", "M5")
+    stack(74, 0, 82, 9, "M5", "TM2")
+pin(74, 0, 82, 9, "gnd")
 box("M1", 84, 5.13, 96, 8.0)
 stack(84, 5.2, 96, 8.0, "M1", "TM1")
-box("M5", 110, 54, 140, YG0 + 1)                            # CE1 bottom plate to the ground track
 
-# ================= stage 2 (right) =================
-xck = cmim(157, 34, 18.2)                                   # XCK: top lc1_c, bottom b2
-box("TM1", 157.5, 29.5, 164, 34.5)
-vias(157.5, 29.5, 164, 31.7, "TM1")
-box("M5", 157, 8.5, 162, 34)                                # b2: XCK bottom plate down to the Q3 base bus
-stack(157, 8.5, 162, 18, "M1", "M5")
-rppd(154, 12, 1.0, 3.62)                                    # XRB2 (ib2 - b2)
-box("M1", 154.02, 15.75, 157.5, 16.3)
-box("M1", 154.02, 8.0, 154.98, 11.87)
-stack(153.5, 6.0, 156.0, 8.5, "M1", "M3")
-drop("ib2", 154.0, 155.5, 6.0)
-q3, f0, f1 = gain_row([164.0, 188.35, 212.7], [10, 10, 5], YQ, 157.0, (185, 199))
-pin(185, 0, 199, 9, "le2_e")
-rf_ref(228.0, "ib2", "br2", "er2")                           # XQR2
-q4 = cascode(180.0, YC, 173.5)
-drop("vcas2", 173.5, 175.0, YC - 1.0)
-stack(184, 29.5, 192, 31.7, "M1", "TM2")                    # lc2_c
-box("TM1", 190, 29.5, 203, 31.7)
-box("TM2", 168, 29.5, 192, 31.7)                            # west, then down to the LC2 pin
-box("TM2", 168, 0, 172, 29.5)
-pin(166, 0, 174, 9, "lc2_c")
-xcout = cmim(202, 28, 7.25)                                 # XCOUT: top lc2_c, bottom rfout
-rppd(186, 35, 2.5, 2.16)                                    # XRC2 (lc2_c - vcc)
-box("M1", 186.02, 31.5, 188.48, 34.87)
-box("M1", 186.02, 37.29, 188.48, 40.5)
-stack(185.5, 39, 189, 41.5, "M1", "M3")
-drop("vcc", 186, 187.5, 41.5)
-# rfout: XCOUT bottom plate, a stack to TopMetal2, east to the pin; RSH to ground
-box("M5", 209, 21.2, 216, 35)
-stack(211, 28, 216, 35, "M5", "TM2")
-box("TM2", 211, 28, W, 35)
-pin(W - 6, 28, W, 35, "rfout")
-stack(211, 21.2, 216, 27.5, "M1", "M5")
-rppd(218, 22, 1.5, 2.65)                                    # XRSH (rfout - gnd)
-box("M1", 215.5, 21.2, 219.48, 21.87)
-box("M1", 218.02, 24.78, 219.48, 27.0)
-stack(218.0, 26.5, 221.0, 29.0, "M1", "M3")
-drop("gnd", 219.0, 220.5, 29.0)
-# Le2 ground end, CE2, RE2
-vias(226, 0, 236, 9, "TM1")
-pin(226, 0, 236, 9, "le2_g")
-box("TM1", 226, 0, 237, 9)
-ce2 = cmim(236, 3, 44.67)                                   # XCE2: top le2_g, bottom gnd
-rppd(196, 3, 39, 2.0)                                       # XRE2 (le2_g - gnd)
-box("M1", 196.02, 0.8, 234.98, 2.87)
-stack(229, 0.8, 233, 2.87, "M1", "M5")
-box("M5", 229, 0.8, 236, 4.0)
-box("M1", 216, 5.11, 228, 8.0)
-stack(216, 5.2, 228, 8.0, "M1", "TM1")
-box("M5", 245, 47, 255, YG0 + 1)                            # CE2 bottom plate to the ground track
+# stage-1 tank: LC1's supply pin on XCD1, RC1 between it and the lc1_c pin, XCK over the lc1_c pin
+xcd1 = cmim(155.5, 11, 44.67)                               # XCD1: top vcc, bottom gnd
+box("TM1", 190, 0, 198, 11.6)
+pad(190, 0, 198, 9, "vcc")
+rppd(199, 3, 4.5, 2.7, horizontal=True)                     # XRC1 (lc1_c - vcc)
+box("M1", 195, 3.02, 198.87, 7.48)
+stack(194.5, 2.5, 198, 8.0, "M1", "TM1")
+with signal():
+    box("M1", 201.83, 3.02, 206.5, 7.48)
+    stack(203, 2.5, 206.5, 8.0, "M1", "TM1")
+    box("TM1", 202, 0, 210, 13.6)
+    pad(202, 0, 210, 9, "lc1_c")
+    box("TM2", 204, 0, 206, col2[3])
+xck = cmim(203, 13, 18.2, bottom="b2")                      # XCK: top lc1_c, bottom b2
+
+# ================= stage 2 =================
+# b2: XCK's bottom plate into the Q3 base bus; RB2 from ib2
+with signal():
+    box("M5", 220, 9.5, 226, 16.0)
+    stack(222, 9.5, 226, 12.98, "M1", "M5")
+rppd(223, 18.5, 1.0, 3.62)                                  # XRB2 (ib2 - b2)
+box("M1", 223.02, 16.0, 223.98, 18.37)
+with signal():
+    stack(222.5, 14.5, 225.5, 17.0, "M1", "M5")
+box("M1", 223.02, 22.25, 223.98, 24.5)
+stack(222.5, 23.5, 225.0, 26.0, "M1", "M3")
+drop("ib2", 223.0, 224.5, 26.0)
+
+# Q3 as five equal units with their reference XQR2 beside them
+with signal():
+    q3, f0, f1 = gain_row([229.0, 244.1, 259.2, 274.3, 289.4], [5] * 5, YQ, 222.0, (256, 270))
+    pin(256, 0, 270, 9, "le2_e")
+rf_ref(304.0, "ib2", "br2", "er2")                           # XQR2
+
+# Q4 over Q3 with XCB2 over Q4; its collector east on TopMetal2 to the stage-2 tank
+with signal():
+    q4, col4 = cascode(254.6, YC, YM, "vcas2")                   # XQ4
+    box("TM2", col4[0], col4[3] - 2.0, 408, col4[3])
+base_bypass(q4, YC)                                         # XCB2
+
+# Le2 ground end: le2_g pin onto CE2's top plate, RE2 under it, a gnd pin next to them
+rppd(268, 3, 39, 2.0)                                       # XRE2 (le2_g - gnd)
+box("M1", 268.02, 0.8, 306.98, 2.87)
+with ground():
+    stack(270, 0.8, 274, 2.87, "M1", "M5")
+    stack(282, 0, 290, 9, "M5", "TM2")
+pin(282, 0, 290, 9, "gnd")
+box("M1", 294, 5.11, 306, 8.0)
+stack(294, 5.2, 306, 8.0, "M1", "TM1")
+box("TM1", 294, 0, 311, 9)
+vias(298, 0, 308, 9, "TM1")
+pin(298, 0, 308, 9, "le2_g")
+ce2 = cmim(310, 3, 44.67)                                   # XCE2: top le2_g, bottom gnd
+
+# stage-2 tank: LC2's supply pin on XCD2, RC2 to the lc2_c pin, XCOUT over the lc2_c pin
+xcd2 = cmim(357.5, 11, 44.67)                               # XCD2: top vcc, bottom gnd
+box("TM1", 392, 0, 400, 11.6)
+pad(392, 0, 400, 9, "vcc")
+rppd(401, 3, 2.5, 2.16, horizontal=True)                    # XRC2 (lc2_c - vcc)
+box("M1", 397, 3.02, 400.87, 5.48)
+stack(396.5, 2.5, 400, 6.0, "M1", "TM1")
+with signal():
+    box("M1", 403.29, 3.02, 408, 5.48)
+    stack(404.5, 2.5, 408, 6.0, "M1", "TM1")
+    box("TM1", 404, 0, 412, 13.6)
+    pad(404, 0, 412, 9, "lc2_c")
+    box("TM2", 406, 0, 408, col4[3])
+xcout = cmim(405, 13, 7.25, bottom="rfout")                 # XCOUT: top lc2_c, bottom rfout
+
+# rfout: XCOUT's bottom plate east to the pin at the right edge; RSH from it to the plane
+with signal():
+    box("M5", 412, 13, 420.5, 20.5)
+    stack(414.5, 13, 420.5, 20.5, "M1", "TM2")
+    box("TM2", 414.5, 13, W, 20.5)
+    pin(W - 6, 13, W, 20.5, "rfout")
+rppd(416, 23, 1.5, 2.65)                                    # XRSH (rfout - gnd)
+box("M1", 416.02, 19.0, 417.48, 22.87)
+box("M1", 416.02, 25.78, 417.48, 28.0)
+with ground():
+    stack(415, 26.5, 419, 29.5, "M1", "M5")
+
+# ptap rows under the ground MIMs, tied to the plane
+for y in (15, 27, 39, 51):
+    tap_row(104, 148, y)                                    # under CE1
+    tap_row(314, 351, y - 4)                                # under CE2
+for y in (20, 32, 44):
+    tap_row(159, 197, y)                                    # under XCD1
+    tap_row(361, 399, y)                                    # under XCD2
+for y in (41, 53):
+    tap_row(60, 80, y)                                      # under XCB1
+    tap_row(258.5, 279, y)                                  # under XCB2
 
 # ================= bias band (y > 88) =================
 YB = 92.0
 bias_cap(6, YB, 25.77, "ib1")                               # XCVB1
-bias_cap(36, YB, 36.46, "vcas1")                            # XCB1
 chain(78, YB, 0.5, 77.55, 3, "ib1", "br1")                  # XRBR1
 chain(88, YB, 0.5, 77.55, 3, "ib1", "bm2")                  # XRBM2
 chain(100, YB, 0.5, 77.55, 3, "ib1", "bm")                  # XRBM
@@ -424,13 +525,9 @@ box("M1", 246.08, 92.03, 246.92, 94.1)
 place("ntap1", {"w": "1u", "l": "1u"}, 265, 92)             # a second tie: latch-up distance (LU.a)
 box("M1", 265.08, 92.03, 265.92, 94.1)
 box("NW", 241.38, 91.3, 272.0, 100.62)
-bias_cap(278, YB, 36.46, "vcas2")                           # XCB2
 bias_cap(318, YB, 25.77, "ib2")                             # XCVB2
 
-# ================= channel: tracks, ground, substrate tie =================
-box("M5", 0, YG0, W, YG1)
-place("ptap1", {"w": "1u", "l": "1u"}, 4.0, 60.0)           # the one substrate tie, to gnd
-stack(3.5, 59.0, 6.5, 62.0, "M1", "M5")
+# ================= channel: tracks and supply straps =================
 for net in TRACKS:
     xs = [d[1] for d in drops if d[0] == net] + [d[2] for d in drops if d[0] == net]
     x0 = 0.0 if net in PORT_TRACKS else min(xs)
@@ -438,12 +535,48 @@ for net in TRACKS:
     label("M4", x0 + 0.4, TY[net] + 0.4, net, port=net in PORT_TRACKS)
     if net in PORT_TRACKS:
         top.shapes(ly.layer(LAY["M4"], 2)).insert(pya.Box(0, round(TY[net] * U), 800, round((TY[net] + 0.8) * U)))
-top.shapes(ly.layer(LAY["M5"], 2)).insert(pya.Box(0, round(YG0 * U), 2000, round(YG1 * U)))
-label("M5", 1.0, (YG0 + YG1) / 2, "gnd", port=True)
+
+# Each tank's decoupling MIM takes its own TopMetal2 strap from the vcc port at the left edge,
+# where the bias band's Metal4 vcc track joins them.
+box("M4", 0, 61.3, 6, TY["vcc"] + 0.8)
+stack(0, 61.3, 6, 64.3, "M4", "TM2")
+box("TM2", 0, 57, 6, 70)
+box("TM2", 0, 57, 200, 62)
+box("TM1", 176, 55, 196, 62)
+vias(176, 57, 196, 62, "TM1")
+box("TM2", 0, 65, 395, 70)
+box("TM1", 375, 55, 395, 70)
+vias(375, 65, 395, 70, "TM1")
+
 # inner nets named for probes
 label("M2", 60.0, 18.75, "m1")
-label("M2", 190.0, 18.75, "m2")
-label("M5", 159.5, 20.0, "b2")
+label("M2", 234.0, 18.75, "m2")
+label("M5", 223.0, 11.0, "b2")
+
+# ================= ground plane =================
+CLEAR = 2.0                    # um from the plane to any other net's Metal5 and to the RF nets' upper metal
+# A Metal5 mesh over the RF band and the channel.  It keeps CLEAR from every Metal5 of another
+# net and from the upper metal of the RF signal nets, whose node capacitance sets the tanks and
+# the input match; 3 um holes on a 20 um grid keep every piece under the 30 um width that
+# would need slits (Slt.c).  Ground Metal5 drawn above is merged back over it.
+with ground():
+    box("M5", 8, YG0, W, YG1)
+other = pya.Region(top.shapes(li("M5")))
+for b in keepout:
+    other.insert(pya.Box(round(b[0] * U), round(b[1] * U), round(b[2] * U), round(b[3] * U)))
+for b in quiet:
+    other.insert(pya.Box(round(b[0] * U), round(b[1] * U), round(b[2] * U), round(b[3] * U)))
+plane = pya.Region(pya.Box(0, 0, round(W * U), round(YG1 * U))) - other.sized(CLEAR * U)
+holes = pya.Region()
+for ix in range(int(W // 20) + 1):
+    for iy in range(int(YG1 // 20) + 1):
+        x, y = 8.5 + 20 * ix, 8.5 + 20 * iy
+        holes.insert(pya.Box(round(x * U), round(y * U), round((x + 3) * U), round((y + 3) * U)))
+plane = (plane - holes).sized(-500).sized(500)
+gnd = pya.Region(top.shapes(ly.layer(LAY["M5"], GND_DT)))
+top.shapes(li("M5")).insert((plane + gnd).merged())
+top.clear(ly.layer(LAY["M5"], GND_DT))
+label("M5", 10.0, (YG0 + YG1) / 2, "gnd", port=True)
 
 # no two Metal3 verticals of different nets may touch
 for i, a in enumerate(drops):
