@@ -57,7 +57,7 @@ XRBM ib1 bm gnd rppd w=0.5u l=77.55u         ; as XRBR1
 XREM em gnd gnd rppd w=15u l=24.62u          ; as XRER1
 XRCAS vcas1 wcas gnd rppd w=0.5u l=5.13u     ; about 2.7 k: VCAS 0.55 V above VBE, for VCE headroom of Q1/Q3 and below 1.6 V on Q2/Q4 (the 1.6 V rule); tracks as VBE + PTAT*R
 XQS vcas1 wcas gnd gnd npn13G2 Nx=1          ; shunt: takes what XQM and the cascode bases leave of the XMP2 current and holds wcas at its VBE
-XCB1 vcas1 gnd cap_cmim w=36.46u l=36.46u    ; stage-1 cascode base bypass, 2 pF, drawn over Q2 (base strap 5.5 um); also the regulator's dominant pole
+XCB1 vcas1 gnd cap_cmim w=36.46u l=36.46u    ; stage-1 cascode base bypass, 2 pF, drawn over Q2 (base strap 5.2 um); also the regulator's dominant pole
 XRISO vcas1 vcas2 gnd rppd w=0.5u l=3.62u    ; about 2 k: keeps stage-2 RF off the shared VCAS node
 XCB2 vcas2 gnd cap_cmim w=36.46u l=36.46u    ; stage-2 cascode base bypass, 2 pF, drawn over Q4; without it stage 2 loses its cascode (the fault stage2_cascode_bypass_open)
 
