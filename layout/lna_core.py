@@ -390,10 +390,12 @@ with signal():
     pin(57, 0, 71, 9, "le1_e")
 rf_ref(95.0, "ib1", "br1", "er1")                            # XQR1
 
-# Q2 over Q1 with XCB1 over Q2; its collector east on TopMetal2 to the stage-1 tank
+# Q2 over Q1 with XCB1 over Q2; its collector east on TopMetal2 to the q2_c pin above lc1_c
 with signal():
     q2, col2 = cascode(56.0, YC, YM, "vcas1")                    # XQ2
     box("TM2", col2[0], col2[3] - 2.0, 206, col2[3])
+    box("TM2", 204, 11.5, 206, col2[3])
+    pin(203, 11.5, 207, 15.5, "q2_c")
 base_bypass(q2, YC)                                         # XCB1
 
 # Le1 ground end: le1_g pin onto CE1's top plate, RE1 beside it, a gnd pin next to them
@@ -411,25 +413,26 @@ box("M1", 84, 5.13, 96, 8.0)
 stack(84, 5.2, 96, 8.0, "M1", "TM1")
 
 # stage-1 tank: LC1's supply pin on XCD1, RC1 between it and the lc1_c pin, XCK over the lc1_c pin
-xcd1 = cmim(155.5, 11, 44.67)                               # XCD1: top vcc, bottom gnd
+xcd1 = cmim(155.5, 11, 44.67)                               # XCD1: top vcc1, bottom gnd
 box("TM1", 190, 0, 198, 11.6)
-pad(190, 0, 198, 9, "vcc")
-rppd(199, 3, 4.5, 2.7, horizontal=True)                     # XRC1 (lc1_c - vcc)
+pad(190, 0, 198, 9, "vcc1")
+rppd(199, 3, 4.5, 2.5, horizontal=True)                     # XRC1 (lc1_c - vcc1)
 box("M1", 195, 3.02, 198.87, 7.48)
 stack(194.5, 2.5, 198, 8.0, "M1", "TM1")
 with signal():
-    box("M1", 201.83, 3.02, 206.5, 7.48)
+    box("M1", 201.63, 3.02, 206.5, 7.48)
     stack(203, 2.5, 206.5, 8.0, "M1", "TM1")
     box("TM1", 202, 0, 210, 13.6)
     pad(202, 0, 210, 9, "lc1_c")
-    box("TM2", 204, 0, 206, col2[3])
 xck = cmim(203, 13, 18.2, bottom="b2")                      # XCK: top lc1_c, bottom b2
 
 # ================= stage 2 =================
-# b2: XCK's bottom plate into the Q3 base bus; RB2 from ib2
+# b2: XCK's bottom plate over the start of the Q3 base bus, each on a pin of its own (b2 on Metal5,
+# q3_b on Metal1), which the level above joins through the bus's lead; RB2 from ib2
 with signal():
     box("M5", 220, 9.5, 226, 16.0)
-    stack(222, 9.5, 226, 12.98, "M1", "M5")
+    pin(222, 9.5, 226, 12.98, "b2", layer="M5")
+pin(222, 9.5, 226, 12.98, "q3_b", layer="M1")
 rppd(223, 18.5, 1.0, 3.62)                                  # XRB2 (ib2 - b2)
 box("M1", 223.02, 16.0, 223.98, 18.37)
 with signal():
@@ -444,10 +447,12 @@ with signal():
     pin(256, 0, 270, 9, "le2_e")
 rf_ref(304.0, "ib2", "br2", "er2")                           # XQR2
 
-# Q4 over Q3 with XCB2 over Q4; its collector east on TopMetal2 to the stage-2 tank
+# Q4 over Q3 with XCB2 over Q4; its collector east on TopMetal2 to the q4_c pin above lc2_c
 with signal():
     q4, col4 = cascode(254.6, YC, YM, "vcas2")                   # XQ4
     box("TM2", col4[0], col4[3] - 2.0, 408, col4[3])
+    box("TM2", 406, 11.5, 408, col4[3])
+    pin(405, 11.5, 409, 15.5, "q4_c")
 base_bypass(q4, YC)                                         # XCB2
 
 # Le2 ground end: le2_g pin onto CE2's top plate, RE2 under it, a gnd pin next to them
@@ -465,18 +470,17 @@ pin(298, 0, 308, 9, "le2_g")
 ce2 = cmim(310, 3, 44.67)                                   # XCE2: top le2_g, bottom gnd
 
 # stage-2 tank: LC2's supply pin on XCD2, RC2 to the lc2_c pin, XCOUT over the lc2_c pin
-xcd2 = cmim(357.5, 11, 44.67)                               # XCD2: top vcc, bottom gnd
+xcd2 = cmim(357.5, 11, 44.67)                               # XCD2: top vcc2, bottom gnd
 box("TM1", 392, 0, 400, 11.6)
-pad(392, 0, 400, 9, "vcc")
-rppd(401, 3, 2.5, 2.16, horizontal=True)                    # XRC2 (lc2_c - vcc)
+pad(392, 0, 400, 9, "vcc2")
+rppd(401, 3, 2.5, 1.66, horizontal=True)                    # XRC2 (lc2_c - vcc2)
 box("M1", 397, 3.02, 400.87, 5.48)
 stack(396.5, 2.5, 400, 6.0, "M1", "TM1")
 with signal():
-    box("M1", 403.29, 3.02, 408, 5.48)
+    box("M1", 402.79, 3.02, 408, 5.48)
     stack(404.5, 2.5, 408, 6.0, "M1", "TM1")
     box("TM1", 404, 0, 412, 13.6)
     pad(404, 0, 412, 9, "lc2_c")
-    box("TM2", 406, 0, 408, col4[3])
 xcout = cmim(405, 13, 7.25, bottom="rfout")                 # XCOUT: top lc2_c, bottom rfout
 
 # rfout: XCOUT's bottom plate east to the pin at the right edge; RSH from it to the plane
@@ -536,22 +540,24 @@ for net in TRACKS:
     if net in PORT_TRACKS:
         top.shapes(ly.layer(LAY["M4"], 2)).insert(pya.Box(0, round(TY[net] * U), 800, round((TY[net] + 0.8) * U)))
 
-# Each tank's decoupling MIM takes its own TopMetal2 strap from the vcc port at the left edge,
-# where the bias band's Metal4 vcc track joins them.
-box("M4", 0, 61.3, 6, TY["vcc"] + 0.8)
-stack(0, 61.3, 6, 64.3, "M4", "TM2")
-box("TM2", 0, 57, 6, 70)
-box("TM2", 0, 57, 200, 62)
-box("TM1", 176, 55, 196, 62)
-vias(176, 57, 196, 62, "TM1")
-box("TM2", 0, 65, 395, 70)
-box("TM1", 375, 55, 395, 70)
-vias(375, 65, 395, 70, "TM1")
+# Each tank's decoupling MIM takes its own TopMetal2 strap from a port at the left edge (vcc1,
+# vcc2), beside the vcc pad of the bias band's Metal4 track.  The level above joins the three
+# through a lead for each strap, since extraction does not see the straps' inductance.
+box("M4", 0, 60.5, 6, TY["vcc"] + 0.8)
+stack(0, 60.5, 6, 64.3, "M4", "TM2")
+pin(0, 60.5, 6, 64.3, "vcc")
+box("TM2", 0, 53.5, 196, 58.5)
+pin(0, 53.5, 6, 58.5, "vcc1")
+box("TM1", 176, 53.5, 196, 58.5)
+vias(176, 53.5, 196, 58.5, "TM1")
+box("TM2", 0, 66.5, 395, 71.5)
+pin(0, 66.5, 6, 71.5, "vcc2")
+box("TM1", 375, 55, 395, 71.5)
+vias(375, 66.5, 395, 71.5, "TM1")
 
 # inner nets named for probes
 label("M2", 60.0, 18.75, "m1")
 label("M2", 234.0, 18.75, "m2")
-label("M5", 223.0, 11.0, "b2")
 
 # ================= ground plane =================
 CLEAR = 2.0                    # um from the plane to any other net's Metal5 and to the RF nets' upper metal
