@@ -17,7 +17,7 @@ XQ1B m1 lb_base le1_e gnd npn13G2 Nx=10      ; second half of Q1 (two instances:
 XQ2 q2_c vcas1 m1 gnd npn13G2 Nx=10          ; cascode, 0.4 mA per emitter; its collector run to the tank is the lead XLQ2 of ip/lna.spice
 XRE1 le1_g gnd gnd rppd w=31u l=2.02u        ; RE1 about 19 ohm: 3 VT of DC degeneration at 4 mA (mirror accuracy), bypassed by XCE1
 XCE1 le1_g gnd cap_cmim w=51.59u l=77.53u    ; CE1 6 pF: RF ground for RE1; 4 pF left the input with a negative resistance near 3.5 GHz on the extracted core at slow_cold (design notes, "LNA core layout")
-XRC1 lc1_c vcc1 gnd rppd w=4.5u l=2.5u        ; RC1 171 ohm: at RCmax (170 ohm on the extracted node, make flow), stage-1 QL 1.97 (<= 2, review R9); 131 ohm left lna_gain at 11.3 dB with res bcs, HBT wcs, 70 C (design notes, "Crossed corners")
+XRC1 lc1_c vcc1 gnd rppd w=4.5u l=2.5u        ; RC1 160 ohm: at RCmax (161 ohm on the extracted node, make flow), stage-1 QL 1.95 (<= 2, review R9); 131 ohm left lna_gain at 11.3 dB with res bcs, HBT wcs, 70 C (design notes, "Crossed corners")
 XCD1 vcc1 gnd cap_cmim w=44.67u l=44.67u     ; CD1 3 pF: stage-1 supply decoupling at RC1 and LC1's supply pin, onto the ground plane
 XCK lc1_c b2 cap_cmim w=18.2u l=18.2u        ; 500 fF interstage coupling, small against the stage-2 input impedance
 
@@ -31,7 +31,7 @@ XQ3E m2 q3_b le2_e gnd npn13G2 Nx=5
 XQ4 q4_c vcas2 m2 gnd npn13G2 Nx=10          ; cascode, 0.5 mA per emitter; collector run: XLQ4 of ip/lna.spice
 XRE2 le2_g gnd gnd rppd w=39u l=2.0u         ; RE2 about 15 ohm: 3 VT at 5 mA, bypassed by XCE2
 XCE2 le2_g gnd cap_cmim w=44.67u l=44.67u    ; CE2 3 pF: RF ground for RE2
-XRC2 lc2_c vcc2 gnd rppd w=2.5u l=1.66u       ; RC2 about 250 ohm, for output power (IIP3): 19 % over RCmax on the redrawn core's node (211 ohm, make flow), kept because 211 ohm costs lna_gain at slow_hot; stage-2 QL 1.66 (<= 2); the output L-match takes the node to 50 ohm
+XRC2 lc2_c vcc2 gnd rppd w=2.5u l=1.66u       ; RC2 200 ohm: at RCmax (201 ohm on the extracted node, make flow), stage-2 QL 1.58 (<= 2); the output L-match takes the node to 50 ohm
 XCD2 vcc2 gnd cap_cmim w=44.67u l=44.67u     ; CD2 3 pF: stage-2 supply decoupling at RC2 and LC2's supply pin
 XCOUT lc2_c rfout cap_cmim w=7.25u l=7.25u   ; 80 fF series MIM: with LC2 as shunt element, the L-match to 50 ohm
 XRSH rfout gnd gnd rppd w=1.5u l=2.65u       ; 500 ohm output shunt: below 10 GHz rfout would see only XCOUT into LC2 (|S22| near 1); this keeps mu above 1 there
