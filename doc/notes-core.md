@@ -155,8 +155,9 @@ lna bench on the extracted core, commit 37af5d0,
 
 μ min lies at 60 GHz, the end of the sweep, at every corner.
 
-Other benches at tt on the extracted core, commit 37af5d0, `signoff sim signoff/ikamix.toml BENCH
---corner tt --samples 0`, against the merged tree before the split (commit 394b582):
+Other benches at tt on the extracted core, `signoff sim signoff/ikamix.toml BENCH --corner tt
+--samples 0`, run at commit 8fdd942 (the netlists and drawing of b0db91c, as at 37af5d0, which changed comments), against
+the merged tree before the split (commit 394b582):
 
 | bench | figure | split core | before |
 |---|---|---|---|
@@ -179,7 +180,7 @@ le1_g lacks 1 rppd end"). The run took 18 s of wall time.
 | fault | what the patch does | check | result |
 |---|---|---|---|
 | layout_re1_via_missing | drops the stack from RE1's upper Metal1 to the le1_g TopMetal1, so RE1 is open at le1_g | faults check of signoff/lna_core.toml | caught by LVS |
-| stage2_cascode_bypass_open | drops XCB2 from the schematic and the script (`base_bypass(q4, YC)`) | a scratch worktree at 37af5d0 with the patch, `make layout`, the lna bench at four corners | lna_gain 8.88, 8.50, 6.64, 10.07 dB at tt, slow_cold, slow_hot, fast_cold: fails |
+| stage2_cascode_bypass_open | drops XCB2 from the schematic and the script (`base_bypass(q4, YC)`) | a scratch worktree at 3c2f496 (the design of 37af5d0) with the patch, `make layout`, the lna bench at four corners | lna_gain 8.88, 8.50, 6.64, 10.07 dB at tt, slow_cold, slow_hot, fast_cold: fails |
 | lna_le2_value_slip | XLE2 334p entered as 33.4p | lna bench at tt with the patch | gain 22.22 dB against 14.15 dB (8 dB, as the patch now says); the iip3 row was not run |
 
 ## Wire resistance
