@@ -7,9 +7,9 @@ cas1: composite device of LNA stage 1 (Q1 with Le1, Q2 cascode), S-parameters 20
 * Port 1 at lb_base (the Q1 bases): Lb is replaced by an ideal DC feed, so the port sees the
 *   device input (with the lb_base wire load of the schematic, or what extraction gives there).
 * Port 2 at lc1_c (the tank node): LC1 is replaced by an ideal DC feed from vcc1, so Y22 is
-*   everything on the stage-1 tank node but its coil: Q2's output through its lead, RC1, the wire, and stage 2's
-*   input through XCK.  That is the node LC1 resonates and RC1 loads, as the tank was sized
-*   (node C = Q2's Cout + wiring + stage 2 through XCK).
+*   everything on the stage-1 tank node but its coil: Q2's output through its lead, RC1, the wire,
+*   and stage 2's input through XCK.  That is the node LC1 resonates and RC1 loads, as the tank
+*   was sized (node C = Q2's Cout + wiring + stage 2 through XCK).
 * Port 3 holds a copy of XRC1 (its geometry as in ip/lna_core.spice; cdflow.flow checks that):
 *   its S33 gives RC1 at f0, which splits the node's conductance into RC1 and the rest (Q2's
 *   output and stage 2's input, which the cell's ports cannot separate).

@@ -8,9 +8,9 @@ cas2: composite device of LNA stage 2 (Q3 with Le2, Q4 cascode), S-parameters 20
 *   as the stage-1 tank does (Y11 is therefore the whole stage-1 node, as cas1's Y22; Y21 is
 *   stage 2's transconductance seen from lc1_c, through XCK's -12 ohm).
 * Port 2 at lc2_c (the tank node): LC2 is replaced by an ideal DC feed from vcc2, so Y22 is
-*   everything on the stage-2 tank node but its coil: Q4's output through its lead, RC2, the wire, and the output
-*   network (XCOUT into rfout, XRSH and the mixer's 50 ohm).  That is the node LC2 resonates, as
-*   the tank was sized (node C = Q4's Cout + wiring + the output network).
+*   everything on the stage-2 tank node but its coil: Q4's output through its lead, RC2, the wire,
+*   and the output network (XCOUT into rfout, XRSH and the mixer's 50 ohm).  That is the node LC2
+*   resonates, as the tank was sized (node C = Q4's Cout + wiring + the output network).
 * Port 3 holds a copy of XRC2 (its geometry as in ip/lna_core.spice; cdflow.flow checks that):
 *   its S33 gives RC2 at f0, which splits the node's conductance into RC2 and the rest.
 * Stage 1 runs as in the LNA (Lb from a 50 ohm source, Le1); the references are ideal 200 uA

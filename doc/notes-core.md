@@ -120,6 +120,13 @@ side.
   point). A shorter stage-2 collector run, with the stage-2 tank beside Q4, would remove it. It is
   left open.
 
+- **lna_gain misses at two crossed corners.** `make crossed BENCHES=lna` (crossed/run.sh) at commit
+  5a6cf65 reads 11.95 dB at rcbcs_hwcs_1v71_70c and 11.94 dB at rcbcs_hwcs_1v89_70c, where the
+  merged tree before the split (commit 394b582) read 11.44 and 11.45 dB. The other eight cases meet
+  all seven rows. The crossed corners lie outside the sign-off, and the four signed corners hold
+  with 1.06 dB to spare at slow_hot. RC1 and RC2 at RCmax are the cause of the last 0.06 dB, and
+  they are kept there because the sized QL asks for it. It is left open.
+
 ## The flow on the split core
 
 `make flow` at commit 37af5d0 (tt, 26 GHz) gives the composite models below. The stage-1 port 2 and
