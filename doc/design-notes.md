@@ -166,6 +166,8 @@ signoff/ikamix.toml startup --samples 30`).
 
 ## LNA core layout (layout/lna_core.py)
 
+This section covers the first drawing of the core (commits cccf0a5 to 5e04b2a). Its RF paths and supply were drawn again later, as "LNA core redrawn" describes.
+
 The core is drawn from the kit's PCells with every wire at explicit coordinates: stage 1 on the left
 (rfin, XCIN, the Lb pins, Q1A and Q1B in one row with their reference XQR1 beside them, Q2 over
 them), stage 2 and rfout on the right; the coil pins on TopMetal2 at the bottom edge; a channel of
@@ -443,6 +445,407 @@ The split process cases (res and cap at one end, the HBT at the other) are not c
 row of signoff/ikamix.toml can reach (see the mend above), so they are held by this command
 outside CI; the fast and slow crossings (fast_1v71_70c, slow_1v89_0c) are likewise kept here
 rather than as rows, since each bench there meets every row with margin.
+
+## LNA core redrawn (RF paths and supply)
+
+The core is drawn again around its RF currents. Each cascode HBT (Q2, Q4) is placed flipped, with
+its base above the emitter, and its base bypass MIM (XCB1, XCB2) sits directly over it. A TopMetal1
+strap as wide as the device (17.6 µm) joins the base stack to the top plate, 5.2 µm from the base
+bar. A Metal5 ground mesh covers the RF band and the channel, and the bottom plates of CE1, CE2,
+XCB1, XCB2, XCD1 and XCD2 are part of it. Each tank sits at its coil's pins: lc1_c and LC1's supply
+pin (vcc1) lie beside each other, RC1 sits between them, XCK sits on the lc1_c pin, and XCD1 sits on
+the supply pin. Stage 2 repeats this with RC2, XCOUT and XCD2, and rfout leaves at the right edge
+next to XCOUT. Each decoupling MIM is fed by its own 5 µm TopMetal2 strap from a pin at the left
+edge (vcc1, vcc2), beside the vcc pin of the bias band. A gnd pin (TopMetal2 down to the mesh) is
+placed beside le1_g and le2_g. Q3 is drawn as five equal Nx=5 units, XQ3A to XQ3E in the schematic
+(R25). The cell is 421 × 122 µm.
+
+The runs that must stay long inside the core end on port pairs, and the level above (ip/lna.spice)
+joins each pair through a lead valued from the drawn run:
+
+| port pair | run | lead |
+|---|---|---|
+| q2_c, lc1_c | Q2's collector to the stage-1 tank; q2_c is a TopMetal2 pin 2.5 µm above the lc1_c pad | XLQ2 |
+| q4_c, lc2_c | Q4's collector to the stage-2 tank, laid out as stage 1 | XLQ4 |
+| b2, q3_b | XCK's bottom plate (b2, Metal5) over the start of the Q3 base bus (q3_b, Metal1) | XLQ3 |
+| vcc, vcc1 | the stage-1 supply strap, from the left edge to XCD1 | XLV1 |
+| vcc, vcc2 | the stage-2 supply strap, from the left edge to XCD2 | XLV2 |
+
+The run itself stays drawn, so extraction still gives its capacitance, on the net of the pin at its
+far end. The lead stands where the level above joins the two pins. You must keep every deck that
+instantiates lna_core on this port list (ip/lna.spice, flow/cas1.sp, flow/cas2.sp). The flow's
+decks carry copies of the leads, and `cdflow.flow` checks the copies against ip/lna.spice.
+
+The mesh is built at the end of layout/lna_core.py from regions. It keeps 2 µm from every Metal5
+of another net and from the upper metal of the RF signal nets (lb_in, lb_base, le1_e, q2_c, lc1_c,
+b2, le2_e, q4_c, lc2_c, rfout, rfin). It has 3 µm holes on a 20 µm grid, so that no piece is wider
+than the 30 µm at which the kit's deck asks for slits (Slt.c). Ground Metal5 that is drawn in a
+`ground()` block is merged back over it. Ptap rows (ptap1, 1 µm high) under CE1, CE2, XCD1, XCD2,
+XCB1 and XCB2 are tied to the mesh by a via stack every 8 µm. The ground plane is Metal5 only. The
+lower metals carry the devices' wiring under it, and only the ptap rows' Metal1 lies below.
+
+### RF runs
+
+Every run that carries RF current is listed here with its drawn length, taken from the script's
+coordinates at commit 37af5d0. A lead is at about 0.6 pH per µm (the convention of ip/lna.spice),
+and it is modelled as a coil (Q = 15 at 26 GHz).
+
+| run | nets | length | width, metal | lead in ip/lna.spice |
+|---|---|---|---|---|
+| Lb, input side | lb_in: XCIN's bottom plate to the lb_in pin | 22 µm | 4 µm Metal5 | XLBL 32 pH (with the next row, 53 µm) |
+| Lb, base side | lb_base: pin along the base bus to mid-row | 31 µm | 3.5 µm Metal1 | in XLBL |
+| Le1, emitter side | le1_e: emitter plate to the leg, down to the pin | 22 µm | Metal3-5 plate, 14 µm TopMetal1 leg | XLE1L 22 pH (with the next row, 37 µm) |
+| Le1, ground side | le1_g: pin to CE1, and CE1's own plates | 15 µm | 11 µm TopMetal1 | in XLE1L |
+| Le2, emitter side | le2_e: along the five-unit plate, down the leg | 28 µm | Metal3-5 plate, 14 µm TopMetal1 leg | XLE2L 26 pH (with the next row, 43 µm) |
+| Le2, ground side | le2_g: pin to CE2, and CE2's own plates | 15 µm | 17 µm TopMetal1 | in XLE2L |
+| stage-1 collector | q2_c: Q2's collector stack along the row, down to the q2_c pin | 137 µm | 2 µm TopMetal2 | XLQ2 82 pH |
+| LC1 | lc1_c pin to XCK's top plate and RC1 | 4 µm | 8 µm TopMetal1 | none: under 20 µm |
+| LC1, supply end | vcc1: LC1's pin to XCD1, RC1 to XCD1 | 2 µm, 4 µm | 8 µm TopMetal1 | none: under 20 µm |
+| stage-1 supply | vcc1: pin at the left edge to XCD1 | 183 µm | 5 µm TopMetal2 | XLV1 110 pH |
+| interstage | b2: XCK's bottom plate to the b2 pin | 6 µm | Metal5 | in XLQ3 |
+| Q3 base bus | q3_b: pin along the bus to the five units | 74 µm (27 µm weighted, below) | 3.5 µm Metal1 | XLQ3 20 pH (with the previous row, 33 µm) |
+| stage-2 collector | q4_c: Q4's collector stack along the row, down to the q4_c pin | 141 µm | 2 µm TopMetal2 | XLQ4 85 pH |
+| LC2 | lc2_c pin to XCOUT's top plate and RC2 | 4 µm | 8 µm TopMetal1 | none: under 20 µm |
+| LC2, supply end | vcc2: LC2's pin to XCD2, RC2 to XCD2 | 2 µm, 4 µm | 8 µm TopMetal1 | none: under 20 µm |
+| stage-2 supply | vcc2: pin at the left edge to XCD2, down its landing | 382 µm, 13 µm | 5 µm TopMetal2, 20 µm TopMetal1 | XLV2 237 pH (395 µm) |
+| rfout | XCOUT's bottom plate to the rfout pin | 8 µm | Metal5, TopMetal2 | none: under 20 µm |
+| output shunt | RSH from rfout to the mesh | 3 µm | Metal1 | none: under 20 µm |
+| cascode bases | vcas1, vcas2: base bar to the XCB plate | 5.2 µm | 17.6 µm TopMetal1 | none: under 20 µm |
+| cascode emitters | m1, m2: Q2, Q4 emitters to the gain row's collector bus | 7 µm | 18.6 µm Metal2 | none: under 20 µm |
+| RF returns | CE1, CE2, XCB1, XCB2, XCD1, XCD2 | 0 µm | their bottom plates are the mesh | none |
+| RF returns | RE1, RSH stacks on the mesh; RE2 at the end of its 39 µm terminal | 0 to 3 µm | Metal1 to Metal5 stacks | none |
+
+The bias band carries DC and the bias currents only, and each of its RF-grounded nodes (ib1, ib2,
+vcas1, vcas2) has its MIM at the node, so it has no run here.
+
+#### The Q3 base bus
+
+A bus that feeds several devices in parallel carries less current along its far end, so its
+effective inductance is a fraction of the whole run's. Each stretch of the bus carries the current
+of the units beyond it, and its stored energy weights the stretch by the square of that fraction:
+L_eff = L' · Σ len_i · (n_i / 5)². The five Q3 units sit 8.7, 23.8, 38.9, 54.0 and 69.1 µm from
+the feed, which gives 26.8 µm of bus, about 40 % of the run to the last unit. With the 6 µm from
+XCK's plate, the interstage run is 33 µm, over the 20 µm at which a run takes a lead, so it takes
+one (XLQ3, 20 pH). Its effect is small. In a schematic run with 20 pH and 0.2 Ω put in series with
+the Q3 bases (not committed), lna_gain rose by 0.2 dB at tt, slow_hot and fast_cold, flatness by at
+most 0.03 dB, and S11, NF and μ moved by less than 0.02. By the same weighting the Q1 base bus (two
+units, fed from one end) comes to 19 µm, so the 31 µm that XLBL counts to mid-row is on the safe
+side.
+
+### Failures met while drawing
+
+- **The first mesh, cleared by 0.6 µm, loaded the RF nodes.** Extraction gave le1_e 40 fF (23.6 fF
+  on the previous drawing), lb_in 29 fF (18 fF), lc1_c 52 fF (32 fF) and lc2_c 49 fF (17 fF), and
+  the lna bench read S11 −8.6 dB at fast_cold and lna_gain 10.9 dB at slow_hot. The cause was
+  TopMetal1 legs and pins less than 1 µm above the Metal5 mesh, and Metal5 of those nets 0.6 µm from
+  it. The fix keeps the mesh 2 µm from every other net's Metal5 and from the RF nets' upper metal.
+  The collector runs were also narrowed to 2 µm, and the collector strap under each flipped cascode
+  was cut to 1.8 µm (lc1_c 39 fF, lc2_c 36 fF, le1_e 26 fF).
+- **The tanks moved on the redrawn node.** The flow measured each tank node with the sized coil at
+  −11.6 % (stage 1) and −7.1 % (stage 2) in f0 at commit 76d83d4, so LC1 and LC2 were retuned.
+- **lna_gain at slow_hot was 11.6 dB on the schematic** with the supply model and XCD1 and XCD2, at
+  commit 4e72ef1, and 12.25 dB on the extracted core at 76d83d4, with RC2 held at 252 Ω, 19 % over
+  the flow's RCmax, for that reason.
+- **Five long runs inside the core had no lead.** At 76d83d4 the two cascode collector runs (143
+  and 146 µm), the two supply straps (190 and 390 µm) and the interstage run along the Q3 base bus
+  were drawn inside the core with both ends inside it, so their inductance was counted nowhere, and
+  the signed-off gain was about 1 dB under what the drawing would give. The cause was that a lead
+  can stand only between two ports, and each of these runs had only inner nodes at its ends. The
+  fix ends each run on a port of its own (the table at the top), so that its lead stands in
+  ip/lna.spice. With the collector leads, the extracted LNA at tt read 15.41 dB of gain and 0.91 dB
+  of flatness before the tanks were retuned (13.72 dB and 0.39 dB without them).
+- **The tanks moved again with the collector leads.** Q2's and Q4's output capacitance seen through
+  the lead rises at 26 GHz, so the flow gave f0 −2.4 % (stage 1) and −2.3 % (stage 2) from the
+  sized f0 with the coils of 76d83d4. LC1 was retuned from 257 to 245 pH and LC2 from 354 to
+  338 pH. The gain that the leads brought lets RC1 and RC2 sit at the flow's RCmax now (160 Ω and
+  200 Ω, against 161 Ω and 201 Ω), and RC2 is no longer above it.
+- **μ falls just under 1 near 80 to 90 GHz.** The stage-2 collector lead resonates with Q4's output
+  capacitance. With the sweep of the lna bench taken to 150 GHz in a scratch copy of its deck, μ
+  reads 0.980 at 82.8 GHz at tt, 0.974 at 88.2 GHz at fast_cold and 1.004 at 76.5 GHz at slow_hot.
+  With XLQ4 set to 1 pH, the tt minimum is 1.069 at 150 GHz, and the netlist of commit f9d572e (no
+  collector leads) gives 1.067 at 150 GHz at fast_cold. This lies outside the 1 to 60 GHz over which
+  the specification asks for μ above 1, and the lna_stability row holds (1.10 at 60 GHz, its worst
+  point). A shorter stage-2 collector run, with the stage-2 tank beside Q4, would remove it. It is
+  left open.
+
+- **lna_gain missed at two crossed corners.** `make crossed BENCHES=lna` (crossed/run.sh) at commit
+  5a6cf65 read 11.95 dB at rcbcs_hwcs_1v71_70c and 11.94 dB at rcbcs_hwcs_1v89_70c (11.44 and
+  11.45 dB at 394b582, before the split). The other eight cases met all seven rows. RC1 and RC2
+  sit at the flow's RCmax and stage 1's QL at 1.95, so neither resistor can rise. Fix: Le2 with its
+  lead from 360 to 340 pH (XLE2 314p), which gives 0.23 dB more gain: 12.19 dB at
+  rcbcs_hwcs_1v71_70c (`signoff sim crossed/crossed.toml lna --corner rcbcs_hwcs_1v71_70c --at
+  temp=70 --samples 0`, at 36b3b39), while S11, NF, flatness and μ at tt and
+  fast_cold moved by less than 0.05 dB and 0.01. The whole crossed run on this design is in
+  "Crossed corners".
+
+### The flow on the split core
+
+`make flow` at commit 37af5d0 (tt, 26 GHz) gives the composite models below. The stage-1 port 2 and
+the stage-2 port 2 are the tank nodes (lc1_c, lc2_c), so each cascode's output is seen through its
+lead.
+
+| stage | view | gm | Rin ‖ Cin | Rout ‖ Cout |
+|---|---|---|---|---|
+| 1 | schematic | 49.3 mS | 124 Ω ‖ 54.2 fF | 90.7 Ω ‖ 76.3 fF |
+| 1 | extracted | 50.5 mS | 124 Ω ‖ 69.4 fF | 97.8 Ω ‖ 129.2 fF |
+| 2 | schematic | 24.8 mS | 90 Ω ‖ 76.4 fF | 91.8 Ω ‖ 83.1 fF |
+| 2 | extracted | 22.9 mS | 98 Ω ‖ 129.8 fF | 95.0 Ω ‖ 116.2 fF |
+
+| tank | node against sized | f0 with the sized coil | coil now | f0, QL now | RCmax on the node |
+|---|---|---|---|---|---|
+| LC1 | +33.5 fF | 28.41 → 24.45 GHz (−13.9 %) | XLC1 245p | 28.29 GHz, 1.95 | 161 Ω (RC1 160 Ω) |
+| LC2 | +20.6 fF | 25.42 → 23.06 GHz (−9.3 %) | XLC2 338p | 25.39 GHz, 1.58 | 201 Ω (RC2 200 Ω) |
+
+Note that the schematic, which has no wiring, runs with coils tuned for the extracted nodes. It
+reads lna_gain 10.72 dB at tt, so a schematic-only table shows that row missed.
+
+### Figures
+
+lna bench on the extracted core, commit 37af5d0,
+`signoff sim signoff/ikamix.toml lna --corner C --samples 0`.
+
+| corner | gain (dB) | S11 max (dB) | flatness (dB) | μ min (1-60 GHz) | NF max (dB) | S22 at 26 GHz (dB) | image rej. (dB) | ic1, ic2 (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14.15 | −14.28 | 1.20 | 1.140 | 2.80 | −23.2 | 9.58 | 3.99, 4.98 |
+| slow_cold | 14.51 | −17.34 | 0.87 | 1.108 | 2.98 | −30.3 | 8.83 | 3.63, 4.56 |
+| slow_hot | 13.06 | −17.10 | 0.62 | 1.100 | 4.06 | −28.4 | 8.39 | 3.52, 4.40 |
+| fast_cold | 14.01 | −9.77 | 1.58 | 1.190 | 2.09 | −14.8 | 10.23 | 4.44, 5.50 |
+
+μ min lies at 60 GHz, the end of the sweep, at every corner.
+
+Other benches at tt on the extracted core, `signoff sim signoff/ikamix.toml BENCH --corner tt
+--samples 0`, run at commit 8fdd942 (the netlists and drawing of b0db91c, as at 37af5d0, which changed comments), against
+the merged tree before the split (commit 394b582):
+
+| bench | figure | split core | before |
+|---|---|---|---|
+| rx | conversion gain | 18.18 dB | 18.23 dB |
+| rx | LO leak, i_q | −23.8 dBm, 23.98 mA | −23.7 dBm, 23.98 mA |
+| loops | bias loop: phase margin, gain margin | 84.9°, 26.8 dB | 84.9°, 26.8 dB |
+| loops | cascode regulator (XQS found): phase margin, gain margin | 86.4°, 69.5 dB | 86.3°, 71.2 dB |
+| vccz | impedance peak at the vcc pin | 5.79 Ω at 1.29 GHz | 5.97 Ω at 1.32 GHz |
+| vccz | largest impedance in the RF band | 2.44 Ω | 0.74 Ω |
+
+The rx bench took 108 s of wall time. The RF-band impedance at the vcc pin rose because the LNA's
+decoupling MIMs now sit behind their strap leads.
+
+`signoff run signoff/lna_core.toml` at commit 37af5d0 gives SIGNOFF PASS: DRC clean, LVS match,
+core_noise_figure 4.06 dB at slow_hot, and the fault layout_re1_via_missing caught by LVS ("port
+le1_g lacks 1 rppd end"). The run took 18 s of wall time.
+
+### Faults re-cut
+
+| fault | what the patch does | check | result |
+|---|---|---|---|
+| layout_re1_via_missing | drops the stack from RE1's upper Metal1 to the le1_g TopMetal1, so RE1 is open at le1_g | faults check of signoff/lna_core.toml | caught by LVS |
+| stage2_cascode_bypass_open | drops XCB2 from the schematic and the script (`base_bypass(q4, YC)`) | a scratch worktree at 3c2f496 (the design of 37af5d0) with the patch, `make layout`, the lna bench at four corners | lna_gain 8.88, 8.50, 6.64, 10.07 dB at tt, slow_cold, slow_hot, fast_cold: fails |
+| lna_le2_value_slip | XLE2 entered with a dropped digit (334p as 33.4p, now 314p as 31.4p) | lna bench at tt with the patch at 37af5d0 | gain 22.22 dB against 14.15 dB (8 dB, as the patch says); its iip3 row runs in the sign-off's faults check |
+
+### Wire resistance
+
+With `parasitics = "rc"`, Magic extracted the core in 8 s (1.7 s for "c"). The rx bench at tt
+took 237 s of wall time against 113 s for "c" (228 s and 109 s of analysis), so "c" stays in both
+configurations with the reason beside the key. The rc netlist also changed the bench: at tt, lna
+read ic_lna2 4.25 mA (4.98 mA with "c"), gain 12.24 dB, NF 3.44 dB and μ min −1.22 at 3 GHz. In that
+netlist the gnd port lands on the node of the devices' substrate terminals. The metal ground reaches
+it through resistor networks, and those show 4.1 Ω from RE2's ground end and about 10 Ω from the
+bias references' emitter resistors. How much of this is the port's placement rather than the drawn
+metal was not resolved.
+
+## Supply, decoupling and damping
+
+Every bench in benches/ and model/bench/ feeds vcc from its ideal source (node vsup) through
+benches/supply.inc, a bond wire of 0.5 nH and 0.1 Ω set by the deck parameters `lwire` and
+`rwire`. An ideal supply for a comparison is `--at lwire=0 --at rwire=1e-3` (a zero resistor is
+raised to 1e-12 Ω by ngspice and spoils the source's current). The flow decks of flow/ keep ideal
+feeds, because they characterise composite devices, not the IP.
+
+| block | element | value | reason |
+|---|---|---|---|
+| lna_core | XCD1, XCD2 | 3 pF each | each tank's supply end, onto the ground plane within 10 µm |
+| mixer | XCDM | 2 pF | −j3 Ω at 26 GHz, so that the loads' RF and LO common-mode currents return inside the block |
+| mixer | XRDMP + XCDMP1-4 | 5 Ω in series with 4 × 5 pF | damps the wire's resonance (below); four cells because the kit's MIM stops at 8 pF |
+| ifbuf | XRCF + XCDB | 10 Ω from vcc, 5 pF to gnd | a filtered collector supply for the followers ("Stability") |
+
+### The wire's resonance
+
+The vccz bench drives a 1 A AC current into the IP's vcc pin (the receiver's fixture, no signal,
+the switching pair at LO balance) from 10 MHz to 100 GHz, once with the datasheet's IF load and
+once with 100 Ω floating between the outputs. Without damping, 0.5 nH against about 10 pF of
+decoupling resonates in the IF band. Its Q is already low because the IP loads its own supply (at
+2.7 GHz and tt the LNA draws 42 mS from vcc, the IF buffer 13 mS through the IF load and the
+mixer 10 mS), and the floating load takes the buffer's share away.
+
+| design | commit | corner | peak | at | peak, floating load |
+|---|---|---|---|---|---|
+| XCD1, XCD2 only | 4e72ef1 | tt | 15.0 Ω | 2.72 GHz | 18.4 Ω |
+| with XCDM and a 2 pF XCDB, no damping | 86abc14 | tt | 14.8 Ω | 2.21 GHz | 19.9 Ω |
+| | | fast_cold | 13.8 Ω | 2.34 GHz | 18.6 Ω |
+| with XRDMP and XCDMP | 0e6b9fd | tt | 6.1 Ω | 1.36 GHz | 7.4 Ω |
+| | | fast_cold | 6.3 Ω | 1.40 GHz | 7.8 Ω |
+| | | slow_cold / slow_hot | 5.8 / 6.0 Ω | 1.36 GHz | 7.0 / 7.2 Ω |
+| the merged design, extracted core | 394b582 | tt | 5.97 Ω | 1.32 GHz | 7.09 Ω |
+
+(`signoff sim signoff/ikamix.toml vccz --corner C --samples 0`, with `--schematic` but for the
+last line.) XCDMP is twice the rest of the decoupling and XRDMP lies under sqrt(L/C) ≈ 7 Ω of the
+rest, the usual R-C damping leg of an L-C filter. The resonance moves below the IF band and its
+peak falls to 6–8 Ω. A plain 20 pF MIM without XRDMP left 13.0 Ω (21.1 Ω floating), and XRDMP
+from 4 to 8 Ω gave 6.1–6.4 Ω, so its spread over the corners does not matter. At 26 GHz the pin
+reads 0.6–0.7 Ω, set by the plain MIMs. The own rows supply_damping and supply_damping_float hold
+both peaks at 10 Ω at every corner.
+
+The lna bench carries no mixer, so its vcc pin still resonates near 2.7 GHz: S21 at 3 GHz reads
+−16 dB there against −36 dB on an ideal supply at slow_hot. No row looks there but μ, which holds.
+
+### Conversion gain against an ideal supply
+
+`make supply-check` (tools/supply_check.py) runs rx and rxband at tt behind the wire and on an
+ideal supply and fails when a conversion gain moves by more than 0.5 dB.
+
+| RF | wire | ideal supply | difference |
+|---|---|---|---|
+| 24 GHz | 16.617 dB | 16.758 dB | −0.141 dB |
+| 26 GHz | 17.345 dB | 17.449 dB | −0.104 dB |
+| 28 GHz | 17.672 dB | 17.743 dB | −0.071 dB |
+
+(`make supply-check SCHEMATIC=1` at 336f49f, tt, the LNA core's schematic; @SUPPLY_EXTRACTED@)
+
+### Failures met
+
+**The wire's resonance sat in the IF band.** vccz read 14–20 Ω at 2.1–2.9 GHz (table above).
+Cause: 0.5 nH against about 10 pF, damped only by what the blocks draw. Fix: XRDMP with XCDMP in
+the mixer.
+
+**Without decoupling the LNA collapsed behind the wire.** With the supply model and no capacitor
+from vcc to gnd, the lna bench read gain −6.7 dB, μ 0.66 and NF 11.6 dB at tt (schematic, 4e72ef1
+without XCD1 and XCD2). Cause: every tuned load returns its RF current through vcc. Fix: XCD1 and
+XCD2 at the tanks' supply ends, which gave 12.8 dB, μ 1.218 and NF 2.86 dB.
+
+**The LNA lost 0.35–0.45 dB behind the wire.** Ideal supply against wire on the schematic: tt
+13.22 → 12.82 dB, slow_hot 12.10 → 11.65 dB (own row lna_gain missed). Cause: XCD1 ∥ XCD2
+(−j1 Ω at 26 GHz) sits in series with LC2's shunt arm of the output match. Fix: the tanks were
+retuned on the redrawn core ("LNA core redrawn"), which holds the row on the extracted core.
+
+**Behind the wire, v(vcc) never reached the ramp's threshold.** The startup post times the ramp
+from the supply within 0.1 % (1.8 mV) of its corner value, and v(vcc) sits 2.4 mV under the
+source at 24 mA. Fix: the bench writes v(vsup), the source, and the post reads it as such;
+t_ramp_us reads 0 at 0 and 70 °C, as on the ideal feed.
+
+**An ideal supply set as rwire=0 spoiled the dc bench's source current** (i_shdn_ua −469 µA,
+p_mw 43.83 mW at tt). Fix: `rwire=1e-3`, which reads 43.189 mW against 43.187 mW behind the wire.
+The dc bench's power is the source's, so it includes the wire's I²R (60 µW).
+
+The gmsw flow deck puts its port 2 on the mixer's vcc pin, which now carries XCDM and XCDMP. Y21
+and Y11 are taken with port 2 shorted, so they did not move (gm 17.9 mS a collector, Rin 48.0 Ω
+at tt, `signoff sim flow/flow.toml gmsw --corner tt --schematic` at 44630d4).
+
+## Stability
+
+Every feedback loop and every port that can show a negative resistance has a row at every corner:
+μ of the LNA (lna bench), the two bias loops (loops bench) and the IF buffer's inputs (ifz bench).
+
+### The IF buffer's inputs (ifz bench)
+
+The ifz deck runs the bias cell with EN high and the IF buffer, vcc through the supply model, and
+drives each buffer input with an AC current through its own 0 V probe. The inputs are held 61 mV
+under the vcc pin through 1 mH chokes, where the mixer's IF load holds them. cdflow.post.ifz forms
+the per-side impedance of each mode (half the differential impedance, twice the common-mode one)
+and prints the least real part from 0.1 to 100 GHz for each mode and load, the worse of the two
+modes, and the mode and frequency of that minimum. re_min_ohm is taken with the datasheet's load
+(50 Ω from each side to ground, AC-coupled) and re_min_float_ohm with 100 Ω floating between the
+AC-coupled outputs.
+
+Each follower base has a 130 Ω stopper (XRSP, XRSN). Without it, the input on a stiff supply is
+negative at every corner:
+
+| corner | differential mode | common mode, floating load |
+|---|---|---|
+| tt | −14.4 Ω at 24.5 GHz | −75.8 Ω at 4.3 GHz |
+| slow_cold | −13.5 Ω at 24.0 GHz | −79.8 Ω at 4.4 GHz |
+| slow_hot | −10.8 Ω at 25.1 GHz | −90.8 Ω at 4.7 GHz |
+| fast_cold | −16.5 Ω at 22.9 GHz | −64.6 Ω at 3.2 GHz |
+
+About 30 Ω covers the differential mode. The floating load leaves the common mode unterminated,
+and 130 Ω keeps it above +49 Ω at every corner on a stiff supply. The stopper sees the input's
+−j1.4 kΩ at 4 GHz, so the receiver's conversion gain at tt went from 17.284 to 17.147 dB (rx,
+schematic core, 4e72ef1 and 8a62c51).
+
+With the stoppers alone and vcc behind the wire, both rows failed in common mode only:
+re_min_ohm −152 to −365 Ω at 4–6 GHz and re_min_float_ohm −377 to −522 Ω near 13 GHz (f2e3506,
+schematic core). In common mode the four followers' collector currents add up in the supply, and
+behind the wire the collector swing, fed back through each Cbc, drives the inputs negative. With
+an ideal supply the same stoppers read +102 Ω or more on the datasheet's load and +49 Ω or more
+floating. A damped decoupling at vcc alone did not fix it (20 pF with 5 Ω read −252 Ω at
+fast_cold). The followers' collectors therefore have their own node, 10 Ω (XRCF) from vcc and
+5 pF (XCDB) to gnd, about 80 mV below vcc. The differential collector currents cancel there, so
+the buffer's gain does not move (−1.72 dB at 4 GHz at tt with and without it).
+
+| corner | re_min_ohm (mode, GHz) | re_min_float_ohm (mode, GHz) |
+|---|---|---|
+| tt | 114.8 (DM, 24.0) | 22.6 (CM, 1.78) |
+| slow_cold | 125.7 (DM, 23.4) | 35.5 (CM, 1.70) |
+| slow_hot | 127.4 (DM, 25.1) | 30.3 (CM, 1.91) |
+| fast_cold | 103.7 (DM, 22.9) | 13.8 (CM, 1.78) |
+
+(`signoff sim signoff/ikamix.toml ifz --corner C --schematic --samples 0` at c6e6634; the bench
+holds no LNA core.)
+
+Three attempts at common-mode damping at the outputs were made before the collector supply was
+found, each at tt, slow_hot and fast_cold with the stoppers and the supply model:
+
+1. Stoppers raised from 30 to 130 Ω: passive on a stiff supply, −377 to −522 Ω behind the wire.
+2. A series snubber (20 Ω, 0.5 pF) from each output to gnd: the snubber is itself a capacitive
+   emitter load, and the differential mode turned negative (−8 Ω at tt, −60 Ω at fast_cold).
+3. Two 200 Ω resistors to a midpoint held by 10 pF: the buffer lost 0.31–0.46 dB at 4 GHz and
+   the floating common mode still read −174 to −280 Ω behind the wire.
+
+A symmetric network at the outputs loads the differential mode at least as much as the common
+mode, so the cure lies in the collectors' supply, not at the outputs.
+
+### The bias loops (loops bench)
+
+`python3 -m cdflow.loops` reads the netlist that `$SIGNOFF_NETLIST` names and writes a copy in
+`$SIGNOFF_DIR` with two device terminals moved onto nets of their own: the gate of XM5 in the bias
+cell (the sg13_hv_pmos with drain on x and gate on gc) and the base of XQS in the LNA core (the
+npn13G2 with collector on vcas1 and base on wcas). Each device is found by its model and the net
+stems of its terminals, with any `__N` suffix of "rc" extraction removed, and exactly one match is
+accepted. benches/loops.sp joins each split pair by a 0 V probe and injects a voltage, then a
+current, from 1 kHz to 100 GHz; T = (Tv·Ti − 1)/(Tv + Ti + 2). The run is refused when the
+probe's sides differ at DC, when the injected volt does not appear across the probe, or when at
+1 kHz the driving side moves less than the load side (the probe would then sit outside the loop).
+
+| corner | bias PM | bias GM | bias unity gain | cascode PM | cascode GM | cascode unity gain |
+|---|---|---|---|---|---|---|
+| tt | 84.88° | 26.85 dB | 16.9 MHz | 79.74° | 72.38 dB | 269 MHz |
+| slow_cold | 86.80° | 28.15 dB | 13.9 MHz | 80.91° | 75.61 dB | 219 MHz |
+| slow_hot | 84.27° | 26.80 dB | 14.3 MHz | 84.75° | 76.98 dB | 181 MHz |
+| fast_cold | 85.36° | 26.81 dB | 19.8 MHz | 77.42° | 67.66 dB | 374 MHz |
+
+(`signoff sim signoff/ikamix.toml loops --corner C --schematic --samples 0` at f2e3506.) On the
+redrawn extracted core at tt (394b582) the bench reads 84.88° and 26.84 dB for the bias loop and
+86.33° and 71.19 dB for the cascode regulator. The regulator's phase stays short of 180° up to
+100 GHz, so its gain margin is the loop's attenuation at 100 GHz, and the bench says so in its log.
+
+An "rc" extraction of the first drawing of the core (b6359be) read 84.91° and 20.33 dB, 88.12° and
+56.16 dB at tt, and the finder met the split nets as planned.
+
+Failures met while building the bench:
+
+- The first probe check asked the driving side to move by more than the injected 1 V. Under
+  voltage injection it moves by T/(1 + T), so the check refused a sound loop. It now compares the
+  driving side with the load side.
+- The first phase margin was read from the wrapped phase, so a unity crossing at −200° read as
+  +20°. The phase is now followed from 1 kHz, and a loop whose feedback is positive there is
+  refused (a pytest with three poles, −52.7° by hand, covers it).
+- The regulator never reaches 180° within the sweep, and the first version refused to print a
+  gain margin. The bench now takes the attenuation at the sweep's end and says so.
+
+### The planted fault on the bias loop
+
+bias_q3_emitter_grounded puts Q3's emitter on gnd, so RE no longer degenerates it: the loop gain
+at 1 kHz rises from 21.3 to 36.4 dB, and the phase margin falls to 49.4° (tt), 57.2° (slow_cold),
+46.4° (slow_hot) and 52.1° (fast_cold), applied to a copy at f2e3506. A tenfold smaller XCGC left
+64–67°, and a tenfold smaller RE failed at two corners only, so neither was planted.
 
 ## The Verilog-A model (model/, cdflow/model.py)
 
