@@ -1,6 +1,5 @@
 """Loop gain of the bias cell and the cascode-base regulator."""
 
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import FlowError
-from .model import Runner
+from .model import Runner, command_bench_env
 from .spice import read_wrdata
 from .post import emit, main_guard
 
@@ -266,11 +265,7 @@ def measure(folder, loop):
 # ---------------------------------------------------------------------------------------------
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (run_dir and header and netlist):
-        raise FlowError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (the sign-off's command bench)")
+    run_dir, header, netlist = command_bench_env()
     root, folder = Path.cwd(), Path(run_dir)
     source = Path(netlist)
     if not source.is_file():

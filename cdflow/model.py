@@ -427,12 +427,18 @@ def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
 
 # ---------------------------------------------------------------------------------------------
 
-def main():
+def command_bench_env():
+    """The run folder, header and netlist that signoff gives a command bench."""
     run_dir = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (run_dir and header and netlist):
         raise FlowError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (the sign-off's command bench)")
+    return run_dir, header, netlist
+
+
+def main():
+    run_dir, header, netlist = command_bench_env()
     root = Path.cwd()
     osdi = root / "build" / "model"
     for m in ("lna", "mixer", "ifbuf"):
