@@ -1,6 +1,7 @@
 """Loop gain of the bias cell and the cascode-base regulator."""
 
 import re
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -304,6 +305,10 @@ def main():
         if m["gm_at_sweep_end"]:
             print(f"loops: the {brk.loop} loop's phase stays short of 180 degrees up to {F_STOP / 1e9:g} GHz; "
                   f"its gain margin is the loop's attenuation there")
+
+    # report the ngspice runs' CPU, as the model bench does
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("cpu_s", ru.ru_utime + ru.ru_stime)
     return 0
 
 

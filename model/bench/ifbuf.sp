@@ -17,6 +17,9 @@ Ven en 0 {vdd}
 Xbias en vcc 0 ib1 ib2 imix ibuf bias
 .nodeset v(xbias.qb)=0.72 v(xbias.qe)=0.055 v(xbias.pg)=0.83 v(xbias.x)=0.81
 .nodeset v(xbias.c3)=0.84 v(xbias.gc)=0.76 v(xbias.su)=1.76
+* start the reference diodes near their VBE: without it the op at slow_hot went through a
+* singular matrix on the idle ib2 diode, which the bench refuses
+.nodeset v(ib1)=0.85 v(ib2)=0.85 v(imix)=0.85 v(ibuf)=0.85
 XQ1 ib1 ib1 0 0 npn13G2 Nx=1
 XQ2 ib2 ib2 0 0 npn13G2 Nx=1
 XQmix imix imix 0 0 npn13G2 Nx=1
