@@ -1,4 +1,4 @@
-lna bench: bias cell + LNA, EN high; S-parameters 1-60 GHz and noise 24-28 GHz (50 ohm ports)
+lna bench: bias cell + LNA, EN high; S-parameters 1-150 GHz and noise 24-28 GHz (50 ohm ports)
 * The plan of record, "Benches and figures", bench lna.  The bias cell feeds the LNA (review R7).
 * Two-port set-up used for both analyses: port 1 is Vn + Rs (50 ohm), port 2 is Rl (50 ohm) + Vo.
 * S-parameters come from two AC runs (Vn driven, then Vo driven): S11 = 2 v(rfin) - 1,
@@ -33,12 +33,13 @@ let ic1 = i(l.xlna.xle1.l1)*1e3
 let ic2 = i(l.xlna.xle2.l1)*1e3
 echo "ic_lna1_ma = $&ic1"
 echo "ic_lna2_ma = $&ic2"
-ac lin 591 1e9 60e9
+* one 0.1 GHz grid to 150 GHz, past the resonance of Q4's collector lead with its output capacitance
+ac lin 1491 1e9 150e9
 let s11 = 2*v(rfin)-1
 let s21 = 2*v(rfout)
 alter vn acmag=0
 alter vo acmag=1
-ac lin 591 1e9 60e9
+ac lin 1491 1e9 150e9
 let s22 = 2*v(rfout)-1
 let s12 = 2*v(rfin)
 let s11 = ac1.s11

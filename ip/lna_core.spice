@@ -28,7 +28,8 @@ XQ3B m2 q3_b le2_e gnd npn13G2 Nx=5          ; equal units, so that the extracte
 XQ3C m2 q3_b le2_e gnd npn13G2 Nx=5
 XQ3D m2 q3_b le2_e gnd npn13G2 Nx=5
 XQ3E m2 q3_b le2_e gnd npn13G2 Nx=5
-XQ4 q4_c vcas2 m2 gnd npn13G2 Nx=10          ; cascode, 0.5 mA per emitter; collector run: XLQ4 of ip/lna.spice
+XQ4 col4 vcas2 m2 gnd npn13G2 Nx=10          ; cascode, 0.5 mA per emitter; collector run: XLQ4 of ip/lna.spice
+XRQ4 col4 q4_c gnd rppd w=20u l=0.5u          ; about 10 ohm: damps the series resonance of Q4's output capacitance with its collector lead, which took mu to 0.97 at 77 to 88 GHz; costs 0.26 dB of gain
 XRE2 le2_g gnd gnd rppd w=39u l=2.0u         ; RE2 about 15 ohm: 3 VT at 5 mA, bypassed by XCE2
 XCE2 le2_g gnd cap_cmim w=44.67u l=44.67u    ; CE2 3 pF: RF ground for RE2
 XRC2 lc2_c vcc2 gnd rppd w=2.5u l=1.66u       ; RC2 200 ohm: at RCmax (201 ohm on the extracted node, make flow), stage-2 QL 1.58 (<= 2); the output L-match takes the node to 50 ohm

@@ -312,17 +312,18 @@ def gain_row(xs, nxs, yq, xpin_b0, xe):
     return qs, x0, x1
 
 
-def cascode(x, y, ym, net):
+def cascode(x, y, ym, net, up=True):
     """Cascode HBT (Nx=10), flipped: emitter down a Metal2 plate to the collector bus at ym; collector
-    strap below, out to a stack at the right end (returned); base strap above, up to TopMetal1, where
-    base_bypass() puts the MIM."""
+    strap below, out to a stack at the right end (returned; up=False leaves it on Metal1); base strap
+    above, up to TopMetal1, where base_bypass() puts the MIM."""
     q = npn(x, y, 10, flip=True)
     box("M2", q["e"][0], ym, q["e"][2], q["e"][3])
     c0, c2 = q["c"][0], q["c"][2]
     box("M1", c0, y - 2.8, c2, y - 1.02)
-    box("M1", c2 - 1.0, y - 4.5, c2 + 7.5, y - 1.02)
     col = (c2 + 1.5, y - 4.5, c2 + 7.5, y - 1.02)
-    stack(*col, "M1", "TM2")
+    if up:
+        box("M1", c2 - 1.0, y - 4.5, c2 + 7.5, y - 1.02)
+        stack(*col, "M1", "TM2")
     b0, b2 = q["b"][0], q["b"][2]
     box("M1", b0, y + 1.02, b2, y + 5.0)
     stack(b0 + 0.5, y + 2.5, b2 - 0.5, y + 5.0, "M1", "TM1")
@@ -447,11 +448,14 @@ with signal():
     pin(256, 0, 270, 9, "le2_e")
 rf_ref(304.0, "ib2", "br2", "er2")                           # XQR2
 
-# Q4 over Q3 with XCB2 over Q4; its collector east on TopMetal2 to the q4_c pin above lc2_c
+# Q4 over Q3 with XCB2 over Q4; its collector through XRQ4, then east on TopMetal2 to the q4_c pin
 with signal():
-    q4, col4 = cascode(254.6, YC, YM, "vcas2")                   # XQ4
-    box("TM2", col4[0], col4[3] - 2.0, 408, col4[3])
-    box("TM2", 406, 11.5, 408, col4[3])
+    q4, col4 = cascode(254.6, YC, YM, "vcas2", up=False)         # XQ4
+    box("M1", q4["c"][2] - 1.0, col4[3] - 1.5, 277, col4[3])
+    rppd(276, col4[3] + 0.3, 20, 0.5)                            # XRQ4 (col4 - q4_c)
+    stack(292, col4[3] + 1.05, 296.98, col4[3] + 4.5, "M1", "TM2")
+    box("TM2", 292, col4[3] + 2.5, 408, col4[3] + 4.5)
+    box("TM2", 406, 11.5, 408, col4[3] + 4.5)
     pin(405, 11.5, 409, 15.5, "q4_c")
 base_bypass(q4, YC)                                         # XCB2
 

@@ -41,11 +41,13 @@ def write_sp(folder, f, s11, s21, s12, s22):
 
 
 def test_lna_post_on_a_known_two_port(tmp_path):
-    f = np.linspace(1e9, 60e9, 591)
+    f = np.linspace(1e9, 150e9, 1491)
     s11 = np.full(f.shape, 0.1 + 0j)        # -20 dB
     s22 = np.full(f.shape, 0.2 + 0j)
     s21 = 5.0 * np.exp(-((f - 26e9) / 20e9) ** 2) + 0j
-    s12 = np.full(f.shape, 0.01 + 0j)
+    # feedback peaking at 90 GHz: the least mu of the whole sweep, outside the 1-60 GHz figure
+    s12 = 0.01 + 0.5 * np.exp(-((f - 90e9) / 5e9) ** 2) + 0j
+    s21 += 3.0 * np.exp(-((f - 90e9) / 5e9) ** 2)
     write_sp(tmp_path, f, s11, s21, s12, s22)
     fn = np.linspace(24e9, 28e9, 41)
     k, t0 = 1.380649e-23, 290.0
@@ -61,11 +63,15 @@ def test_lna_post_on_a_known_two_port(tmp_path):
     assert fig["nf_max_db"] == pytest.approx(3.0, abs=1e-9)
     s = np.zeros((f.size, 2, 2), complex)
     s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = s11, s12, s21, s22
-    assert fig["mu_min"] == pytest.approx(float(np.min(mu(s))), rel=1e-5)
+    low = f <= 60e9 * (1 + 1e-9)
+    assert fig["mu_min"] == pytest.approx(float(np.min(mu(s[low]))), rel=1e-5)
+    assert fig["mu_min_150"] == pytest.approx(float(np.min(mu(s))), rel=1e-5)
+    assert fig["mu_min_150_ghz"] == pytest.approx(90.0, abs=0.05)
+    assert fig["mu_min_150"] < 1 < fig["mu_min"]
 
 
 def test_lna_post_refuses_a_missing_noise_file(tmp_path):
-    f = np.linspace(1e9, 60e9, 591)
+    f = np.linspace(1e9, 150e9, 1491)
     z = np.zeros(f.shape, complex)
     write_sp(tmp_path, f, z, z + 1, z, z)
     r = run_post("cdflow.post.lna", tmp_path)
@@ -80,7 +86,30 @@ def test_lna_post_refuses_a_short_sweep(tmp_path):
     write_sp(tmp_path, f, z, z + 1, z, z)
     np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([np.linspace(24e9, 28e9, 5), np.ones(5)]))
     r = run_post("cdflow.post.lna", tmp_path)
-    assert r.returncode != 0 and "1 to 60 GHz" in r.stderr
+    assert r.returncode != 0 and "1 to 150 GHz" in r.stderr
+
+
+def test_lna_post_refuses_a_sweep_that_stops_at_60_ghz(tmp_path):
+    f = np.linspace(1e9, 60e9, 591)
+    z = np.zeros(f.shape, complex)
+    write_sp(tmp_path, f, z, z + 1, z, z)
+    np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([np.linspace(24e9, 28e9, 5), np.ones(5)]))
+    r = run_post("cdflow.post.lna", tmp_path)
+    assert r.returncode != 0 and "1 to 150 GHz" in r.stderr
+    assert "mu_min" not in r.stdout
+
+
+def test_lna_post_refuses_a_garbled_sweep(tmp_path):
+    f = np.linspace(1e9, 150e9, 1491)
+    z = np.zeros(f.shape, complex)
+    write_sp(tmp_path, f, z, z + 1, z, z)
+    lines = (tmp_path / "lna_sp.txt").read_text().splitlines()
+    lines[1000] = lines[1000].replace(" ", " nan ", 1)
+    (tmp_path / "lna_sp.txt").write_text("\n".join(lines) + "\n")
+    np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([np.linspace(24e9, 28e9, 5), np.ones(5)]))
+    r = run_post("cdflow.post.lna", tmp_path)
+    assert r.returncode != 0 and "lna_sp.txt" in r.stderr
+    assert "mu_min" not in r.stdout
 
 
 def test_mu_of_a_passive_pad_is_above_one_and_of_an_active_mismatch_below():

@@ -1,4 +1,4 @@
-"""Post of the lna bench: S-parameters 1-60 GHz and .noise 24-28 GHz.
+"""Post of the lna bench: S-parameters 1-150 GHz and .noise 24-28 GHz.
 
 Reads lna_sp.txt (`wrdata` of S_1_1 S_2_1 S_1_2 S_2_2) and lna_noise.txt
 (`wrdata` of inoise_spectrum, V/sqrt(Hz), with the 50 ohm source at 290 K and a
@@ -6,6 +6,7 @@ noiseless output termination).  Prints:
   s11_max_db   worst S11 from 24 to 28 GHz
   flat_db      largest |S21(f) - S21(26 GHz)| in dB from 24 to 28 GHz
   mu_min       smallest mu from 1 to 60 GHz (and mu_min_ghz where)
+  mu_min_150   smallest mu from 1 to 150 GHz (and mu_min_150_ghz where)
   nf_max_db    worst NF from 24 to 28 GHz, NF = 10 log10(inoise^2 / (4 k T0 50))
   gain_db      S21 at 26 GHz;  s22_26_db;  image_rej_db = S21(26) - S21(18 GHz)
 """
@@ -39,16 +40,18 @@ def figures(ntwk, noise):
     s = ntwk.s
     db = lambda x: 20 * np.log10(np.abs(x))
     inband = band(f, 24e9, 28e9)
-    if f[0] > 1e9 * (1 + 1e-9) or f[-1] < 60e9 * (1 - 1e-9):
-        raise FlowError(f"the S-parameter sweep must cover 1 to 60 GHz (got {f[0]:g} to {f[-1]:g})")
+    if f[0] > 1e9 * (1 + 1e-9) or f[-1] < 150e9 * (1 - 1e-9):
+        raise FlowError(f"the S-parameter sweep must cover 1 to 150 GHz (got {f[0]:g} to {f[-1]:g})")
     s21_26 = db(network_at(ntwk, 26e9, "s")[1, 0])
     out = {}
     out["s11_max_db"] = float(np.max(db(s[inband, 0, 0])))
     out["flat_db"] = float(np.max(np.abs(db(s[inband, 1, 0]) - s21_26)))
     m = mu(s)
-    k = int(np.argmin(m))
-    out["mu_min"] = float(m[k])
-    out["mu_min_ghz"] = float(f[k] / 1e9)
+    for name, hi in (("mu_min", 60e9), ("mu_min_150", 150e9)):
+        sel = np.flatnonzero(band(f, 1e9, hi))
+        k = sel[int(np.argmin(m[sel]))]
+        out[name] = float(m[k])
+        out[name + "_ghz"] = float(f[k] / 1e9)
     out["gain_db"] = float(s21_26)
     out["s22_26_db"] = float(db(network_at(ntwk, 26e9, "s")[1, 1]))
     out["image_rej_db"] = float(s21_26 - db(network_at(ntwk, 18e9, "s")[1, 0]))
