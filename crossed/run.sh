@@ -13,7 +13,7 @@ rcwcs_hbcs_1v71_0c:0 rcwcs_hbcs_1v71_70c:70 rcwcs_hbcs_1v89_0c:0 rcwcs_hbcs_1v89
 # the figures printed for each bench (each bench prints more; the log keeps them all)
 figs() {
   case $1 in
-    lna) echo "s11_max_db nf_max_db flat_db mu_min gain_db ic_lna1_ma ic_lna2_ma" ;;
+    lna) echo "s11_max_db nf_max_db flat_db mu_min mu_min_150 gain_db ic_lna1_ma ic_lna2_ma" ;;
     startup) echo "t_start_us t_ramp_us ic_lna1_ma ic_lna2_ma ic_mix_ma ic_buf_ma" ;;
     dc) echo "vce_max_v ic_lna1_ma ic_lna2_ma ic_mix_ma ic_buf_ma i_shdn_ua p_mw" ;;
     rx) echo "cg_db ic_lna1_ma ic_lna2_ma ic_mix_ma ic_buf_ma i_q_ma" ;;

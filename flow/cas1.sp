@@ -26,7 +26,7 @@ XLE1L nle1 le1_g coil l=22p f0=26e9
 XLQ2 q2_c lc1_c coil l=82p f0=26e9      ; Q2's collector lead, as ip/lna.spice
 Lf1 vcc1 lc1_c 1m                       ; ideal DC feed in place of LC1
 XLQ3 b2 q3_b coil l=20p f0=26e9        ; the Q3 base bus lead, as ip/lna.spice
-XLE2 le2_e nle2 coil l=314p f0=26e9     ; Le2 and its lead, as ip/lna.spice
+XLE2 le2_e nle2 coil l=294p f0=26e9     ; Le2 and its lead, as ip/lna.spice
 XLE2L nle2 le2_g coil l=26p f0=26e9
 XLQ4 q4_c lc2_c coil l=85p f0=26e9      ; Q4's collector lead, LC2 and the supply leads, as ip/lna.spice
 XLC2 lc2_c vcc2 coil l=338p f0=26e9

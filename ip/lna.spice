@@ -17,7 +17,7 @@ XLE1L nle1 le1_g coil l=22p f0=26e9     ; lead 37 um: emitters to the le1_e pin 
 XLQ2 q2_c lc1_c coil l=82p f0=26e9      ; lead 137 um: Q2's collector along 2 um TopMetal2 to the q2_c pin over lc1_c
 XLC1 lc1_c vcc1 coil l=245p f0=26e9     ; LC1 245 pH: stage-1 tank at 28.3 GHz on the extracted node with Q2's lead (make flow: cdflow tank on the cas1 deck)
 XLQ3 b2 q3_b coil l=20p f0=26e9        ; lead 33 um: XCK's plate to the Q3 base bus 6 um, then the bus to five taps, 27 um as its energy weights them
-XLE2 le2_e nle2 coil l=314p f0=26e9     ; Le2 340 pH with its lead: sets stage-2 gain and the input that stage 1 sees; 20 pH under the sizing for 0.2 dB more gain at res and cap bcs, HBT wcs, 70 C (design notes, "Crossed corners")
+XLE2 le2_e nle2 coil l=294p f0=26e9     ; Le2 320 pH with its lead: sets stage-2 gain and the input that stage 1 sees; 40 pH under the sizing, for lna_gain at res and cap bcs, HBT wcs, 70 C (design notes, "Crossed corners") and to make up the 0.3 dB that XRQ4 costs
 XLE2L nle2 le2_g coil l=26p f0=26e9     ; lead 43 um: emitters to the le2_e pin 28 um (along the five-unit row and down), le2_g pin to CE2 and its plates 15 um
 XLQ4 q4_c lc2_c coil l=85p f0=26e9      ; lead 141 um: Q4's collector through XRQ4, then along 2 um TopMetal2 to the q4_c pin over lc2_c
 XLC2 lc2_c vcc2 coil l=338p f0=26e9     ; LC2 338 pH: stage-2 tank at 24.3 GHz on the extracted node with Q4's lead and XRQ4 (make flow, cas2 deck), shunt element of the output L-match; 307 pH (25.5 GHz) gained 0.02 dB and took flatness from 0.85 to 1.24 dB

@@ -32,7 +32,7 @@ XQ4 col4 vcas2 m2 gnd npn13G2 Nx=10          ; cascode, 0.5 mA per emitter; coll
 XRQ4 col4 q4_c gnd rppd w=20u l=0.5u          ; about 10 ohm: damps the series resonance of Q4's output capacitance with its collector lead, which took mu to 0.97 at 77 to 88 GHz; costs 0.26 dB of gain
 XRE2 le2_g gnd gnd rppd w=39u l=2.0u         ; RE2 about 15 ohm: 3 VT at 5 mA, bypassed by XCE2
 XCE2 le2_g gnd cap_cmim w=44.67u l=44.67u    ; CE2 3 pF: RF ground for RE2
-XRC2 lc2_c vcc2 gnd rppd w=2.5u l=1.66u       ; RC2 200 ohm: at RCmax (201 ohm on the extracted node, make flow), stage-2 QL 1.58 (<= 2); the output L-match takes the node to 50 ohm
+XRC2 lc2_c vcc2 gnd rppd w=2.5u l=1.66u       ; RC2 200 ohm: stage-2 QL 1.59 on the extracted node with XRQ4 (make flow; at most 2), over its RCmax of 184 ohm there; the output L-match takes the node to 50 ohm
 XCD2 vcc2 gnd cap_cmim w=44.67u l=44.67u     ; CD2 3 pF: stage-2 supply decoupling at RC2 and LC2's supply pin
 XCOUT lc2_c rfout cap_cmim w=7.25u l=7.25u   ; 80 fF series MIM: with LC2 as shunt element, the L-match to 50 ohm
 XRSH rfout gnd gnd rppd w=1.5u l=2.65u       ; 500 ohm output shunt: below 10 GHz rfout would see only XCOUT into LC2 (|S22| near 1); this keeps mu above 1 there
