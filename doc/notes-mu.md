@@ -69,6 +69,9 @@ against 12.19 dB before. With XLE2 294p they read 12.12 and 12.13 dB.
 | S22 at 26 GHz dB | −18.3 | −17.1 | −16.7 | −15.4 |
 | IC1, IC2 mA | 3.99, 5.05 | 3.63, 4.63 | 3.52, 4.45 | 4.44, 5.60 |
 
+The receiver at tt (`signoff sim signoff/ikamix.toml rx --corner tt --samples 0`, commit 64ccf61)
+reads a conversion gain of 18.41 dB, LO leakage −23.8 dBm and 24.06 mA of supply current.
+
 `signoff run signoff/lna_core.toml` passes with XRQ4 drawn (DRC, LVS, extraction, the lna bench
 and the fault layout_re1_via_missing). The fault stage2_cascode_bypass_open, re-cut against the
 new drawing, still fails lna_gain (8.33 dB at tt). The fault lna_le2_value_slip is re-cut to
