@@ -75,12 +75,17 @@ crossed: layout
 
 # The locked rows' transistor benches at the four corners on the LNA core's schematic (no wire
 # parasitics), for the schematic-against-extracted table of doc/results.md (tools/results.py
-# reads build/compare/): `signoff sim --schematic`, no mismatch samples.
+# reads build/compare/): `signoff sim --schematic`, no mismatch samples.  The schematic has no
+# wiring and its tanks are tuned for the extracted nodes, so a row it misses is a figure of the
+# table, not a failure (signoff sim exits 1); a run with an error or a figure missing fails.
 COMPARE_BENCHES := lna rx dc startup
 compare: deps layout
 	@mkdir -p build/compare; git rev-parse --short HEAD > build/compare/commit; \
 	for b in $(COMPARE_BENCHES); do \
-	  signoff sim $(CONFIG) $$b --schematic --samples 0 > build/compare/$$b.log 2>&1 || { tail -n 20 build/compare/$$b.log; exit 1; }; \
+	  log=build/compare/$$b.log; signoff sim $(CONFIG) $$b --schematic --samples 0 > $$log 2>&1; rc=$$?; \
+	  if [ $$rc -ne 0 ] && { [ $$rc -ne 1 ] || grep -qiE 'error|no value|not measured' $$log || ! grep -q '^row .*, missed' $$log; }; then \
+	    tail -n 20 $$log; exit 1; fi; \
+	  grep '^row .*, missed' $$log | sed "s/^/compare: $$b: /"; \
 	  cp build/signoff/ikamix.sim.$$b/spec/values.csv build/compare/$$b.csv; echo "compare: $$b on the schematic, build/compare/$$b.csv"; \
 	done
 

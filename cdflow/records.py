@@ -38,6 +38,7 @@ class Runner(M.Runner):
 
     def __init__(self, root, run_dir, osdi_dir):
         self.root, self.dir, self.osdi = Path(root), Path(run_dir), Path(osdi_dir)
+        self.decks = self.root / "model" / "bench"
         self.header = self.netlist = None
         self.env = dict(os.environ)
 
