@@ -157,8 +157,8 @@ model/ikamix_tt.lib, which `make records` writes from the model bench's tt run):
     .endc
 
 In model/, after `make model`, `ngspice -b example.sp` prints the IF tone, the IM3 product, the
-conversion gain (18.74 dB with two tones at −35 dBm each) and the IIP3 (−11.41 dBm) at tt, with the
-cards that `make records` wrote at commit a4707a8.
+conversion gain (18.33 dB with two tones at −35 dBm each) and the IIP3 (−11.23 dBm) at tt, with the
+cards that `make records` wrote at commit 949c66f.
 
 The model is single-frequency: each card holds its parameters at one RF frequency (mlna, mmix and
 mbuf at 26 GHz, IF 4 GHz; the _24 and _28 cards at 24 and 28 GHz), and a tone away from it sees

@@ -1216,3 +1216,9 @@ The model's figures agree with the transistors' within 0.15 dB at −35 dBm and 
 both spacings: the receiver's IM3 has no memory that 1 GHz of spacing shows, so the memoryless
 model holds there. The model's readings at the two levels stay within 0.07 dB of each other, the
 transistors' within 0.35 dB; the model bench reads model.iip3_dbm as the lower of its two.
+
+The same record on the redrawn core with the supply model (`make records` at 949c66f, the cards
+now in model/ikamix_tt.lib): small-signal conversion gain 18.43 dB, input P1dB −20.51 dBm, IIP3
+−11.25 dBm, flat within 0.14 dB from −42.5 to −27.5 dBm, and −11.36 / −11.29 dBm with tones at
+26.0 and 27.0 GHz at −35 / −30 dBm. The transistors' `make iip3-wide` was not run again.
+model/example.sp with these cards prints a conversion gain of 18.33 dB and an IIP3 of −11.23 dBm.
