@@ -13,12 +13,10 @@ XCVBB ibuf gnd cap_cmim w=25u l=25u
 * resistance and IKF per unit make a small follower resistive at its output, which loses gain
 * into the 50 ohm load (design notes, "Mixer and IF buffer").
 * RSP/RSN: 130 ohm base stoppers.  Each follower drives the sinks' capacitance, so its input
-* resistance goes negative from a few GHz up: -11 to -17 ohm in differential mode, and down to -91 ohm in
-* common mode with the floating load, which leaves the common mode unterminated (ifz bench, stiff
-* supply).  A passive input is stable with any wiring at the IF port.  Against the input's
-* -j1.4 kohm at 4 GHz the stopper costs about 0.14 dB of conversion gain.  In common mode the
-* followers' collector current returns through vcc: an inductive supply at the collectors drives
-* the input resistance far lower than a stopper can cover.
+* resistance goes negative from a few GHz up: -11 to -17 ohm in differential mode, and down to
+* -91 ohm in common mode with the floating load, which leaves the common mode unterminated (ifz
+* bench, stiff supply).  A passive input is stable with any wiring at the IF port.  Against the
+* input's -j1.4 kohm at 4 GHz the stopper costs about 0.14 dB of conversion gain.
 XRSP inp bp gnd rppd w=2u l=0.74u
 XRSN inn bn gnd rppd w=2u l=0.74u
 XQFP1 vcf bp outp gnd npn13G2 Nx=5

@@ -2,10 +2,10 @@
 * Two CE-CB cascode stages; the coils are outside, in the level above (ip/lna.spice), and so are the
 * inductances of the long drawn runs: each cascode collector's run to its tank (q2_c, q4_c), the Q3
 * base bus (q3_b) and each stage's supply strap (vcc1, vcc2) end on ports of their own, joined there
-* through a lead. Each mirror
-* reference sinks its 200 uA into a diode-connected Nx=1 HBT at the RF device's emitter density
-* (0.2 mA per emitter), so the mirror ratio is the emitter count; it carries N*RB in its base (base-
-* current drops cancel, review R1) and N*(RE + coil R) in its emitter. Drawn by layout/lna_core.py.
+* through a lead. Each mirror reference sinks its 200 uA into a diode-connected Nx=1 HBT at the RF
+* device's emitter density (0.2 mA per emitter), so the mirror ratio is the emitter count; it
+* carries N*RB in its base (base-current drops cancel, review R1) and N*(RE + coil R) in its
+* emitter. Drawn by layout/lna_core.py.
 
 .subckt lna_core rfin rfout vcc gnd ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2
 

@@ -107,7 +107,7 @@ XCDM vcc gnd cap_cmim w=36.46u l=36.46u
 * RDMP with CDMP1-4: damps the bond wire's resonance with the on-chip decoupling (0.5 nH against
 * about 10 pF: 2.2 GHz, in the IF band).  CDMP is 20 pF, twice the rest, in four 5 pF cells (the
 * kit's cell stops at 8 pF); RDMP is 5 ohm, under sqrt(L/C) = 7 ohm of the rest.  The resonance
-* moves to 1.4 GHz and its peak falls from 15 to 6 ohm (design notes, "Supply").
+* moves to 1.4 GHz and its peak falls from 15 to 6 ohm (design notes, "Supply, decoupling and damping").
 XRDMP vcc dmp gnd rppd w=40u l=0.5u
 XCDMP1 dmp gnd cap_cmim w=57.6u l=57.6u
 XCDMP2 dmp gnd cap_cmim w=57.6u l=57.6u
