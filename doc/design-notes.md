@@ -652,6 +652,18 @@ it through resistor networks, and those show 4.1 Ω from RE2's ground end and ab
 bias references' emitter resistors. How much of this is the port's placement rather than the drawn
 metal was not resolved.
 
+The same trial on the split core with XRQ4 (c04df10, `parasitics = "rc"` in a scratch copy of
+signoff/ikamix.toml, lna bench at tt) reads μ −1.22 at 3.1 GHz, where |S11| is 1.006, with
+ic_lna2 4.27 mA and NF max 3.29 dB. Magic puts the gnd port on the emitter of XQS, in the bias
+band, and the resistor network of the mesh then lies between every RF return and that one node:
+1.2–2.1 Ω from the MIMs' bottom plates, 2.4 Ω from RE1, 4.1 Ω from RE2, 6.4 Ω from RSH and about
+10 Ω from the mirror references' emitter resistors (the network's effective resistance, solved
+from the extracted netlist). The real core returns its RF current through the gnd pins beside
+le1_g and le2_g, not through the bias band, so this netlist overstates the drop. On the schematic,
+2 or 5 Ω in series with CE1's return alone left μ at 1.215 (S11 max −15.5 and −14.2 dB), so the
+input's negative resistance comes from another return or from their sum. It was not resolved, and
+it stands in signoff/pending.
+
 ### Stability above 60 GHz
 
 The lna bench now sweeps its S-parameters from 1 to 150 GHz on the same 0.1 GHz grid. The locked
