@@ -179,7 +179,7 @@ corners that no signoff corner reaches.
      - high
      - Supply decoupling at each tank's supply end on the plane, separate straps a stage, decoupling in the mixer and the buffer, a bond-wire supply model in every bench.
      - Every locked row with the supply model in place.
-     - Met. XCD1 and XCD2 (3 pF) at the tanks' supply ends, each stage's strap carried as a lead (XLV1, XLV2), a 2 pF MIM and a damped 20 pF branch in the mixer, a filtered collector supply in the buffer, and every bench behind benches/supply.inc. Every locked row holds; the vcc pin peaks at ≤ 6.0 Ω (≤ 7.2 Ω with the floating load) (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core). Conversion gain moves by at most 0.14 dB against an ideal supply at tt (``make supply-check``, @SC@).
+     - Met. XCD1 and XCD2 (3 pF) at the tanks' supply ends, each stage's strap carried as a lead (XLV1, XLV2), a 2 pF MIM and a damped 20 pF branch in the mixer, a filtered collector supply in the buffer, and every bench behind benches/supply.inc. Every locked row holds; the vcc pin peaks at ≤ 6.0 Ω (≤ 7.2 Ω with the floating load) (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core). Conversion gain moves by at most 0.10 dB against an ideal supply at tt (``make supply-check`` at 949c66f on the extracted core: +0.06, −0.06 and −0.10 dB at 24, 26 and 28 GHz).
    * - R27
      - The two faults on the core carried context lines that the redrawing removes, so they stop applying.
      - medium

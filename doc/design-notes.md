@@ -805,7 +805,10 @@ ideal supply and fails when a conversion gain moves by more than 0.5 dB.
 | 26 GHz | 17.345 dB | 17.449 dB | −0.104 dB |
 | 28 GHz | 17.672 dB | 17.743 dB | −0.071 dB |
 
-(`make supply-check SCHEMATIC=1` at 336f49f, tt, the LNA core's schematic; @SUPPLY_EXTRACTED@)
+(`make supply-check SCHEMATIC=1` at 336f49f, tt, the LNA core's schematic.) On the redrawn
+extracted core with XRQ4 (`make supply-check` at 949c66f, whose uncommitted files were the model
+cards and the review table only), the wire moves conversion gain by +0.060 dB at 24 GHz, −0.061 dB
+at 26 GHz and −0.098 dB at 28 GHz (17.795, 18.410 and 18.227 dB behind the wire).
 
 ### Failures met
 
