@@ -190,4 +190,4 @@ agreed with the transistors' within 0.4 dB (doc/design-notes.md, "Records outsid
                tt corner's cards (ikamix_tt.lib, generated) and an example deck (example.sp)
     records/   records.toml: the configuration of the records outside CI (the wide two-tone)
     tools/     results.py (the results tables), datasheet.py and datasheet.md.in (the datasheet),
-               bench_cpu.py (CPU seconds a bench), lo_range.py and iip3_wide.py (the records outside CI)
+               bench_cpu.py (CPU seconds a bench), lo_range.py, iip3_wide.py and supply_check.py (the records outside CI)
