@@ -209,22 +209,22 @@ corners that no signoff corner reaches.
      - medium
      - None needed.
      - ``make crossed``, case fast_1v71_70c (outside CI).
-     - Met at 538421e on the first drawing of the core: LNA gain 14.17 dB, S11 max −12.6 dB, CG 18.57 dB. Not re-run on the redrawn core.
+     - Met on the redrawn core (``make crossed`` in a clean clone at 5c278ec): LNA gain 13.76 dB, S11 max −12.2 dB, CG 18.08 dB.
    * - X2
      - Crossed corner: slow process at 1.89 V and 0 °C.
      - medium
      - None needed.
      - ``make crossed``, case slow_1v89_0c.
-     - Met at 538421e: NF max 3.01 dB, VCE 1.395 V, CG 18.11 dB. Not re-run on the redrawn core.
+     - Met on the redrawn core (5c278ec): NF max 2.97 dB, VCE 1.369 V, CG 17.70 dB.
    * - X3
      - Crossed corners: res and cap bcs, HBT wcs, at 1.71 and 1.89 V, 0 and 70 °C (lna_gain 11.28 dB on the first drawing).
      - medium
-     - RC1 131 → 171 Ω.
+     - RC1 131 → 171 Ω on the first drawing; Le2 with its lead 360 → 320 pH on the redrawn core.
      - ``make crossed``, cases ``rcbcs_hwcs_*``; no signoff row reaches these corners (signoff/pending, crossed_split_passives_hot).
-     - Met at 538421e after the fix: 12.44 and 12.45 dB. Not re-run on the redrawn core.
+     - Met at 538421e after the fix (12.44 dB). On the redrawn core lna_gain read 11.95 dB until Le2 came down to 320 pH with its lead; then 12.12 and 12.13 dB at 70 °C (5c278ec).
    * - X4
      - Crossed corners: res and cap wcs, HBT bcs, at 1.71 and 1.89 V, 0 and 70 °C.
      - medium
      - None needed.
      - ``make crossed``, cases ``rcwcs_hbcs_*``.
-     - Met at 538421e: S11 max −11.2 dB the least margin. Not re-run on the redrawn core.
+     - Met on the redrawn core (5c278ec): S11 max −10.9 dB, the least margin.

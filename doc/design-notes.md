@@ -446,6 +446,28 @@ row of signoff/ikamix.toml can reach (see the mend above), so they are held by t
 outside CI; the fast and slow crossings (fast_1v71_70c, slow_1v89_0c) are likewise kept here
 rather than as rows, since each bench there meets every row with margin.
 
+**Run again on the redrawn core.** Command: `make crossed` (crossed/run.sh) in a clean clone at
+5c278ec (the redrawn core with its run leads and XRQ4, Le2 320 pH with its lead, every bench
+behind the bond wire). All 40 runs met every row they judge.
+
+| case | LNA gain dB | NF max dB | S11 max dB | μ min (1–60 / 1–150 GHz) | t_start µs | VCE max V | power mW | CG dB | rows |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_1v71_70c | 13.76 | 2.79 | -12.2 | 1.189 / 1.101 | 0.206 | 1.296 | 45.2 | 18.08 | met (28 rows) |
+| slow_1v89_0c | 14.63 | 2.97 | -17.3 | 1.170 / 1.127 | 0.385 | 1.369 | 41.5 | 17.70 | met (28 rows) |
+| rcbcs_hwcs_1v71_0c | 13.39 | 2.98 | -15.4 | 1.184 / 1.125 | 0.308 | 1.373 | 44.5 | 16.78 | met (28 rows) |
+| rcbcs_hwcs_1v71_70c | 12.12 | 4.01 | -19.4 | 1.179 / 1.130 | 0.243 | 1.292 | 43.0 | 14.43 | met (28 rows) |
+| rcbcs_hwcs_1v89_0c | 13.39 | 2.98 | -15.4 | 1.184 / 1.123 | 0.290 | 1.378 | 49.4 | 16.80 | met (28 rows) |
+| rcbcs_hwcs_1v89_70c | 12.13 | 4.00 | -19.4 | 1.179 / 1.128 | 0.226 | 1.380 | 47.7 | 14.46 | met (28 rows) |
+| rcwcs_hbcs_1v71_0c | 16.03 | 2.05 | -10.9 | 1.178 / 1.104 | 0.347 | 1.357 | 38.5 | 20.92 | met (28 rows) |
+| rcwcs_hbcs_1v71_70c | 14.99 | 2.79 | -13.7 | 1.171 / 1.103 | 0.266 | 1.282 | 37.8 | 18.76 | met (28 rows) |
+| rcwcs_hbcs_1v89_0c | 16.02 | 2.05 | -10.9 | 1.179 / 1.103 | 0.337 | 1.361 | 42.8 | 20.91 | met (28 rows) |
+| rcwcs_hbcs_1v89_70c | 14.98 | 2.79 | -13.7 | 1.171 / 1.101 | 0.257 | 1.367 | 42.0 | 18.75 | met (28 rows) |
+
+The least margins: lna_gain 12.12 dB at rcbcs_hwcs_1v71_70c (row ≥ 12; 11.95 dB before Le2 came
+down, as "LNA core redrawn" describes), S11 max −10.9 dB at rcwcs_hbcs_1v89_0c, NF max 4.01 dB,
+VCE 1.380 V and μ 1.101 up to 150 GHz. Power reached 49.4 mW at res and cap bcs, HBT wcs, 1.89 V
+and 0 °C, under 50 mW, though the specification holds power at typical only.
+
 ## LNA core redrawn (RF paths and supply)
 
 The core is drawn again around its RF currents. Each cascode HBT (Q2, Q4) is placed flipped, with
