@@ -54,8 +54,8 @@ total: an EMF of 0.447 V amplitude behind 50 Ω on each pin. Each pin is AC-coup
 taken at this drive. The LO drive range was run outside the sign-off, on the transistors at tt and
 slow_hot (`make lo-range`; the design notes, "Records outside CI", name its commits): every row
 that the LO bears on holds from −6 to +3 dBm available in total, the least margin being the
-conversion gain at 28 GHz at slow_hot and −6 dBm (12.3 dB against 10 dB). Conversion gain falls by
-1.7 to 2.0 dB from 0 to −6 dBm and stays within 0.07 dB from 0 to +3 dBm; IIP3 is best at 0 dBm.
+conversion gain at 28 GHz at slow_hot and −6 dBm (11.95 dB against 10 dB). Conversion gain falls by
+1.8 to 2.1 dB from 0 to −6 dBm and stays within 0.05 dB from 0 to +3 dBm; IIP3 is best at 0 dBm.
 Keep the LO from −6 to +3 dBm in total; levels outside that, and the other two corners, were not
 run.
 

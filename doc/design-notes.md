@@ -1204,6 +1204,22 @@ move with the LO (the mixer's transconductor 4.997 to 5.024 mA at tt); the dc be
 not move at all, because that bench sees no LO (the failure above): its power row is the quiescent
 power at every level, and the power with the LO on is the rx bench's VCC × i_q_ma.
 
+**Run again on the redrawn core** (`make lo-range` at 4db9c84, every bench behind the bond wire;
+the dc bench's step clock now lets its power see the LO). Every required row holds from −6 to
++3 dBm at tt and at slow_hot, on all 32 runs. The least margin is cg_band_high at slow_hot and
+−6 dBm, 11.95 dB against ≥ 10 dB.
+
+| figure | tt −6 | tt −3 | tt 0 | tt +3 | slow_hot −6 | slow_hot −3 | slow_hot 0 | slow_hot +3 |
+|---|---|---|---|---|---|---|---|---|
+| conversion_gain, dB | 16.59 | 17.98 | 18.41 | 18.45 | 12.80 | 14.22 | 14.85 | 14.84 |
+| cg_band_low, dB | 16.03 | 17.38 | 17.80 | 17.83 | 13.41 | 14.83 | 15.43 | 15.46 |
+| cg_band_high, dB | 16.31 | 17.77 | 18.23 | 18.23 | 11.95 | 13.35 | 14.01 | 13.96 |
+| iip3_transistors, dBm | −12.49 | −11.52 | −11.39 | −11.89 | −11.71 | −10.80 | −10.65 | −11.21 |
+| power (dc), mW | 43.28 | 43.30 | 43.33 | 43.37 | 35.87 | 35.89 | 35.91 | 35.95 |
+| lo_leak_dbm | −24.99 | −24.29 | −23.82 | −23.44 | −28.85 | −28.02 | −27.46 | −26.98 |
+
+Block currents, VCE and the shut-down current do not move with the LO level.
+
 ### The two-tone IIP3 at 1 GHz spacing (`make iip3-wide`)
 
 benches/rx2t_wide.sp is the rx2t bench with tones 26.0 and 27.0 GHz (IF 4.0 and 5.0 GHz, IM3 at
