@@ -88,17 +88,21 @@ def case_dir(bench, corner, level):
     return OUT / f"{bench}.{corner}.{level:+g}dBm"
 
 
-def run_case(bench, corner, temp, level):
-    d = case_dir(bench, corner, level)
-    log = Path(str(d) + ".log")
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-           "--at", f"temp={temp:g}", "--at", f"lo_emf={lo_emf(level)}", "--out", str(d.relative_to(ROOT))]
+def run_logged(cmd, log, label):
+    """Run one `signoff sim` with its command line on top of its log; print and return its exit code."""
     with open(log, "w") as fh:
         fh.write("# " + " ".join(cmd) + "\n")
         fh.flush()
         rc = subprocess.run(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT).returncode
-    print(f"lo-range: {bench} {corner} {level:+g} dBm: exit {rc} ({log.relative_to(ROOT)})", flush=True)
+    print(f"{label}: exit {rc} ({log.relative_to(ROOT)})", flush=True)
     return rc
+
+
+def run_case(bench, corner, temp, level):
+    d = case_dir(bench, corner, level)
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+           "--at", f"temp={temp:g}", "--at", f"lo_emf={lo_emf(level)}", "--out", str(d.relative_to(ROOT))]
+    return run_logged(cmd, Path(str(d) + ".log"), f"lo-range: {bench} {corner} {level:+g} dBm")
 
 
 def summary_figures(line):

@@ -2,13 +2,12 @@
 """Conversion gain behind the bond wire against an ideal supply (`make supply-check`)."""
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lo_range import summary_figures, commit as head_commit  # noqa: E402
+from lo_range import summary_figures, run_logged, commit as head_commit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ikamix.toml"
@@ -28,12 +27,7 @@ def run_case(bench, supply, corner, schematic):
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
            *SUPPLIES[supply], *(["--schematic"] if schematic else []),
            "--out", str((OUT / f"{bench}.{supply}").relative_to(ROOT))]
-    with open(log, "w") as fh:
-        fh.write("# " + " ".join(cmd) + "\n")
-        fh.flush()
-        rc = subprocess.run(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT).returncode
-    print(f"supply-check: {bench} {supply} supply: exit {rc} ({log.relative_to(ROOT)})", flush=True)
-    return rc
+    return run_logged(cmd, log, f"supply-check: {bench} {supply} supply")
 
 
 def read_figures(bench, supply, corner):
