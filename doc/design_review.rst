@@ -23,19 +23,19 @@ corners that no signoff corner reaches.
      - high
      - The reference HBT carries the matched base resistor N·RB in every mirror (N ≥ 10).
      - Own rows ``lna_ic*``, ``rx_ic*``, ``dc_ic*``, ``startup_ic*`` hold each block current within ±25 % of design at every corner.
-     - Met. Stage 1 3.52–4.44 mA, stage 2 4.45–5.60 mA, mixer 4.39–5.56 mA, buffer 6.97–9.19 mA (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Stage 1 3.52–4.44 mA, stage 2 4.45–5.60 mA, mixer 4.39–5.56 mA, buffer 6.97–9.19 mA (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R2
      - A start-up figure taken against its own final value passes a core that never starts.
      - high
      - The final value must lie within ±20 % of design or t_start_us reads 99; EN is toggled twice and the later edge counts.
      - pytest ``test_startup_post_fails_a_dead_core_with_99``; fault startup_device_removed must fail spec:startup.
-     - Met. t_start_us ≤ 0.404 µs at every corner at 0 and 70 °C, ≤ 0.367 µs on 60 samples; the fault is caught (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. t_start_us ≤ 0.404 µs at every corner at 0 and 70 °C, ≤ 0.367 µs on 60 samples; the fault is caught (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R3
      - In a 10 µs supply ramp the reference taken at 5 µs is mid-ramp, so the ramp case fails for any design.
      - medium
      - The ramp is its own figure t_ramp_us, timed from the supply reaching its value, final value 5 µs later.
      - Own row ramp_startup (≤ 1 µs, every corner, 0 and 70 °C).
-     - Met. t_ramp_us = 0 at every corner, timed on the supply source behind the bond wire (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. t_ramp_us = 0 at every corner, timed on the supply source behind the bond wire (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R4
      - Without FFTW, ngspice's fft pads and windows a record and reads tones 4–6 dB low.
      - high
@@ -47,97 +47,97 @@ corners that no signoff corner reaches.
      - high
      - Source resistor at 290 K (``temp=-10.15`` in this ngspice), noiseless termination.
      - nfcheck bench, own row nf_method (3.39 ± 0.05 dB for a 3.01 dB pad at 70 °C).
-     - Met. nf_pad_db = 3.391 dB (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. nf_pad_db = 3.391 dB (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R6
      - RF 24 and 28 GHz land on IF 2 and 6 GHz, where a QL ≈ 1 IF load droops 3 dB: CG ≈ 5 dB at slow_hot.
      - high
      - IF load of QL ≈ 0.4 with a third-order ladder.
      - rxband bench, own rows cg_band_low and cg_band_high (≥ 10 dB, every corner).
-     - Met. cg_24_db ≥ 15.43 dB, cg_28_db ≥ 14.01 dB, worst slow_hot (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. cg_24_db ≥ 15.43 dB, cg_28_db ≥ 14.01 dB, worst slow_hot (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R7
      - On ideal bias currents the LNA rows never see the PTAT current's −17 % at slow_cold nor its mismatch.
      - medium
      - The lna bench instantiates the bias cell with EN high and a .nodeset on its core.
      - Own rows lna_ic1 and lna_ic2, every corner.
-     - Met. 3.52–4.44 mA and 4.45–5.60 mA over the corners (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. 3.52–4.44 mA and 4.45–5.60 mA over the corners (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R8
      - A failed .op leaves the PTAT core at zero and the dc bench reads 0 mW and passes.
      - medium
      - dc starts with EN low and reads 5 µs after EN rises; RF benches print block currents and i_q_ma.
      - Own rows ``dc_ic*``, ``rx_ic*``, rx_supply_current, shutdown_current.
-     - Met. Shut-down current ≤ 1.4 nA, rx supply current 20.98–26.89 mA (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Shut-down current ≤ 1.4 nA, rx supply current 20.98–26.89 mA (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R9
      - Two synchronous tanks of QL ≈ 3 use 1.8 dB of the 3 dB flatness before the corners move f0 by ±5 %.
      - medium
      - Per-tank QL ≤ 2; the coil's parallel loss counted in QUN by cdflow.
      - Locked lna_flatness and its twin; pytest ``test_coil_loss_is_counted_in_qun``, ``test_lossy_tank_hits_f0_and_bw``.
-     - Met. Flatness ≤ 1.21 dB at every corner, ≤ 0.93 dB on 30 samples (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Flatness ≤ 1.21 dB at every corner, ≤ 0.93 dB on 30 samples (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R10
      - µs bias settling at ps steps over about 100 runs costs about 28 CPU-hours.
      - medium
      - RF benches start from .op with a .nodeset and fixed windows at ≤ 1 ps; only dc and startup run µs, at coarse steps.
      - ``.ci/run`` prints both sign-offs' wall times.
-     - Met. Both sign-offs took 1038 s of wall time on 8 cores (the receiver's 1021 s) and 112.4 CPU-min (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Both sign-offs took 834 s of wall time on 8 cores and 89.6 CPU-min on an otherwise idle machine (``bash .ci/run`` on a clean clone at 34c08fe); 1038 s and 112.4 CPU-min with other runs beside it (5c278ec).
    * - R11
      - Block gains taken at 50 Ω and multiplied ignore the LNA-to-mixer mismatch: ±0.9 dB at −10 dB each side.
      - medium
      - Each model block carries its port impedances at 26 GHz from the block S-parameters; LNA S22 and mixer S11 printed.
      - Locked row model_agreement; the model bench's lna_s22_26_db and mix_s11_26_db.
-     - Met as built, but see R21: the row compares a gain the model was fitted to. model_agreement 0.036–0.111 dB (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met as built, but see R21: the row compares a gain the model was fitted to. model_agreement 0.036–0.111 dB (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R12
      - With the core drawn, a schematic-only fault leaves the GDS unmatched and the bench cannot run; a fresh clone has no GDS.
      - high
      - Every fault on the core patches the schematic and the layout script with ``build = "make layout"``; ``make test`` draws the core first.
      - The faults checks of both configurations in CI.
-     - Met. stage2_cascode_bypass_open patches ip/lna_core.spice and layout/lna_core.py with ``build = "make layout"`` and fails lna_gain; layout_re1_via_missing fails LVS; both faults checks pass (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. stage2_cascode_bypass_open patches ip/lna_core.spice and layout/lna_core.py with ``build = "make layout"`` and fails lna_gain; layout_re1_via_missing fails LVS; both faults checks pass (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R13
      - C-only extraction hides about 30 pH of emitter lead: Re(Zin) 61 Ω and lna_gain 11.6 dB at slow_hot.
      - medium
      - A lumped lead in series with each coil in ip/lna.spice from the drawn run lengths; Le1 re-sized.
      - The lna and rx rows on the extracted core with the leads.
-     - Met. Every coil and every run over 20 µm carries a lead from the redrawn lengths (design notes, "LNA core redrawn"); Le1 with its lead stays 140 pH. S11 max ≤ −9.77 dB (fast_cold), NF max ≤ 4.05 dB, lna_gain ≥ 13.08 dB at every corner (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Every coil and every run over 20 µm carries a lead from the redrawn lengths (design notes, "LNA core redrawn"); Le1 with its lead stays 140 pH. S11 max ≤ −9.77 dB (fast_cold), NF max ≤ 4.05 dB, lna_gain ≥ 13.08 dB at every corner (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R14
      - The model's .noise gives no RF-to-IF gain, and the image adds at least 1.66 to F at slow_hot.
      - medium
      - nf_db by formula with the image term, F_mix estimated from .noise, each term printed.
      - The model bench prints nf_db and its terms at every corner (stretch row); two pytests of the estimate.
-     - Met as a test. nf_db 4.46 (tt) to 6.44 dB (slow_hot); the stretch row stands in signoff/pending (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core). Its formula is mended under R20.
+     - Met as a test. nf_db 4.46 (tt) to 6.44 dB (slow_hot); the stretch row stands in signoff/pending (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core). Its formula is mended under R20.
    * - R15
      - The first step's lines summed to 69 CPU-min but the run took 105; the model and the drawn core add more.
      - medium
      - Budget re-based on measured CPU a bench; the largest shortened first, never by fewer samples.
      - Every deck prints its CPU seconds; ``.ci/run`` prints them a bench with the wall times.
-     - Met. 1038 s of wall time and 112.4 CPU-min: rx 41.8, rx2t 19.1, startup 16.0, rxband 15.4, model 12.2, dc 6.9, the rest under 1 CPU-min (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core). The rx mismatch samples stay the largest and unshortened.
+     - Met. 834 s of wall time and 89.6 CPU-min: rx 31.5, rx2t 16.1, rxband 13.8, startup 11.8, model 10.1, dc 5.4, the rest under 1 CPU-min (``bash .ci/run`` on a clean clone at 34c08fe, otherwise idle); 1038 s and 112.4 CPU-min at 5c278ec with other runs beside it. The rx mismatch samples stay the largest and unshortened.
    * - R16
      - Rows with samples were judged on the tt samples alone: an LNA at 5.5 dB NF at slow_hot would pass.
      - high
      - Each such row holds at every corner without samples, and a twin NAME_mismatch carries the samples at tt. signoff did what it documents (samples at the typical corner), so the fault lay in the lock.
      - The locked rows themselves.
-     - Met. Worst corner and worst sample: CG 14.85 / 18.04 dB, NF 4.05 / 2.95 dB, S11 −9.77 / −12.83 dB, flatness 1.21 / 0.93 dB, μ 1.167 / 1.174, start-up 0.404 / 0.367 µs (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Worst corner and worst sample: CG 14.85 / 18.04 dB, NF 4.05 / 2.95 dB, S11 −9.77 / −12.83 dB, flatness 1.21 / 0.93 dB, μ 1.167 / 1.174, start-up 0.404 / 0.367 µs (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - S1
      - The largest VCE sits at fast process, 1.89 V and 70 °C, which no corner runs.
      - medium
      - VCAS and VBLO made as VBE + I·R from the reference current, so the upper emitters track.
      - Own row vce_hot (dc bench at fast process, 1.89 V, 70 °C, ≤ 1.6 V).
-     - Met. vce_hot 1.355 V at fast process, 1.89 V and 70 °C; vce ≤ 1.374 V at fast_cold (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. vce_hot 1.355 V at fast process, 1.89 V and 70 °C; vce ≤ 1.374 V at fast_cold (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R17
      - XCB1 and XCB2 sat in the bias band, 80 and 200 µm of narrow metal from the cascode bases (about 70 and 150 pH): at tt LNA gain 13.2 → 15.4 dB with peaking at 30 GHz, S22 −9.4 dB.
      - high
      - Each bypass MIM beside its cascode HBT, strap ≤ 10 µm.
      - The locked LNA rows on the redrawn core; the RF-run table of the design notes.
-     - Met. XCB1 and XCB2 sit over Q2 and Q4 with a 5.2 µm strap. lna_gain 13.08–14.63 dB, flatness ≤ 1.21 dB, μ ≥ 1.167 from 1 to 60 GHz and ≥ 1.10 from 1 to 150 GHz at every corner (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. XCB1 and XCB2 sit over Q2 and Q4 with a 5.2 µm strap. lna_gain 13.08–14.63 dB, flatness ≤ 1.21 dB, μ ≥ 1.167 from 1 to 60 GHz and ≥ 1.10 from 1 to 150 GHz at every corner (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R18
      - CE1 returned to one gnd pin along 100 µm of Metal5: 50 pH there dropped S11 from −16.6 to −11.4 dB; the 135 µm rfout run was not counted.
      - high
      - A ground plane under the RF band, every return on it within 10 µm, gnd pins beside the coils' ground pins, a lead for rfout.
      - As R17.
-     - Met. A Metal5 ground mesh under the RF band holds the bottom plates of CE1, CE2, XCB1, XCB2, XCD1 and XCD2, RE1, RE2 and RSH land within 3 µm, gnd pins sit beside le1_g and le2_g, rfout runs 8 µm, and every run over 20 µm has a lead (the run table of the design notes). S11 max −14.29 dB at tt, −9.77 dB at fast_cold (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. A Metal5 ground mesh under the RF band holds the bottom plates of CE1, CE2, XCB1, XCB2, XCD1 and XCD2, RE1, RE2 and RSH land within 3 µm, gnd pins sit beside le1_g and le2_g, rfout runs 8 µm, and every run over 20 µm has a lead (the run table of the design notes). S11 max −14.29 dB at tt, −9.77 dB at fast_cold (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R19
      - Each follower's input resistance is −11 to −16 Ω from 5–9 GHz to beyond 60 GHz; 100–400 pH of wiring made the receiver oscillate at 50–100 GHz.
      - high
      - A series rppd base stopper on each follower.
      - Locked row ifbuf_stability (ifz bench, Re(Zin) ≥ 0 from 0.1 to 100 GHz, both modes, every corner).
-     - Met. 130 Ω stoppers and a filtered collector supply (10 Ω, 5 pF) for the followers. re_min_ohm 103.7 Ω (fast_cold) to 127.4 Ω (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. 130 Ω stoppers and a filtered collector supply (10 Ω, 5 pF) for the followers. re_min_ohm 103.7 Ω (fast_cold) to 127.4 Ω (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R20
      - r18 = (Gm18/Gm26)², in magnitude, is 1.7 at tt, which F_mix counts but the cascade formula does not: nf_db reads about 0.4 dB optimistic.
      - medium
@@ -155,7 +155,7 @@ corners that no signoff corner reaches.
      - medium
      - The loops bench: each loop broken by a probe in a copy of the sign-off's netlists, double injection.
      - Locked rows bias_loop_stability and cascode_bias_stability; own rows on the gain margins.
-     - Met. Bias loop: phase margin 84.3–86.8°, gain margin ≥ 26.8 dB. Cascode regulator: 84.6–89.6°, ≥ 65.9 dB. The fault bias_q3_emitter_grounded is caught (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Bias loop: phase margin 84.3–86.8°, gain margin ≥ 26.8 dB. Cascode regulator: 84.6–89.6°, ≥ 65.9 dB. The fault bias_q3_emitter_grounded is caught (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R23
      - The transistors' input P1dB at tt is −21.7 dBm against the model's −20.7 dBm.
      - low
@@ -173,19 +173,19 @@ corners that no signoff corner reaches.
      - low
      - Q3 as equal units in the schematic and the layout.
      - LVS with the names kept.
-     - Met. Q3 is XQ3A–XQ3E of Nx=5 in the schematic and the drawing, and LVS matches (``signoff run signoff/lna_core.toml`` in ``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Q3 is XQ3A–XQ3E of Nx=5 in the schematic and the drawing, and LVS matches (``signoff run signoff/lna_core.toml`` in ``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R26
      - No capacitor from vcc to gnd and every bench on an ideal source: 50 pH in the LNA's supply feed at slow_hot gives μ 0.81 and flatness 4.03 dB.
      - high
      - Supply decoupling at each tank's supply end on the plane, separate straps a stage, decoupling in the mixer and the buffer, a bond-wire supply model in every bench.
      - Every locked row with the supply model in place.
-     - Met. XCD1 and XCD2 (3 pF) at the tanks' supply ends, each stage's strap carried as a lead (XLV1, XLV2), a 2 pF MIM and a damped 20 pF branch in the mixer, a filtered collector supply in the buffer, and every bench behind benches/supply.inc. Every locked row holds; the vcc pin peaks at ≤ 6.0 Ω (≤ 7.2 Ω with the floating load) (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core). Conversion gain moves by at most 0.10 dB against an ideal supply at tt (``make supply-check`` at 949c66f on the extracted core: +0.06, −0.06 and −0.10 dB at 24, 26 and 28 GHz).
+     - Met. XCD1 and XCD2 (3 pF) at the tanks' supply ends, each stage's strap carried as a lead (XLV1, XLV2), a 2 pF MIM and a damped 20 pF branch in the mixer, a filtered collector supply in the buffer, and every bench behind benches/supply.inc. Every locked row holds; the vcc pin peaks at ≤ 6.0 Ω (≤ 7.2 Ω with the floating load) (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core). Conversion gain moves by at most 0.10 dB against an ideal supply at tt (``make supply-check`` at 949c66f on the extracted core: +0.06, −0.06 and −0.10 dB at 24, 26 and 28 GHz).
    * - R27
      - The two faults on the core carried context lines that the redrawing removes, so they stop applying.
      - medium
      - Both re-cut against the redrawn script in the same commit; the missing via opens a net.
      - The faults checks of both configurations.
-     - Met. Both faults were re-cut in the redrawing's commits; the missing via opens RE1's end of le1_g (LVS: "port le1_g lacks 1 rppd end"); both faults checks pass (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core).
+     - Met. Both faults were re-cut in the redrawing's commits; the missing via opens RE1's end of le1_g (LVS: "port le1_g lacks 1 rppd end"); both faults checks pass (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core).
    * - R28
      - With "rc" extraction XQS's base lands on a piece such as wcas__2 and a finder by net name matches nothing.
      - medium
@@ -203,7 +203,7 @@ corners that no signoff corner reaches.
      - medium
      - ifz runs both load readings; common-mode damping at the outputs where it costs no row, else the datasheet states the load.
      - Locked row ifbuf_stability on the datasheet's load; own row on the floating load.
-     - Met. re_min_float_ohm 13.8 Ω (fast_cold) to 35.5 Ω with 100 Ω floating (``bash .ci/run`` on a clean clone at 5c278ec, redrawn extracted core), once the followers' collectors had their own filtered supply. Three attempts at damping at the outputs failed (design notes, "Stability").
+     - Met. re_min_float_ohm 13.8 Ω (fast_cold) to 35.5 Ω with 100 Ω floating (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core), once the followers' collectors had their own filtered supply. Three attempts at damping at the outputs failed (design notes, "Stability").
    * - X1
      - Crossed corner: fast process at 1.71 V and 70 °C.
      - medium
