@@ -80,21 +80,20 @@ def test_lna_post_refuses_a_missing_noise_file(tmp_path):
     assert "nf_max_db" not in r.stdout
 
 
-def test_lna_post_refuses_a_short_sweep(tmp_path):
-    f = np.linspace(20e9, 30e9, 101)
+def run_lna_post_on_sweep(tmp_path, f):
     z = np.zeros(f.shape, complex)
     write_sp(tmp_path, f, z, z + 1, z, z)
     np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([np.linspace(24e9, 28e9, 5), np.ones(5)]))
-    r = run_post("cdflow.post.lna", tmp_path)
+    return run_post("cdflow.post.lna", tmp_path)
+
+
+def test_lna_post_refuses_a_short_sweep(tmp_path):
+    r = run_lna_post_on_sweep(tmp_path, np.linspace(20e9, 30e9, 101))
     assert r.returncode != 0 and "1 to 150 GHz" in r.stderr
 
 
 def test_lna_post_refuses_a_sweep_that_stops_at_60_ghz(tmp_path):
-    f = np.linspace(1e9, 60e9, 591)
-    z = np.zeros(f.shape, complex)
-    write_sp(tmp_path, f, z, z + 1, z, z)
-    np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([np.linspace(24e9, 28e9, 5), np.ones(5)]))
-    r = run_post("cdflow.post.lna", tmp_path)
+    r = run_lna_post_on_sweep(tmp_path, np.linspace(1e9, 60e9, 591))
     assert r.returncode != 0 and "1 to 150 GHz" in r.stderr
     assert "mu_min" not in r.stdout
 
