@@ -5,7 +5,7 @@ The plan of ikamix was reviewed before any circuit existed, and again after the 
 fourth steps were planned or built. Each finding below gives the case that fails, its severity, the
 fix (or the reason for none), the test or run that covers it, and its status. A row whose status is
 open stands in signoff/pending or names the step that closes it. The findings are numbered as in the
-review (R1 to R30); S1 is a case of the second review of the plan, and X1 to X4 are the crossed
+review (R1 to R43; R31 to R43 are the fifth round, on the redrawn core); S1 is a case of the second review of the plan, and X1 to X4 are the crossed
 corners that no signoff corner reaches.
 
 .. list-table::
@@ -204,6 +204,84 @@ corners that no signoff corner reaches.
      - ifz runs both load readings; common-mode damping at the outputs where it costs no row, else the datasheet states the load.
      - Locked row ifbuf_stability on the datasheet's load; own row on the floating load.
      - Met. re_min_float_ohm 13.8 Ω (fast_cold) to 35.5 Ω with 100 Ω floating (``bash .ci/run`` on clean clones at 5c278ec and 34c08fe, the same figures, redrawn extracted core), once the followers' collectors had their own filtered supply. Three attempts at damping at the outputs failed (design notes, "Stability").
+   * - R31
+     - With wire resistance extracted, the lna bench reads Re(Zin) −9.6 Ω at 2.8 GHz and μ −1.22 at every corner: the ground pin beside le1_g reaches the Metal5 plane through a 3.2 µm neck, 1.16 Ω common to every RF return.
+     - high
+     - Every vss pin joined to the plane at its full width; the effective resistances solved from the rc network and held to 0.1 Ω (return to pin) and 0.05 Ω (common).
+     - signoff/lna_core.toml on ``parasitics = "rc"`` with own rows on μ, S11, NF, gain and min Re(Zin) from 1 to 10 GHz at every corner.
+     - Open: the core's ground is not redrawn; signoff/pending, lna_core_rc_extraction.
+   * - R32
+     - ngspice ties a node named gnd to node 0 inside every subcircuit, so no bench can put an impedance in the IP's ground; renamed, 30 pH of common ground inductance takes μ to 0.47 at fast_cold.
+     - high
+     - The IP's ground port named vss everywhere; an own row on μ with 20 pH of common ground; a 0–50 pH record for the datasheet.
+     - That row and record.
+     - Open: the ground is still named gnd.
+   * - R33
+     - No HBT has a contacted substrate tie: the nearest contacted ptap lies 13.8–55 µm from the devices.
+     - medium
+     - Contacted ptap rows within 5 µm of every HBT row, on a lower-metal grid stitched to the plane.
+     - DRC, LVS, and each HBT's distance to its tie printed and asserted by the layout script.
+     - Open: not drawn.
+   * - R34
+     - Five Metal5 islands float in the plane and couple 0.3–1.4 fF to RF nodes.
+     - medium
+     - The script keeps only plane shapes that touch vss and asserts one piece.
+     - The assertion; no floating net in the extracted netlist.
+     - Open: not drawn.
+   * - R35
+     - At slow_hot Q3 sits at 0.346 V of VCE, 31 mV of it Q4's base current through XRISO; the dc bench prints only the largest VCE.
+     - medium
+     - Recover the drop; the dc bench prints vce_min_v.
+     - An own row vce_min_v ≥ 0.35 V at every corner.
+     - Open.
+   * - R36
+     - The IF buffer's 2 × 130 Ω stoppers add 1.2–1.8 times the IF load's own noise at 4–6 GHz, and nothing counts it.
+     - medium
+     - Re-size the stoppers to the least value that holds both ifz rows with margin; count their noise.
+     - The ifz rows; the receiver NF estimate.
+     - Open: the stoppers are not re-sized. The receiver NF estimate already takes the buffer's input-referred noise, stoppers included, from the buffer's ``.noise``.
+   * - R37
+     - Below 10 GHz μ reads ±1/|S22| because |S12·S21| is near 1e-5, so it flips sign with no warning.
+     - low
+     - The lna post prints min Re(Zin) from 1 to 10 GHz with its frequency.
+     - An own row on it (with R31).
+     - Open.
+   * - R38
+     - The planted slip of Le2 (8 dB more LNA gain) is caught by iip3 alone, by 0.62 dB: lna_gain has no ceiling.
+     - low
+     - An own ceiling on lna_gain from the IIP3 budget.
+     - The fault then fails that row too.
+     - Open.
+   * - R39
+     - Once the bias cell is drawn, XM5 is extracted as two fingers; splitting one leaves the loop closed through the other and the loops bench refuses.
+     - high
+     - Find the group of fingers by gate and either diffusion, check their summed width within 1 %, split every finger's gate.
+     - pytest with two swapped fingers, one finger alone refused, the schematic form.
+     - Open: the bias cell is not drawn.
+   * - R40
+     - Magic gives the vss net one port at one pin, so rc rows judge the ground against whichever pin it picks (the dip moved from 2.8 to 6.4 GHz with the port).
+     - high
+     - A known-answer extraction shows where the port lands; any two vss pins within 0.05 Ω of each other.
+     - The solved pin-to-pin table in the design notes; the rc rows.
+     - Open: not drawn.
+   * - R41
+     - ip/ikamix.spice joins the blocks' vcc and ground at one ideal node, though tens of pH there move μ below 1.
+     - medium
+     - A floorplan script with a vss plane and vcc straps; a vcc and a vss lead a block in ip/ikamix.spice from those lengths.
+     - The rx, vccz and ifz rows with the leads.
+     - Open: no floorplan yet.
+   * - R42
+     - The sixth step's table could not be built as written: no plain mixer bench, no locked file for the three blocks, a bias pair drawn as a 3 × 3 array would fail LVS.
+     - medium
+     - Three locked files (corners and one row each); the pair drawn as the netlist's units.
+     - The three configurations' lock and spec checks.
+     - Open: the three locked files are copied (``signoff lock`` passes); the blocks are not drawn and stand in signoff/pending.
+   * - R43
+     - Renaming gnd to vss breaks four of the five fault patches, whose context carries gnd.
+     - low
+     - Re-cut every patch in the commit that renames.
+     - The faults checks.
+     - Open: the rename is not made.
    * - X1
      - Crossed corner: fast process at 1.71 V and 70 °C.
      - medium
