@@ -5,6 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
+CROSSED := signoff/crossed.toml
 
 .PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide supply-check
 
@@ -19,18 +20,18 @@ signoff: deps layout model
 	signoff run $(CONFIG)
 	$(PYTHON) tools/results.py build/signoff/ikamix
 
-# The tests: pytest of the flow, the drawn core, then both sign-offs (which also plant the faults
-# of tests/faults/).  Each sign-off's log goes to build/logs/; the CPU seconds of each bench are
-# summed from the runs (review R15).
+# The tests: pytest of the flow, the drawn core, then the three sign-offs (the first two also plant
+# the faults of tests/faults/).  Each sign-off's log goes to build/logs/; the CPU seconds of each
+# bench are summed from the runs (review R15).
 test: deps pytest layout model
 	@mkdir -p build/logs; rc=0; start=$$(date +%s); \
-	for c in $(CORE) $(CONFIG); do \
+	for c in $(CORE) $(CONFIG) $(CROSSED); do \
 	  name=$$(basename $$c .toml); t0=$$(date +%s); \
 	  signoff run $$c 2>&1 | tee build/logs/signoff-$$name.log; [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	  echo "$$name: sign-off wall time $$(( $$(date +%s) - t0 )) s" | tee -a build/logs/times.txt; \
 	done; \
-	echo "both sign-offs: wall time $$(( $$(date +%s) - start )) s (review R15: the specification's aim is 30 min on 8 cores)" | tee -a build/logs/times.txt; \
-	$(PYTHON) tools/bench_cpu.py build/signoff/lna_core build/signoff/ikamix || rc=1; \
+	echo "all sign-offs: wall time $$(( $$(date +%s) - start )) s (review R15: the specification's aim is 30 min on 8 cores)" | tee -a build/logs/times.txt; \
+	$(PYTHON) tools/bench_cpu.py build/signoff/lna_core build/signoff/ikamix build/signoff/crossed || rc=1; \
 	exit $$rc
 
 # The Verilog-A receiver model (model/*.va), compiled by OpenVAF into build/model/*.osdi (never

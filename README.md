@@ -79,11 +79,12 @@ fresh machine:
                     # the receiver's sign-off at every corner and mismatch sample on the extracted core,
                     # and writes the results table (above, and doc/results.md)
     make test       # the tests: installs the Python packages, runs pytest, draws the LNA core, then
-                    # `signoff run` on signoff/lna_core.toml (DRC, LVS, extraction, the core's NF row)
-                    # and on signoff/ikamix.toml; both plant their faults of tests/faults/
+                    # `signoff run` on signoff/lna_core.toml (DRC, LVS, extraction, the core's NF row),
+                    # on signoff/ikamix.toml (both plant their faults of tests/faults/) and on
+                    # signoff/crossed.toml (lna_gain at res and cap bcs, HBT wcs, 1.71 V, 70 °C)
 
 `bash .ci/run` is what CI runs: it checks the tools, installs the packages, runs `make test` and prints
-both verdicts, the wall times, the CPU seconds of each bench (tools/bench_cpu.py) and signoff/pending.
+the three verdicts, the wall times, the CPU seconds of each bench (tools/bench_cpu.py) and signoff/pending.
 
 While designing, one bench at one corner: `signoff sim signoff/ikamix.toml BENCH --corner tt --samples 0`
 (benches: lna, nfcheck, rx, rxband, rx2t, dc, startup, ifz, loops, vccz, model; `--schematic` simulates the LNA core's
@@ -101,7 +102,8 @@ a copy of the sign-off's netlists) and vccz (the impedance at the vcc pin behind
     make flow       # the composite-device flow at tt (below)
     make compare    # the locked rows' benches on the LNA core's schematic, for the schematic-against-extracted
                     # table of doc/results.md (tools/results.py reads build/compare/)
-    make crossed    # the crossed corners of supply, temperature and process, outside CI (crossed/run.sh)
+    make crossed    # the crossed corners of supply, temperature and process, outside CI (crossed/run.sh);
+                    # their case of least LNA gain is also signoff/crossed.toml, which CI runs
     make datasheet  # doc/datasheet.md and its plots from a finished sign-off run (tools/datasheet.py;
                     # RUN_DIR=... for another run folder, COMMIT=... when HEAD has moved on since the run)
     make lo-range   # rx, rxband, rx2t, dc at LO -6, -3, 0, +3 dBm at tt and slow_hot, outside CI
@@ -181,7 +183,8 @@ agreed with the transistors' within 0.4 dB (doc/design-notes.md, "Records outsid
     flow/      the flow's S-parameter decks and flow.toml (outside signoff/: judged by no row)
     crossed/   crossed.toml and run.sh: the crossed corners (outside signoff/ and CI)
     records/   records.toml: benches run as records outside signoff/ and CI (rx2t_wide)
-    signoff/   ikamix.toml (the receiver), lna_core.toml (the drawn core), their locked limits, pending
+    signoff/   ikamix.toml (the receiver), lna_core.toml (the drawn core), crossed.toml (the split-passives
+               corner, hot), the locked limits, pending
     tests/     pytest; cases/ (inputs written here, with their generator), faults/ (deliberate-bug patches)
     doc/       design-notes.md (each design failure: cause, fix), design_review.rst (each review finding:
                failing case, severity, fix, test or run, status), results.md (generated), datasheet.md
