@@ -7,7 +7,7 @@ CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 CROSSED := signoff/crossed.toml
 
-.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide supply-check
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide supply-check p1db
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -111,6 +111,13 @@ lo-range: deps layout
 # through records/records.toml; tools/iip3_wide.py; one run, about 7 min).
 iip3-wide: deps layout
 	$(PYTHON) tools/iip3_wide.py
+
+# p1db: the transistors' input P1dB at 26 GHz at tt, from the rx bench at RF levels of -45 to
+# -12.5 dBm available (`signoff sim --at arf=V`, two runs at a time), against the model's P1dB of
+# `make records` (build/records/model_pin.*, which must be there); writes doc/records/p1db.csv
+# (tools/p1db.py; 11 runs, about 8 min).
+p1db: deps layout
+	$(PYTHON) tools/p1db.py
 
 # supply-check: conversion gain at 24, 26 and 28 GHz behind the bond wire of benches/supply.inc and
 # on an ideal supply (--at lwire=0 --at rwire=1e-3), rx and rxband at tt; every difference must lie

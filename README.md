@@ -112,6 +112,8 @@ a copy of the sign-off's netlists) and vccz (the impedance at the vcc pin behind
                     # (benches/rx2t_wide.sp through records/records.toml; build/records/iip3_wide.txt)
     make supply-check  # rx and rxband at tt behind the bond wire and on an ideal supply, outside CI;
                     # fails when a conversion gain moves by more than 0.5 dB (tools/supply_check.py)
+    make p1db       # the transistors' input P1dB at 26 GHz at tt from the rx bench at RF -45 to -12.5 dBm,
+                    # against the model's of `make records`, outside CI (tools/p1db.py; doc/records/p1db.csv)
 
 ## The flow
 
