@@ -91,7 +91,8 @@ compare: deps layout
 	done
 
 # The datasheet (doc/datasheet.md and its plots doc/datasheet_*.png, generated files) from a
-# finished `signoff run signoff/ikamix.toml` (`make signoff`); RUN_DIR names another run folder and
+# finished `signoff run signoff/ikamix.toml` (`make signoff`), the model's records of `make records`
+# and the committed doc/records/p1db.csv of `make p1db`; RUN_DIR names another run folder and
 # COMMIT the commit it was made at, when HEAD has moved on since.  A missing file or figure fails.
 RUN_DIR ?= build/signoff/ikamix
 datasheet: deps

@@ -468,6 +468,18 @@ down, as "LNA core redrawn" describes), S11 max −10.9 dB at rcwcs_hbcs_1v89_0c
 VCE 1.380 V and μ 1.101 up to 150 GHz. Power reached 49.4 mW at res and cap bcs, HBT wcs, 1.89 V
 and 0 °C, under 50 mW, though the specification holds power at typical only.
 
+**The case of least LNA gain in CI.** signoff/crossed.toml runs rcbcs_hwcs_1v71_70c (MOS ss, res
+and cap bcs, HBT wcs, 1.71 V, 70 °C) as its only corner, with the cells of signoff/ikamix.toml, the
+LNA core extracted (C only) and the lna bench, and holds three own rows there: lna_gain (≥ 12 dB),
+lna_ic1 and lna_ic2. A corner added to signoff/ikamix.toml would run every bench and locked row
+at it, so the case has a configuration of its own, which includes no locked file. `make test`
+runs it after the other two, so CI judges the case on every landing. `signoff run
+signoff/crossed.toml` at commit 0af08a8 gave SIGNOFF PASS with lna_gain 12.12 dB, IC1 4.23 mA and
+IC2 5.28 mA, the figures of `make crossed` above, in about 5 s of simulation. Its table says "met
+on the schematic" because the bias cell and the coil model on the bench are schematic leaves; the
+run's cells.spice holds the core as extracted by Magic. The other nine cases stay with `make
+crossed`.
+
 ## LNA core redrawn (RF paths and supply)
 
 The core is drawn again around its RF currents. Each cascode HBT (Q2, Q4) is placed flipped, with
@@ -1103,11 +1115,12 @@ would take most of the image term (the LNA's image rejection is 4.7 dB at slow_h
 
 ## Records outside CI
 
-Two records that are too long for CI run on the transistors (the LNA core extracted, C only, the
+Three records that are too long for CI run on the transistors (the LNA core extracted, C only, the
 other blocks from their schematics) by their own make targets, outside CI and `make test`; each
-writes a generated table to build/records/ and prints it. Neither eases or replaces a row: they
-run the project's benches and rows (`make lo-range`) or one more bench judged by no row (`make
-iip3-wide`).
+writes a generated table and prints it, to build/records/ or, for `make p1db`, to
+doc/records/p1db.csv, which is committed. None eases or replaces a row: they run the project's
+benches and rows (`make lo-range`), one more bench judged by no row (`make iip3-wide`), or one
+bench at RF levels that no row uses (`make p1db`).
 
 **The LO level is a deck parameter.** `lo_emf`, the EMF amplitude of each of the two 50 Ω LO
 sources, is a `.param` of the receiver's fixture (benches/rxfix.inc: rx, rxband, rx2t) and of the
@@ -1219,6 +1232,43 @@ the dc bench's step clock now lets its power see the LO). Every required row hol
 | lo_leak_dbm | −24.99 | −24.29 | −23.82 | −23.44 | −28.85 | −28.02 | −27.46 | −26.98 |
 
 Block currents, VCE and the shut-down current do not move with the LO level.
+
+### The transistors' input P1dB (`make p1db`)
+
+tools/p1db.py runs the rx bench at tt at eleven RF levels from −45 to −12.5 dBm available, two
+runs at a time, each as `signoff sim signoff/ikamix.toml rx --corner tt --samples 0 --at arf=V`
+with V = sqrt(8 · 50 Ω · P) the EMF amplitude of the 50 Ω source. signoff appends the `.param
+arf` after the deck's own, and the script refuses a run whose deck ends with another value. The
+rx post prints its gain against the −40 dBm of its `--case`, so the script reads each run's
+rx_tran.txt itself and takes the IF tone against that run's own level. It also compares the
+gain over the two halves of the record: every level is settled within 0.02 dB. Input P1dB is
+where the gain falls 1 dB below its value at −45 dBm, interpolated between levels, as
+cdflow.records takes it for the model.
+
+Command: `make p1db` at commit 0af08a8, tt, LO 0 dBm in total (about 8 min). The model's curve
+came from `python3 -m cdflow.records` on the tt cards of model/ikamix_tt.lib (written by `make
+records` at 949c66f, and read back into a params.json), because the model bench runs four
+ngspice processes at once. It gives the figures of the record at 949c66f to every printed digit
+(P1dB −20.512 dBm, IIP3 −11.250 dBm).
+
+| RF level, dBm | −45 | −40 | −30 | −25 | −22.5 | −20 | −17.5 | −15 | −12.5 |
+|---|---|---|---|---|---|---|---|---|---|
+| transistors, dB | 18.44 | 18.41 | 18.13 | 17.80 | 17.50 | 16.96 | 16.04 | 14.55 | 12.48 |
+| model, dB | 18.43 | 18.43 | 18.32 | 18.08 | 17.80 | 17.34 | 16.57 | 15.35 | 13.60 |
+
+**The transistors' input P1dB is −22.26 dBm, the model's −20.51 dBm: the model is 1.75 dB late,
+outside the 0.5 dB that the record aims at.** At −40 dBm the sweep reads 18.41 dB, the sign-off's
+conversion_gain at tt. The model holds its P1dB 9.3 dB under its IIP3, as a cubic term does. The
+transistors hold theirs 10.9 dB under their own IIP3 (−11.39 dBm at tt, `make lo-range` at
+4db9c84), and their gain is already 0.32 dB down at −30 dBm against the model's 0.11 dB. The
+transistors therefore compress beyond their third-order term, which the model's cubic cannot
+follow. The block currents of the same runs point at the mixer's transconductor. Its mean current
+rises from 5.01 mA at −40 dBm to 5.25 mA at −20 dBm and 5.93 mA at −12.5 dBm, as a degenerated
+stage driven towards cut-off rectifies. Over the same range the LNA stages rise by 1 % and 0.8 %
+at −20 dBm and the IF buffer by 0.2 %. The design review (finding R23) names the IF buffer's
+class-A limit, which the model lacks, as the cause of a P1dB about 1 dB late. This record has only
+the receiver's output, so it does not separate the blocks. The model's repair is separate work,
+and `make p1db` is the run that checks it. Other corners were not run.
 
 ### The two-tone IIP3 at 1 GHz spacing (`make iip3-wide`)
 
