@@ -113,6 +113,8 @@ def test_fails_without_the_transistors_p1db_table(tmp_path):
     (lambda t: t.replace("-35,17.0000", "-35,seventeen"), "numeric columns"),
     (lambda t: "\n".join(t.splitlines()[:9]) + "\n", "fewer than three"),
     (lambda t: t.replace("# transistors: ", "# runs: "), "transistors' runs"),
+    (lambda t: t.replace("-35,17.0000", "-35,nan"), "not a number"),
+    (lambda t: t.replace("= -22.750", "= nan"), "not a number"),
 ])
 def test_fails_on_a_garbled_p1db_table(tmp_path, garble, says):
     path = p1db_table(tmp_path / "t" / "p1db.csv")

@@ -423,12 +423,16 @@ def read_p1db(path):
                 curve.append((float(rec["pin_dbm"]), float(rec["cg_transistors_db"])))
         except (KeyError, TypeError, ValueError):
             raise DatasheetError(f"{path}: needs numeric columns pin_dbm and cg_transistors_db") from None
-    if len(curve) < 3 or not all(np.isfinite(curve).flat):
+    if len(curve) < 3:
         raise DatasheetError(f"{path}: fewer than three levels of the transistors")
+    if not np.all(np.isfinite(curve)):
+        raise DatasheetError(f"{path}: a level or gain of the transistors is not a number")
     try:
         p1 = float(info["p1db_transistors_dbm"])
     except (KeyError, ValueError):
         raise DatasheetError(f"{path}: no number for p1db_transistors_dbm") from None
+    if not np.isfinite(p1):
+        raise DatasheetError(f"{path}: p1db_transistors_dbm is not a number")
     if "transistors" not in info:
         raise DatasheetError(f"{path}: no line naming the transistors' runs")
     return sorted(curve), p1, info
