@@ -475,7 +475,7 @@ lna_ic1 and lna_ic2. A corner added to signoff/ikamix.toml would run every bench
 at it, so the case has a configuration of its own, which includes no locked file. `make test`
 runs it after the other two, so CI judges the case on every landing. `signoff run
 signoff/crossed.toml` at commit 0af08a8 gave SIGNOFF PASS with lna_gain 12.12 dB, IC1 4.23 mA and
-IC2 5.28 mA, the figures of `make crossed` above, in about 5 s of simulation. Its table says "met
+IC2 5.28 mA (lna_gain as `make crossed` read it above); its spec check took 4 s. Its table says "met
 on the schematic" because the bias cell and the coil model on the bench are schematic leaves; the
 run's cells.spice holds the core as extracted by Magic. The other nine cases stay with `make
 crossed`.
