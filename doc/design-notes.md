@@ -1247,8 +1247,8 @@ cdflow.records takes it for the model.
 
 Command: `make p1db` at commit 0af08a8, tt, LO 0 dBm in total (about 8 min). The model's curve
 came from `python3 -m cdflow.records` on the tt cards of model/ikamix_tt.lib (written by `make
-records` at 949c66f, and read back into a params.json), because the model bench runs four
-ngspice processes at once. It gives the figures of the record at 949c66f to every printed digit
+records` at 949c66f, and read back into a params.json). `make records` itself was not run,
+because its model bench runs four ngspice processes at once. The cards give the figures of the record at 949c66f to every printed digit
 (P1dB −20.512 dBm, IIP3 −11.250 dBm).
 
 | RF level, dBm | −45 | −40 | −30 | −25 | −22.5 | −20 | −17.5 | −15 | −12.5 |
