@@ -5,8 +5,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
+CROSSED := signoff/crossed.toml
 
-.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide supply-check
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide supply-check p1db
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -19,18 +20,18 @@ signoff: deps layout model
 	signoff run $(CONFIG)
 	$(PYTHON) tools/results.py build/signoff/ikamix
 
-# The tests: pytest of the flow, the drawn core, then both sign-offs (which also plant the faults
-# of tests/faults/).  Each sign-off's log goes to build/logs/; the CPU seconds of each bench are
-# summed from the runs (review R15).
+# The tests: pytest of the flow, the drawn core, then the three sign-offs (the first two also plant
+# the faults of tests/faults/).  Each sign-off's log goes to build/logs/; the CPU seconds of each
+# bench are summed from the runs (review R15).
 test: deps pytest layout model
 	@mkdir -p build/logs; rc=0; start=$$(date +%s); \
-	for c in $(CORE) $(CONFIG); do \
+	for c in $(CORE) $(CONFIG) $(CROSSED); do \
 	  name=$$(basename $$c .toml); t0=$$(date +%s); \
 	  signoff run $$c 2>&1 | tee build/logs/signoff-$$name.log; [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	  echo "$$name: sign-off wall time $$(( $$(date +%s) - t0 )) s" | tee -a build/logs/times.txt; \
 	done; \
-	echo "both sign-offs: wall time $$(( $$(date +%s) - start )) s (review R15: the specification's aim is 30 min on 8 cores)" | tee -a build/logs/times.txt; \
-	$(PYTHON) tools/bench_cpu.py build/signoff/lna_core build/signoff/ikamix || rc=1; \
+	echo "all sign-offs: wall time $$(( $$(date +%s) - start )) s (review R15: the specification's aim is 30 min on 8 cores)" | tee -a build/logs/times.txt; \
+	$(PYTHON) tools/bench_cpu.py build/signoff/lna_core build/signoff/ikamix build/signoff/crossed || rc=1; \
 	exit $$rc
 
 # The Verilog-A receiver model (model/*.va), compiled by OpenVAF into build/model/*.osdi (never
@@ -90,7 +91,8 @@ compare: deps layout
 	done
 
 # The datasheet (doc/datasheet.md and its plots doc/datasheet_*.png, generated files) from a
-# finished `signoff run signoff/ikamix.toml` (`make signoff`); RUN_DIR names another run folder and
+# finished `signoff run signoff/ikamix.toml` (`make signoff`), the model's records of `make records`
+# and the committed doc/records/p1db.csv of `make p1db`; RUN_DIR names another run folder and
 # COMMIT the commit it was made at, when HEAD has moved on since.  A missing file or figure fails.
 RUN_DIR ?= build/signoff/ikamix
 datasheet: deps
@@ -110,6 +112,13 @@ lo-range: deps layout
 # through records/records.toml; tools/iip3_wide.py; one run, about 7 min).
 iip3-wide: deps layout
 	$(PYTHON) tools/iip3_wide.py
+
+# p1db: the transistors' input P1dB at 26 GHz at tt, from the rx bench at RF levels of -45 to
+# -12.5 dBm available (`signoff sim --at arf=V`, two runs at a time), against the model's P1dB of
+# `make records` (build/records/model_pin.*, which must be there); writes doc/records/p1db.csv
+# (tools/p1db.py; 11 runs, about 8 min).
+p1db: deps layout
+	$(PYTHON) tools/p1db.py
 
 # supply-check: conversion gain at 24, 26 and 28 GHz behind the bond wire of benches/supply.inc and
 # on an ideal supply (--at lwire=0 --at rwire=1e-3), rx and rxband at tt; every difference must lie
