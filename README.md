@@ -55,7 +55,7 @@ reason, and CI prints that list.
 
 ## Ports
 
-Every bench and level uses this order (the plan of record, "Ports").
+Every bench and level uses this order (ikamix architecture, section "Ports").
 
 | block | ports | what they are |
 |---|---|---|

@@ -9,12 +9,12 @@ are in doc/results.md.
 
 ## Measurement and benches
 
-**The noise figure read 0.19 dB high at 27 C and 0.18 dB high at 70 C with the plan's
+**The noise figure read 0.19 dB high at 27 C and 0.18 dB high at 70 C with
 `temp=16.85` on the source resistor.**
 Cause: ngspice 45 takes a resistor's `temp` instance parameter as an offset over TNOM (27 C),
 not as the resistor's temperature: `temp=16.85` put the source at 43.85 C (317 K) at any circuit
 temperature (a 50 ohm series resistor between 50 ohm ports read 3.28 dB instead of 3.09 dB at
-27 C; `temp=100` read as 127 C at both 27 and 70 C). The plan's fix for review R5 therefore
+27 C; `temp=100` read as 127 C at both 27 and 70 C). That first fix for review R5 therefore
 still misread NF, in the other direction.
 Fix: the source resistor carries `temp=-10.15` (27 - 10.15 = 16.85 C = 290 K at every circuit
 temperature). The nfcheck bench proves it on a matched 3.01 dB pad at 70 C: 3.3911 dB against
@@ -48,7 +48,7 @@ Cause: the local truncation error of the LO (22 GHz, 0.3 V a base) and RF swings
 in the IM3 bins; at 1 ps with gear it is about -46 dBc, as large as the true IM3 at -35 dBm a tone.
 Halving the step with gear left about 1 dB; the trapezoidal rule at the same step left 0.1–0.3 dB
 (the runs above; why the two rules differ this much here was not analysed).
-Fix: rx2t integrates by the trapezoidal rule at 0.5 ps (within the plan's "at most 1 ps"); the
+Fix: rx2t integrates by the trapezoidal rule at 0.5 ps (finer than the 1 ps of the other RF benches); the
 other benches keep gear, which the SG13G2 MOS needs at their EN edges.
 
 **Block currents read on the rx2t bench differed from the rx bench by up to 16 %.**
@@ -61,7 +61,7 @@ Cause: with XCB2 gone, the stage-2 cascode base is fed through XRISO (1.98 kΩ) 
 stage-1 VCAS node: a lossy common-base stage, not an unstable one. The LNA gain fell from 14.1 to
 3.2–6.2 dB at every corner and S22 at 26 GHz to -7 dB; of the locked rows only the NF at slow_hot
 moved past its limit, by 0.07 dB. Fix: the project's row lna_gain (LNA gain at 26 GHz ≥ 12 dB, the
-plan's budget) guards the stage, and the fault stage2_cascode_bypass_open is aimed at it.
+budget of ikamix architecture, section "Budgets") guards the stage, and the fault stage2_cascode_bypass_open is aimed at it.
 
 ## LNA (ip/lna_core.spice, ip/lna.spice)
 
@@ -206,7 +206,7 @@ to the substrate. Long bias resistors are drawn as equal segments in series (LVS
   Cause: signoff holds an analog row to every listed cell's layout, and the bias cell and the coil
   model are not drawn (the specification draws the LNA's active core only). Fix: lna_core is the
   configuration's one cell; the bias cell and the coil model are the lna bench's fixtures, given by
-  `[spice] include`, as the plan's "coils are lumped models" and the kit notes ("give one in
+  `[spice] include`, as the specification's "coils are lumped models" and the kit notes ("give one in
   spice.include") allow. The row's cell is lna_core, which is extracted. In signoff/ikamix.toml
   both stay cells (kind models), simulated from their schematics.
 
@@ -282,7 +282,7 @@ Run: `make flow` (tt). Extraction added 23 fF to the stage-1 tank node (118.7 fF
 sized), which moved its f0 by −10.2 % (28.41 → 25.51 GHz with the sized coil), over the 2 % at
 which a tank is retuned; stage 2 moved +1.5 % and keeps LC2. With XLC1 211p the node is back at
 28.38 GHz. RC1 stays at 131 Ω rather than the 95 Ω that would also give back the sized QL: QL
-rises from 1.32 to 1.61, inside the plan's QL ≤ 2 a tank (review R9), and 95 Ω would cost stage-1
+rises from 1.32 to 1.61, inside QL ≤ 2 a tank (ikamix architecture, section "Budgets"; review R9), and 95 Ω would cost stage-1
 gain where lna_gain has the least margin. The lna bench on the extracted core, `signoff sim
 signoff/ikamix.toml lna --corner C --samples 0` with XLC1 211p (before → after, at 274p and
 211p): tt gain 14.00 → 13.55 dB, flatness 1.05 → 0.46 dB, image rejection 3.6 → 5.3 dB, NF max
@@ -407,13 +407,13 @@ the stage-1 tank retuned (XLC1 211p), the case read lower still: 11.28 dB at
 rcbcs_hwcs_1v71_70c and 11.29 dB at rcbcs_hwcs_1v89_70c (`signoff sim crossed/crossed.toml lna
 --corner C --samples 0`, extracted core). Stage 1's tank resistor had been set well below RCmax
 to trade gain for IIP3; the extracted node's RCmax is 175 Ω (`make flow`), so RC1 goes to 171 Ω,
-just below it (stage-1 QL 1.86, inside the plan's 2). Three steps, each the same runs on the
+just below it (stage-1 QL 1.86, inside the limit of 2 a tank). Three steps, each the same runs on the
 extracted core: l = 2.5 µm (about 159 Ω): 12.16 dB at the case; 2.8 µm (177 Ω, over RCmax):
 12.58 dB; 2.7 µm (171 Ω): 12.44 and 12.45 dB, kept. At the locked corners with 2.7 µm
 (`signoff sim signoff/ikamix.toml lna --corner C --samples 0`): LNA gain tt 14.71, slow_cold 14.73,
 slow_hot 13.18, fast_cold 15.04 dB; NF max 2.81, 3.01, 4.11, 2.08 dB; flatness ≤ 0.84 dB; S11 max
-≤ −10.04 dB (fast_cold); μ ≥ 1.198. The LNA is now 0.7 dB over the plan's 14 dB at tt, which costs
-receiver IIP3 (about 0.8 dB a dB of LNA gain: the plan of record, "Blocks and budgets"); the
+≤ −10.04 dB (fast_cold); μ ≥ 1.198. The LNA is now 0.7 dB over its 14 dB budget at tt, which costs
+receiver IIP3 (about 0.8 dB a dB of LNA gain: ikamix architecture, section "Budgets"); the
 transistors' two-tone IIP3 at tt is in the whole sign-off's results. The case cannot be a row of
 signoff/ikamix.toml: a row's `at` sets supply, temperature and the deck's parameters, not the
 kit's res, cap and hbt corners (signoff refuses `at = {res = ...}` on a deck that does not use
@@ -1098,7 +1098,7 @@ mixer with buffer and the LNA each to its own two-tone, and the cascade adds the
 frequency-dependent networks. At slow_hot the receiver NF estimate misses its 6 dB stretch row by
 0.30 dB; the LNA's own noise (3.83 dB at 26 GHz, the term 2.42) is the largest part, with the mixer
 1.14 (the IF load and the switching pair, each about a third of F_mix) and the image 0.71 on top
-(signoff/pending). The plan's lever is a trap at the 18 GHz image in the LNA, which
+(signoff/pending). The lever is a trap at the 18 GHz image in the LNA, which
 would take most of the image term (the LNA's image rejection is 4.7 dB at slow_hot); not built.
 
 ## Records outside CI

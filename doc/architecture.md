@@ -1,0 +1,228 @@
+# ikamix architecture
+
+ikamix converts the 24 to 28 GHz band of a point-to-point backhaul receiver down to a 2 to 6 GHz IF
+on IHP SG13G2. The RF input is driven from 50 Ω and the LO at 22 GHz comes from the bench, low side,
+so IF = RF − LO and the image band lies at 16 to 20 GHz. The IF leaves differentially into an
+AC-coupled 100 Ω load. The IP runs from one 1.8 V ± 5 % supply from 0 to 70 °C. Linearity is the
+figure that shapes the design, because the link carries high-order QAM.
+
+The chain has four blocks: a two-stage cascode LNA, a single-balanced mixer, a differential
+emitter-follower IF buffer and a PTAT bias cell with start-up and enable. Each is a hand-written
+SPICE subcircuit on the kit's devices. Only the LNA's active core (lna_core) is drawn. The mixer,
+the IF buffer and the bias cell are schematic leaves, and their layouts stand in signoff/pending.
+
+## Block diagram
+
+```
+          +--------------------- lna ---------------------+      +----------- mixer -----------+     +- ifbuf -+
+ rfin --->| lna_core (drawn) + coils: CE-CB cascode x 2   |----->| degenerated Gm -> switching |---->| diff EF |---> ifp
+ 50 ohm   | Le/Lb input match, tuned loads, 50 ohm out    | 50 Ω | pair -> R-L-C load to VCC   |---->| + sinks |---> ifn
+          +-----------------------------------------------+      +-------------^---------------+     +---------+  AC-coupled
+                 ^ ib1  ^ ib2                                     lop, lon (bench, 50 Ω each)  ^ imix      ^ ibuf  100 ohm (bench)
+                 |      |                                                                      |           |
+ en -----> bias: PTAT core (dVBE/R) + CTAT share + start-up + EN shut-down ---> 4 x 200 uA -----+-----------+
+```
+
+The bias cell sources a 200 µA reference current (tt, 27 °C) from VCC into a diode-connected
+reference HBT in each block. The reference runs at the RF device's current density (0.2 mA an
+emitter), so the mirror ratio is the emitter count: 20 for LNA stage 1, 25 for stage 2 and for the
+mixer's transconductor, and 21 units for each IF buffer sink. The reference carries the matched
+base resistor N·RB and the matched emitter resistor, so the base-current drops cancel over the
+whole β range of npn13G2 (about 400 at slow_hot to 1500 at fast_cold). Because the bias is
+distributed as currents, ground drops do not enter it. When EN is low every mirror and the PTAT
+core are off, and the supply current is below 10 µA.
+
+The IP contains no clocked logic. EN is a 1.8 V CMOS input, buffered inside the bias cell by an
+inverter pair.
+
+## Ports
+
+Every bench and every level uses the port order below.
+
+| subcircuit | file | ports | notes |
+|---|---|---|---|
+| ikamix (top) | ip/ikamix.spice | rfin lop lon ifp ifn en vcc gnd | RF in 50 Ω, LO in (two 50 Ω sources in antiphase, 0 dBm available in total), IF out, enable high = on |
+| lna (level above) | ip/lna.spice | rfin rfout vcc gnd ib1 ib2 | the drawn core with its five coils and the lead of every long run |
+| lna_core (drawn leaf) | ip/lna_core.spice | rfin rfout vcc gnd ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2 | then the ends of the coils, then the far ends of the long runs drawn inside the core |
+| mixer (leaf) | ip/mixer.spice | rf lop lon ifp ifn vcc gnd imix | RF input AC-coupled and matched to 50 Ω, LO inputs AC-coupled and terminated inside |
+| ifbuf (leaf) | ip/ifbuf.spice | inp inn outp outn vcc gnd ibuf | inputs DC-coupled to the mixer's IF port |
+| bias (leaf) | ip/bias.spice | en vcc gnd ib1 ib2 imix ibuf | four 200 µA outputs sourced from vcc |
+| coil (model) | ip/coil.spice | a b, parameters l and f0 | series L with R = 2π·f0·L/15 (Q = 15 at f0) |
+
+The ground port is named gnd in every subcircuit. Note that ngspice maps a node named gnd to node 0
+inside every subcircuit, also where it is a port, so a bench cannot place an impedance in the IP's
+ground. Every figure in this document therefore assumes an ideal ground.
+
+## Budgets
+
+The table gives each block's budget at typical (tt, 1.8 V, 27 °C) beside what the sign-off measures
+at tt on the extracted core. A budget is a target that the sizing started from, not a row.
+
+| block | topology | current | gain | NF | IIP3 at its input |
+|---|---|---|---|---|---|
+| LNA stage 1 | CE-CB cascode, Le degeneration with Lb for a 50 Ω input, tuned load RC ‖ LC ‖ CC | 4 mA | | | |
+| LNA stage 2 | the same, output L-matched to 50 Ω (series MIM, shunt coil) | 5 mA | budget 14 dB for the LNA, at least 12 dB at slow_hot; measured 14.47 dB | budget 3.5 dB for the LNA; measured 2.79 dB | budget −6 dBm for the LNA |
+| mixer | single-ended degenerated Gm, 50 Ω input, differential switching pair, third-order R-L-C ladder to VCC a side | 5 mA | budget +2 dB or more with the buffer | budget 14 dB (SSB) | budget +2 dBm |
+| IF buffer | differential emitter followers with base stoppers, HBT current sinks | 2 × 4 mA | budget −1.5 dB; measured −1.72 dB at 4 GHz | | budget OIP3 +15 dBm |
+| bias | ΔVBE/R PTAT core with a VBE/R share, start-up, enable | budget 1 mA with the four references | | | |
+| receiver | | budget 25.5 mA, 46 mW; measured 24.06 mA, 43.33 mW | budget 16 dB; measured 18.41 dB | budget 5 dB (estimate) | budget −13 dBm; measured −11.25 dBm (model), −11.39 dBm (transistors) |
+
+The measured figures come from `signoff run signoff/ikamix.toml` at commit 34c08fe (tt, extracted
+core), except the IF buffer's gain, which the design notes give from a block run.
+
+The cascade at typical follows from the budgets: 1/IIP3 = 1/0.25 mW + 25.1/1.58 mW + 56/45 mW, which
+gives −13.2 dBm. The mixer term dominates, so each extra dB of LNA gain costs about 0.8 dB of
+receiver IIP3 and the LNA gain is held near 14 dB. The noise figure is 3.5 dB of the LNA plus the
+mixer's noise factor of 25 divided by the LNA gain, about 5 dB. In a 2 GHz channel the SFDR is about
+(2/3)(−13.2 + 76) ≈ 42 dB. You can repeat the cascade with
+`python3 -m cdflow budget --stage lna:14:3.5:-6 --stage mix:3.5:14:2 --stage ifbuf:-1.5:0:16.5 --bw 2e9`.
+
+Conversion gain is a power gain: the IF power at 4 GHz delivered into the 100 Ω differential load
+over the RF power at 26 GHz available from the 50 Ω source. The LO is two 50 Ω sources in antiphase
+with 0 dBm available in total. Every row holds from −6 to +3 dBm of LO at tt and slow_hot (`make
+lo-range` at commit 4db9c84).
+
+Each tuned load is sized by the composite-device flow from four relations: QL = f0/BW, QL = QUN/2
+under conjugate match, RC just below RCmax, and LC resonating with CC plus Cout. The coil's parallel
+loss (15·ω0·L) is part of QUN. The kit's corners move each tank's f0 by about ±5 %, so each tank is
+kept at QL ≤ 2 and the two stages are stagger-tuned. As built, stage 1 resonates at 28.3 GHz (LC1
+245 pH, RC1 160 Ω, QL 1.95) and stage 2 at 24.3 GHz (LC2 338 pH, RC2 200 Ω, QL 1.59), both on the
+extracted node as `make flow` reads it. The mixer's IF load is a third-order low-pass ladder per side (R ‖ L ‖ C1 at the
+switch collector, series L2, shunt C3 at the port). It keeps the upper sideband and the LO
+harmonics away from the followers and rises from 2 to 6 GHz to offset the fall of the Gm across the
+RF band.
+
+## DC stack and the 1.6 V rule
+
+BVCEO of npn13G2 is about 1.7 V, so no HBT may see more than 1.6 V collector-emitter at DC at any
+corner. Every collector that is tied to VCC through a coil (the LNA tanks, the mixer loads) must
+therefore have its emitter at least 0.29 V above ground at 1.89 V.
+
+| node | set by | value |
+|---|---|---|
+| LNA cascode bases (vcas1, vcas2) | VBE of the shunt regulator XQS plus 0.2 mA in XRCAS (2.7 kΩ) | about 0.55 V above VBE, tracking as VBE + PTAT·R |
+| bottom devices Q1, Q3 | VCAS less the cascode's VBE | about 0.35 V of VCE at the slow corners (a design target, held by no row) |
+| mixer switching emitters | VBLO (VBE of QD plus 0.19 mA in RBL) less the switches' VBE | 0.35 to 0.65 V |
+| mixer Gm emitter | REG (10 Ω) at 5 mA | 50 mV |
+| IF buffer collectors (vcf) | RCF (10 Ω) from vcc at 8 mA | about 80 mV under vcc |
+
+Each bias voltage comes from a VBE stack, so it tracks the devices it biases. The dc bench reads
+the largest VCE of every npn13G2 in the netlist: 1.339 V at tt and 1.374 V at fast_cold, and 1.355 V
+at fast_cold and 70 °C (`signoff run signoff/ikamix.toml` at commit 34c08fe).
+
+## Stability
+
+Every feedback loop and every port that can show a negative resistance has a row at every corner.
+
+| what | criterion | row | bench | tt | worst |
+|---|---|---|---|---|---|
+| LNA, two-port | μ ≥ 1 from 1 to 60 GHz | lna_stability (locked) | lna | 1.176 | 1.167 |
+| LNA, two-port | μ ≥ 1 from 1 to 150 GHz | lna_stability_150 | lna | 1.111 | 1.102 |
+| bias cell regulation loop (XM5, x, Q3, XM8, XM6, gc; dominant pole XCGC) | phase margin ≥ 60° | bias_loop_stability (locked) | loops | 84.88° | 84.27° |
+| the same | gain margin ≥ 10 dB | bias_loop_gain_margin | loops | 26.84 dB | 26.78 dB |
+| LNA cascode-base shunt regulator (XQS, XRCAS, XMP2; dominant pole XCB1) | phase margin ≥ 60° | cascode_bias_stability (locked) | loops | 86.37° | 84.64° |
+| the same | gain margin ≥ 10 dB | cascode_bias_gain_margin | loops | 69.5 dB | 65.86 dB |
+| IF buffer inputs, both modes, datasheet load | Re(Zin) ≥ 0 from 0.1 to 100 GHz | ifbuf_stability (locked) | ifz | 114.8 Ω | 103.7 Ω |
+| IF buffer inputs, 100 Ω floating load | Re(Zin) ≥ 0 from 0.1 to 100 GHz | ifbuf_stability_float | ifz | 22.62 Ω | 13.76 Ω |
+| vcc pin behind the bond wire, both loads | peak impedance ≤ 10 Ω | supply_damping, supply_damping_float | vccz | 5.77 Ω, 6.77 Ω | 6.01 Ω, 7.20 Ω |
+
+The figures come from `signoff run signoff/ikamix.toml` at commit 34c08fe. "Worst" is the least
+margin over the four corners. The ifz bench holds no LNA core, and the others run on the extracted
+core.
+
+Each loop is broken by a 0 V probe at one terminal (the gate of XM5, the base of XQS) and measured
+by double injection, T = (Tv·Ti − 1)/(Tv + Ti + 2). A probe inside the drawn core would fail LVS, so
+the loops bench writes a copy of the sign-off's netlists with that one terminal on a net of its own.
+The device is found by its model and the nets of its terminals, because extraction renumbers
+devices, and the bench refuses to run unless exactly one device matches.
+
+An emitter follower with a capacitive emitter load shows a negative input resistance from a few
+GHz up. Each follower base therefore has a 130 Ω stopper, which keeps the input passive with any
+wiring between mixer and buffer. In common mode the four collector currents add up in the supply,
+and behind the bond wire the collector swing drove the inputs negative through Cbc. The followers'
+collectors therefore sit on their own node (RCF 10 Ω from vcc, CDB 5 pF to gnd), where the
+differential currents cancel.
+
+In the LNA, XRSH (500 Ω at rfout) holds μ above 1 below 10 GHz, where the series output MIM into the
+shunt coil would leave |S22| near 1. XRQ4 (10 Ω at Q4's collector) damps the resonance of Q4's
+output capacitance with its collector lead, which took μ to 0.97 at 77 to 88 GHz.
+
+## Benches and figures
+
+The benches are plain ngspice decks in benches/, run by signoff, with their post-processing in
+cdflow.post. A deck includes the levels above (ip/lna.spice, ip/ikamix.spice) and never a leaf,
+because signoff supplies the leaves. Every bench feeds vcc from its ideal source through a bond
+wire of 0.5 nH and 0.1 Ω (benches/supply.inc), and every bench that holds the bias cell prints the
+block currents, which own rows hold within ±25 % of design.
+
+| bench | what it runs | figures (locked rows in bold) |
+|---|---|---|
+| lna | bias cell and LNA, EN high, 50 Ω ports; S-parameters 1 to 150 GHz, `.noise` 24 to 28 GHz | **s11_max_db**, **flat_db**, **mu_min**, **nf_max_db**, mu_min_150, gain_db (26 GHz), s22_26_db, image_rej_db (26 against 18 GHz) |
+| nfcheck | a matched 3.01 dB resistive pad at 70 °C through the lna bench's noise set-up | nf_pad_db, which must read 3.39 ± 0.05 dB |
+| rx | the receiver, RF 26 GHz at −40 dBm, LO 22 GHz; 10 ns of settling, then 4 × 0.5 ns at 1 ps | **cg_db**, lo_leak_dbm, i_q_ma |
+| rxband | as rx at RF 24 and 28 GHz | cg_24_db, cg_28_db |
+| rx2t | as rx with two tones at 26.0 and 26.2 GHz, −35 and −30 dBm each; 2 × 5 ns at 0.5 ps, trapezoidal | iip3_tr_dbm, iip3_spread_db |
+| dc | EN low, EN high at 100 ns, read 5 µs later; then the LO on for whole LO periods | **vce_max_v**, **p_mw**, i_shdn_ua, i_q_ma |
+| startup | every block; EN rises at 100 ns, falls at 3 µs, rises at 4 µs; then a 10 µs supply ramp with EN tied high | **t_start_us**, t_ramp_us |
+| ifz | bias cell and IF buffer; AC current into the inputs, both modes, 0.1 to 100 GHz, with both load readings | **re_min_ohm**, re_min_float_ohm |
+| loops | command bench: both loops broken in a copy of the netlists, 1 kHz to 100 GHz | **bias_pm_deg**, **vcas_pm_deg**, bias_gm_db, vcas_gm_db |
+| vccz | the receiver's fixture with a 1 A AC current into vcc, 10 MHz to 100 GHz | z_peak_ohm, z_peak_float_ohm |
+| model | command bench: block runs at the corner give the Verilog-A model's parameters, then the model cascade | **iip3_dbm**, **cg_err_db**, **nf_db**, **sfdr_db** |
+
+The locked rows hold at tt, slow_cold, slow_hot and fast_cold. signoff runs mismatch samples at tt
+only, so each row where matching matters has a locked twin NAME_mismatch with fixed-seed samples.
+
+Conversion gain and IM3 come from a DFT in numpy over whole common periods of a record resampled to
+a uniform grid, with no window. The post fails when a tone does not land on an integer bin, so
+every tone lies on a 0.1 GHz grid. ngspice's own `fft` is not used, because this build has no FFTW
+and pads and windows its input, which reads tones several dB low.
+
+The noise figure holds the 50 Ω source at T0 = 290 K and the output termination noiseless. This
+ngspice takes a resistor's `temp` instance parameter as an offset over TNOM (27 °C), so the source
+resistor carries `temp=-10.15`, and the nfcheck bench shows that the method reads the pad right at
+70 °C. The receiver noise figure is an estimate by formula from `.noise`, because a small-signal
+analysis never moves 18 or 26 GHz noise to 4 GHz.
+
+Start-up is timed from EN crossing VCC/2 until every block current stays within ±2 % of its final
+value, and that final value must lie within ±20 % of design. A current that never settles there
+reads 99 µs, so a dead core or a start-up that never lets go fails. Quiescent points come from
+transients that start with EN low, never from `.op` alone, because a failed operating point
+silently becomes a transient one and can leave the PTAT core at zero.
+
+Records too long for CI run as make targets: `make crossed` (the crossed corners of supply,
+temperature and process), `make lo-range`, `make iip3-wide` (tones 1 GHz apart), `make
+supply-check` and `make records` (the model's sweeps).
+
+## Layout rules for RF paths and supply
+
+lna_core is drawn by layout/lna_core.py from the kit's PCells (npn13G2, cmim, rppd, pmosHV), one at
+a time, with every wire at explicit coordinates. Extraction gives capacitance only and Magic
+extracts no inductance, so a long RF run is invisible to every bench unless you count it. Keep to
+these rules when you change the core:
+
+- Place each bypass MIM beside the node it grounds. Each cascode base bypass (XCB1, XCB2) sits
+  over its cascode HBT, joined by a strap as wide as the device and at most 10 µm long.
+- Land every RF return on the ground plane within 10 µm. The plane is a Metal5 mesh under the RF
+  band, 2 µm clear of other nets, with 3 µm holes on a 20 µm grid so that no piece is wide enough to
+  need slits. The bottom plates of CE1, CE2, XCB1, XCB2, XCD1 and XCD2 are part of it, and ptap rows
+  under them are tied to it by a via stack every 8 µm.
+- Treat the supply as an RF return. Each tank's supply end is decoupled by a 3 pF MIM on the plane
+  (XCD1, XCD2), and the two stages take separate supply straps from the left edge.
+- Give every run longer than 20 µm that carries RF current a lumped lead in ip/lna.spice, valued
+  from its drawn length at about 0.6 pH per µm (out and back) and modelled as a coil with Q 15. A
+  run inside the core ends on a port pair (q2_c and lc1_c, q4_c and lc2_c, b2 and q3_b, vcc and
+  vcc1, vcc and vcc2), and the lead joins the pair in the level above. An ideal element inside a
+  drawn cell would fail LVS. When a coil gains a lead, shorten the coil so that the sum keeps the
+  sized value.
+- List every RF run with its length in the design notes, and keep the flow decks' copies of the
+  leads equal to ip/lna.spice (`make flow` warns when a copy drifts).
+
+The mixer and the IF buffer carry their own supply decoupling in their schematics. In the mixer a
+5 Ω resistor in series with 20 pF (XRDMP, XCDMP1 to XCDMP4) damps the resonance of the bond wire
+with the on-chip decoupling, which would otherwise fall in the IF band near 2.2 GHz.
+
+The core is extracted C only. An "rc" extraction reads μ −1.22 at 3.1 GHz at tt, and the cause of
+that reading is not resolved, so it stands in signoff/pending. A fault patch that touches the core
+patches both ip/lna_core.spice and layout/lna_core.py and carries `build = "make layout"`. A patch
+is cut against the script as it stands, and a missing via must open a net rather than remove one of
+many parallel ground vias.
