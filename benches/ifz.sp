@@ -1,11 +1,8 @@
-ifz bench: IF buffer input impedance, differential and common mode, 0.1 to 100 GHz
-* Each input is driven by an AC current through its own 0 V probe, so the probe current is what
-* the buffer takes and the DC feed beside it does not enter the reading.  The feed holds the inputs
-* where the mixer's IF port holds them: 61 mV under the vcc pin (2.5 mA a side through the IF load's
-* 24 ohm), through 1 mH chokes.
-* Loads: first the datasheet's (50 ohm a side to ground behind 100 pF), then 100 ohm floating
-* between the two AC-coupled outputs.  cdflow.post.ifz forms the per-side impedances.
+ifz bench: IF buffer input impedance, both modes
+* Each input takes its AC current through its own 0 V probe, so the DC feed beside it stays out
+* of the reading.
 
+* supply, bias cell and reference diodes
 Vcc vsup 0 {vdd}
 .include supply.inc
 Ven en 0 {vdd}
@@ -17,7 +14,7 @@ XQ2 ib2 ib2 0 0 npn13G2 Nx=1
 XQmix imix imix 0 0 npn13G2 Nx=1
 Xbuf inp inn outp outn vcc 0 ibuf ifbuf
 
-* input feed
+* input feed, 61 mV under vcc as the mixer's IF load holds it
 Vifdc ifdc vcc dc -0.061
 Lfp ifdc fp 1m
 Lfn ifdc fn 1m

@@ -1,12 +1,11 @@
-loops bench: loop gain of the bias cell and of the cascode-base regulator, double injection
-* A template that cdflow.loops fills in the run folder.  Its netlist is a copy of the sign-off's in
-* which each loop's device has one terminal moved onto a net of its own (@BIAS_B@, @VCAS_B@);
-* a 0 V probe joins it to the net that drives it (@BIAS_A@, @VCAS_A@).  The probe carries the
-* voltage injection, and a current source on the driving side the current injection.
+loops bench: loop gain by double injection
+* cdflow.loops fills in this template. In its copy of the netlists each loop's device has one
+* terminal on a net of its own (@BIAS_B@, @VCAS_B@), joined by the probe to the net that drives it.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/lna.spice
 
+* supply, bias cell and LNA
 Vcc vsup 0 {vdd}
 .include @ROOT@/benches/supply.inc
 Ven en 0 {vdd}

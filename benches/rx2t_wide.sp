@@ -1,23 +1,20 @@
-rx2t_wide bench: two-tone IIP3 of the receiver from transistors, tones 26.0 and 27.0 GHz
-* A record outside CI (`make iip3-wide`, records/records.toml), not a bench of the sign-off.
-* As the rx2t bench in every respect but the tone spacing: two RF tones of equal level, 1 GHz
-* apart, at -35 dBm available each and then at -30 dBm each (alterparam and reset keep the
-* sample's mismatch); IF tones 4.0 and 5.0 GHz, third-order products 2*4-5 = 3.0 GHz and
-* 2*5-4 = 6.0 GHz, both inside the IF band.  Common period of 26, 27 and 22 GHz: 1 ns; 10 ns of
-* settling, then ten common periods at steps of 0.5 ps, read by cdflow.post.rx2t --f1 --f2.
-* Trapezoidal integration at 0.5 ps, as rx2t (design notes, "The receiver's two-tone IIP3").
+rx2t_wide bench: two-tone IIP3 at 26.0 and 27.0 GHz
+* Integrate by the trapezoidal rule at 0.5 ps, as the rx2t bench.
 .options method=trap
-* EMF amplitude of a tone: sqrt(8 * 50 * P): -35 dBm -> 11.247 mV, -30 dBm -> 20.0 mV.
 .include ../ip/lna.spice
 .include ../ip/ikamix.spice
+* arf: EMF amplitude sqrt(8 * 50 * P) of a tone, 11.247 mV at -35 dBm, 20.0 mV at -30 dBm
 .param arf=11.247m
 
+* two RF tones and fixture
 Vrf1 rs1 0 dc 0 sin(0 {arf} 26.0e9)
 Vrf2 rs rs1 dc 0 sin(0 {arf} 27.0e9)
 .include rxfix.inc
 
 .control
 set num_threads=1
+
+* -35 dBm a tone: settle 10 ns, then 10 common periods of 1 ns
 tran 0.5p 20n 9.9n 0.5p
 let vd = v(oup)-v(oun)
 let ic1 = i(l.xdut.xlna.xle1.l1)
@@ -25,6 +22,8 @@ let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata rx2tw_a.txt vd i(vcc) ic1 ic2 icm icb
+
+* -30 dBm a tone
 alterparam arf=20.0m
 rusage time
 reset
@@ -35,7 +34,7 @@ let ic2 = i(l.xdut.xlna.xle2.l1)
 let icm = i(l.xdut.xmix.xle.l1)
 let icb = @q.xdut.xbuf.xqfp1.qnpn13g2[ic] + @q.xdut.xbuf.xqfp2.qnpn13g2[ic] + @q.xdut.xbuf.xqfn1.qnpn13g2[ic] + @q.xdut.xbuf.xqfn2.qnpn13g2[ic]
 wrdata rx2tw_b.txt vd i(vcc) ic1 ic2 icm icb
-* the analyses' CPU seconds into run.log (review R15)
+* report CPU seconds
 rusage time
 .endc
 .end

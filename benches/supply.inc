@@ -1,7 +1,6 @@
-* supply model: bond wire from the bench's ideal source (node vsup) to the IP's vcc pin
-* An ideal supply is lwire=0 rwire=1m (signoff sim ... --at lwire=0 --at rwire=1e-3), not
-* rwire=0: ngspice raises a zero resistor to 1e-12 ohm, whose 1e12 S leaves the source's branch
-* current hundreds of uA out (i_shdn_ua read -469 uA on the dc bench).
+* supply model: bond wire from vsup to the vcc pin
+* For an ideal supply set rwire=1m, not 0. ngspice raises a zero resistor to 1e-12 ohm, and its
+* 1e12 S left the source's current hundreds of uA out.
 .param lwire=0.5n rwire=0.1
 Lwire vsup vwire {lwire}
 Rwire vwire vcc {rwire}

@@ -1,12 +1,10 @@
-vccz bench: impedance at the receiver's vcc pin behind the bond wire, 10 MHz to 100 GHz
-* The receiver's fixture (EN high, RF, LO and IF ports terminated, no signal) with a 1 A AC
-* current into vcc, so v(vcc) reads the pin's impedance: the wire to the ideal source in
-* parallel with the IP's own decoupling.  The LO sources sit at 0 V, so the switching pair is
-* at balance.  The second run takes the IF load as 100 ohm floating between the sides, the
-* other reading of an AC-coupled 100 ohm load, which loads no common mode.
+vccz bench: impedance at the vcc pin behind the bond wire
+* A 1 A AC current into vcc reads the pin's impedance. The LO sources sit at 0 V, so the switching
+* pair is at balance.
 .include ../ip/lna.spice
 .include ../ip/ikamix.spice
 
+* fixture with no signal, test current, floating load off
 Vrf rs 0 dc 0
 .include rxfix.inc
 Iz 0 vcc dc 0 ac 1

@@ -1,23 +1,13 @@
-cas2: composite device of LNA stage 2 (Q3 with Le2, Q4 cascode), S-parameters 20-32 GHz
-* The composite-device flow (the plan of record, "Blocks and budgets" and "LNA core layout"):
-* the single-frequency model of the stage-2 degenerated cascode, read by
-* `python3 -m cdflow.post.composite` at 26 GHz.  The deck instantiates lna_core; its coils, each
-* with its lead inductor where it has one, are the deck's elements, copied from ip/lna.spice (cdflow.flow checks
-* the copies), except the two that the ports replace.
-* Port 1 at lc1_c: LC1 is replaced by an ideal DC feed, and the port drives stage 2 through XCK
-*   as the stage-1 tank does (Y11 is therefore the whole stage-1 node, as cas1's Y22; Y21 is
-*   stage 2's transconductance seen from lc1_c, through XCK's -12 ohm).
-* Port 2 at lc2_c (the tank node): LC2 is replaced by an ideal DC feed from vcc2, so Y22 is
-*   everything on the stage-2 tank node but its coil: Q4's output through its lead, RC2, the wire,
-*   and the output network (XCOUT into rfout, XRSH and the mixer's 50 ohm).  That is the node LC2
-*   resonates, as the tank was sized (node C = Q4's Cout + wiring + the output network).
-* Port 3 holds a copy of XRC2 (its geometry as in ip/lna_core.spice; cdflow.flow checks that):
-*   its S33 gives RC2 at f0, which splits the node's conductance into RC2 and the rest.
-* Stage 1 runs as in the LNA (Lb from a 50 ohm source, Le1); the references are ideal 200 uA
-* sinks from vcc, as the bias cell sources them.
+cas2: composite device of LNA stage 2, S-parameters 20-32 GHz
+* The coils and leads are copies of ip/lna.spice, which cdflow.flow checks, except the two that
+* the ports replace.
+
+* supply and ideal 200 uA references
 Vcc vcc 0 {vdd}
 Iib1 vcc ib1 200u
 Iib2 vcc ib2 200u
+
+* core and coils
 Xcore rfin rfout vcc 0 ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2 lna_core
 Rsrc rfin 0 50                          ; the 50 ohm source at the LNA input
 XLB lb_in nlb coil l=338p f0=26e9       ; Lb and its lead, as ip/lna.spice
@@ -34,12 +24,20 @@ Lf2 vcc2 lc2_c 1m                       ; ideal DC feed in place of LC2
 XLV1 vcc vcc1 coil l=110p f0=26e9       ; the supply leads, as ip/lna.spice
 XLV2 vcc vcc2 coil l=237p f0=26e9
 Rl rfout 0 50                           ; the mixer's 50 ohm input
-* 50 ohm ports behind ideal DC blocks
+
+* port 1 at lc1_c, LC1 replaced by an ideal feed
+* It drives stage 2 through XCK as the stage-1 tank does, so Y21 is stage 2's gm seen through
+* XCK's -12 ohm.
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Cb1 p1 lc1_c 1m
+
+* port 2 at the tank node, LC2 replaced by an ideal feed
+* Y22 is everything on the node but its coil: Q4's output through its lead, RC2, the wiring and
+* the output network.
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Cb2 p2 lc2_c 1m
-* RC2's copy (ip/lna_core.spice XRC2: rppd w=2.5u l=1.66u), its far end at AC ground as in the core
+
+* port 3, a copy of XRC2
 V3 p3 0 dc 0 ac 0 portnum 3 z0 50
 XRC2c p3 0 0 rppd w=2.5u l=1.66u
 .control
