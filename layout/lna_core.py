@@ -105,7 +105,7 @@ def place(pcell, params, x, y, rot=0, mirror=False):
     return cell
 
 
-# ---- device helpers: each returns its terminal boxes (um, in the top cell) ----
+# device helpers, returning terminal boxes in um
 def npn(x, y, nx, flip=False):
     """npn13G2 with origin (x, y): emitter Metal2 bar, base Metal1 bar below it, collector above
     (flipped: base above, collector below)."""
@@ -173,7 +173,7 @@ def pmos(x, y, wf, ng):
             "x1": x + ng * 0.88 + 0.3}
 
 
-# ---- the routing channel: Metal4 tracks (0.8 um) between the RF band and the bias band ----
+# routing channel, Metal4 tracks between the RF and bias bands
 YG0, YG1 = 58.5, 62.5          # ground track on Metal5, the top of the plane
 TRACKS = ["vcc", "ib1", "ib2", "vcas1", "vcas2", "br1", "er1", "br2", "er2",
           "bm", "em", "bm2", "em2", "wcas", "pd"]
@@ -360,7 +360,8 @@ YQ, YC = 14.0, 26.0            # RF rows: gain devices, cascodes (flipped)
 YM = YQ + 4.0                  # bottom of each gain row's collector bus
 W = 421.0                      # cell width
 
-# ================= stage 1 =================
+# stage 1
+print("drawing stage 1")
 # rfin: TopMetal2 pad at the left edge onto XCIN's top plate
 xcin = cmim(8, 22, 25.77, bottom="lb_in")                   # XCIN: top rfin, bottom lb_in
 with signal():
@@ -427,7 +428,8 @@ with signal():
     pad(202, 0, 210, 9, "lc1_c")
 xck = cmim(203, 13, 18.2, bottom="b2")                      # XCK: top lc1_c, bottom b2
 
-# ================= stage 2 =================
+# stage 2
+print("drawing stage 2")
 # b2: XCK's bottom plate over the start of the Q3 base bus, each on a pin of its own (b2 on Metal5,
 # q3_b on Metal1), which the level above joins through the bus's lead; RB2 from ib2
 with signal():
@@ -510,7 +512,8 @@ for y in (41, 53):
     tap_row(60, 80, y)                                      # under XCB1
     tap_row(258.5, 279, y)                                  # under XCB2
 
-# ================= bias band (y > 88) =================
+# bias band (y > 88)
+print("drawing bias band")
 YB = 92.0
 bias_cap(6, YB, 25.77, "ib1")                               # XCVB1
 chain(78, YB, 0.5, 77.55, 3, "ib1", "br1")                  # XRBR1
@@ -535,7 +538,8 @@ box("M1", 265.08, 92.03, 265.92, 94.1)
 box("NW", 241.38, 91.3, 272.0, 100.62)
 bias_cap(318, YB, 25.77, "ib2")                             # XCVB2
 
-# ================= channel: tracks and supply straps =================
+# channel: tracks and supply straps
+print("drawing channel and supply straps")
 for net in TRACKS:
     xs = [d[1] for d in drops if d[0] == net] + [d[2] for d in drops if d[0] == net]
     x0 = 0.0 if net in PORT_TRACKS else min(xs)
@@ -544,9 +548,8 @@ for net in TRACKS:
     if net in PORT_TRACKS:
         top.shapes(ly.layer(LAY["M4"], 2)).insert(pya.Box(0, round(TY[net] * U), 800, round((TY[net] + 0.8) * U)))
 
-# Each tank's decoupling MIM takes its own TopMetal2 strap from a port at the left edge (vcc1,
-# vcc2), beside the vcc pad of the bias band's Metal4 track.  The level above joins the three
-# through a lead for each strap, since extraction does not see the straps' inductance.
+# supply pins and straps
+# The straps end on their own pins (vcc1, vcc2), so that the level above can add each one's lead.
 box("M4", 0, 60.5, 6, TY["vcc"] + 0.8)
 stack(0, 60.5, 6, 64.3, "M4", "TM2")
 pin(0, 60.5, 6, 64.3, "vcc")
@@ -563,12 +566,12 @@ vias(375, 66.5, 395, 71.5, "TM1")
 label("M2", 60.0, 18.75, "m1")
 label("M2", 234.0, 18.75, "m2")
 
-# ================= ground plane =================
+# ground plane
+print("drawing ground plane")
 CLEAR = 2.0                    # um from the plane to any other net's Metal5 and to the RF nets' upper metal
-# A Metal5 mesh over the RF band and the channel.  It keeps CLEAR from every Metal5 of another
-# net and from the upper metal of the RF signal nets, whose node capacitance sets the tanks and
-# the input match; 3 um holes on a 20 um grid keep every piece under the 30 um width that
-# would need slits (Slt.c).  Ground Metal5 drawn above is merged back over it.
+# Keep the mesh clear of the RF nets' upper metal, whose capacitance sets the tanks and the input
+# match. Its 3 um holes on a 20 um grid keep every piece under the 30 um width that needs slits
+# (Slt.c).
 with ground():
     box("M5", 8, YG0, W, YG1)
 other = pya.Region(top.shapes(li("M5")))

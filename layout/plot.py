@@ -1,5 +1,4 @@
-# Generates doc/lna_core_layout.png, the picture of the drawn LNA core, from build/gds/lna_core.gds
-# with the kit's layer colours.  Run: make layout-png  (klayout -zz -r layout/plot.py).
+# lna_core layout picture
 import os
 import pya
 
