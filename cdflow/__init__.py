@@ -1,9 +1,4 @@
-"""cdflow: the composite-device flow of ikamix.
-
-Sizing (fT sweep, single-frequency composite-device model, tuned-load relations,
-cascade budget) and the post-processing of every bench (cdflow.post).  Built on
-numpy, scipy and scikit-rf; only what they lack is written here.
-"""
+"""Composite-device flow of ikamix."""
 
 __all__ = ["FlowError"]
 

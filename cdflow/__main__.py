@@ -1,12 +1,4 @@
-"""Command-line entry of the composite-device flow:  python3 -m cdflow STEP ...
-
-  ft         fT sweep of npn13G2 over current density (peak, and each stage's density)
-  composite  single-frequency model (gm, Rin||Cin, Rout||Cout) from a two-port at f0
-  tank       tuned-load sizing from the four relations (coil loss in QUN)
-  budget     Friis cascade of gain, noise and IIP3, and SFDR in a bandwidth
-
-Bench post-processing: python3 -m cdflow.post.NAME --help (lna, nfcheck, rx, rx2t, dc, startup).
-"""
+"""Composite-device flow command line."""
 
 import argparse
 import sys

@@ -1,10 +1,4 @@
-"""Cascade budget: Friis gain, noise and IIP3, and SFDR in a bandwidth.
-
-    G    = G1 * G2 * ... (power gains)
-    F    = F1 + (F2 - 1)/G1 + (F3 - 1)/(G1 G2) + ...
-    1/IIP3 = 1/IIP3_1 + G1/IIP3_2 + G1 G2/IIP3_3 + ...   (powers in mW)
-    SFDR = (2/3) * (IIP3 - Nfloor),  Nfloor = -174 dBm/Hz + 10 log10(B) + NF
-"""
+"""Cascade budget."""
 
 from dataclasses import dataclass
 import math
@@ -25,7 +19,12 @@ def _db(x):
 
 
 def cascade(stages):
-    """Return (gain_db, nf_db, iip3_dbm) of the stages in order."""
+    """Return (gain_db, nf_db, iip3_dbm) of the stages in order, by Friis.
+
+        G      = G1 * G2 * ...                           (power gains)
+        F      = F1 + (F2 - 1)/G1 + (F3 - 1)/(G1 G2) + ...
+        1/IIP3 = 1/IIP3_1 + G1/IIP3_2 + G1 G2/IIP3_3 + ...  (powers in mW)
+    """
     if not stages:
         raise FlowError("a cascade needs at least one stage")
     g = 1.0
@@ -48,6 +47,7 @@ def cascade(stages):
 
 
 def sfdr_db(iip3_dbm, nf_db, bandwidth_hz):
+    """SFDR = (2/3) (IIP3 - Nfloor), Nfloor = -174 dBm/Hz + 10 log10(B) + NF."""
     if bandwidth_hz <= 0:
         raise FlowError("the bandwidth must be positive")
     floor = -174 + _db(bandwidth_hz) + nf_db

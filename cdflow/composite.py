@@ -1,15 +1,4 @@
-"""Single-frequency model of a three-terminal composite device.
-
-From the Y-parameters of an S-parameter run at f0 (the reference "Design flow for
-D-band BiCMOS receiver blocks", section 2, Figure 2):
-
-    Y11 = 1/Rin + j*w0*Cin      (input:  Rin parallel to Cin)
-    Y22 = 1/Rout + j*w0*Cout    (output: Rout parallel to Cout)
-    gm  = |Y21|                 (transconductance; its phase is reported too)
-
-Feedthrough (Y12) is not part of the model; its size is reported so that the
-designer sees how far the model is from the device.
-"""
+"""Single-frequency model of a composite device."""
 
 from dataclasses import dataclass
 
@@ -51,7 +40,16 @@ def _parallel_rc(y, w0, name):
 
 
 def extract(ntwk, f0):
-    """Fit gm, Rin||Cin, Rout||Cout of a two-port at f0 from its Y-parameters."""
+    """Fit gm, Rin||Cin, Rout||Cout of a two-port at f0 from its Y-parameters.
+
+    After "Design flow for D-band BiCMOS receiver blocks", section 2, Figure 2:
+
+        Y11 = 1/Rin + j*w0*Cin
+        Y22 = 1/Rout + j*w0*Cout
+        gm  = |Y21|, with its phase reported
+
+    Y12 is left out of the model, and its size against Y21 is reported.
+    """
     if ntwk.nports != 2:
         raise FlowError(f"a composite device is a two-port; got {ntwk.nports} ports")
     y = network_at(ntwk, f0, "y")

@@ -1,6 +1,4 @@
-"""The stages of ikamix as built in ip/ (current at tt and the npn13G2 emitter units
-that carry it), for the density report of `python3 -m cdflow ft`.  Kept beside the
-netlists' comments: a change of a device's Nx or current is made in both."""
+"""Stages of ikamix as built in ip/."""
 
 from dataclasses import dataclass
 
@@ -13,6 +11,7 @@ class Stage:
     reason: str
 
 
+# Change a device's Nx or current here and in its netlist together.
 STAGES = [
     Stage("lna1", 4.0, 20, "LNA stage 1 (XQ1A/B, 2 x Nx=10): low density for noise and a 50 ohm input "
           "with Le1; 0.2 mA a unit, the density of its Nx=1 reference, so the mirror ratio is 20"),

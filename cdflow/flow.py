@@ -1,22 +1,4 @@
-"""The composite-device flow at tt, end to end (`make flow`):  python3 -m cdflow.flow
-
-  1. fT of npn13G2 over current density, and each stage's density (cdflow.ft);
-  2. the composite models: the decks of flow/flow.toml (cas1, cas2, gmsw) through
-     `signoff sim flow/flow.toml BENCH --corner tt --samples 0`, on the schematic, and on
-     the extracted core too where flow/flow.toml gives lna_core a layout;
-  3. the LNA's two tuned loads (cdflow.tuned_load, as `python3 -m cdflow tank`);
-  4. the cascade budget of the plan of record (cdflow.budget).
-
-Each result is printed beside the netlist value it sets or checks, read from ip/ (the
-instances, and a comment's quoted figure where one still stands).  Tank node (cas1, cas2 port 2):
-everything on the node but its coil, so Cout is the node's capacitance; RC's conductance is
-measured on a copy of RC, and the rest (the cascode's output with the next stage's input, or
-the output network) is the tank's load: the cell's ports cannot split the cascode's own Rout
-(8-10 kohm in the development runs, 2-4 % of the node's conductance) from it, so `cdflow tank` takes
-Rout as open and RCmax comes out 2-3 % below the first sizing.  On the extracted core each
-tank is retuned against the node it was sized on (SIZED): the coil and RC that give back that
-node's f0 and QL.
-"""
+"""Composite-device flow at tt."""
 
 import math
 from pathlib import Path
@@ -30,20 +12,22 @@ from .budget import Stage, cascade, sfdr_db
 from .tuned_load import size
 
 CONFIG = "flow/flow.toml"
-# The tank nodes as the tanks were sized: the schematic with its estimated wire loads (15 fF on
-# each tank node, 10 fF on the others), which the drawn core's schematic no longer carries
-# (`signoff sim flow/flow.toml cas1|cas2 --corner tt --samples 0` at commit eb2aa1a).  The
-# extracted node is retuned against these.
-# lc_h is each tank's coil with its lead as sized (LC1 328 pH, LC2 410 pH): the extraction's f0
-# shift is taken with these coils, so that it reads the same after a retune is applied.
+
+# tank nodes as sized
+# These are the schematic with its estimated wire loads, which the drawn core's schematic no
+# longer carries (cas1 and cas2 at commit eb2aa1a). lc_h is each coil with its lead as sized, so
+# that the extraction's f0 shift reads the same after a retune.
 SIZED = {1: {"cout_ff": 95.695, "rout_ohm": 84.44, "rc_ohm": 130.8, "rest_r_ohm": 238.24, "lc_h": 328e-12},
          2: {"cout_ff": 95.592, "rout_ohm": 105.63, "rc_ohm": 251.56, "rest_r_ohm": 182.08, "lc_h": 410e-12}}
-RETUNE_PCT = 2.0  # a tank whose f0 extraction moves by more than this is retuned (the issue's rule)
-# Each tank's f0 and QL as sized (design notes, "LNA"): stage 1 above the band, to offset the
-# 1/f fall of both degenerated stages; stage 2 stagger-tuned below it; QL 1.5 a tank, within the
-# plan's "per-tank QL <= 2" (the plan of record, "Blocks and budgets").
+RETUNE_PCT = 2.0  # retune a tank whose f0 extraction moves by more than this
+
+# Stage 1 sits above the band against the 1/f fall of both degenerated stages, and stage 2 is
+# stagger-tuned below it. QL is 1.5 a tank, under the limit of 2.
 TANKS = {1: (28.7e9, 1.5), 2: (25.5e9, 1.5)}
-OPEN = 1e9  # ohm: Rout taken as open in the tank relations (see above)
+
+# The cell's ports cannot split the cascode's own Rout (8-10 kohm, 2-4 % of the node's
+# conductance) from the tank's load, so Rout is taken as open and RCmax comes out 2-3 % low.
+OPEN = 1e9
 QCOIL = 15.0
 
 
@@ -163,8 +147,11 @@ def parse_sim(out, bench):
 # --- the tank relations on a measured node ---------------------------------------------------
 
 def tank(f0, ql, node):
-    """cdflow tank on a measured tank node (dict with cout_ff, rest_r_ohm): the rest of
-    the node is the load, Rout open, all the node's capacitance in Cout."""
+    """cdflow tank on a measured tank node (dict with cout_ff, rest_r_ohm).
+
+    The node is everything on it but its coil, so all its capacitance is Cout. RC is
+    measured on a copy, and the rest is the tank's load.
+    """
     return size(f0, f0 / ql, OPEN, node["cout_ff"] * 1e-15, qcoil=QCOIL)
 
 
@@ -276,14 +263,15 @@ def step_mixer():
 def step_budget():
     arch = [Stage("lna", 14, 3.5, -6), Stage("mix", 3.5, 14, 2), Stage("ifbuf", -1.5, 0, 16.5)]
     g, nf, iip3 = cascade(arch)
-    print("budget (the plan of record, \"Blocks and budgets\": LNA 14 dB, 3.5 dB, -6 dBm; mixer 3.5 dB, "
-          "14 dB, +2 dBm; ifbuf -1.5 dB, OIP3 +15 dBm):")
+    print("budget (LNA 14 dB, 3.5 dB, -6 dBm; mixer 3.5 dB, 14 dB, +2 dBm; ifbuf -1.5 dB, OIP3 +15 dBm):")
     print("  python3 -m cdflow budget --stage lna:14:3.5:-6 --stage mix:3.5:14:2 --stage ifbuf:-1.5:0:16.5 --bw 2e9")
     print(f"  gain {g:.1f} dB, NF {nf:.2f} dB, IIP3 {iip3:.1f} dBm, SFDR {sfdr_db(iip3, nf, 2e9):.1f} dB in 2 GHz "
-          f"[plan: 16 dB, about 5 dB, -13.2 dBm, about 42 dB]")
+          f"[budgeted: 16 dB, about 5 dB, -13.2 dBm, about 42 dB]")
 
 
 def main():
+    """fT, the composite models (schematic, and extracted where flow/flow.toml draws the core),
+    the LNA's tanks and the budget, each beside the netlist value it sets or checks."""
     try:
         views = ["schematic"]
         gds = has_layout()
@@ -293,8 +281,11 @@ def main():
             views.append("extracted")
         for note in check_decks():
             print(f"warning: {note}")
+        print("fT sweep (cdflow.ft) ...", flush=True)
         step_ft()
+        print(f"LNA cascodes on the {' and '.join(views)} core ...", flush=True)
         step_lna(views)
+        print("mixer Gm with its switching pair ...", flush=True)
         step_mixer()
         step_budget()
     except FlowError as exc:

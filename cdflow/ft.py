@@ -1,12 +1,4 @@
-"""fT sweep of npn13G2 over collector current density.
-
-fT is taken from the short-circuit current gain: h21 = Y21/Y11 from an
-S-parameter run (scikit-rf converts S to Y), and fT = |h21(f)| * f at a
-frequency f in the -20 dB/decade region (the reference "Design flow for D-band
-BiCMOS receiver blocks", section 2: "fT can be obtained from the short-circuit
-current gain").  The deck is the flow's own, written and run under build/, with
-the kit's HBT models of the chosen corner (from signoff/ikamix.limits.toml).
-"""
+"""fT sweep of npn13G2 over current density."""
 
 from dataclasses import dataclass
 import os
@@ -73,6 +65,12 @@ def deck(c, vbes, vce, nx, fmeas, pdk_root):
 
 
 def sweep(corner_name="tt", vce=1.2, nx=1, fmeas=20e9, vbes=None, workdir=None):
+    """fT over VBE from the short-circuit current gain, at the corner's HBT models.
+
+    h21 = Y21/Y11 from an S-parameter run, and fT = |h21(f)| * f at fmeas in the
+    -20 dB/decade region ("Design flow for D-band BiCMOS receiver blocks", section 2).
+    The deck is written and run under build/.
+    """
     if vbes is None:
         vbes = np.round(np.arange(0.78, 1.001, 0.01), 4)
     c = corner(corner_name)

@@ -1,10 +1,4 @@
-"""Small readers of ngspice output and netlists, for the bench posts.
-
-- read_raw: an ASCII rawfile (`set filetype=ascii`, `write FILE`), every plot.
-- read_wrdata: the columns that `wrdata` writes.
-- hbt_terminals: every npn13G2 instance of a netlist, flattened, with the
-  hierarchical names (as ngspice prints them) of its collector and emitter.
-"""
+"""Readers of ngspice output and netlists."""
 
 from pathlib import Path
 import re

@@ -1,5 +1,4 @@
-"""Reading and checking S-parameter data (Touchstone files through scikit-rf,
-and the column files that ngspice's `wrdata` writes)."""
+"""S-parameter readers."""
 
 from pathlib import Path
 

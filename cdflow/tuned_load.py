@@ -1,15 +1,4 @@
-"""Tuned-load sizing from the four relations of the composite-device flow
-(the reference "Design flow for D-band BiCMOS receiver blocks", section 2):
-
-    QL  = f0 / BW                                   (bandwidth)
-    QL  = QUN / 2                                   (conjugate match to the load)
-    QUN = w0 * (Cout + CC) * (RCmax || Rout || Rcoil)
-    w0^2 = 1 / (LC * (CC + Cout))                   (resonance)
-
-RC is taken just below RCmax (margin < 1), so the bandwidth is at least BW.
-Rcoil = Qcoil * w0 * LC is the parallel loss of the lumped coil (Q = 15), which
-the reference's form leaves out and which is part of QUN here (review R9).
-"""
+"""Tuned-load sizing."""
 
 from dataclasses import dataclass
 import math
@@ -48,8 +37,19 @@ class TunedLoad:
 
 
 def size(f0, bw, rout, cout, cc=0.0, qcoil=15.0, margin=0.95):
-    """Size RC, LC (and keep CC) of a parallel tuned load on a device output
-    Rout || Cout.  Returns a TunedLoad; refuses a bandwidth the node cannot give."""
+    """Size RC, LC (and keep CC) of a parallel tuned load on a device output Rout || Cout.
+
+    The four relations of "Design flow for D-band BiCMOS receiver blocks", section 2:
+
+        QL   = f0 / BW
+        QL   = QUN / 2                                  (conjugate match)
+        QUN  = w0 * (Cout + CC) * (RCmax || Rout || Rcoil)
+        w0^2 = 1 / (LC * (CC + Cout))
+
+    Rcoil = Qcoil * w0 * LC, the coil's parallel loss, is counted in QUN, which the
+    reference leaves out. RC = margin * RCmax, so the bandwidth is at least BW. A
+    bandwidth that the node cannot give is refused.
+    """
     for name, v in (("f0", f0), ("bw", bw), ("rout", rout), ("qcoil", qcoil)):
         if not (v > 0 and math.isfinite(v)):
             raise FlowError(f"{name} must be a positive number, got {v!r}")

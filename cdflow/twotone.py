@@ -1,10 +1,4 @@
-"""Spectra of transient records, and two-tone IIP3.
-
-A tone's amplitude comes from a DFT taken with numpy over a whole number of
-common periods of the record, resampled to a uniform grid, with no window.
-Every tone must fall on an integer bin of that record, else the record is
-refused (ngspice's own fft pads and windows, which reads tones low: review R4).
-"""
+"""Spectra of transient records and two-tone IIP3."""
 
 from fractions import Fraction
 import math
@@ -49,9 +43,11 @@ def uniform(t, x, n):
 def tone_amplitudes(t, x, freqs, tstart=None, points_per_period=None):
     """Peak amplitudes of the tones `freqs` in the record (t, x).
 
-    The record used is the longest whole number of common periods that ends at
-    the last sample (and starts no earlier than tstart).  Each tone must land on
-    an integer bin of it."""
+    A numpy DFT with no window over the longest whole number of common periods that
+    ends at the last sample (and starts no earlier than tstart), resampled to a
+    uniform grid. Each tone must land on an integer bin of it. ngspice's own fft is
+    not used, because it pads and windows, which reads tones low.
+    """
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     if t.size != x.size:

@@ -1,7 +1,4 @@
-"""Post-processing of the benches.  Each module reads what its deck wrote in
-$SIGNOFF_DIR (or --dir) and prints its figures as `name = value`.  A missing
-file, an unparsed line or a figure that cannot be formed ends the run with an
-error and a non-zero exit: it is never a zero or a pass."""
+"""Bench posts."""
 
 import argparse
 import math
@@ -35,6 +32,7 @@ def emit(name, value, fmt=".6g"):
 
 
 def main_guard(fn):
+    """Run a post; a refused input ends it with an error and exit 2, never a zero or a pass."""
     try:
         fn()
     except FlowError as exc:

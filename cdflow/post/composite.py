@@ -1,18 +1,4 @@
-"""Post of the flow's composite-device runs (flow/flow.toml: cas1, cas2, gmsw).
-
-Reads the two-port that the deck wrote (`wrdata FILE S_1_1 S_2_1 S_1_2 S_2_2`) and
-prints its single-frequency model at f0 (cdflow.composite): gm, Rin||Cin, Rout||Cout.
-
-With --rc (the cascode decks, whose port 2 is a whole tank node) it also splits the
-node's conductance for the tank relations:
-
-    Y22         = 1/RC + 1/Rrest + j*w0*Cnode   (everything on the node but its coil)
-    1/RC        = Re(Y33) of the deck's copy of RC (a one-port on port 3)
-
-Rout || Cout of the model is then the node (Cout = Cnode, what the tank coil resonates);
-Rrest is the device's output together with what the next stage (or the output network)
-puts on the node.  Figures: rc_ohm, rest_r_ohm (a split that leaves no positive
-conductance is refused)."""
+"""Post of the composite-device runs."""
 
 import numpy as np
 
@@ -44,6 +30,17 @@ def split_node(y22, y_rc):
 
 
 def main():
+    """Print the single-frequency model of the deck's two-port at f0.
+
+    With --rc (the cascode decks, whose port 2 is a whole tank node) also split the
+    node's conductance for the tank relations:
+
+        Y22  = 1/RC + 1/Rrest + j*w0*Cnode   (everything on the node but its coil)
+        1/RC = Re(Y33) of the deck's copy of RC
+
+    Cout is then the node, and Rrest the device's output with what the next stage or
+    the output network puts on it. A split that leaves no positive conductance is refused.
+    """
     ap = parser(__doc__)
     ap.add_argument("--sp", required=True, help="the two-port (wrdata S_1_1 S_2_1 S_1_2 S_2_2)")
     ap.add_argument("--rc", help="one-port (S_3_3) of the copy of the tank's RC")

@@ -1,20 +1,4 @@
-"""Post of the dc bench (quiescent point from a transient that starts with EN
-low; never from .op alone: review R8).
-
-Reads dc.raw (ASCII rawfile of the transient: every node voltage, the supply
-branch current and the block-current probes) and the netlist of the run
-(run.sp and cells.spice in the run folder), which it flattens to find every
-npn13G2's collector and emitter.  Prints:
-  vce_max_v          the largest collector-emitter voltage of any HBT at t_read
-  vce_max_at         (to stderr) which HBT
-  i_shdn_ua          supply current with EN low (at t_off)
-  i_q_ma             supply current at t_read (EN high, no LO)
-  p_mw               supply power with the LO on: VDD times the mean supply
-                     current over whole LO periods at the end of the record, whose
-                     steps there must resolve the LO (20 points a period or finer)
-  NAME_v             each --node NAME=NET voltage at t_read (vcas1_v, vblo_v ...)
-  ic_..._ma          each --probe NAME=VECTOR[+VECTOR...] at t_read, in mA
-"""
+"""Post of the dc bench."""
 
 import math
 import os
@@ -73,6 +57,16 @@ def mean_over_periods(t, x, period, nper, max_step=None):
 
 
 def main():
+    """Print the quiescent figures from dc.raw and the run's flattened netlist.
+
+      vce_max_v    the largest collector-emitter voltage of any npn13G2 at t_read
+      i_shdn_ua    supply current with EN low (at t_off)
+      i_q_ma       supply current at t_read (EN high, no LO)
+      p_mw         VDD times the mean supply current over whole LO periods at the end,
+                   whose steps must give 20 points a period or finer
+      NAME_v       each --node NAME=NET voltage at t_read
+      ic_..._ma    each --probe NAME=VECTOR[+VECTOR...] at t_read
+    """
     ap = parser(__doc__)
     ap.add_argument("--t-off", type=float, default=90e-9, help="EN low reading time")
     ap.add_argument("--t-read", type=float, default=5.1e-6, help="quiescent reading time")

@@ -1,4 +1,4 @@
-"""Post of the ifz bench: the IF buffer's input resistance."""
+"""Post of the ifz bench."""
 
 import numpy as np
 

@@ -1,15 +1,4 @@
-"""Post of the lna bench: S-parameters 1-150 GHz and .noise 24-28 GHz.
-
-Reads lna_sp.txt (`wrdata` of S_1_1 S_2_1 S_1_2 S_2_2) and lna_noise.txt
-(`wrdata` of inoise_spectrum, V/sqrt(Hz), with the 50 ohm source at 290 K and a
-noiseless output termination).  Prints:
-  s11_max_db   worst S11 from 24 to 28 GHz
-  flat_db      largest |S21(f) - S21(26 GHz)| in dB from 24 to 28 GHz
-  mu_min       smallest mu from 1 to 60 GHz (and mu_min_ghz where)
-  mu_min_150   smallest mu from 1 to 150 GHz (and mu_min_150_ghz where)
-  nf_max_db    worst NF from 24 to 28 GHz, NF = 10 log10(inoise^2 / (4 k T0 50))
-  gain_db      S21 at 26 GHz;  s22_26_db;  image_rej_db = S21(26) - S21(18 GHz)
-"""
+"""Post of the lna bench."""
 
 import numpy as np
 
@@ -68,6 +57,15 @@ def figures(ntwk, noise):
 
 
 def main():
+    """Print the LNA figures from lna_sp.txt and lna_noise.txt.
+
+      s11_max_db   worst S11 from 24 to 28 GHz
+      flat_db      largest |S21(f) - S21(26 GHz)| from 24 to 28 GHz
+      mu_min       smallest mu from 1 to 60 GHz (mu_min_ghz where)
+      mu_min_150   smallest mu from 1 to 150 GHz (mu_min_150_ghz where)
+      nf_max_db    worst NF from 24 to 28 GHz, 10 log10(inoise^2 / (4 k T0 50))
+      gain_db      S21 at 26 GHz, with s22_26_db and image_rej_db = S21(26) - S21(18 GHz)
+    """
     ap = parser(__doc__)
     args = ap.parse_args()
     d = run_dir(args)

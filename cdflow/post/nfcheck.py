@@ -1,7 +1,4 @@
-"""Post of the nfcheck bench: the noise figure of a matched 3 dB resistive pad
-at 70 C, from the same noise set-up as the lna bench (source at 290 K,
-noiseless termination).  Reads nf_noise.txt (`wrdata` of inoise_spectrum).
-Prints nf_pad_db (mean over the sweep) and nf_pad_spread_db (max - min)."""
+"""Post of the nfcheck bench."""
 
 import numpy as np
 
@@ -11,6 +8,8 @@ from . import parser, run_dir, emit, main_guard
 
 
 def main():
+    """Print nf_pad_db (the mean over the sweep) and nf_pad_spread_db (max - min).
+    """
     ap = parser(__doc__)
     args = ap.parse_args()
     d = run_dir(args)

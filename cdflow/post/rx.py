@@ -1,20 +1,4 @@
-"""Post of the rx and rxband benches: conversion gain from transient records.
-
-Each record is a `wrdata` file of six vectors, each as a (time, value) column
-pair: v(oup) - v(oun) across the 100 ohm differential load, the supply current,
-and the block currents ic_lna1, ic_lna2, ic_mix, ic_buf.  The IF tone |RF - LO| is taken by
-a numpy DFT over whole common periods of the uniformly resampled record, with
-no window (cdflow.twotone).  Conversion gain is a power gain:
-P(IF delivered into 100 ohm differential) / P(RF available from 50 ohm).
-
-  --case NAME:FILE:RF_HZ:PIN_DBM   prints NAME = conversion gain in dB (repeatable)
-  --lo HZ                          the LO frequency (default 22e9)
-  --leak                           also prints lo_leak_dbm (the LO at the IF output)
-                                   and i_q_ma (mean supply current) of the first case
-Block currents (NAME_ma) and i_q_ma are means over the same whole common periods
-as the spectrum: the coils and devices also carry the RF, so a single sample is
-no DC value.
-"""
+"""Post of the rx and rxband benches."""
 
 import numpy as np
 
@@ -71,6 +55,13 @@ def parse_case(text):
 
 
 def main():
+    """Print the conversion gain of each --case NAME:FILE:RF_HZ:PIN_DBM.
+
+    Conversion gain is P(IF delivered into 100 ohm differential) over P(RF available
+    from 50 ohm). With --leak, also lo_leak_dbm and i_q_ma of the first case. Block
+    currents and i_q_ma are means over the same whole common periods as the spectrum,
+    because the coils and devices also carry the RF.
+    """
     ap = parser(__doc__)
     ap.add_argument("--case", action="append", required=True)
     ap.add_argument("--lo", type=float, default=22e9)

@@ -1,19 +1,4 @@
-"""Post of the rx2t bench: receiver IIP3 from a two-tone transient.
-
-Tones f1 = 26.0 GHz and f2 = 26.2 GHz by default (equal levels, PIN_DBM available each),
-LO 22 GHz: IF tones at 4.0 and 4.2 GHz, third-order products at 3.8 and 4.4 GHz.
---f1/--f2 set other tones (the rx2t_wide record: 26.0 and 27.0 GHz, IF 4.0 and 5.0 GHz,
-products at 3.0 and 6.0 GHz); every tone must lie on the 0.1 GHz grid.
-Each level is a `wrdata` record as the rx bench's (cdflow.post.rx); the spectrum is a
-numpy DFT over whole common periods (5 ns) with no window.
-IIP3 = Pin + (P_fund - P_im3)/2 with the weaker fundamental and the stronger
-product (the lower reading).  Prints, per level, iip3_<label>_dbm; then
-iip3_tr_dbm (the lower of the levels) and iip3_spread_db (their difference),
-and the block currents of the first level (means over whole periods).
-
-  --level LABEL:FILE:PIN_DBM   (repeatable, at least one)
-  --f1 HZ, --f2 HZ, --lo HZ    the RF tones and the LO (default 26.0e9, 26.2e9, 22e9)
-"""
+"""Post of the rx2t bench."""
 
 from .. import FlowError
 from ..twotone import two_tone_iip3, common_period
@@ -24,6 +9,13 @@ RL = 100.0
 
 
 def main():
+    """Print iip3_<label>_dbm for each --level, then iip3_tr_dbm and iip3_spread_db.
+
+    IIP3 = Pin + (P_fund - P_im3)/2 with the weaker fundamental and the stronger
+    product. The tones default to 26.0 and 26.2 GHz (IM3 at 3.8 and 4.4 GHz), and
+    every tone must lie on the 0.1 GHz grid. The block currents are those of the
+    first level, as means over whole periods.
+    """
     ap = parser(__doc__)
     ap.add_argument("--level", action="append", required=True)
     ap.add_argument("--f1", type=float, default=26.0e9)

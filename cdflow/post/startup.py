@@ -1,21 +1,4 @@
-"""Post of the startup bench (locked row startup.t_start_us; review R2, R3).
-
-start_en.txt: `wrdata` of v(en) and the block currents (each as time, value
-column pairs) over EN 0 -> VCC at 100 ns, low at 3 us, high again at 4 us.
-start_ramp.txt: the same with the supply source's voltage v(vsup) first, over a supply ramp
-with EN tied high.
-
-t_start_us: from EN crossing VCC/2 on the later rising edge until every block
-current stays within +-2 % of its final value (the end of the record), where
-that final value must itself lie within +-20 % of the block's design current;
-else 99.  t_start_first_us: the same from the first edge, with the value just
-before EN falls as its final value.  t_ramp_us: from the source reaching its corner
-value until every current stays within 2 % of its value 5 us later (0 when it
-is there already), 99 under the same 20 % rule.  The block currents at the end
-are printed as NAME_ma.
-
-  --design NAME=MA   (repeatable, in the order of the current columns)
-"""
+"""Post of the startup bench."""
 
 import math
 import os
@@ -71,6 +54,14 @@ def settle_time(t, i, t_from, t_to, final, design):
 
 
 def main():
+    """Print t_start_us, t_start_first_us, t_ramp_us and the final block currents.
+
+    t_start_us runs from EN crossing VCC/2 on the later rising edge until every block
+    current stays within 2 % of its final value, which must itself lie within 20 % of
+    design, else 99. t_start_first_us is the same from the first edge, against the
+    value just before EN falls. t_ramp_us runs from the source reaching its corner
+    value, against the value 5 us later (0 when it is there already).
+    """
     ap = parser(__doc__)
     ap.add_argument("--design", action="append", required=True, help="NAME=MA")
     ap.add_argument("--ramp-final-delay", type=float, default=5e-6)
