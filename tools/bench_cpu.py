@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""CPU seconds of each bench of a sign-off run (review R15).
-
-    python3 tools/bench_cpu.py build/signoff/ikamix [build/signoff/lna_core ...]
-
-Every deck ends its control section (and each run before a `reset`) with ngspice's `rusage time`,
-which writes "Total analysis time (seconds) = X" into the run's run.log: the CPU time of that
-run's analyses (ngspice reads it from getrusage), without the loading of the kit's models.  This
-script sums those lines over every run folder spec/BENCH/RUN/ of the sign-off and prints one line
-a bench: its runs, its CPU seconds, and the longest run.  A command bench (the model bench) has no
-run.log but a command.log, in which the command prints `cpu_s = X`: the user and system CPU seconds
-of all its ngspice runs (getrusage of its child processes).  A run folder whose log has no such
-line is named, and the script exits 1: a figure that can't be read is not a zero.
-"""
+"""CPU seconds of each bench of a sign-off run."""
 
 import re
 import sys
@@ -22,6 +10,12 @@ CMD_LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def benches(run):
+    """CPU seconds of each run of each bench, and the logs that give none.
+
+    Each deck's `rusage time` writes "Total analysis time (seconds) = X" into run.log, the
+    CPU time of its analyses without the loading of the kit's models. A command bench has no
+    run.log, and its command prints `cpu_s = X` into command.log instead.
+    """
     spec = Path(run) / "spec"
     if not spec.is_dir():
         raise SystemExit(f"error: {spec} is missing: no sign-off run there")
@@ -41,7 +35,7 @@ def benches(run):
 
 def main(argv):
     if not argv:
-        print(__doc__.strip())
+        print("usage: python3 tools/bench_cpu.py RUN_FOLDER [RUN_FOLDER ...]")
         return 2
     bad = []
     for run in argv:

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""The receiver's two-tone IIP3 on the transistors at 1 GHz spacing (`make iip3-wide`, outside
-CI and `make test`).
-
-    python3 tools/iip3_wide.py [--corner tt] [--report-only]
-
-Runs the rx2t_wide bench (benches/rx2t_wide.sp: tones 26.0 and 27.0 GHz, IM3 at 3.0 and 6.0 GHz,
-at -35 and -30 dBm available a tone) through records/records.toml, which includes the project's
-configuration whole:
-
-    signoff sim records/records.toml rx2t_wide --corner tt --samples 0 --out build/records/iip3_wide
-
-then prints the IIP3 at each level, their spread and the IM3 below the weaker fundamental, and
-writes build/records/iip3_wide.txt (a generated file).  A failed run is written there too, with
-the tail of its log.  --report-only runs nothing and reads the existing log.
-"""
+"""Two-tone IIP3 at 1 GHz spacing on the transistors."""
 
 import argparse
 import subprocess
@@ -32,6 +18,11 @@ TXT = ROOT / "build/records/iip3_wide.txt"
 
 
 def main():
+    """Run rx2t_wide through records/records.toml and write build/records/iip3_wide.txt.
+
+    A failed run is written there too, with the tail of its log. --report-only runs
+    nothing and reads the existing log.
+    """
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--report-only", action="store_true")
@@ -44,8 +35,10 @@ def main():
     if not args.report_only:
         LOG.parent.mkdir(parents=True, exist_ok=True)
         stamp.write_text((args.commit or head_commit()) + "\n")
+        print(f"iip3-wide: running {' '.join(cmd)}", flush=True)
         with open(LOG, "w") as fh:
             rc = subprocess.run(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT).returncode
+        print(f"iip3-wide: exit {rc} ({LOG.relative_to(ROOT)})", flush=True)
     if not LOG.is_file():
         sys.exit(f"iip3_wide: no log {LOG.relative_to(ROOT)}: run without --report-only first")
     commit = args.commit or (stamp.read_text().strip() if stamp.is_file() else head_commit())

@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""The LO drive range on the transistors (`make lo-range`, outside CI and `make test`).
-
-    python3 tools/lo_range.py [--levels -6,-3,0,3] [--corners tt,slow_hot]
-                              [--benches rx2t,rxband,rx,dc] [--jobs 3] [--report-only]
-
-Runs the receiver benches that the LO bears on (rx, rxband, rx2t, dc) at each LO level (dBm
-available in total from the two 50 ohm sources) and corner, one `signoff sim` a case:
-
-    signoff sim signoff/ikamix.toml BENCH --corner C --samples 0 --at temp=T --at lo_emf=V
-        --out build/records/lo_range/BENCH.C.P
-
-lo_emf is the EMF amplitude of each of the two LO sources (benches/rxfix.inc, benches/dc.sp):
-V = sqrt(8 * 50 ohm * P_total / 2) = sqrt(0.2 * 10^(P/10)) V, 0.44721 V at 0 dBm (the benches'
-own level).  temp is the corner's own, so rows that name other temperatures (vce_hot) run once.
-At most --jobs runs at a time, each one ngspice thread.  --report-only runs nothing and
-tabulates the run folders that exist.
-
-The table takes every row that signoff judged on each run, with signoff's own verdict (met or
-missed) and value from the run's log, and each row's limit and corners from signoff/ikamix.toml
-and the locked limits file.  A row that the configuration holds at other corners only (power at
-tt; vce_hot at fast_cold and 70 C) is printed at the others but marked "not required" and does
-not bound the range.  It writes build/records/lo_range.txt (a generated file) and prints it.
-"""
+"""LO drive range on the transistors."""
 
 import argparse
 import math
@@ -231,6 +209,14 @@ def report(benches, corners, levels, rows_cfg, corner_cfg, run_commit):
 
 
 def main():
+    """Run rx, rxband, rx2t and dc at each LO level and corner, and tabulate every row.
+
+    Each case is one `signoff sim ... --at temp=T --at lo_emf=V` with the corner's own
+    temperature, where V = sqrt(0.2 * 10^(P/10)) for P dBm available in total. The table
+    takes signoff's own verdict and value of every row it judged. A row held at other
+    corners only is printed there but marked "not required" and does not bound the range.
+    --report-only runs nothing and tabulates the run folders that exist.
+    """
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--levels", default="-6,-3,0,3")
     ap.add_argument("--corners", default="tt,slow_hot")

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results tables of ikamix from a sign-off run.
-
-    python3 tools/results.py [build/signoff/ikamix] [--commit HASH]
-
---commit names the commit the run was made at, when HEAD has moved on since (default: HEAD).
-
-Reads report.json and spec/values.csv of the run, the limits of signoff/ikamix.toml and the
-locked limits file, and signoff/pending; writes doc/results.md (every row) and the table between
-the results markers of README.md (the specification's rows).  Where they exist it also reads
-build/signoff/lna_core/report.json and spec/values.csv (`signoff run signoff/lna_core.toml`: the
-drawn core's DRC, LVS, area and its noise row) and build/compare/ (`make compare`: the locked rows'
-benches on the LNA core's schematic), and writes the schematic-against-extracted table.  Each
-table names its run: the command, the commit and the date.  README.md's table and doc/results.md
-are generated files: this script is their generator.
-"""
+"""Results tables of ikamix from a sign-off run."""
 
 import csv
 import datetime
@@ -154,6 +140,12 @@ def core_section(commit):
 
 
 def main():
+    """Write doc/results.md and the README's results table from a sign-off run.
+
+    Where they exist, the drawn core's own sign-off (build/signoff/lna_core) and make
+    compare (build/compare/) are read too, for the core's section and the
+    schematic-against-extracted table.
+    """
     args = sys.argv[1:]
     commit = None
     if "--commit" in args:
@@ -161,6 +153,7 @@ def main():
         commit = args[k + 1]
         del args[k:k + 2]
     run = Path(args[0]) if args else ROOT / "build/signoff/ikamix"
+    print(f"results: reading {run}", flush=True)
     report = json.loads((run / "report.json").read_text())
     values = read_values(run / "spec" / "values.csv")
     items = {i["name"]: i for i in report["checks"].get("spec", {}).get("items", [])}
@@ -221,12 +214,14 @@ def main():
         "by hand.\n\n## Every row of the receiver\n\n" + head + "\n\n" + "\n".join(full) + "\n\n" + foot[0]
         + "\n\n## Schematic against extracted core\n\n" + "\n".join(comparison(rows, values))
         + "\n\n## The drawn LNA core\n\n" + "\n".join(core_section(commit)) + "\n")
+    print("results: wrote doc/results.md", flush=True)
     readme = (ROOT / "README.md").read_text()
     a = readme.index(BEGIN)
     a = readme.index("\n", a) + 1
     b = readme.index(END)
     readme = readme[:a] + head + "\n\n" + "\n".join(table) + "\n\n" + foot[0] + "\n" + readme[b:]
     (ROOT / "README.md").write_text(readme)
+    print("results: wrote the results table of README.md", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Conversion gain behind the bond wire against an ideal supply (`make supply-check`)."""
+"""Conversion gain behind the bond wire against an ideal supply."""
 
 import argparse
 import sys
