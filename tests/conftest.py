@@ -1,3 +1,5 @@
+"""Shared test paths."""
+
 import sys
 from pathlib import Path
 

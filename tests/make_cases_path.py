@@ -1,3 +1,5 @@
+"""Import path of the case generators."""
+
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Friis cascade checked by hand on a three-stage example."""
+"""Friis cascade against a hand-worked example."""
 
 import math
 

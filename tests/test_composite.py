@@ -1,4 +1,4 @@
-"""Single-frequency composite-device model: a known two-port is recovered."""
+"""Composite-device model from a known two-port."""
 
 import numpy as np
 import pytest

@@ -1,6 +1,4 @@
-"""The datasheet generator (tools/datasheet.py) on a tiny hand-made run folder
-(tests/cases/datasheet_run, written by tests/cases/make_datasheet_run.py): it writes the table and
-the plots, prints the model's rows as "not in this run", and fails on a missing file or figure."""
+"""Datasheet generator on a small hand-made run folder."""
 
 import re
 import shutil

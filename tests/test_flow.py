@@ -1,6 +1,4 @@
-"""The flow's driver (cdflow.flow) and the post of its composite-device runs
-(cdflow.post.composite): a known tank node is recovered from synthetic run folders, a
-split that leaves no positive conductance is refused, and the decks' copies of ip/ agree."""
+"""Flow driver and composite-device post."""
 
 import math
 

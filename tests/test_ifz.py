@@ -1,4 +1,4 @@
-"""IF buffer input impedance post on synthetic records."""
+"""IF buffer input impedance post."""
 
 import numpy as np
 import pytest

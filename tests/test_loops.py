@@ -1,4 +1,4 @@
-"""Loop-gain bench: probe insertion on netlist copies and the double-injection arithmetic."""
+"""Loop-gain bench probes and double injection."""
 
 import numpy as np
 import pytest

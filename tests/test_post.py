@@ -1,5 +1,4 @@
-"""Bench posts on synthetic run folders: figures formed from what a deck writes,
-and every missing or garbled input refused with an error, never a number."""
+"""Bench posts on synthetic run folders."""
 
 import os
 import subprocess

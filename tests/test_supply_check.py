@@ -1,4 +1,4 @@
-"""The supply check's comparison of conversion gain behind the wire and on an ideal supply."""
+"""Supply check comparison."""
 
 import sys
 

@@ -1,4 +1,4 @@
-"""Tuned-load sizing: a lossy tank sized by the four relations hits f0 and BW."""
+"""Tuned-load sizing of a lossy tank."""
 
 import numpy as np
 import pytest

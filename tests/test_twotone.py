@@ -1,4 +1,4 @@
-"""Spectrum by a numpy DFT over whole common periods, no window (review R4)."""
+"""Spectra by a windowless DFT over whole common periods."""
 
 import math
 
