@@ -65,7 +65,7 @@ at tt on the extracted core. A budget is a target that the sizing started from, 
 | mixer | single-ended degenerated Gm, 50 Ω input, differential switching pair, third-order R-L-C ladder to VCC a side | 5 mA | budget +2 dB or more with the buffer | budget 14 dB (SSB) | budget +2 dBm |
 | IF buffer | differential emitter followers with base stoppers, HBT current sinks | 2 × 4 mA | budget −1.5 dB; measured −1.72 dB at 4 GHz | | budget OIP3 +15 dBm |
 | bias | ΔVBE/R PTAT core with a VBE/R share, start-up, enable | budget 1 mA with the four references | | | |
-| receiver | | budget 25.5 mA, 46 mW; measured 24.06 mA, 43.33 mW | budget 16 dB; measured 18.41 dB | budget 5 dB (estimate) | budget −13 dBm; measured −11.25 dBm (model), −11.39 dBm (transistors) |
+| receiver | | budget 25.5 mA, 46 mW; measured 24.06 mA, 43.33 mW | budget 16 dB; measured 18.41 dB | budget 5 dB; estimated 4.46 dB from `.noise` (model bench) | budget −13 dBm; measured −11.25 dBm (model), −11.39 dBm (transistors) |
 
 The measured figures come from `signoff run signoff/ikamix.toml` at commit 34c08fe (tt, extracted
 core), except the IF buffer's gain, which the design notes give from a block run.
@@ -74,23 +74,25 @@ The cascade at typical follows from the budgets: 1/IIP3 = 1/0.25 mW + 25.1/1.58 
 gives −13.2 dBm. The mixer term dominates, so each extra dB of LNA gain costs about 0.8 dB of
 receiver IIP3 and the LNA gain is held near 14 dB. The noise figure is 3.5 dB of the LNA plus the
 mixer's noise factor of 25 divided by the LNA gain, about 5 dB. In a 2 GHz channel the SFDR is about
-(2/3)(−13.2 + 76) ≈ 42 dB. You can repeat the cascade with
-`python3 -m cdflow budget --stage lna:14:3.5:-6 --stage mix:3.5:14:2 --stage ifbuf:-1.5:0:16.5 --bw 2e9`.
+(2/3)(−13.2 + 76) ≈ 42 dB, against 43.52 dB from the model bench at tt. You can repeat the
+cascade with this command:
+
+    python3 -m cdflow budget --stage lna:14:3.5:-6 --stage mix:3.5:14:2 --stage ifbuf:-1.5:0:16.5 --bw 2e9
 
 Conversion gain is a power gain: the IF power at 4 GHz delivered into the 100 Ω differential load
 over the RF power at 26 GHz available from the 50 Ω source. The LO is two 50 Ω sources in antiphase
-with 0 dBm available in total. Every row holds from −6 to +3 dBm of LO at tt and slow_hot (`make
-lo-range` at commit 4db9c84).
+with 0 dBm available in total. Every row holds from −6 to +3 dBm of LO at tt and slow_hot
+(`make lo-range` at commit 4db9c84).
 
 Each tuned load is sized by the composite-device flow from four relations: QL = f0/BW, QL = QUN/2
 under conjugate match, RC just below RCmax, and LC resonating with CC plus Cout. The coil's parallel
 loss (15·ω0·L) is part of QUN. The kit's corners move each tank's f0 by about ±5 %, so each tank is
 kept at QL ≤ 2 and the two stages are stagger-tuned. As built, stage 1 resonates at 28.3 GHz (LC1
 245 pH, RC1 160 Ω, QL 1.95) and stage 2 at 24.3 GHz (LC2 338 pH, RC2 200 Ω, QL 1.59), both on the
-extracted node as `make flow` reads it. The mixer's IF load is a third-order low-pass ladder per side (R ‖ L ‖ C1 at the
-switch collector, series L2, shunt C3 at the port). It keeps the upper sideband and the LO
-harmonics away from the followers and rises from 2 to 6 GHz to offset the fall of the Gm across the
-RF band.
+extracted node as `make flow` reads it. The mixer's IF load is a third-order low-pass ladder per
+side (R ‖ L ‖ C1 at the switch collector, series L2, shunt C3 at the port). It keeps the upper
+sideband and the LO harmonics away from the followers and rises from 2 to 6 GHz to offset the fall
+of the Gm across the RF band.
 
 ## DC stack and the 1.6 V rule
 
@@ -101,7 +103,7 @@ therefore have its emitter at least 0.29 V above ground at 1.89 V.
 | node | set by | value |
 |---|---|---|
 | LNA cascode bases (vcas1, vcas2) | VBE of the shunt regulator XQS plus 0.2 mA in XRCAS (2.7 kΩ) | about 0.55 V above VBE, tracking as VBE + PTAT·R |
-| bottom devices Q1, Q3 | VCAS less the cascode's VBE | about 0.35 V of VCE at the slow corners (a design target, held by no row) |
+| bottom devices Q1, Q3 | VCAS less the cascode's VBE and the emitter's DC drop | about 0.35 V of VCE at the slow corners (a design target, held by no row) |
 | mixer switching emitters | VBLO (VBE of QD plus 0.19 mA in RBL) less the switches' VBE | 0.35 to 0.65 V |
 | mixer Gm emitter | REG (10 Ω) at 5 mA | 50 mV |
 | IF buffer collectors (vcf) | RCF (10 Ω) from vcc at 8 mA | about 80 mV under vcc |
@@ -190,8 +192,8 @@ transients that start with EN low, never from `.op` alone, because a failed oper
 silently becomes a transient one and can leave the PTAT core at zero.
 
 Records too long for CI run as make targets: `make crossed` (the crossed corners of supply,
-temperature and process), `make lo-range`, `make iip3-wide` (tones 1 GHz apart), `make
-supply-check` and `make records` (the model's sweeps).
+temperature and process), `make lo-range`, `make iip3-wide` (tones 1 GHz apart),
+`make supply-check` and `make records` (the model's sweeps).
 
 ## Layout rules for RF paths and supply
 
