@@ -180,7 +180,7 @@ def main():
             f"{stamp:%Y-%m-%d %H:%M} UTC; verdict {report.get('verdict', '?')}. \"from\" says where a figure "
             f"comes from: \"extracted core\" is a transistor bench with the LNA core's extracted layout "
             f"(C only, with the coils and their lead inductors) and the other blocks from their schematics; "
-            f"\"schematic\" the same with the core's schematic; \"model\" the Verilog-A model (third step); "
+            f"\"schematic\" the same with the core's schematic; \"model\" the Verilog-A model; "
             f"\"method\" a bench that holds no block. \"tt\" is the typical corner without mismatch; \"worst\" "
             f"is the row's worst over all that the sign-off ran for it (corners, temperatures, mismatch "
             f"samples for the NAME_mismatch rows).")
