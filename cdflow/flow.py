@@ -31,7 +31,7 @@ OPEN = 1e9
 QCOIL = 15.0
 
 
-# --- the netlists' values --------------------------------------------------------------------
+# the netlists' values
 
 def text(path):
     return Path(path).read_text()
@@ -73,7 +73,7 @@ def rppd_geometry(src, name):
     return spice_value(m.group(1)), spice_value(m.group(2))
 
 
-# The coils (with their leads, XL*L) that each deck replaces by an ideal feed at a port.
+# coils that each deck replaces by an ideal feed
 REPLACED = {"flow/cas1.sp": ("XLB", "XLC1"), "flow/cas2.sp": ("XLC1", "XLC2")}
 
 
@@ -104,7 +104,7 @@ def tank_coil(lna, k):
     return lna[f"XLC{k}"][2] + (lna[f"XLC{k}L"][2] if f"XLC{k}L" in lna else 0.0)
 
 
-# --- signoff sim -----------------------------------------------------------------------------
+# signoff sim
 
 def has_layout(cell="lna_core"):
     cfg = tomllib.loads(text(CONFIG))
@@ -144,7 +144,7 @@ def parse_sim(out, bench):
     return {}
 
 
-# --- the tank relations on a measured node ---------------------------------------------------
+# the tank relations on a measured node
 
 def tank(f0, ql, node):
     """cdflow tank on a measured tank node (dict with cout_ff, rest_r_ohm).
@@ -183,7 +183,7 @@ def retune(lc, ref, ext):
     return lc_new, 1 / g_rc
 
 
-# --- the steps -------------------------------------------------------------------------------
+# the steps
 
 def step_ft():
     from . import ft

@@ -12,7 +12,7 @@ from .model import Runner, command_bench_env
 from .spice import read_wrdata
 from .post import emit, main_guard
 
-# Terminal order of the kit's devices
+# terminal order of the kit's devices
 TERMINALS = {
     "npn13g2": ("c", "b", "e", "bn"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
@@ -43,7 +43,6 @@ BREAKS = (
 )
 
 
-# ---------------------------------------------------------------------------------------------
 # netlist copy with one terminal split
 
 def stem(net):
@@ -161,7 +160,6 @@ def split_terminal(lines, brk):
     return out, piece.lower(), new
 
 
-# ---------------------------------------------------------------------------------------------
 # loop gain from the two injections
 
 def loop_gain(tv, ti):
@@ -262,8 +260,6 @@ def measure(folder, loop):
     out["t0_db"] = float(20 * np.log10(abs(t[0])))
     return out
 
-
-# ---------------------------------------------------------------------------------------------
 
 def main():
     run_dir, header, netlist = command_bench_env()
