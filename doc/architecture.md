@@ -171,6 +171,25 @@ block currents, which own rows hold within ±25 % of design.
 | vccz | the receiver's fixture with a 1 A AC current into vcc, 10 MHz to 100 GHz | z_peak_ohm, z_peak_float_ohm |
 | model | command bench: block runs at the corner give the Verilog-A model's parameters, then the model cascade | **iip3_dbm**, **cg_err_db**, **nf_db**, **sfdr_db** |
 
+Each locked figure measures the following.
+
+| figure | what it measures |
+|---|---|
+| rx.cg_db | conversion gain at RF 26 GHz, as defined under "Budgets", over whole common periods of the record |
+| lna.nf_max_db | worst noise figure from 24 to 28 GHz, with the source at 290 K |
+| lna.s11_max_db | worst S11 from 24 to 28 GHz |
+| lna.flat_db | largest \|S21(f) − S21(26 GHz)\| from 24 to 28 GHz |
+| lna.mu_min | smallest μ from 1 to 60 GHz |
+| loops.bias_pm_deg, loops.vcas_pm_deg | phase margin at the loop's unity-gain frequency, with the phase followed from 1 kHz |
+| ifz.re_min_ohm | least real part of the per-side input impedance of either mode from 0.1 to 100 GHz, with the datasheet's load |
+| startup.t_start_us | start-up time from the later rising EN edge, as defined below |
+| dc.vce_max_v | largest VCE of any npn13G2 5 µs after EN rises, with no LO |
+| dc.p_mw | VDD times the mean supply current over whole LO periods with the LO on |
+| model.iip3_dbm | IIP3 of the model cascade from two tones at 26.0 and 26.2 GHz, the lower of the readings at −35 and −30 dBm a tone |
+| model.cg_err_db | difference of the model's conversion gain from the transistors' at 26 GHz, at the same corner |
+| model.nf_db | receiver noise figure, an estimate by formula from `.noise` |
+| model.sfdr_db | SFDR in a 2 GHz channel from the model's IIP3 and nf_db |
+
 The locked rows hold at tt, slow_cold, slow_hot and fast_cold. signoff runs mismatch samples at tt
 only, so each row where matching matters has a locked twin NAME_mismatch with fixed-seed samples.
 
