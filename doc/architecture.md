@@ -25,7 +25,7 @@ the IF buffer and the bias cell are schematic leaves, and their layouts stand in
 
 The bias cell sources a 200 µA reference current (tt, 27 °C) from VCC into a diode-connected
 reference HBT in each block. The reference runs at the RF device's current density (0.2 mA an
-emitter), so the mirror ratio is the emitter count: 20 for LNA stage 1, 25 for stage 2 and for the
+emitter), so the mirror ratio is the emitter count, which is 20 for LNA stage 1, 25 for stage 2 and for the
 mixer's transconductor, and 21 units for each IF buffer sink. The reference carries the matched
 base resistor N·RB and the matched emitter resistor, so the base-current drops cancel over the
 whole β range of npn13G2 (about 400 at slow_hot to 1500 at fast_cold). Because the bias is
@@ -70,7 +70,7 @@ at tt on the extracted core. A budget is a target that the sizing started from, 
 The measured figures come from `signoff run signoff/ikamix.toml` at commit 34c08fe (tt, extracted
 core), except the IF buffer's gain, which the design notes give from a block run.
 
-The cascade at typical follows from the budgets: 1/IIP3 = 1/0.25 mW + 25.1/1.58 mW + 56/45 mW, which
+The cascade at typical follows from the budgets. 1/IIP3 = 1/0.25 mW + 25.1/1.58 mW + 56/45 mW, which
 gives −13.2 dBm. The mixer term dominates, so each extra dB of LNA gain costs about 0.8 dB of
 receiver IIP3 and the LNA gain is held near 14 dB. The noise figure is 3.5 dB of the LNA plus the
 mixer's noise factor of 25 divided by the LNA gain, about 5 dB. In a 2 GHz channel the SFDR is about
@@ -79,7 +79,7 @@ cascade with this command:
 
     python3 -m cdflow budget --stage lna:14:3.5:-6 --stage mix:3.5:14:2 --stage ifbuf:-1.5:0:16.5 --bw 2e9
 
-Conversion gain is a power gain: the IF power at 4 GHz delivered into the 100 Ω differential load
+Conversion gain is a power gain, the IF power at 4 GHz delivered into the 100 Ω differential load
 over the RF power at 26 GHz available from the 50 Ω source. The LO is two 50 Ω sources in antiphase
 with 0 dBm available in total. Every row holds from −6 to +3 dBm of LO at tt and slow_hot
 (`make lo-range` at commit 4db9c84).
@@ -109,7 +109,7 @@ therefore have its emitter at least 0.29 V above ground at 1.89 V.
 | IF buffer collectors (vcf) | RCF (10 Ω) from vcc at 8 mA | about 80 mV under vcc |
 
 Each bias voltage comes from a VBE stack, so it tracks the devices it biases. The dc bench reads
-the largest VCE of every npn13G2 in the netlist: 1.339 V at tt and 1.374 V at fast_cold, and 1.355 V
+the largest VCE of every npn13G2 in the netlist, which is 1.339 V at tt and 1.374 V at fast_cold, and 1.355 V
 at fast_cold and 70 °C (`signoff run signoff/ikamix.toml` at commit 34c08fe).
 
 ## Stability
