@@ -20,9 +20,9 @@ signoff: deps layout model
 	signoff run $(CONFIG)
 	$(PYTHON) tools/results.py build/signoff/ikamix
 
-# The tests: pytest of the flow, the drawn core, then the three sign-offs (the first two also plant
-# the faults of tests/faults/).  Each sign-off's log goes to build/logs/; the CPU seconds of each
-# bench are summed from the runs (review R15).
+# Tests: pytest, the drawn core, then the three sign-offs
+# The first two sign-offs also plant the faults of tests/faults/.  Logs go to build/logs/, and the
+# CPU seconds of each bench are summed from the run folders.
 test: deps pytest layout model
 	@mkdir -p build/logs; rc=0; start=$$(date +%s); \
 	for c in $(CORE) $(CONFIG) $(CROSSED); do \
@@ -30,7 +30,7 @@ test: deps pytest layout model
 	  signoff run $$c 2>&1 | tee build/logs/signoff-$$name.log; [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	  echo "$$name: sign-off wall time $$(( $$(date +%s) - t0 )) s" | tee -a build/logs/times.txt; \
 	done; \
-	echo "all sign-offs: wall time $$(( $$(date +%s) - start )) s (review R15: the specification's aim is 30 min on 8 cores)" | tee -a build/logs/times.txt; \
+	echo "all sign-offs: wall time $$(( $$(date +%s) - start )) s (the aim is 30 min on 8 cores)" | tee -a build/logs/times.txt; \
 	$(PYTHON) tools/bench_cpu.py build/signoff/lna_core build/signoff/ikamix build/signoff/crossed || rc=1; \
 	exit $$rc
 
