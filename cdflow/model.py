@@ -198,7 +198,7 @@ def mixer_block(r, subs):
          "steer_vsw_v": r.echo(text, "steer_vsw_v")}
     f, (s11,) = complex_cols(r.dir / "mix_s11.txt", 1)
     fi, (zif,) = complex_cols(r.dir / "mix_zif.txt", 1)
-    _, (zdd,) = complex_cols(r.dir / "mix_zdd.txt", 1)
+    _, (zdd, ztdd) = complex_cols(r.dir / "mix_zdd.txt", 2)
     nbal = read_wrdata(r.dir / "mix_nbal.txt", ncols=2)
     fs, (vst,) = complex_cols(r.dir / "mix_gst.txt", 1)
     _, (zc,) = complex_cols(r.dir / "mix_zc.txt", 1)
@@ -213,14 +213,34 @@ def mixer_block(r, subs):
             entry["zif"] = [z.real, z.imag]
             entry["zdd_if"] = abs(at_f(fi, zdd, fif))
             entry["zdd_if_re"] = float(at_f(fi, zdd, fif).real)
+            entry["ztdd_if"] = abs(at_f(fi, ztdd, fif))
             entry["nbal_if"] = float(np.interp(fif, nbal[:, 0], nbal[:, 1]))
         # full steering: the on collector's current from the source EMF, and the noise factor
         gm = at_f(fs, vst, fr) / at_f(fs, zc, fr)
         vn = float(np.interp(fr, nst[:, 0], nst[:, 1]))
         entry["gm_steer"] = abs(gm)
+        entry["gm_steer_port"] = abs(gm) * abs(zin + Z0) / abs(zin)
         entry["f_steer"] = vn ** 2 / (4 * K_B * T0 * Z0)
         p[f"{fr / 1e9:g}"] = entry
     return p
+
+
+def gmsw_block(r, subs):
+    r.run(r.deck("gmsw.sp", "gmsw.sp", subs), ["gmsw.txt"], runs=1)
+    ntwk = read_wrdata_sparams(r.dir / "gmsw.txt")
+    p = {}
+    for f in FREQS + (18e9,):
+        y21 = complex(network_at(ntwk, f, "y")[1, 0])
+        p[f"{f / 1e9:g}"] = {"gm": abs(y21), "gm_phase_deg": math.degrees(math.atan2(y21.imag, y21.real))}
+    return p
+
+
+def am_by_equation(gm, ztdd):
+    """The mixer module's gain am from the transconductance gm (both collectors' current per volt
+    at the rf port) and the transimpedance |Zt_dd| from a differential collector current to the
+    open IF port.  Hard switching gives an open IF voltage of gm*Zt_dd*V/pi for an RF amplitude V,
+    and the module gives am*V*2/pi."""
+    return gm * ztdd / 2
 
 
 def ifbuf_block(r, subs, vicm):
@@ -457,8 +477,9 @@ def main():
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         jobs = [pool.submit(rx_block, r, subs), pool.submit(mixbuf_block, r, subs),
-                pool.submit(lna_block, r, subs), pool.submit(mixer_then_ifbuf)]
-        cg_tr, mixbuf, lna, (mix, buf) = [j.result() for j in jobs]
+                pool.submit(lna_block, r, subs), pool.submit(mixer_then_ifbuf),
+                pool.submit(gmsw_block, r, subs)]
+        cg_tr, mixbuf, lna, (mix, buf), gmsw = [j.result() for j in jobs]
     mix["vk"] = 2 * K_B * (temp_c + 273.15) / 1.602176634e-19
 
     m = ModelRuns(r)
@@ -473,6 +494,16 @@ def main():
                        "ifbuf": buf_params(buf, abs(f - F_LO))}
         p = params[key]
         cg[key] = m.cg("m_rx.sp", p["lna"], p["mixer"], p["ifbuf"], f)
+    # record: the mixer's gain by its equation beside the fitted one
+    am_eq, cg_mb_eq, cg_eq = {}, {}, {}
+    for f in FREQS:
+        key = f"{f / 1e9:g}"
+        am_eq[key] = am_by_equation(gmsw[key]["gm"], mix[key]["ztdd_if"])
+        bp = buf_params(buf, abs(f - F_LO))
+        cg_mb_eq[key] = m.cg("m_mixbuf.sp", None, mix_params(mix, f, am_eq[key]), dict(bp, a3=0.0), f)
+        p = params[key]
+        cg_eq[key] = m.cg("m_rx.sp", p["lna"], dict(p["mixer"], am=am_eq[key]), p["ifbuf"], f)
+
     p = params["26"]
     iip3 = {}
     for level in P_CASC2T:
@@ -483,7 +514,7 @@ def main():
 
     (Path(run_dir) / "params.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "model": params, "blocks": {
-            "lna": lna, "mixer": mix, "ifbuf": buf, "mixbuf": mixbuf, "rx_cg_db": cg_tr},
+            "lna": lna, "mixer": mix, "ifbuf": buf, "mixbuf": mixbuf, "rx_cg_db": cg_tr, "gmsw": gmsw},
          "fit": fit, "noise": ne}, indent=1))
 
     # figures: the block runs' parameters ...
@@ -510,6 +541,17 @@ def main():
         key = f"{f / 1e9:g}"
         emit(f"mixbuf_cg_{key}_db", mixbuf["cg_db"][key])
         emit(f"mix_am_{key}", am[key])
+    for f in FREQS:
+        key = f"{f / 1e9:g}"
+        emit(f"mix_gm_{key}_ms", gmsw[key]["gm"] * 1e3)
+        emit(f"mix_gm_steer_{key}_ms", mix[key]["gm_steer_port"] * 1e3)
+        emit(f"mix_ztdd_{key}_ohm", mix[key]["ztdd_if"])
+        emit(f"mix_zif_{key}_ohm", abs(complex(*mix[key]["zif"])))
+        emit(f"mix_am_eq_{key}", am_eq[key])
+        emit(f"mixbuf_cg_eq_{key}_db", cg_mb_eq[key])
+        tag = "" if key == "26" else f"_{key}"
+        emit(f"cg_eq{tag}_db", cg_eq[key])
+        emit(f"cg_err_eq{tag}_db", abs(cg_eq[key] - cg_tr[key]))
     emit("mix_a3_per_v2", a3m)
     emit("mixbuf_iip3_dbm", mixbuf["iip3_dbm"])
     emit("mixbuf_im3_fit_err_db", fit["im3_fit_err_db"])

@@ -53,7 +53,7 @@ wrdata mix_zif.txt v(ifp)
 alter iif acmag=0
 alter idd acmag=1
 ac lin 3 2e9 6e9
-wrdata mix_zdd.txt v(xmix.cp,xmix.cn)
+wrdata mix_zdd.txt v(xmix.cp,xmix.cn) v(ifp,ifn)
 alter idd acmag=0
 alter vn acmag=1
 noise v(xmix.cp,xmix.cn) vn lin 3 2e9 6e9
