@@ -1101,6 +1101,49 @@ frequency-dependent networks. At slow_hot the receiver NF estimate misses its 6 
 (signoff/pending). The plan's lever is a trap at the 18 GHz image in the LNA, which
 would take most of the image term (the LNA's image rejection is 4.7 dB at slow_hot); not built.
 
+### The mixer's gain by its equation, against the fit
+
+Before the bench dropped its fit, the mixer module's gain was formed by its equation beside the
+fitted one at the four corners. Command: `signoff sim signoff/ikamix.toml model --corner CORNER
+--samples 0` for tt, slow_cold, slow_hot and fast_cold at commit bc6eaf4, which adds the
+composite-device deck (model/bench/gmsw.sp: flow/gmsw.sp with the corner's header and netlist and
+the bias cell feeding imix) and the IF port's transimpedance to the mixer block run.
+
+The equation follows from hard switching. The transconductance gm is Y21 of the composite deck at
+the RF frequency with the LO at DC balance (both collectors' current per volt at the rf port). The
+switching pair commutates it, so the differential collector current at the IF is gm·V·(2/π) for
+an RF amplitude V, which is a differential test current of gm·V/π (into one collector, out of the
+other). Through the transimpedance Zt_dd from that test current to the open IF port (mixer.sp,
+v(ifp, ifn)), the open IF voltage is |gm|·|Zt_dd|·V/π. The module gives am·V·(2/π) with a square
+LO, so am = |gm|·|Zt_dd|/2. The IF port impedance of each side (Zif) and the IF buffer's measured
+gain complete the chain, as before.
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| gm (Y21) at 24 / 26 / 28 GHz, mS | 37.76 / 35.80 / 34.16 | 37.40 / 35.30 / 33.52 | 36.00 / 33.58 / 31.51 | 38.23 / 36.51 / 35.12 |
+| on collector at full steering, mS | 36.36 / 34.36 / 32.66 | 35.17 / 33.02 / 31.19 | 33.94 / 31.47 / 29.36 | 37.49 / 35.73 / 34.30 |
+| \|Zt_dd\| at 2 / 4 / 6 GHz, Ω | 243.4 / 255.0 / 255.7 | 262.3 / 261.9 / 256.8 | 260.4 / 260.7 / 256.4 | 226.2 / 245.4 / 252.2 |
+| am fitted / by equation, 26 GHz | 4.347 / 4.565 | 4.288 / 4.622 | 4.056 / 4.377 | 4.367 / 4.481 |
+| am by equation over fitted, 24 / 26 / 28 GHz (dB) | +0.51 / +0.42 / +0.44 | +0.73 / +0.65 / +0.69 | +0.72 / +0.66 / +0.70 | +0.32 / +0.22 / +0.20 |
+| mixer with buffer at 26 GHz: transistors / model by equation (dB) | 4.00 / 4.43 | 3.24 / 3.90 | 2.00 / 2.67 | 5.28 / 5.50 |
+| receiver CG at 26 GHz: transistors / fitted model / model by equation (dB) | 18.46 / 18.43 / 18.85 | 17.68 / 17.79 / 18.44 | 14.88 / 14.96 / 15.62 | 19.84 / 19.75 / 19.98 |
+| cg_err_db fitted / by equation, 24 GHz | 0.20 / 0.31 | 0.04 / 0.69 | 0.01 / 0.71 | 0.19 / 0.13 |
+| cg_err_db fitted / by equation, 26 GHz | 0.04 / 0.39 | 0.11 / 0.76 | 0.08 / 0.74 | 0.08 / 0.14 |
+| cg_err_db fitted / by equation, 28 GHz | 0.05 / 0.39 | 0.10 / 0.78 | 0.03 / 0.73 | 0.05 / 0.26 |
+
+The "on collector at full steering" line is the steered run of mixer.sp (v(cp) over the node's
+impedance, per volt of EMF), referred to the port voltage with the input impedance at balance.
+The model reads 0.14–0.78 dB of conversion gain above the transistors, most at the slow corners,
+so the equation route holds model_agreement (1 dB) with 0.22 dB left at slow_cold. The equation
+leaves out what happens while the pair is steered. The on collector's current at full steering is
+0.19–0.58 dB under the balance Y21 (0.35 dB at tt, 0.58 and 0.56 dB at the slow corners, 0.19 dB
+at fast_cold), which accounts for all but 0.03–0.10 dB of the difference at 26 GHz. That part is
+the switching transistors' own loss of RF current at the emitter node while one switch carries
+all of it, and it is largest where the devices are slowest (wcs). Soft switching is not the
+cause. The module's tanh at the transistors' base swing (0.48–0.51 V, 9.2–9.9 vk) converts 0.04
+dB under the square wave's 2/π, and its base swing comes from the netlist's LO parts (below).
+The LO's feed-through and the pair's noise do not enter a conversion gain.
+
 ## Records outside CI
 
 Two records that are too long for CI run on the transistors (the LNA core extracted, C only, the
