@@ -38,13 +38,14 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import FlowError
-from .spice import read_wrdata
+from .spice import read_wrdata, _logical_lines, _split
 from .touchstone import read_wrdata_sparams, network_at
 from .twotone import tone_amplitudes, dbm, two_tone_iip3
 from .post import emit, main_guard
@@ -225,6 +226,40 @@ def mixer_block(r, subs):
     return p
 
 
+def netlist_device(text, subckt, name):
+    """The instance line `name` of subcircuit `subckt`, as (nodes, device, parameters); refused
+    unless the netlist holds exactly one."""
+    found, inside = [], False
+    for line in _logical_lines(text):
+        w = _split(line)
+        kw = w[0].lower()
+        if kw == ".subckt":
+            inside = len(w) > 1 and w[1].lower() == subckt
+        elif kw == ".ends":
+            inside = False
+        elif inside and kw == name.lower():
+            args = [a for a in w[1:] if "=" not in a]
+            found.append((args[:-1], args[-1], [a for a in w[1:] if "=" in a]))
+    if len(found) != 1:
+        raise FlowError(f"{name} of subcircuit {subckt}: {len(found)} instances in the netlist, not one")
+    return found[0]
+
+
+def lo_parts_block(r, subs):
+    text = Path(r.netlist).read_text()
+    lines = {}
+    for key, name, node in (("CAP", "XCLOP", "nc"), ("RES", "XRLOP", "nr")):
+        nodes, device, params = netlist_device(text, "mixer", name)
+        lines[key] = " ".join([f"X{key.lower()}", node] + ["0"] * (len(nodes) - 1) + [device] + params)
+    r.run(r.deck("lo_parts.sp", "lo_parts.sp", dict(subs, **lines)), ["lo_parts.txt"], runs=1)
+    _, (zc, zr) = complex_cols(r.dir / "lo_parts.txt", 2)
+    w = 2 * math.pi * F_LO
+    if not (zc[0].imag < 0 and zr[0].real > 0):
+        raise FlowError(f"the LO parts read Zc = {zc[0]:.4g} and Zr = {zr[0]:.4g} ohm at 22 GHz: "
+                        "not a capacitor and a resistor")
+    return {"clo": -1 / (w * zc[0].imag), "rlo": zr[0].real, "clo_line": lines["CAP"], "rlo_line": lines["RES"]}
+
+
 def gmsw_block(r, subs):
     r.run(r.deck("gmsw.sp", "gmsw.sp", subs), ["gmsw.txt"], runs=1)
     ntwk = read_wrdata_sparams(r.dir / "gmsw.txt")
@@ -322,8 +357,9 @@ def buf_params(buf, fif):
 
 def mix_params(mix, f, am=1.0, a3=0.0, en=0.0):
     e = mix[f"{f / 1e9:g}"]
-    return {"f0": f, "rin": max(e["zin"][0], 0.1), "xin": e["zin"][1], "vk": mix["vk"], "am": am,
-            "a3": a3, "fif": abs(f - F_LO), "rif": max(e["zif"][0], 0.1), "xif": e["zif"][1], "en": en}
+    return {"f0": f, "rin": max(e["zin"][0], 0.1), "xin": e["zin"][1], "rlo": mix["rlo"], "clo": mix["clo"],
+            "vk": mix["vk"], "am": am, "a3": a3, "fif": abs(f - F_LO), "rif": max(e["zif"][0], 0.1),
+            "xif": e["zif"][1], "en": en}
 
 
 def tones(pairs):
@@ -358,25 +394,17 @@ class ModelRuns:
         return im3_from_record(path, p_dbm)
 
 
-def fit_mixer(m, mix, buf, mixbuf):
-    """The mixer's gain (am at each frequency) and cubic term (a3 at 26 GHz), fitted so that the
-    model's mixer with buffer in the mixer-with-buffer fixture gives the transistors' figures."""
-    am = {}
-    for f in FREQS:
-        key = f"{f / 1e9:g}"
-        bp = buf_params(buf, abs(f - F_LO))
-        g1 = m.cg("m_mixbuf.sp", None, mix_params(mix, f), dict(bp, a3=0.0), f)
-        am[key] = 10 ** ((mixbuf["cg_db"][key] - g1) / 20)
+def fit_mixer_cubic(m, mix, buf, mixbuf, am26):
+    """The mixer's cubic term a3 at 26 GHz, so that the model's mixer with buffer in the
+    mixer-with-buffer fixture gives the transistors' IM3 over tone ratio."""
     bp = buf_params(buf, 4e9)
     target = mixbuf["im3_ratio"]
 
     def rho(a3, with_buffer=True):
-        return m.two_tone("m_mixbuf.sp", None, mix_params(mix, 26e9, am["26"], a3),
+        return m.two_tone("m_mixbuf.sp", None, mix_params(mix, 26e9, am26, a3),
                           bp if with_buffer else dict(bp, a3=0.0), P_MB2T)[3]
 
-    # the buffer's own IM3 in this fixture, the mixer's own for a trial a3, and their sum taken as
-    # the sum of the two (both compressive); then secant steps on the whole until the model's IM3
-    # is within 0.02 dB of the transistors'
+    # first guess: the buffer's and the mixer's IM3 taken as adding; then secant steps
     rho_b = rho(0.0)
     trial = -0.5
     rho_m = rho(trial, with_buffer=False)
@@ -392,15 +420,26 @@ def fit_mixer(m, mix, buf, mixbuf):
             break
         a3 = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
     a3, r_fit = pts[-1]
-    return am, a3, {"rho_buffer": rho_b, "rho_trial": rho_m, "steps": len(pts) - 1,
-                    "im3_fit_err_db": db20(r_fit / target)}
+    return a3, {"rho_buffer": rho_b, "rho_trial": rho_m, "steps": len(pts) - 1,
+                "im3_fit_err_db": db20(r_fit / target)}
+
+
+def cascade_cg(m, params):
+    """Conversion gain of the model cascade at each frequency of `params`, with its own cards."""
+    return {key: m.cg("m_rx.sp", p["lna"], p["mixer"], p["ifbuf"], float(p["mixer"]["f0"]))
+            for key, p in params.items()}
+
+
+def cg_errors(cg_model, cg_tr):
+    return {key: abs(cg_model[key] - cg_tr[key]) for key in cg_model}
 
 
 # ---------------------------------------------------------------------------------------------
 # the receiver noise figure, an estimate by formula (review R14)
 
 def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
-    """F_rx = F_LNA(26) + (G18/G26)*F_LNA(18) + (F_mix - 2)/G26, with no image filter.
+    """F_rx = F_LNA(26) + r18*(G18/G26)*F_LNA(18) + (F_mix - 1 - r18)/G26, r18 = |Gm18/Gm26|^2,
+    with no image filter.
 
     F_mix, the mixer's SSB noise factor with a 50 ohm source (with its IF load and the IF buffer's
     input noise), from .noise at two static LO states and the IF port's impedance:
@@ -435,10 +474,10 @@ def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
     f_mix = m26["f_steer"] + r18 * m18["f_steer"] + t_load + t_buf + t_sw
     g26 = 10 ** (lna["26"]["s21_db"] / 10)
     g18 = 10 ** (lna["18"]["s21_db"] / 10)
-    t_lna, t_img, t_mix = lna["26"]["f"], g18 / g26 * lna["18"]["f"], (f_mix - 2) / g26
+    t_lna, t_img, t_mix = lna["26"]["f"], r18 * g18 / g26 * lna["18"]["f"], (f_mix - 1 - r18) / g26
     return {"nf_db": 10 * math.log10(t_lna + t_img + t_mix), "term_lna": t_lna, "term_image": t_img,
             "term_mixer": t_mix, "f_mix_db": 10 * math.log10(f_mix), "f_mix_steer26": m26["f_steer"],
-            "f_mix_steer18": m18["f_steer"], "f_mix_gm_ratio18": r18, "f_mix_if_load": t_load,
+            "f_mix_steer18": m18["f_steer"], "f_mix_gm_ratio18": r18, "r18": r18, "f_mix_if_load": t_load,
             "f_mix_if_buffer": t_buf, "f_mix_switching": t_sw,
             "delta": delta, "nf_lna26_db": 10 * math.log10(lna["26"]["f"]),
             "nf_lna18_db": 10 * math.log10(lna["18"]["f"]), "g26_db": lna["26"]["s21_db"],
@@ -446,6 +485,10 @@ def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
 
 
 # ---------------------------------------------------------------------------------------------
+
+def say(text):
+    print(f"model bench: {text}", file=sys.stderr, flush=True)
+
 
 def command_bench_env():
     """The run folder, header and netlist that signoff gives a command bench."""
@@ -475,35 +518,36 @@ def main():
         m = mixer_block(r, subs)
         return m, ifbuf_block(r, subs, m["ifp_dc_v"])
 
+    def gmsw_then_lo_parts():
+        return gmsw_block(r, subs), lo_parts_block(r, subs)
+
+    say(f"block runs on the transistors in {run_dir}")
     with ThreadPoolExecutor(max_workers=4) as pool:
         jobs = [pool.submit(rx_block, r, subs), pool.submit(mixbuf_block, r, subs),
                 pool.submit(lna_block, r, subs), pool.submit(mixer_then_ifbuf),
-                pool.submit(gmsw_block, r, subs)]
-        cg_tr, mixbuf, lna, (mix, buf), gmsw = [j.result() for j in jobs]
+                pool.submit(gmsw_then_lo_parts)]
+        cg_tr, mixbuf, lna, (mix, buf), (gmsw, lo) = [j.result() for j in jobs]
     mix["vk"] = 2 * K_B * (temp_c + 273.15) / 1.602176634e-19
+    mix["clo"], mix["rlo"] = lo["clo"], lo["rlo"]
 
+    say("block runs done; the mixer's gain by its equation, its cubic term from the two-tone")
     m = ModelRuns(r)
-    am, a3m, fit = fit_mixer(m, mix, buf, mixbuf)
+    am = {f"{f / 1e9:g}": am_by_equation(gmsw[f"{f / 1e9:g}"]["gm"], mix[f"{f / 1e9:g}"]["ztdd_if"])
+          for f in FREQS}
+    a3m, fit = fit_mixer_cubic(m, mix, buf, mixbuf, am["26"])
     ne = noise_estimate(lna, mix, mixbuf, temp_c, buf["4"]["en"])
     en_mix = math.sqrt(max(10 ** (ne["f_mix_db"] / 10) - 1, 0) * 4 * K_B * T0 * Z0)
 
-    params, cg = {}, {}
+    say("model cascade: conversion gain at 24, 26, 28 GHz and the two-tone")
+    params, cg_mb = {}, {}
     for f in FREQS:
         key = f"{f / 1e9:g}"
         params[key] = {"lna": lna_params(lna, f), "mixer": mix_params(mix, f, am[key], a3m, en_mix),
                        "ifbuf": buf_params(buf, abs(f - F_LO))}
         p = params[key]
-        cg[key] = m.cg("m_rx.sp", p["lna"], p["mixer"], p["ifbuf"], f)
-    # record: the mixer's gain by its equation beside the fitted one
-    am_eq, cg_mb_eq, cg_eq = {}, {}, {}
-    for f in FREQS:
-        key = f"{f / 1e9:g}"
-        am_eq[key] = am_by_equation(gmsw[key]["gm"], mix[key]["ztdd_if"])
-        bp = buf_params(buf, abs(f - F_LO))
-        cg_mb_eq[key] = m.cg("m_mixbuf.sp", None, mix_params(mix, f, am_eq[key]), dict(bp, a3=0.0), f)
-        p = params[key]
-        cg_eq[key] = m.cg("m_rx.sp", p["lna"], dict(p["mixer"], am=am_eq[key]), p["ifbuf"], f)
-
+        cg_mb[key] = m.cg("m_mixbuf.sp", None, p["mixer"], p["ifbuf"], f)
+    cg = cascade_cg(m, params)
+    err = cg_errors(cg, cg_tr)
     p = params["26"]
     iip3 = {}
     for level in P_CASC2T:
@@ -514,7 +558,8 @@ def main():
 
     (Path(run_dir) / "params.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "model": params, "blocks": {
-            "lna": lna, "mixer": mix, "ifbuf": buf, "mixbuf": mixbuf, "rx_cg_db": cg_tr, "gmsw": gmsw},
+            "lna": lna, "mixer": mix, "ifbuf": buf, "mixbuf": mixbuf, "rx_cg_db": cg_tr, "gmsw": gmsw,
+            "lo_parts": lo},
          "fit": fit, "noise": ne}, indent=1))
 
     # figures: the block runs' parameters ...
@@ -537,21 +582,17 @@ def main():
     emit("lna_iip3_dbm", lna["iip3_dbm"])
     emit("buf_gain_4_db", buf["4"]["gain_db"])
     emit("buf_a3_per_v2", buf["a3"])
-    for f in FREQS:
-        key = f"{f / 1e9:g}"
-        emit(f"mixbuf_cg_{key}_db", mixbuf["cg_db"][key])
-        emit(f"mix_am_{key}", am[key])
+    emit("mix_clo_ff", mix["clo"] * 1e15)
+    emit("mix_rlo_ohm", mix["rlo"])
     for f in FREQS:
         key = f"{f / 1e9:g}"
         emit(f"mix_gm_{key}_ms", gmsw[key]["gm"] * 1e3)
         emit(f"mix_gm_steer_{key}_ms", mix[key]["gm_steer_port"] * 1e3)
         emit(f"mix_ztdd_{key}_ohm", mix[key]["ztdd_if"])
         emit(f"mix_zif_{key}_ohm", abs(complex(*mix[key]["zif"])))
-        emit(f"mix_am_eq_{key}", am_eq[key])
-        emit(f"mixbuf_cg_eq_{key}_db", cg_mb_eq[key])
-        tag = "" if key == "26" else f"_{key}"
-        emit(f"cg_eq{tag}_db", cg_eq[key])
-        emit(f"cg_err_eq{tag}_db", abs(cg_eq[key] - cg_tr[key]))
+        emit(f"mix_am_{key}", am[key])
+        emit(f"mixbuf_cg_{key}_db", mixbuf["cg_db"][key])
+        emit(f"mixbuf_cg_model_{key}_db", cg_mb[key])
     emit("mix_a3_per_v2", a3m)
     emit("mixbuf_iip3_dbm", mixbuf["iip3_dbm"])
     emit("mixbuf_im3_fit_err_db", fit["im3_fit_err_db"])
@@ -562,14 +603,14 @@ def main():
         tag = "" if key == "26" else f"_{key}"
         emit(f"cg{tag}_db", cg[key])
         emit(f"cg_tr{tag}_db", cg_tr[key])
-        emit(f"cg_err{tag}_db", abs(cg[key] - cg_tr[key]))
+        emit(f"cg_err{tag}_db", err[key])
     emit("iip3_m35_dbm", iip3[-35.0])
     emit("iip3_m30_dbm", iip3[-30.0])
     emit("iip3_spread_db", abs(iip3[-35.0] - iip3[-30.0]))
     emit("iip3_dbm", iip3_model)
     # ... the noise estimate and the SFDR
     for k in ("nf_lna26_db", "nf_lna18_db", "g26_db", "g18_db", "f_mix_db", "f_mix_steer26",
-              "f_mix_steer18", "f_mix_gm_ratio18", "f_mix_if_load", "f_mix_if_buffer",
+              "f_mix_steer18", "f_mix_gm_ratio18", "r18", "f_mix_if_load", "f_mix_if_buffer",
               "f_mix_switching", "delta",
               "term_lna", "term_image", "term_mixer"):
         emit(k, ne[k])

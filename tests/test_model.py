@@ -14,6 +14,7 @@ import pytest
 from conftest import ROOT
 from cdflow import FlowError
 from cdflow import model as M
+from cdflow.records import Runner
 from cdflow.spice import read_wrdata
 from cdflow.twotone import tone_amplitudes, dbm, iip3_dbm
 
@@ -162,6 +163,46 @@ def test_noise_estimate_of_a_noiseless_flat_mixer_is_two_sidebands():
     assert ne["term_mixer"] == pytest.approx(0.0)
     assert ne["term_image"] == pytest.approx(10 ** (-1.0) * 3.0)
     assert ne["nf_db"] == pytest.approx(10 * math.log10(1.5 + 0.3))
+
+
+def test_noise_estimate_carries_the_mixer_gain_at_the_image():
+    # r18 = (30/20)^2 = 2.25, F_mix = 2.0 + 2.25*1.5 = 5.375 (no IF noise), G18/G26 = 0.1:
+    # F_rx = 1.5 + 2.25*0.1*3.0 + (5.375 - 1 - 2.25)/31.623 = 1.5 + 0.675 + 0.0672 = 2.2422, 3.507 dB
+    lna = {"26": {"f": 1.5, "s21_db": 15.0}, "18": {"f": 3.0, "s21_db": 5.0}}
+    mix = {"26": {"gm_steer": 0.02, "f_steer": 2.0, "nbal_if": 0.0, "zdd_if": 200.0, "zdd_if_re": 0.0},
+           "18": {"gm_steer": 0.03, "f_steer": 1.5}}
+    ne = M.noise_estimate(lna, mix, {"vlo_v": 0.5}, 27.0)
+    assert ne["r18"] == pytest.approx(2.25)
+    assert ne["term_image"] == pytest.approx(0.675)
+    assert ne["term_mixer"] == pytest.approx(0.0672, abs=1e-4)
+    assert ne["nf_db"] == pytest.approx(3.507, abs=1e-3)
+
+
+def test_mixer_gain_by_its_equation():
+    # 36 mS into 250 ohm: an open IF voltage of 0.036*250/pi = 2.865 V per volt of RF, which the
+    # module gives as am*2/pi
+    am = M.am_by_equation(0.036, 250.0)
+    assert am == pytest.approx(4.5)
+    assert am * 2 / math.pi == pytest.approx(0.036 * 250.0 / math.pi)
+
+
+def test_a_doubled_mixer_gain_moves_cg_err_by_6_db(tmp_path, osdi):
+    # the transistors' figures stand in as the model's own with the right cards; doubling the
+    # mixer's gain must then show as 20*log10(2) in cg_err_db at each frequency
+    m = M.ModelRuns(Runner(ROOT, tmp_path, osdi))
+    params = {}
+    for f, fif in ((24e9, 2e9), (26e9, 4e9)):
+        lna = lna_from_s(0.1 - 0.1j, 4.0, 0.1 + 0.05j, f0=f)
+        mix = {"f0": f, "rin": 48.0, "xin": -2.0, "rlo": 69.0, "clo": 0.3e-12, "vk": 0.0517, "am": 4.5,
+               "a3": 0.0, "fif": fif, "rif": 150.0, "xif": 40.0, "en": 0.0}
+        buf = {"fif": fif, "rin": 1.3e4, "cin": 28e-15, "ab": 1.0, "a3": 0.0, "rout": 11.0, "en": 0.0}
+        params[f"{f / 1e9:g}"] = {"lna": lna, "mixer": mix, "ifbuf": buf}
+    cg_tr = M.cascade_cg(m, params)
+    assert M.cg_errors(cg_tr, cg_tr) == {"24": 0.0, "26": 0.0}
+    wrong = {k: dict(p, mixer=dict(p["mixer"], am=2 * p["mixer"]["am"])) for k, p in params.items()}
+    err = M.cg_errors(M.cascade_cg(m, wrong), cg_tr)
+    for key in ("24", "26"):
+        assert err[key] == pytest.approx(20 * math.log10(2), abs=0.05)
 
 
 def test_example_deck_runs_with_the_committed_tt_cards(tmp_path, osdi):
