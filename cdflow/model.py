@@ -1,35 +1,4 @@
-"""The model bench: the Verilog-A receiver model from same-corner block runs (the plan of record,
-"Verilog-A model (third step)"; review R11, R14, R15).
-
-    python3 -m cdflow.model          (the command of bench `model` in signoff/ikamix.toml)
-
-Run by the sign-off once a corner, in $SIGNOFF_DIR, with the corner's $SIGNOFF_HEADER (models,
-temperature, supply) and $SIGNOFF_NETLIST (the leaf cells, the LNA core extracted).  It compiles
-nothing: the modules of model/ are compiled by `make model` into build/model/.
-
-1. Block runs on the transistors (decks in model/bench/, each a plain ngspice deck):
-   lna.sp     the LNA with the bias cell: S-parameters and .noise at 18-28 GHz, a two-tone at
-              26.0/26.2 GHz (-25 dBm a tone): port impedances, gain, noise, cubic term
-   mixer.sp   the mixer with the bias cell: RF input and IF port impedances, .noise at LO balance
-              and at full steering (the switching pair's and the transconductor's noise)
-   ifbuf.sp   the IF buffer with the bias cell: gain, input and output impedance, two-tone at IF
-   mixbuf.sp  the mixer with the buffer at the rx bench's LO drive: conversion gain at 24/26/28 GHz
-              and a two-tone at 26.0/26.2 GHz (-20 dBm a tone)
-   rx.sp      the whole receiver (the transistors' own short run): conversion gain at 24/26/28 GHz
-              from three tones at once, -50 dBm each
-2. Parameters: the LNA's from its S-parameters and two-tone; the buffer's from its AC run and
-   two-tone; the mixer's input and IF port impedances from its AC runs, and its gain and cubic term
-   fitted so that the model's mixer with buffer (m_mixbuf.sp) gives the transistors' conversion gain
-   and IM3 of mixbuf.sp.  All are written to params.json and printed.
-3. The model cascade (m_rx.sp): conversion gain at 24, 26 and 28 GHz (each with that frequency's
-   parameters) against the transistors' (cg_err_db), and the two-tone IIP3 at 26.0/26.2 GHz at -35
-   and -30 dBm a tone (iip3_dbm, the lower).
-4. The receiver noise figure, an estimate by formula (review R14), and the SFDR in a 2 GHz channel.
-
-Every figure is printed as `name = value`; the CPU seconds of all its ngspice runs (cpu_s, from
-getrusage of the child processes) too.  A run that fails, a missing file or a figure that can't be
-formed ends the bench with an error and a non-zero exit.
-"""
+"""The model bench: the Verilog-A receiver model from same-corner block runs."""
 
 import json
 import math
@@ -281,7 +250,8 @@ def am_by_equation(gm, ztdd):
 def ifbuf_block(r, subs, vicm):
     text = r.run(r.deck("ifbuf.sp", "ifbuf.sp", dict(subs, VICM=f"{vicm:.6g}")),
                  ["buf_ac.txt", "buf_zout.txt", "buf_noise.txt", "buf_2t.txt"], runs=2)
-    p = {"ic_buf_ma": r.echo(text, "ic_buf_ma")}
+    p = {"ic_buf_ma": r.echo(text, "ic_buf_ma"),
+         "isink": (r.echo(text, "isink_p_ma") + r.echo(text, "isink_n_ma")) / 2 * 1e-3}
     f, (g, ivp) = complex_cols(r.dir / "buf_ac.txt", 2)
     _, (zm,) = complex_cols(r.dir / "buf_zout.txt", 1)
     nz = read_wrdata(r.dir / "buf_noise.txt", ncols=2)
@@ -300,6 +270,7 @@ def ifbuf_block(r, subs, vicm):
     ai1, ai2, _, _ = two_tone(t, d[:, 1], 4.0e9, 4.2e9)
     y1a, y1b, y3a, y3b = two_tone(t, d[:, 3], 4.0e9, 4.2e9)
     p["a3"] = cubic_from_two_tone((ai1 + ai2) / 2, (y1a + y1b) / 2, max(y3a, y3b))
+    p["im3_ratio"] = max(y3a, y3b) / ((y1a + y1b) / 2)
     return p
 
 
@@ -351,8 +322,11 @@ def lna_params(lna, f):
 
 def buf_params(buf, fif):
     e = buf[f"{fif / 1e9:g}"]
-    return {"fif": fif, "rin": e["rin"], "cin": e["cin"], "ab": e["ab"], "a3": buf["a3"],
-            "rout": e["rout"], "en": e["en"]}
+    if not e["rout"] > buf["vt"] / buf["isink"]:
+        raise FlowError(f"the buffer's output resistance ({e['rout']:.4g} ohm at {fif / 1e9:g} GHz) is under "
+                        f"its followers' vt/isink ({buf['vt'] / buf['isink']:.4g} ohm)")
+    return {"fif": fif, "rin": e["rin"], "cin": e["cin"], "ab": e["ab"], "a3": buf.get("a3_model", buf["a3"]),
+            "rout": e["rout"], "isink": buf["isink"], "vt": buf["vt"], "en": e["en"]}
 
 
 def mix_params(mix, f, am=1.0, a3=0.0, en=0.0):
@@ -388,10 +362,40 @@ class ModelRuns:
         path = self.run(deck, lna, mix, buf, [(f, emf(P_SMALL))], 4.5e-9, 3.99e-9, 1e-12)
         return cg_from_record(path, [f], P_SMALL)[0]
 
+    def buffer_im3_ratio(self, buf, a_diff):
+        path = self.run("m_ifbuf.sp", None, {}, buf, [(4.0e9, a_diff), (4.2e9, a_diff)], 7e-9, 1.99e-9, 1e-12)
+        d = read_wrdata(path, ncols=4)
+        y1a, y1b, y3a, y3b = two_tone(d[:, 0], d[:, 3], 4.0e9, 4.2e9)
+        return max(y3a, y3b) / ((y1a + y1b) / 2)
+
     def two_tone(self, deck, lna, mix, buf, p_dbm):
         a = emf(p_dbm)
         path = self.run(deck, lna, mix, buf, [(26.0e9, a), (26.2e9, a)], 8e-9, 2.99e-9, 0.25e-12)
         return im3_from_record(path, p_dbm)
+
+
+def secant(rho, target, x0, x1, tol_db=0.02, steps=5):
+    """x with rho(x) within tol_db of target, by secant steps from x0 and x1; the last point and
+    its error (dB) if none is found in `steps`."""
+    pts = [(x0, rho(x0)), (x1, rho(x1))]
+    for _ in range(steps):
+        (xa, ya), (xb, yb) = pts[-2], pts[-1]
+        if abs(db20(yb / target)) < tol_db or yb == ya:
+            break
+        x = xb + (target - yb) * (xb - xa) / (yb - ya)
+        pts.append((x, rho(x)))
+    x, y = min(pts, key=lambda q: abs(db20(q[1] / target)))
+    return x, db20(y / target), len(pts)
+
+
+BUF_2T_V = 0.15            # V differential a tone, the buffer block run's two-tone
+
+
+def fit_buffer_cubic(m, buf):
+    """The buffer's cubic term, so that the buffer module with its followers' junctions gives the
+    transistors' IM3 over tone ratio in the buffer block run's two-tone."""
+    bp = buf_params(buf, 4e9)
+    return secant(lambda a3: m.buffer_im3_ratio(dict(bp, a3=a3), BUF_2T_V), buf["im3_ratio"], 0.0, buf["a3"])
 
 
 def fit_mixer_cubic(m, mix, buf, mixbuf, am26):
@@ -435,30 +439,17 @@ def cg_errors(cg_model, cg_tr):
 
 
 # ---------------------------------------------------------------------------------------------
-# the receiver noise figure, an estimate by formula (review R14)
+# the receiver noise figure, an estimate by formula
 
 def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
     """F_rx = F_LNA(26) + r18*(G18/G26)*F_LNA(18) + (F_mix - 1 - r18)/G26, r18 = |Gm18/Gm26|^2,
-    with no image filter.
+    with no image filter, G the LNA's |S21|^2.
 
-    F_mix, the mixer's SSB noise factor with a 50 ohm source (with its IF load and the IF buffer's
-    input noise), from .noise at two static LO states and the IF port's impedance:
-      full steering: the on collector carries the transconductor's noise and the source's at 26 and
-        18 GHz: F_st(f) from .noise, Gm(f) the on collector's current per volt of EMF;
-      at the IF, the differential noise at the collectors, referred through the square-wave
-        conversion (1/pi) and the collectors' differential impedance Zdd at the IF:
-        - the IF load's own (its resistors and coil losses), present at every LO phase: by Nyquist,
-          N_load = 4kT Re(Zdd) at the circuit's temperature;
-        - the IF buffer's input-referred noise en^2 (its .noise), at every LO phase; the ladder
-          between the collectors and the buffer passes the IF, so it is taken at the collectors;
-        - the switching pair's, N_bal - N_load with N_bal the collectors' differential noise at LO
-          balance, present for a fraction delta = 4*VT/(pi*V_LO) of the LO period (V_LO the
-          pair's differential LO swing in the mixer-with-buffer run).
-      F_mix = F_st(26) + |Gm18/Gm26|^2 F_st(18)
-              + (N_load + en^2 + delta (N_bal - N_load)) / ((1/pi)^2 |Gm26|^2 |Zdd|^2 4kT0*50)
-    Assumed: hard switching (square-wave conversion 2/pi of each sideband), white transconductor
-    noise at the LO's higher harmonic sidebands neglected (filtered at the input), the switching
-    pair's noise at balance taken for the whole window delta.  Gains G are the LNA's |S21|^2."""
+    F_mix is the mixer's SSB noise factor from .noise at two static LO states: at full steering
+    the on collector carries the source's and the transconductor's noise (F_st at 26 and 18 GHz);
+    at the IF, the IF load's Nyquist noise and the buffer's input noise count at every LO phase,
+    the switching pair's (balance noise less the load's) for the window 4*VT/(pi*V_LO), all
+    referred through the square-wave conversion 1/pi and |Zdd|.  Hard switching is assumed."""
     t_k = temp_c + 273.15
     vt = K_B * t_k / 1.602176634e-19
     m26, m18 = mix["26"], mix["18"]
@@ -511,9 +502,8 @@ def main():
     r = Runner(root, run_dir, header, netlist, osdi)
     subs = {"HEADER": header, "NETLIST": netlist, "ROOT": root}
 
-    # the block runs are independent but for the buffer's input level, which the mixer's run
-    # gives: four workers, one ngspice run each (one thread a run), so that the bench's wall time is
-    # its longest run's, not their sum (review R15: a planted fault reruns it at every corner)
+    # block runs, four at a time
+    # The buffer's run needs the mixer's IF port voltage, so it follows the mixer's.
     def mixer_then_ifbuf():
         m = mixer_block(r, subs)
         return m, ifbuf_block(r, subs, m["ifp_dc_v"])
@@ -529,11 +519,13 @@ def main():
         cg_tr, mixbuf, lna, (mix, buf), (gmsw, lo) = [j.result() for j in jobs]
     mix["vk"] = 2 * K_B * (temp_c + 273.15) / 1.602176634e-19
     mix["clo"], mix["rlo"] = lo["clo"], lo["rlo"]
+    buf["vt"] = mix["vk"] / 2
 
     say("block runs done; the mixer's gain by its equation, its cubic term from the two-tone")
     m = ModelRuns(r)
     am = {f"{f / 1e9:g}": am_by_equation(gmsw[f"{f / 1e9:g}"]["gm"], mix[f"{f / 1e9:g}"]["ztdd_if"])
           for f in FREQS}
+    buf["a3_model"], buf["im3_fit_err_db"], _ = fit_buffer_cubic(m, buf)
     a3m, fit = fit_mixer_cubic(m, mix, buf, mixbuf, am["26"])
     ne = noise_estimate(lna, mix, mixbuf, temp_c, buf["4"]["en"])
     en_mix = math.sqrt(max(10 ** (ne["f_mix_db"] / 10) - 1, 0) * 4 * K_B * T0 * Z0)
@@ -581,7 +573,10 @@ def main():
     emit("lna_a3_per_v2", lna["a3"])
     emit("lna_iip3_dbm", lna["iip3_dbm"])
     emit("buf_gain_4_db", buf["4"]["gain_db"])
-    emit("buf_a3_per_v2", buf["a3"])
+    emit("buf_a3_per_v2", buf["a3_model"])
+    emit("buf_a3_cubic_per_v2", buf["a3"])
+    emit("buf_im3_fit_err_db", buf["im3_fit_err_db"])
+    emit("buf_isink_ma", buf["isink"] * 1e3)
     emit("mix_clo_ff", mix["clo"] * 1e15)
     emit("mix_rlo_ohm", mix["rlo"])
     for f in FREQS:

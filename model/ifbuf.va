@@ -1,28 +1,23 @@
-// ikamix_ifbuf: the differential emitter-follower IF buffer as a behavioural model.
-// Parameters come from the buffer's own runs at one corner (the model bench, cdflow.model):
-//   input   each side rin || cin to ground, from the input admittance at fif
-//   gain    vod = ab * y(vid), vid = V(inp, inn), split +-1/2 onto outp and outn, each side behind rout;
-//           ab the open-circuit differential voltage gain from the buffer's AC run into 50 ohm a side
-//   cubic   y(v) = v + a3*v^3 from the buffer's two-tone, held at its peak when a3 < 0
-//   noise   en, input-referred differential noise voltage density, from the buffer's .noise
-// Continuous-time only (OpenVAF): no cross, timer, transition, idt or absdelay.
+// ikamix_ifbuf: differential emitter-follower IF buffer
 `include "constants.vams"
 `include "disciplines.vams"
 
 module ikamix_ifbuf(inp, inn, outp, outn, gnd);
   inout inp, inn, outp, outn, gnd;
   electrical inp, inn, outp, outn, gnd;
-  electrical ni, tp, tn;
+  electrical ni, tp, tn, jp, jn;
 
-  parameter real fif  = 4e9  from (0:inf);
-  parameter real rin  = 1e3  from (0:inf);
-  parameter real cin  = 0    from [0:inf);
-  parameter real ab   = 1    from [0:inf);
-  parameter real a3   = 0;
-  parameter real rout = 10   from (0:inf);
-  parameter real en   = 0    from [0:inf);
+  parameter real fif   = 4e9  from (0:inf);
+  parameter real rin   = 1e3  from (0:inf);
+  parameter real cin   = 0    from [0:inf);
+  parameter real ab    = 1    from [0:inf);
+  parameter real a3    = 0;
+  parameter real rout  = 10   from (0:inf);
+  parameter real isink = 4e-3 from (0:inf);
+  parameter real vt    = 0.025852 from (0:inf);
+  parameter real en    = 0    from [0:inf);
 
-  real v, y, vpk;
+  real v, y, vpk, rj, rex, xp, xn;
 
   analog begin
     // inputs: noise source in the p side, each side rin || cin to ground
@@ -30,6 +25,7 @@ module ikamix_ifbuf(inp, inn, outp, outn, gnd);
     I(ni, gnd)  <+ V(ni, gnd) / rin + cin * ddt(V(ni, gnd));
     I(inn, gnd) <+ V(inn, gnd) / rin + cin * ddt(V(inn, gnd));
 
+    // gain with its cubic term, held at the cubic's peak
     v = V(ni, inn);
     if (a3 < 0) begin
       vpk = sqrt(-1 / (3 * a3));
@@ -39,10 +35,22 @@ module ikamix_ifbuf(inp, inn, outp, outn, gnd);
     end else
       y = v + a3 * v * v * v;
 
-    // outputs: +-1/2 of ab*y behind rout on each side
+    // outputs: +-1/2 of ab*y on each side, behind rout
+    // Each side's rout is an emitter resistance in series with the follower's junction, biased at
+    // its sink current: I = isink*(exp(V/vt) - 1) never falls below -isink, so a follower pulls
+    // its output down by at most its sink current.  The exponential turns linear above 20 vt to
+    // keep Newton steps finite.
+    rj  = vt / isink;
+    rex = (rout > 1.01 * rj) ? rout - rj : 0.01 * rj;
     V(tp, gnd) <+  ab * y / 2;
     V(tn, gnd) <+ -ab * y / 2;
-    I(tp, outp) <+ V(tp, outp) / rout;
-    I(tn, outn) <+ V(tn, outn) / rout;
+    I(tp, jp) <+ V(tp, jp) / rex;
+    I(tn, jn) <+ V(tn, jn) / rex;
+    xp = V(jp, outp) / vt;
+    xn = V(jn, outn) / vt;
+    if (xp < 20) I(jp, outp) <+ isink * (exp(xp) - 1);
+    else         I(jp, outp) <+ isink * (exp(20) * (1 + xp - 20) - 1);
+    if (xn < 20) I(jn, outn) <+ isink * (exp(xn) - 1);
+    else         I(jn, outn) <+ isink * (exp(20) * (1 + xn - 20) - 1);
   end
 endmodule

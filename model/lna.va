@@ -1,14 +1,4 @@
-// ikamix_lna: the LNA (two-stage cascode, 50 ohm in and out) as a single-frequency behavioural model.
-// Parameters come from the LNA's own runs at one corner (the model bench, cdflow.model):
-//   input   Zin  = rin + j*xin   at f0, from S11   (a series R and an L or a C)
-//   output  Zout = rout + j*xout at f0, from S22   (behind a Thevenin source)
-//   gain    vth = av * y(v),  v the voltage at the input port,  av from S21 with Zin and Zout:
-//           av = |S21| * |Zin + 50| * |Zout + 50| / (2 * 50 * |Zin|)
-//   cubic   y(v) = v + a3*v^3 (a3 < 0: compressive, from the LNA's two-tone: a3 = -(4/3)*(IM3/fund)/A^2),
-//           held at its peak 2/3*vpk beyond vpk = sqrt(-1/(3*a3)), so that large inputs saturate
-//   noise   en, input-referred noise voltage density (V/sqrt(Hz)) in series with the input:
-//           en^2 = (F - 1) * 4*k*T0*50, F from the LNA's .noise at f0
-// Continuous-time only (OpenVAF): no cross, timer, transition, idt or absdelay.
+// ikamix_lna: two-stage cascode LNA at one frequency
 `include "constants.vams"
 `include "disciplines.vams"
 

@@ -1,16 +1,4 @@
-// ikamix_mixer: the single-balanced mixer as a behavioural model: the RF input times a tanh of the LO.
-// Parameters come from the mixer's own runs at one corner (the model bench, cdflow.model):
-//   RF input   Zin = rin + j*xin at f0 (series R and an L or a C), from the S11 of the transconductor
-//              with its switching pair (the composite-device deck)
-//   LO inputs  each through clo (the LO coupling capacitor) into rlo to ground (the switch-base
-//              termination): vsw = V(bp) - V(bn) is the switching pair's differential drive
-//   product    vif = am * y(v) * tanh(vsw / vk), split +-1/2 onto ifp and ifn, v the RF port voltage,
-//              vk = 2*VT (a bipolar pair), am and a3 fitted so that the model's mixer with the IF
-//              buffer gives the transistors' conversion gain and IM3 (the mixer-with-buffer run)
-//   cubic      y(v) = v + a3*v^3, held at its peak beyond vpk = sqrt(-1/(3*a3)) when a3 < 0
-//   IF output  each side behind Zif = rif + j*xif at fif, from the mixer's IF port impedance
-//   noise      en, input-referred at the RF port, from the SSB noise factor: en^2 = (F - 1)*4*k*T0*50
-// Continuous-time only (OpenVAF): no cross, timer, transition, idt or absdelay.
+// ikamix_mixer: single-balanced mixer
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -61,6 +49,7 @@ module ikamix_mixer(rf, lop, lon, ifp, ifn, gnd);
     I(bn, gnd) <+ V(bn, gnd) / rlo;
 
     // the RF port voltage with its cubic term, commutated by the switching pair
+    // With a square LO the open IF voltage is am*v*2/pi, so am = gm*|Zt_dd|/2 of the transistors.
     v = V(ni, gnd);
     if (a3 < 0) begin
       vpk = sqrt(-1 / (3 * a3));

@@ -1,12 +1,4 @@
 model bench, IF buffer block run: gain, input and output impedance at 2, 4, 6 GHz, two-tone at 4.0/4.2 GHz
-* The bias cell feeds the buffer's reference, as in the receiver.  The inputs are driven by ideal
-* sources at {vicm}, the mixer's IF port voltage at its quiescent point (the mixer block run prints
-* it), differentially: ac 0.5 and -0.5, and in the two-tone {at} a tone on each side in antiphase
-* (0.15 V differential a tone: the buffer's input in the receiver's two-tone at -30 dBm a tone,
-* about twice its input at -35 dBm).
-* The load is the receiver's: 50 ohm a side behind 100 pF.
-* Noise: the differential output noise (onoise), referred to the input by the gain of the AC run.
-* Two-tone: 2 ns from .op, then one common period (5 ns) at 2 ps.
 .include @HEADER@
 .include @NETLIST@
 .param vicm=@VICM@ at=0
@@ -24,11 +16,15 @@ XQ1 ib1 ib1 0 0 npn13G2 Nx=1
 XQ2 ib2 ib2 0 0 npn13G2 Nx=1
 XQmix imix imix 0 0 npn13G2 Nx=1
 Xbuf inp inn outp outn vcc 0 ibuf ifbuf
+
+* inputs at the mixer's IF port voltage: ac 0.5 and -0.5, two tones of {at} differential each
 Vp1 p1 0 dc {vicm} ac 0.5 sin({vicm} {at/2} 4.0e9)
 Vp2 inp p1 dc 0 sin(0 {at/2} 4.2e9)
 Vn1 n1 0 dc {vicm} ac 0.5 180 sin({vicm} {-at/2} 4.0e9)
 Vn2 inn n1 dc 0 sin(0 {-at/2} 4.2e9)
 Iout 0 outp dc 0 ac 0
+
+* load as in the receiver
 Cop outp oup 100p
 Rop oup 0 50 noisy=0
 Con outn oun 100p
@@ -39,6 +35,10 @@ set num_threads=1
 op
 let icb = (@q.xbuf.xqfp1.qnpn13g2[ic] + @q.xbuf.xqfp2.qnpn13g2[ic] + @q.xbuf.xqfn1.qnpn13g2[ic] + @q.xbuf.xqfn2.qnpn13g2[ic])*1e3
 echo "ic_buf_ma = $&icb"
+let iskp = (@q.xbuf.xqkp1.qnpn13g2[ic] + @q.xbuf.xqkp2.qnpn13g2[ic] + @q.xbuf.xqkp3.qnpn13g2[ic] + @q.xbuf.xqkp4.qnpn13g2[ic] + @q.xbuf.xqkp5.qnpn13g2[ic])*1e3
+let iskn = (@q.xbuf.xqkn1.qnpn13g2[ic] + @q.xbuf.xqkn2.qnpn13g2[ic] + @q.xbuf.xqkn3.qnpn13g2[ic] + @q.xbuf.xqkn4.qnpn13g2[ic] + @q.xbuf.xqkn5.qnpn13g2[ic])*1e3
+echo "isink_p_ma = $&iskp"
+echo "isink_n_ma = $&iskn"
 ac lin 3 2e9 6e9
 wrdata buf_ac.txt v(oup,oun) i(vp2)
 noise v(oup,oun) vp1 lin 3 2e9 6e9

@@ -1,10 +1,4 @@
 model bench, LNA block run: S-parameters and noise at 18-28 GHz, two-tone at 26.0/26.2 GHz
-* The bias cell feeds the LNA, as on the lna bench.  Port 1: Vn + Rs (50 ohm, at T0 = 290 K: temp
-* is an offset over TNOM in this ngspice, see the lna bench); port 2: Rl (50 ohm, noiseless) + Vo.
-* S11 = 2 v(rfin) - 1, S21 = 2 v(rfout), S22 = 2 v(rfout) - 1 (Vo driven), each for a 1 V EMF.
-* Two-tone: Vt1 + Vt2 in series with Vn, EMF {at} each (-25 dBm available a tone: 35.566 mV),
-* 5 ns from .op, then one common period (5 ns) at 1 ps; the post takes the tones at the input
-* port and at the output (cdflow.model).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/lna.spice
@@ -20,10 +14,12 @@ XQmix imix imix 0 0 npn13G2 Nx=1
 XQbuf ibuf ibuf 0 0 npn13G2 Nx=1
 Xlna rfin rfout vcc 0 ib1 ib2 lna
 
+* port 1 with its source at T0 (temp is an offset over TNOM), the two tones in series
 Vt1 t1 0 dc 0 sin(0 {at} 26.0e9)
 Vt2 t2 t1 dc 0 sin(0 {at} 26.2e9)
 Vn src t2 dc 0 ac 1
 Rs src rfin 50 temp=-10.15
+* port 2, noiseless
 Vo ld 0 dc 0 ac 0
 Rl rfout ld 50 noisy=0
 
@@ -51,6 +47,7 @@ noise v(rfout) vn lin 6 18e9 28e9
 setplot previous
 wrdata lna_noise.txt inoise_spectrum
 rusage time
+* -25 dBm available a tone
 alterparam at=35.566m
 reset
 tran 1p 10n 4.99n 1p

@@ -1,7 +1,4 @@
 model bench, the Verilog-A mixer and IF buffer in the mixer-with-buffer block run's fixture
-* As the mixer-with-buffer block run: RF source 50 ohm at the mixer's rf port, the rx bench's LO
-* and IF load; the mixer and buffer modules with this corner's parameters.  Used to fit the mixer's
-* gain and cubic term to the transistors' conversion gain and IM3 (cdflow.model).
 * tight tolerances: the IM3 products lie 40-60 dB under the tones
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 .model mmix ikamix_mixer (@MIX@)

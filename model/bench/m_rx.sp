@@ -1,8 +1,4 @@
 model bench, the Verilog-A receiver model: LNA, mixer and IF buffer in the rx bench's fixture
-* The three modules of model/ (compiled by `make model`) with this corner's parameters (written
-* by cdflow.model from the block runs), in the rx bench's fixture: RF source 50 ohm, LO two 50 ohm
-* sources in antiphase at 0 dBm available in total, IF 50 ohm a side behind 100 pF.  Up to four
-* RF tones ({a1}..{a4} EMF amplitude at {f1}..{f4}).  The record: @TSTART@ to @TSTOP@ at @STEP@.
 * tight tolerances: the IM3 products lie 40-60 dB under the tones
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 .model mlna ikamix_lna (@LNA@)

@@ -1,15 +1,9 @@
 model bench, mixer with IF buffer block run at the rx bench's LO drive: conversion gain and two-tone
-* The bias cell, the mixer and the IF buffer as in the receiver, with the rx bench's LO (two 50 ohm
-* sources in antiphase, 0 dBm available in total) and IF load (50 ohm a side behind 100 pF).  The
-* RF source (50 ohm) drives the mixer's rf port directly.
-* Run A: three tones at 24, 26 and 28 GHz, -40 dBm available each (EMF 6.3246 mV), IF 2, 4, 6 GHz.
-* Run B: two tones at 26.0 and 26.2 GHz, -20 dBm available each (EMF 63.246 mV), IM3 at 3.8, 4.4 GHz.
-* Each from .op, 5 ns of settling, then A one common period (0.5 ns), B one (5 ns), at 0.5 ps with
-* trapezoidal integration (the rx2t bench: gear at 1 ps put integration error in the IM3 bins).
-* The switch bases' differential LO swing is saved for the mixer's noise estimate.
+* trapezoidal: gear at 1 ps put integration error in the IM3 bins
 .options method=trap
 .include @HEADER@
 .include @NETLIST@
+* three tones at -40 dBm available each, then two at -20 dBm each
 .param a24=6.3246m a26=6.3246m a28=6.3246m a262=0
 
 Vcc vsup 0 {vdd}

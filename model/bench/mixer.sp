@@ -1,15 +1,4 @@
 model bench, mixer block run: RF input and IF port impedances, and .noise at LO balance and full steering
-* The bias cell feeds the mixer's reference, as in the receiver.  The RF source is 50 ohm at T0
-* (temp=-10.15: an offset over TNOM in this ngspice, see the lna bench); lop and lon each see the
-* bench's 50 ohm LO source at zero amplitude, so the switching pair sits at DC balance.
-* Full steering: Isteer takes 2 mA out of the switch base bn and puts it into bp (through the two
-* 69 ohm base resistors: bp 0.14 V above VBLO, bn 0.14 V below, 0.28 V or about 11 VT apart, and no
-* net current out of VBLO), so that QS1 alone carries the transconductor's current.
-* Figures (cdflow.model): S11 at rf, 18-28 GHz; the IF port impedance of each side at 2, 4, 6 GHz
-* (ifp and ifn open, as the buffer's input nearly is); at balance the differential noise of the
-* switch collectors v(cp, cn) at 2, 4, 6 GHz and their differential impedance; at full steering the
-* input-referred noise to the on collector v(cp) and its transfer from the source, 18-28 GHz, with
-* the impedance of that node.
 .include @HEADER@
 .include @NETLIST@
 
@@ -23,14 +12,18 @@ XQ1 ib1 ib1 0 0 npn13G2 Nx=1
 XQ2 ib2 ib2 0 0 npn13G2 Nx=1
 XQbuf ibuf ibuf 0 0 npn13G2 Nx=1
 Xmix rf lop lon ifp ifn vcc 0 imix mixer
+* LO sources at zero amplitude: the pair at DC balance
 Rlop lop 0 50
 Rlon lon 0 50
+* RF source at T0 (temp is an offset over TNOM)
 Vn src 0 dc 0 ac 1
 Rs src rf 50 temp=-10.15
-* test currents (AC only unless altered): into ifp; into cp and out of cn; into cp
+* test currents: into ifp; into cp and out of cn; into cp
 Iif 0 ifp dc 0 ac 0
 Idd xmix.cn xmix.cp dc 0 ac 0
 Icp 0 xmix.cp dc 0 ac 0
+* Full steering puts 2 mA from bn into bp, between the two bases, so that VBLO gives none of it;
+* drawn from VBLO, it collapsed VBLO and turned both switches off.
 Isteer xmix.bn xmix.bp dc 0
 
 .control

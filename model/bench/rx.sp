@@ -1,11 +1,4 @@
 model bench, the transistors' own short run: conversion gain of the receiver at 24, 26 and 28 GHz
-* The whole receiver in the rx bench's fixture (LO 0 dBm available in total, IF 50 ohm a side
-* behind 100 pF), with three RF tones at once, -50 dBm available each (EMF 2.0 mV), at 24, 26 and
-* 28 GHz (IF 2, 4 and 6 GHz).  At -40 dBm each the three tones compressed one another by 0.13 dB
-* (18.74 against the rx bench's 18.86 dB at tt); at -50 dBm they read the rx and rxband benches'
-* figures within 0.02 dB (design notes, "The Verilog-A model").  Third-order products of the three
-* that land on an IF bin (24 + 28 - 26 = 26 GHz) lie near -75 dBc at this level.  From .op, 5 ns of
-* settling (10 ns read the same within 0.005 dB), then one common period (0.5 ns) at 1 ps.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/lna.spice
@@ -14,6 +7,7 @@ model bench, the transistors' own short run: conversion gain of the receiver at 
 Vcc vsup 0 {vdd}
 .include @ROOT@/benches/supply.inc
 Ven en 0 {vdd}
+* three tones at -50 dBm available each: at -40 dBm they compressed one another by 0.13 dB
 Vr1 r1 0 dc 0 sin(0 2.0m 24e9)
 Vr2 r2 r1 dc 0 sin(0 2.0m 26e9)
 Vr3 rs r2 dc 0 sin(0 2.0m 28e9)
