@@ -1,21 +1,23 @@
-ikamix model example: conversion gain and two-tone IM3 at 26 GHz with the tt corner's cards
-* Run from this folder after `make model` (build/model/*.osdi) and with model/ikamix_tt.lib (written
-* by `make records`): ngspice -b example.sp
-* RF: two tones at 26.0 and 26.2 GHz, -35 dBm available each from a 50 ohm source (EMF 11.247 mV);
-* LO: two 50 ohm sources in antiphase, -3 dBm available each (EMF 0.44721 V); IF: 50 ohm a side
-* behind 100 pF.  The IF tones lie at 4.0 and 4.2 GHz, the IM3 products at 3.8 and 4.4 GHz.
+ikamix model example: two tones at 26.0/26.2 GHz on the tt cards, conversion gain 18.75 dB, IIP3 -11.22 dBm
+* Run it from model/ after `make model`: ngspice -b example.sp
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 .include ikamix_tt.lib
+
+* RF: -35 dBm available a tone from 50 ohm
 Vr1 r1 0 dc 0 sin(0 11.247m 26.0e9)
 Vr2 rs r1 dc 0 sin(0 11.247m 26.2e9)
 Rrs rs rfin 50
+* LO: two 50 ohm sources in antiphase, 0 dBm in total
 Vlop lsp 0 dc 0 sin(0 0.44721 22e9)
 Rlop lsp lop 50
 Vlon lsn 0 dc 0 sin(0 -0.44721 22e9)
 Rlon lsn lon 50
+
 Nlna rfin rf2 0 mlna
 Nmix rf2 lop lon mifp mifn 0 mmix
 Nbuf mifp mifn ifp ifn 0 mbuf
+
+* IF load: 50 ohm a side behind 100 pF
 Cop ifp oup 100p
 Rop oup 0 50
 Con ifn oun 100p
