@@ -133,14 +133,16 @@ model/ holds the receiver as three behavioural modules, each reading like its eq
 (input and output impedance at one frequency, a voltage gain with a cubic term, input-referred
 noise), ikamix_mixer (input impedance, the RF port voltage with its cubic term times a tanh of the
 switching pair's LO drive, IF port impedance) and ikamix_ifbuf (input R || C, gain with a cubic term,
-output resistance). They are continuous-time only, so OpenVAF compiles them (`make model`:
+output resistance through each follower's junction, which sinks at most its sink current). They are continuous-time only, so OpenVAF compiles them (`make model`:
 build/model/*.osdi, never committed) and ngspice loads them as OSDI devices (instance names start
 with N).
 
 The model bench (`model` in signoff/ikamix.toml, `python3 -m cdflow.model`) runs at each corner:
 block runs of the LNA, the mixer, the IF buffer and the mixer with the buffer on the transistors
 (model/bench/*.sp) give this corner's parameters (written to params.json in the run folder and
-printed); the model cascade in the rx bench's fixture (model/bench/m_rx.sp) then gives the
+printed). The mixer's gain comes from its equation (the composite-device transconductance, the
+square-wave conversion and the IF port's transimpedance), and no parameter is fitted on a
+conversion gain. The model cascade in the rx bench's fixture (model/bench/m_rx.sp) then gives the
 conversion gain at 24, 26 and 28 GHz, against the transistors' own short run of the whole receiver,
 and the two-tone IIP3; the receiver noise figure is an estimate by formula from `.noise`, and the
 SFDR follows from both. The method and its assumptions: doc/design-notes.md, "The Verilog-A model".
@@ -160,8 +162,8 @@ model/ikamix_tt.lib, which `make records` writes from the model bench's tt run):
     .endc
 
 In model/, after `make model`, `ngspice -b example.sp` prints the IF tone, the IM3 product, the
-conversion gain (18.33 dB with two tones at −35 dBm each) and the IIP3 (−11.23 dBm) at tt, with the
-cards that `make records` wrote at commit 949c66f.
+conversion gain (18.75 dB with two tones at −35 dBm each) and the IIP3 (−11.22 dBm) at tt, with the
+cards that `make records` wrote at commit dc2b969.
 
 The model is single-frequency: each card holds its parameters at one RF frequency (mlna, mmix and
 mbuf at 26 GHz, IF 4 GHz; the _24 and _28 cards at 24 and 28 GHz), and a tone away from it sees

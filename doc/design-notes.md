@@ -972,34 +972,49 @@ at 1 kHz rises from 21.3 to 36.4 dB, and the phase margin falls to 49.4° (tt), 
 ## The Verilog-A model (model/, cdflow/model.py)
 
 The model bench (`model` in signoff/ikamix.toml) runs once a corner. Its block runs on the
-transistors (model/bench/lna.sp, mixer.sp, ifbuf.sp, mixbuf.sp, rx.sp, each with the bias cell
-and, for the LNA, the extracted core) give that corner's parameters:
+transistors (model/bench/lna.sp, mixer.sp, gmsw.sp, ifbuf.sp, mixbuf.sp, rx.sp, each with the
+bias cell and, for the LNA, the extracted core) give that corner's parameters. No parameter is
+fitted on a conversion gain, so model_agreement compares two independent figures:
 
 - LNA (lna.sp): Zin and Zout at 24, 26 and 28 GHz from S11 and S22; the open-circuit voltage gain
   av = |S21|·|Zin + 50|·|Zout + 50| / (2·50·|Zin|), which gives back S21 between 50 Ω ports; the
   cubic term a3 = −(4/3)·(IM3/tone)/A² from a two-tone at 26.0/26.2 GHz, −25 dBm a tone, A the
   tone at the input port, taken as compressive; noise from `.noise` (the source at 290 K).
-- Mixer (mixer.sp): Zin at the rf port at LO balance; the IF port impedance of one side at 2, 4
-  and 6 GHz; `.noise` at balance and at full steering (below).
+- Mixer (mixer.sp, gmsw.sp, lo_parts.sp): Zin at the rf port at LO balance; the IF port
+  impedance of one side at 2, 4 and 6 GHz; the transimpedance Zt_dd from a differential current
+  at the switch collectors to the open IF port; `.noise` at balance and at full steering (below).
+  The gain am = |gm|·|Zt_dd|/2 at each frequency, gm being Y21 of the composite-device deck at
+  the RF frequency (the section after the table below derives it). The LO coupling capacitor clo
+  and base resistor rlo are the netlist's own XCLOP and XRLOP (their lines are found in the mixer
+  of `$SIGNOFF_NETLIST`, and the bench stops if either is not there exactly once), measured at
+  22 GHz with the corner's header: 296 fF and 69.3 Ω at tt, 326 fF and 74.7 Ω at slow_cold, 267
+  fF and 64.4 Ω at fast_cold.
 - IF buffer (ifbuf.sp): input admittance of one side, gain and output resistance into the
-  receiver's load, at 2, 4 and 6 GHz; the cubic term from a two-tone at 4.0/4.2 GHz; the
-  input-referred noise from `.noise`.
+  receiver's load, at 2, 4 and 6 GHz; each sink's current (4.08 mA at tt, 3.49 mA at slow_hot);
+  the input-referred noise from `.noise`. The module's output resistance is the follower's
+  junction, biased at the sink current (vt/isink, 6.3 Ω at tt), in series with the rest of rout.
+  The junction's current isink·(exp(V/vt) − 1) never falls below −isink, so a follower pulls its
+  side down by at most its sink current, which is the buffer's class-A limit. The junction also
+  makes most of the buffer's IM3, so the cubic term is set by secant steps until the module's IM3
+  in the block run's two-tone (m_ifbuf.sp, 0.15 V differential a tone at 4.0/4.2 GHz) is within
+  0.02 dB of the transistors' (a3 −0.018 /V² at tt, where the cubic alone read −0.159).
 - Mixer with buffer (mixbuf.sp), at the rx bench's LO drive: conversion gain at 24, 26 and 28 GHz
-  (three tones at −40 dBm each) and a two-tone at 26.0/26.2 GHz, −20 dBm a tone. The mixer module's
-  gain am (at each frequency) and cubic term are fitted so that the model's mixer with the model's
-  buffer, in the same fixture (m_mixbuf.sp), gives these: am by one linear run, a3 by secant steps
-  until the model's IM3 is within 0.02 dB of the transistors'.
+  (three tones at −40 dBm each), printed beside the model's in the same fixture (m_mixbuf.sp), and
+  a two-tone at 26.0/26.2 GHz, −20 dBm a tone. The mixer's cubic term is set by secant steps until
+  the model's IM3 in m_mixbuf.sp is within 0.02 dB of the transistors'.
 - The transistors' own short run (rx.sp): the whole receiver with three tones at once, −50 dBm each.
 
 The model cascade (m_rx.sp, the rx bench's fixture) then gives the conversion gain at each
 frequency with that frequency's parameters, and the two-tone IIP3 at 26.0/26.2 GHz at −35 and −30
 dBm a tone (the lower is model.iip3_dbm). Each module carries its port impedances (review R11): at
-tt the LNA's S22 is −28.1 dB and the mixer's S11 −30.4 dB at 26 GHz, at fast_cold −16.8 and −17.8 dB.
+tt the LNA's S22 is −18.3 dB and the mixer's S11 −30.5 dB at 26 GHz, at fast_cold −15.4 and −17.8 dB.
 
 **The receiver noise figure is an estimate by formula (review R14).** `.noise` of a small-signal
-analysis never moves RF noise to the IF, so model.nf_db = 10·log10(F_LNA(26) + (G18/G26)·F_LNA(18) +
-(F_mix − 2)/G26), with no image filter; the F and G of the LNA from its `.noise` and S21 at 26 and
-18 GHz. F_mix, the mixer's SSB noise factor with a 50 Ω source (with its IF load and the IF
+analysis never moves RF noise to the IF, so model.nf_db = 10·log10(F_LNA(26) + r18·(G18/G26)·F_LNA(18) +
+(F_mix − 1 − r18)/G26), with no image filter; the F and G of the LNA from its `.noise` and S21 at
+26 and 18 GHz. The mixer converts the image with r18 = |Gm(18)/Gm(26)|² of its signal gain (1.69
+to 1.72 at the four corners, printed as r18), so the LNA's image noise counts r18 times, and the
+mixer's own added noise is F_mix less the source's noise at both sidebands (1 + r18). F_mix, the mixer's SSB noise factor with a 50 Ω source (with its IF load and the IF
 buffer's input noise), comes from `.noise` of the mixer at two static LO states and from the IF
 port's impedance. At full steering (2 mA taken from one switch base into the other: 0.28 V apart)
 the on collector carries the transconductor's and the source's noise, F_st(f) at 26 and 18 GHz,
@@ -1014,7 +1029,8 @@ for a window δ = 4·VT/(π·V_LO) of the LO period (V_LO the pair's differentia
 mixer-with-buffer run, 0.50 V at tt: δ = 0.066):
 F_mix = F_st(26) + |Gm(18)/Gm(26)|²·F_st(18) + (N_load + en² + δ·(N_bal − N_load)) / ((1/π)²·|Gm(26)|²·|Zdd|²·4kT0·50).
 A noiseless mixer with a flat Gm gives F_mix = 2 (the source at the signal and the image; tested),
-and balance noise that is the load's own gives no switching term (tested). Assumed and not checked
+one with r18 = 2.25 gives the value worked by hand in the test, and balance noise that is the
+load's own gives no switching term (tested). Assumed and not checked
 by a periodic noise analysis (ngspice has none): hard switching; the transconductor's white noise
 at the LO's higher harmonic sidebands left out (the input match filters the source's, not the
 collector's shot noise); the pair's excess noise at balance held for the whole window.
@@ -1073,34 +1089,6 @@ at every phase, N_bal − N_load in the window. Also at that review: the model's
 the mean of the two IF tones where the rx2t bench takes the weaker; both now read through one
 function (cdflow.twotone.two_tone_iip3), which moved the model's IIP3 by 0.02 dB at most.
 
-**The model against the transistors at the four corners.** Model bench: `bash .ci/run` on a clean
-clone at e2bf836; the transistors' rx, rxband and rx2t benches of that run. CG in dB, IIP3 in dBm.
-
-| figure | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| CG 26 GHz: model / short run / rx bench | 18.84 / 18.87 / 18.86 | 18.11 / 18.10 / 18.08 | 15.32 / 15.31 / 15.32 | 20.22 / 20.27 / 20.27 |
-| cg_err_db (model_agreement) | 0.034 | 0.005 | 0.007 | 0.044 |
-| CG 24 GHz: model / short run / rxband | 18.34 / 18.46 / 18.45 | 18.54 / 18.63 / 18.61 | 16.07 / 16.16 / 16.15 | 18.77 / 18.88 / 18.89 |
-| CG 28 GHz: model / short run / rxband | 18.59 / 18.58 / 18.56 | 17.37 / 17.30 / 17.30 | 14.41 / 14.43 / 14.41 | 20.72 / 20.71 / 20.70 |
-| IIP3: model (iip3 row) / rx2t transistors | −11.44 / −11.76 | −12.13 / −12.45 | −10.68 / −10.83 | −10.92 / −11.14 |
-| LNA IIP3 / mixer-with-buffer IIP3 (blocks) | −5.46 / +4.51 | −6.36 / +3.84 | −5.73 / +4.03 | −4.45 / +5.05 |
-| LNA S22 / mixer S11 at 26 GHz (dB) | −28.1 / −30.4 | −23.3 / −23.4 | −23.1 / −17.1 | −16.8 / −17.8 |
-| NF terms: F_LNA(26) / image / mixer | 1.832 / 0.427 / 0.511 | 1.909 / 0.519 / 0.542 | 2.416 / 0.706 / 1.145 | 1.572 / 0.323 / 0.350 |
-| F_mix parts at the IF: load / buffer / switching pair | 2.96 / 0.77 / 3.73 | 2.97 / 1.00 / 3.14 | 4.53 / 1.62 / 5.05 | 2.22 / 0.43 / 3.31 |
-| F_mix (SSB, dB) | 12.34 | 12.58 | 14.11 | 11.19 |
-| nf_db (stretch ≤ 6 dB) | 4.43 | 4.73 | **6.30** | 3.51 |
-| sfdr_db (stretch ≥ 38 dB) | 43.42 | 42.76 | 42.68 | 44.37 |
-| the bench's CPU (cpu_s, s) | 268 | 266 | 275 | 268 |
-
-The model is 0.15–0.33 dB optimistic on IIP3 against the transistors' two-tone: the fit holds the
-mixer with buffer and the LNA each to its own two-tone, and the cascade adds their IM3 in phase
-(memoryless), where the transistors' LNA output meets the mixer's input through two
-frequency-dependent networks. At slow_hot the receiver NF estimate misses its 6 dB stretch row by
-0.30 dB; the LNA's own noise (3.83 dB at 26 GHz, the term 2.42) is the largest part, with the mixer
-1.14 (the IF load and the switching pair, each about a third of F_mix) and the image 0.71 on top
-(signoff/pending). The plan's lever is a trap at the 18 GHz image in the LNA, which
-would take most of the image term (the LNA's image rejection is 4.7 dB at slow_hot); not built.
-
 ### The mixer's gain by its equation, against the fit
 
 Before the bench dropped its fit, the mixer module's gain was formed by its equation beside the
@@ -1135,14 +1123,54 @@ The "on collector at full steering" line is the steered run of mixer.sp (v(cp) o
 impedance, per volt of EMF), referred to the port voltage with the input impedance at balance.
 The model reads 0.14–0.78 dB of conversion gain above the transistors, most at the slow corners,
 so the equation route holds model_agreement (1 dB) with 0.22 dB left at slow_cold. The equation
-leaves out what happens while the pair is steered. The on collector's current at full steering is
-0.19–0.58 dB under the balance Y21 (0.35 dB at tt, 0.58 and 0.56 dB at the slow corners, 0.19 dB
-at fast_cold), which accounts for all but 0.03–0.10 dB of the difference at 26 GHz. That part is
-the switching transistors' own loss of RF current at the emitter node while one switch carries
-all of it, and it is largest where the devices are slowest (wcs). Soft switching is not the
-cause. The module's tanh at the transistors' base swing (0.48–0.51 V, 9.2–9.9 vk) converts 0.04
-dB under the square wave's 2/π, and its base swing comes from the netlist's LO parts (below).
-The LO's feed-through and the pair's noise do not enter a conversion gain.
+takes the transconductance at LO balance and leaves out what changes while the pair is steered.
+The on collector's current at full steering is 0.19–0.58 dB under the balance Y21 (0.35 dB at
+tt, 0.58 and 0.56 dB at the slow corners, 0.19 dB at fast_cold), which accounts for all but
+0.03–0.10 dB of the difference at 26 GHz. It is largest at the slow corners, where the HBTs are
+wcs and the mixer runs at 4.4–4.6 mA against 5.0 mA at tt. Why the steered transfer is lower was
+not run down (the referral to the port voltage assumes the balance input impedance). Soft
+switching is not the cause. The module's tanh at the transistors' base swing (0.48–0.51 V, 9.2–9.9
+vk) converts 0.04 dB under the square wave's 2/π. The bench keeps Y21 as its route, because it is
+the flow's own composite-device figure, and prints the steered figure beside it
+(mix_gm_steer_F_ms).
+
+### The model against the transistors at the four corners
+
+Model bench: `signoff sim signoff/ikamix.toml model --corner CORNER --samples 0` at commit
+dc2b969, with the mixer's gain by its equation, clo and rlo from the netlist, the buffer's
+class-A limit and the NF estimate with r18. The transistors' IIP3 is the rx2t bench (`signoff sim
+signoff/ikamix.toml rx2t --corner CORNER --samples 0` at the same commit, the lower of its
+readings at −35 and −30 dBm a tone). CG in dB, IIP3 in dBm.
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| CG 24 GHz: model / transistors' short run | 18.12 / 17.81 | 18.68 / 17.99 | 16.19 / 15.47 | 18.26 / 18.13 |
+| CG 26 GHz: model / transistors' short run | 18.85 / 18.46 | 18.44 / 17.68 | 15.63 / 14.88 | 19.97 / 19.84 |
+| CG 28 GHz: model / transistors' short run | 18.71 / 18.32 | 17.80 / 17.01 | 14.80 / 14.06 | 20.60 / 20.35 |
+| cg_err_db at 24 / 26 / 28 GHz (model_agreement: 26 GHz) | 0.31 / 0.39 / 0.39 | 0.69 / 0.77 / 0.79 | 0.71 / 0.75 / 0.74 | 0.13 / 0.14 / 0.25 |
+| mixer with buffer at 26 GHz: transistors / model | 4.00 / 4.43 | 3.24 / 3.90 | 2.00 / 2.67 | 5.28 / 5.50 |
+| IIP3: model (iip3 row) / rx2t transistors | −11.27 / −11.39 | −12.12 / −12.17 | −10.73 / −10.65 | −10.59 / −10.61 |
+| LO parts: clo (fF) / rlo (Ω) | 296 / 69.3 | 326 / 74.7 | 326 / 74.3 | 267 / 64.4 |
+| buffer: sink current (mA) / a3 (/V²) | 4.08 / −0.018 | 3.67 / −0.023 | 3.49 / −0.027 | 4.60 / −0.012 |
+| LNA S22 / mixer S11 at 26 GHz (dB) | −18.3 / −30.5 | −17.1 / −23.4 | −16.6 / −17.1 | −15.4 / −17.8 |
+| r18 | 1.705 | 1.705 | 1.693 | 1.720 |
+| NF terms: F_LNA(26) / image / mixer | 1.839 / 0.433 / 0.675 | 1.909 / 0.533 / 0.709 | 2.413 / 0.731 / 1.524 | 1.582 / 0.323 / 0.465 |
+| F_mix parts at the IF: load / buffer / switching pair | 2.96 / 5.24 / 3.73 | 2.97 / 6.18 / 3.14 | 4.53 / 9.52 / 5.05 | 2.22 / 3.41 / 3.31 |
+| F_mix (SSB, dB) | 13.34 | 13.67 | 15.27 | 12.07 |
+| nf_db (stretch ≤ 6 dB) | 4.69 | 4.98 | **6.69** | 3.75 |
+| nf_db with the formula before r18 (commit bc6eaf4) | 4.46 | 4.70 | 6.44 | 3.54 |
+| sfdr_db (stretch ≥ 38 dB) | 43.35 | 42.59 | 42.38 | 44.44 |
+| the bench's CPU (cpu_s, s) | 73 | 73 | 78 | 72 |
+
+model_agreement holds at every corner, with 0.21 dB left at slow_cold and 0.25 dB at slow_hot.
+The model now reads high at every corner and frequency, by the steered-transfer difference of the
+section above. The IIP3 agrees within 0.12 dB at every corner. The buffer's cubic term fitted with
+its junction reproduces the buffer's IM3 within 0.012 dB. r18 adds 0.21–0.25 dB to the NF
+estimate. At slow_hot the estimate misses its 6 dB stretch row by 0.69 dB. The LNA's own noise
+(the term 2.41) is the largest part, and the mixer's added noise (1.52, in which the IF buffer's
+input noise is the largest share of F_mix) and the image (0.73) each exceed the miss alone
+(signoff/pending). A trap at the 18 GHz image in the LNA would take most of the image term; not
+built.
 
 ## Records outside CI
 
@@ -1318,3 +1346,52 @@ now in model/ikamix_tt.lib): small-signal conversion gain 18.43 dB, input P1dB �
 −11.25 dBm, flat within 0.14 dB from −42.5 to −27.5 dBm, and −11.36 / −11.29 dBm with tones at
 26.0 and 27.0 GHz at −35 / −30 dBm. The transistors' `make iip3-wide` was not run again.
 model/example.sp with these cards prints a conversion gain of 18.33 dB and an IIP3 of −11.23 dBm.
+
+With the mixer's gain by its equation and the buffer's class-A limit (`make records` at dc2b969,
+the cards now in model/ikamix_tt.lib): small-signal conversion gain 18.86 dB, **input P1dB −20.81
+dBm**, IIP3 −11.24 dBm at −35 dBm a tone, −11.36 / −11.37 dBm with tones at 26.0 and 27.0 GHz at
+−35 / −30 dBm. The output now saturates near +1.2 dBm, where it reached +1.6 dBm without the
+limit, and P1dB moved 0.30 dB earlier. model/example.sp with these cards prints 18.75 dB and
+−11.22 dBm, and `make records` writes the same figures from its own sweep (18.75 dB, −11.24 dBm)
+into the cards file, which the example's pytest reads.
+
+The transistors' input P1dB at tt is −22.26 dBm, so the model is still 1.45 dB late, where 0.5 dB
+was the aim. Runs: `signoff sim signoff/ikamix.toml rx --corner tt --samples 0 --at arf=V` at
+dc2b969 for −45, −25, −22.5 and −20 dBm, read as the rx bench's own conversion gain less its
+assumed −40 dBm plus the level (18.44, 17.80, 17.50 and 16.96 dB). The gain compression of the two,
+in dB below the gain at −45 dBm:
+
+| Pin (dBm) | −40 | −35 | −30 | −25 | −22.5 | −20 |
+|---|---|---|---|---|---|---|
+| transistors (rx bench; −40, −35, −30 from the development copies below) | 0.03 | 0.13 | 0.32 | 0.65 | 0.95 | 1.49 |
+| model (make records) | 0.01 | 0.04 | 0.11 | 0.37 | 0.65 | 1.17 |
+
+The class-A limit acts only near −20 dBm (a side's load current peaks at 2.6 mA at −22.5 dBm and 3.1 mA at −20 dBm, of its 4.1 mA),
+and the difference starts at −40 dBm, so the rest of it is not the buffer. Development copies of
+the model bench's tt decks (build/scratch/, not committed, at dc2b969, run by ngspice directly)
+took the receiver apart at a single tone:
+
+- In the receiver (rx.sp with one tone and the nodes between the blocks saved), from −45 to −30
+  dBm the LNA compresses 0.05 dB, the mixer 0.25 dB (rf2 to its IF port, 53 mV at its rf port)
+  and the buffer 0.02 dB. 5 to 20 ns after the start the gain moves by under 0.002 dB, so the
+  compression has settled.
+- Alone, with a 50 Ω source (mixbuf.sp with one tone), the LNA compresses 0.02 dB at −30 dBm and
+  the mixer with buffer 0.07 dB at 56 mV at its rf port, 0.09 dB at −15 dBm. Each block's model
+  compresses as its transistors do there (0.03 and 0.10 dB).
+- The mixer's rf port carries a 44 GHz (2 × LO) voltage from the switching pair: 56 mV in the
+  receiver, 34 mV with the 50 Ω source. A parallel L-C trap at 44 GHz in series with that source
+  (0.1 nH, 131 fF) doubles it to 68 mV and doubles the mixer's compression (0.07 to 0.15 dB at
+  −15 dBm).
+- With the LNA in place, its input terminated and no RF through it, a current injected at the
+  mixer's rf port (so that the port sees the LNA's output impedance at every frequency) gives
+  0.28 dB of mixer compression at 52 mV, as in the receiver. Two such currents at 26.0 and 26.2
+  GHz, 52 mV each at the port, give IM3 at −40.5 dBc at the mixer's IF port, the same as with the
+  50 Ω source. A memoryless cubic with 0.28 dB of compression would give −30 dBc.
+
+So the transistors' mixer compresses more in the receiver because of what the LNA's output
+presents at 44 GHz, and that compression carries no matching IM3 at 200 MHz spacing. The model's
+blocks are memoryless cubics, so each can hold its IM3 (the iip3 row, within 0.12 dB at every
+corner) or its compression, not both, and the model bench keeps the IM3. What was not tried is a
+mixer block run that presents the LNA's output at its rf port (the injected current above),
+together with a compression term in the mixer module that is not tied to IM3 (for example a gain
+that follows a low-passed envelope). The miss stands in signoff/pending.
