@@ -1357,13 +1357,13 @@ into the cards file, which the example's pytest reads.
 
 The transistors' input P1dB at tt is −22.26 dBm, so the model is still 1.45 dB late, where 0.5 dB
 was the aim. Runs: `signoff sim signoff/ikamix.toml rx --corner tt --samples 0 --at arf=V` at
-dc2b969 for −45, −25, −22.5 and −20 dBm, read as the rx bench's own conversion gain less its
-assumed −40 dBm plus the level (18.44, 17.80, 17.50 and 16.96 dB). The gain compression of the two,
+dc2b969 for −45, −40, −35, −30, −25, −22.5 and −20 dBm, read as the rx bench's own conversion gain
+less its assumed −40 dBm plus the level (18.44, 18.41, 18.31, 18.13, 17.80, 17.50 and 16.96 dB). The gain compression of the two,
 in dB below the gain at −45 dBm:
 
 | Pin (dBm) | −40 | −35 | −30 | −25 | −22.5 | −20 |
 |---|---|---|---|---|---|---|
-| transistors (rx bench; −40, −35, −30 from the development copies below) | 0.03 | 0.13 | 0.32 | 0.65 | 0.95 | 1.49 |
+| transistors (rx bench) | 0.03 | 0.13 | 0.32 | 0.65 | 0.95 | 1.49 |
 | model (make records) | 0.01 | 0.04 | 0.11 | 0.37 | 0.65 | 1.17 |
 
 The class-A limit acts only near −20 dBm (a side's load current peaks at 2.6 mA at −22.5 dBm and 3.1 mA at −20 dBm, of its 4.1 mA),
