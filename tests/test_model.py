@@ -1,9 +1,4 @@
-"""The Verilog-A receiver model (model/*.va) and the arithmetic of its bench (cdflow.model).
-
-The modules are compiled by OpenVAF into a temporary folder and simulated by ngspice on decks
-written here, with parameters whose answers are known in closed form: the model must give back the
-S-parameters, the IIP3 and the conversion gain that its parameters were made from.
-"""
+"""Tests of the Verilog-A receiver model and its bench."""
 
 import math
 import subprocess

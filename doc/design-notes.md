@@ -984,7 +984,7 @@ fitted on a conversion gain, so model_agreement compares two independent figures
   impedance of one side at 2, 4 and 6 GHz; the transimpedance Zt_dd from a differential current
   at the switch collectors to the open IF port; `.noise` at balance and at full steering (below).
   The gain am = |gm|·|Zt_dd|/2 at each frequency, gm being Y21 of the composite-device deck at
-  the RF frequency (the section after the table below derives it). The LO coupling capacitor clo
+  the RF frequency (derived under "The mixer's gain by its equation, against the fit" below). The LO coupling capacitor clo
   and base resistor rlo are the netlist's own XCLOP and XRLOP (their lines are found in the mixer
   of `$SIGNOFF_NETLIST`, and the bench stops if either is not there exactly once), measured at
   22 GHz with the corner's header: 296 fF and 69.3 Ω at tt, 326 fF and 74.7 Ω at slow_cold, 267
