@@ -1122,7 +1122,8 @@ gain complete the chain, as before.
 The "on collector at full steering" line is the steered run of mixer.sp (v(cp) over the node's
 impedance, per volt of EMF), referred to the port voltage with the input impedance at balance.
 The model reads 0.14–0.78 dB of conversion gain above the transistors, most at the slow corners,
-so the equation route holds model_agreement (1 dB) with 0.22 dB left at slow_cold. The equation
+so the equation route holds model_agreement (1 dB at 26 GHz) with 0.24 dB left at slow_cold (0.22 dB
+at 28 GHz). The equation
 takes the transconductance at LO balance and leaves out what changes while the pair is steered.
 The on collector's current at full steering is 0.19–0.58 dB under the balance Y21 (0.35 dB at
 tt, 0.58 and 0.56 dB at the slow corners, 0.19 dB at fast_cold), which accounts for all but
@@ -1162,7 +1163,8 @@ readings at −35 and −30 dBm a tone). CG in dB, IIP3 in dBm.
 | sfdr_db (stretch ≥ 38 dB) | 43.35 | 42.59 | 42.38 | 44.44 |
 | the bench's CPU (cpu_s, s) | 73 | 73 | 78 | 72 |
 
-model_agreement holds at every corner, with 0.21 dB left at slow_cold and 0.25 dB at slow_hot.
+model_agreement (26 GHz) holds at every corner, with 0.23 dB left at slow_cold and 0.25 dB at
+slow_hot (0.21 and 0.26 dB at 28 GHz).
 The model now reads high at every corner and frequency, by the steered-transfer difference of the
 section above. The IIP3 agrees within 0.12 dB at every corner. The buffer's cubic term fitted with
 its junction reproduces the buffer's IM3 within 0.012 dB. r18 adds 0.21–0.25 dB to the NF
