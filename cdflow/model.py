@@ -1,35 +1,4 @@
-"""The model bench: the Verilog-A receiver model from same-corner block runs (the plan of record,
-"Verilog-A model (third step)"; review R11, R14, R15).
-
-    python3 -m cdflow.model          (the command of bench `model` in signoff/ikamix.toml)
-
-Run by the sign-off once a corner, in $SIGNOFF_DIR, with the corner's $SIGNOFF_HEADER (models,
-temperature, supply) and $SIGNOFF_NETLIST (the leaf cells, the LNA core extracted).  It compiles
-nothing: the modules of model/ are compiled by `make model` into build/model/.
-
-1. Block runs on the transistors (decks in model/bench/, each a plain ngspice deck):
-   lna.sp     the LNA with the bias cell: S-parameters and .noise at 18-28 GHz, a two-tone at
-              26.0/26.2 GHz (-25 dBm a tone): port impedances, gain, noise, cubic term
-   mixer.sp   the mixer with the bias cell: RF input and IF port impedances, .noise at LO balance
-              and at full steering (the switching pair's and the transconductor's noise)
-   ifbuf.sp   the IF buffer with the bias cell: gain, input and output impedance, two-tone at IF
-   mixbuf.sp  the mixer with the buffer at the rx bench's LO drive: conversion gain at 24/26/28 GHz
-              and a two-tone at 26.0/26.2 GHz (-20 dBm a tone)
-   rx.sp      the whole receiver (the transistors' own short run): conversion gain at 24/26/28 GHz
-              from three tones at once, -50 dBm each
-2. Parameters: the LNA's from its S-parameters and two-tone; the buffer's from its AC run and
-   two-tone; the mixer's input and IF port impedances from its AC runs, and its gain and cubic term
-   fitted so that the model's mixer with buffer (m_mixbuf.sp) gives the transistors' conversion gain
-   and IM3 of mixbuf.sp.  All are written to params.json and printed.
-3. The model cascade (m_rx.sp): conversion gain at 24, 26 and 28 GHz (each with that frequency's
-   parameters) against the transistors' (cg_err_db), and the two-tone IIP3 at 26.0/26.2 GHz at -35
-   and -30 dBm a tone (iip3_dbm, the lower).
-4. The receiver noise figure, an estimate by formula (review R14), and the SFDR in a 2 GHz channel.
-
-Every figure is printed as `name = value`; the CPU seconds of all its ngspice runs (cpu_s, from
-getrusage of the child processes) too.  A run that fails, a missing file or a figure that can't be
-formed ends the bench with an error and a non-zero exit.
-"""
+"""The model bench: the Verilog-A receiver model from same-corner block runs."""
 
 import json
 import math
@@ -38,13 +7,14 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import FlowError
-from .spice import read_wrdata
+from .spice import read_wrdata, _logical_lines, _split
 from .touchstone import read_wrdata_sparams, network_at
 from .twotone import tone_amplitudes, dbm, two_tone_iip3
 from .post import emit, main_guard
@@ -198,7 +168,7 @@ def mixer_block(r, subs):
          "steer_vsw_v": r.echo(text, "steer_vsw_v")}
     f, (s11,) = complex_cols(r.dir / "mix_s11.txt", 1)
     fi, (zif,) = complex_cols(r.dir / "mix_zif.txt", 1)
-    _, (zdd,) = complex_cols(r.dir / "mix_zdd.txt", 1)
+    _, (zdd, ztdd) = complex_cols(r.dir / "mix_zdd.txt", 2)
     nbal = read_wrdata(r.dir / "mix_nbal.txt", ncols=2)
     fs, (vst,) = complex_cols(r.dir / "mix_gst.txt", 1)
     _, (zc,) = complex_cols(r.dir / "mix_zc.txt", 1)
@@ -213,20 +183,75 @@ def mixer_block(r, subs):
             entry["zif"] = [z.real, z.imag]
             entry["zdd_if"] = abs(at_f(fi, zdd, fif))
             entry["zdd_if_re"] = float(at_f(fi, zdd, fif).real)
+            entry["ztdd_if"] = abs(at_f(fi, ztdd, fif))
             entry["nbal_if"] = float(np.interp(fif, nbal[:, 0], nbal[:, 1]))
         # full steering: the on collector's current from the source EMF, and the noise factor
         gm = at_f(fs, vst, fr) / at_f(fs, zc, fr)
         vn = float(np.interp(fr, nst[:, 0], nst[:, 1]))
         entry["gm_steer"] = abs(gm)
+        entry["gm_steer_port"] = abs(gm) * abs(zin + Z0) / abs(zin)
         entry["f_steer"] = vn ** 2 / (4 * K_B * T0 * Z0)
         p[f"{fr / 1e9:g}"] = entry
     return p
 
 
+def netlist_device(text, subckt, name):
+    """The instance line `name` of subcircuit `subckt`, as (nodes, device, parameters); refused
+    unless the netlist holds exactly one."""
+    found, inside = [], False
+    for line in _logical_lines(text):
+        w = _split(line)
+        kw = w[0].lower()
+        if kw == ".subckt":
+            inside = len(w) > 1 and w[1].lower() == subckt
+        elif kw == ".ends":
+            inside = False
+        elif inside and kw == name.lower():
+            args = [a for a in w[1:] if "=" not in a]
+            found.append((args[:-1], args[-1], [a for a in w[1:] if "=" in a]))
+    if len(found) != 1:
+        raise FlowError(f"{name} of subcircuit {subckt}: {len(found)} instances in the netlist, not one")
+    return found[0]
+
+
+def lo_parts_block(r, subs):
+    text = Path(r.netlist).read_text()
+    lines = {}
+    for key, name, node in (("CAP", "XCLOP", "nc"), ("RES", "XRLOP", "nr")):
+        nodes, device, params = netlist_device(text, "mixer", name)
+        lines[key] = " ".join([f"X{key.lower()}", node] + ["0"] * (len(nodes) - 1) + [device] + params)
+    r.run(r.deck("lo_parts.sp", "lo_parts.sp", dict(subs, **lines)), ["lo_parts.txt"], runs=1)
+    _, (zc, zr) = complex_cols(r.dir / "lo_parts.txt", 2)
+    w = 2 * math.pi * F_LO
+    if not (zc[0].imag < 0 and zr[0].real > 0):
+        raise FlowError(f"the LO parts read Zc = {zc[0]:.4g} and Zr = {zr[0]:.4g} ohm at 22 GHz: "
+                        "not a capacitor and a resistor")
+    return {"clo": -1 / (w * zc[0].imag), "rlo": zr[0].real, "clo_line": lines["CAP"], "rlo_line": lines["RES"]}
+
+
+def gmsw_block(r, subs):
+    r.run(r.deck("gmsw.sp", "gmsw.sp", subs), ["gmsw.txt"], runs=1)
+    ntwk = read_wrdata_sparams(r.dir / "gmsw.txt")
+    p = {}
+    for f in FREQS + (18e9,):
+        y21 = complex(network_at(ntwk, f, "y")[1, 0])
+        p[f"{f / 1e9:g}"] = {"gm": abs(y21), "gm_phase_deg": math.degrees(math.atan2(y21.imag, y21.real))}
+    return p
+
+
+def am_by_equation(gm, ztdd):
+    """The mixer module's gain am from the transconductance gm (both collectors' current per volt
+    at the rf port) and the transimpedance |Zt_dd| from a differential collector current to the
+    open IF port.  Hard switching gives an open IF voltage of gm*Zt_dd*V/pi for an RF amplitude V,
+    and the module gives am*V*2/pi."""
+    return gm * ztdd / 2
+
+
 def ifbuf_block(r, subs, vicm):
     text = r.run(r.deck("ifbuf.sp", "ifbuf.sp", dict(subs, VICM=f"{vicm:.6g}")),
                  ["buf_ac.txt", "buf_zout.txt", "buf_noise.txt", "buf_2t.txt"], runs=2)
-    p = {"ic_buf_ma": r.echo(text, "ic_buf_ma")}
+    p = {"ic_buf_ma": r.echo(text, "ic_buf_ma"),
+         "isink": (r.echo(text, "isink_p_ma") + r.echo(text, "isink_n_ma")) / 2 * 1e-3}
     f, (g, ivp) = complex_cols(r.dir / "buf_ac.txt", 2)
     _, (zm,) = complex_cols(r.dir / "buf_zout.txt", 1)
     nz = read_wrdata(r.dir / "buf_noise.txt", ncols=2)
@@ -245,6 +270,7 @@ def ifbuf_block(r, subs, vicm):
     ai1, ai2, _, _ = two_tone(t, d[:, 1], 4.0e9, 4.2e9)
     y1a, y1b, y3a, y3b = two_tone(t, d[:, 3], 4.0e9, 4.2e9)
     p["a3"] = cubic_from_two_tone((ai1 + ai2) / 2, (y1a + y1b) / 2, max(y3a, y3b))
+    p["im3_ratio"] = max(y3a, y3b) / ((y1a + y1b) / 2)
     return p
 
 
@@ -296,14 +322,18 @@ def lna_params(lna, f):
 
 def buf_params(buf, fif):
     e = buf[f"{fif / 1e9:g}"]
-    return {"fif": fif, "rin": e["rin"], "cin": e["cin"], "ab": e["ab"], "a3": buf["a3"],
-            "rout": e["rout"], "en": e["en"]}
+    if not e["rout"] > buf["vt"] / buf["isink"]:
+        raise FlowError(f"the buffer's output resistance ({e['rout']:.4g} ohm at {fif / 1e9:g} GHz) is under "
+                        f"its followers' vt/isink ({buf['vt'] / buf['isink']:.4g} ohm)")
+    return {"fif": fif, "rin": e["rin"], "cin": e["cin"], "ab": e["ab"], "a3": buf.get("a3_model", buf["a3"]),
+            "rout": e["rout"], "isink": buf["isink"], "vt": buf["vt"], "en": e["en"]}
 
 
 def mix_params(mix, f, am=1.0, a3=0.0, en=0.0):
     e = mix[f"{f / 1e9:g}"]
-    return {"f0": f, "rin": max(e["zin"][0], 0.1), "xin": e["zin"][1], "vk": mix["vk"], "am": am,
-            "a3": a3, "fif": abs(f - F_LO), "rif": max(e["zif"][0], 0.1), "xif": e["zif"][1], "en": en}
+    return {"f0": f, "rin": max(e["zin"][0], 0.1), "xin": e["zin"][1], "rlo": mix["rlo"], "clo": mix["clo"],
+            "vk": mix["vk"], "am": am, "a3": a3, "fif": abs(f - F_LO), "rif": max(e["zif"][0], 0.1),
+            "xif": e["zif"][1], "en": en}
 
 
 def tones(pairs):
@@ -332,31 +362,53 @@ class ModelRuns:
         path = self.run(deck, lna, mix, buf, [(f, emf(P_SMALL))], 4.5e-9, 3.99e-9, 1e-12)
         return cg_from_record(path, [f], P_SMALL)[0]
 
+    def buffer_im3_ratio(self, buf, a_diff):
+        path = self.run("m_ifbuf.sp", None, {}, buf, [(4.0e9, a_diff), (4.2e9, a_diff)], 7e-9, 1.99e-9, 1e-12)
+        d = read_wrdata(path, ncols=4)
+        y1a, y1b, y3a, y3b = two_tone(d[:, 0], d[:, 3], 4.0e9, 4.2e9)
+        return max(y3a, y3b) / ((y1a + y1b) / 2)
+
     def two_tone(self, deck, lna, mix, buf, p_dbm):
         a = emf(p_dbm)
         path = self.run(deck, lna, mix, buf, [(26.0e9, a), (26.2e9, a)], 8e-9, 2.99e-9, 0.25e-12)
         return im3_from_record(path, p_dbm)
 
 
-def fit_mixer(m, mix, buf, mixbuf):
-    """The mixer's gain (am at each frequency) and cubic term (a3 at 26 GHz), fitted so that the
-    model's mixer with buffer in the mixer-with-buffer fixture gives the transistors' figures."""
-    am = {}
-    for f in FREQS:
-        key = f"{f / 1e9:g}"
-        bp = buf_params(buf, abs(f - F_LO))
-        g1 = m.cg("m_mixbuf.sp", None, mix_params(mix, f), dict(bp, a3=0.0), f)
-        am[key] = 10 ** ((mixbuf["cg_db"][key] - g1) / 20)
+def secant(rho, target, x0, x1, tol_db=0.02, steps=5):
+    """x with rho(x) within tol_db of target, by secant steps from x0 and x1; the last point and
+    its error (dB) if none is found in `steps`."""
+    pts = [(x0, rho(x0)), (x1, rho(x1))]
+    for _ in range(steps):
+        (xa, ya), (xb, yb) = pts[-2], pts[-1]
+        if abs(db20(yb / target)) < tol_db or yb == ya:
+            break
+        x = xb + (target - yb) * (xb - xa) / (yb - ya)
+        pts.append((x, rho(x)))
+    x, y = min(pts, key=lambda q: abs(db20(q[1] / target)))
+    return x, db20(y / target), len(pts)
+
+
+BUF_2T_V = 0.15            # V differential a tone, the buffer block run's two-tone
+
+
+def fit_buffer_cubic(m, buf):
+    """The buffer's cubic term, so that the buffer module with its followers' junctions gives the
+    transistors' IM3 over tone ratio in the buffer block run's two-tone."""
+    bp = buf_params(buf, 4e9)
+    return secant(lambda a3: m.buffer_im3_ratio(dict(bp, a3=a3), BUF_2T_V), buf["im3_ratio"], 0.0, buf["a3"])
+
+
+def fit_mixer_cubic(m, mix, buf, mixbuf, am26):
+    """The mixer's cubic term a3 at 26 GHz, so that the model's mixer with buffer in the
+    mixer-with-buffer fixture gives the transistors' IM3 over tone ratio."""
     bp = buf_params(buf, 4e9)
     target = mixbuf["im3_ratio"]
 
     def rho(a3, with_buffer=True):
-        return m.two_tone("m_mixbuf.sp", None, mix_params(mix, 26e9, am["26"], a3),
+        return m.two_tone("m_mixbuf.sp", None, mix_params(mix, 26e9, am26, a3),
                           bp if with_buffer else dict(bp, a3=0.0), P_MB2T)[3]
 
-    # the buffer's own IM3 in this fixture, the mixer's own for a trial a3, and their sum taken as
-    # the sum of the two (both compressive); then secant steps on the whole until the model's IM3
-    # is within 0.02 dB of the transistors'
+    # first guess: the buffer's and the mixer's IM3 taken as adding; then secant steps
     rho_b = rho(0.0)
     trial = -0.5
     rho_m = rho(trial, with_buffer=False)
@@ -372,34 +424,32 @@ def fit_mixer(m, mix, buf, mixbuf):
             break
         a3 = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
     a3, r_fit = pts[-1]
-    return am, a3, {"rho_buffer": rho_b, "rho_trial": rho_m, "steps": len(pts) - 1,
-                    "im3_fit_err_db": db20(r_fit / target)}
+    return a3, {"rho_buffer": rho_b, "rho_trial": rho_m, "steps": len(pts) - 1,
+                "im3_fit_err_db": db20(r_fit / target)}
+
+
+def cascade_cg(m, params):
+    """Conversion gain of the model cascade at each frequency of `params`, with its own cards."""
+    return {key: m.cg("m_rx.sp", p["lna"], p["mixer"], p["ifbuf"], float(p["mixer"]["f0"]))
+            for key, p in params.items()}
+
+
+def cg_errors(cg_model, cg_tr):
+    return {key: abs(cg_model[key] - cg_tr[key]) for key in cg_model}
 
 
 # ---------------------------------------------------------------------------------------------
-# the receiver noise figure, an estimate by formula (review R14)
+# the receiver noise figure, an estimate by formula
 
 def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
-    """F_rx = F_LNA(26) + (G18/G26)*F_LNA(18) + (F_mix - 2)/G26, with no image filter.
+    """F_rx = F_LNA(26) + r18*(G18/G26)*F_LNA(18) + (F_mix - 1 - r18)/G26, r18 = |Gm18/Gm26|^2,
+    with no image filter, G the LNA's |S21|^2.
 
-    F_mix, the mixer's SSB noise factor with a 50 ohm source (with its IF load and the IF buffer's
-    input noise), from .noise at two static LO states and the IF port's impedance:
-      full steering: the on collector carries the transconductor's noise and the source's at 26 and
-        18 GHz: F_st(f) from .noise, Gm(f) the on collector's current per volt of EMF;
-      at the IF, the differential noise at the collectors, referred through the square-wave
-        conversion (1/pi) and the collectors' differential impedance Zdd at the IF:
-        - the IF load's own (its resistors and coil losses), present at every LO phase: by Nyquist,
-          N_load = 4kT Re(Zdd) at the circuit's temperature;
-        - the IF buffer's input-referred noise en^2 (its .noise), at every LO phase; the ladder
-          between the collectors and the buffer passes the IF, so it is taken at the collectors;
-        - the switching pair's, N_bal - N_load with N_bal the collectors' differential noise at LO
-          balance, present for a fraction delta = 4*VT/(pi*V_LO) of the LO period (V_LO the
-          pair's differential LO swing in the mixer-with-buffer run).
-      F_mix = F_st(26) + |Gm18/Gm26|^2 F_st(18)
-              + (N_load + en^2 + delta (N_bal - N_load)) / ((1/pi)^2 |Gm26|^2 |Zdd|^2 4kT0*50)
-    Assumed: hard switching (square-wave conversion 2/pi of each sideband), white transconductor
-    noise at the LO's higher harmonic sidebands neglected (filtered at the input), the switching
-    pair's noise at balance taken for the whole window delta.  Gains G are the LNA's |S21|^2."""
+    F_mix is the mixer's SSB noise factor from .noise at two static LO states: at full steering
+    the on collector carries the source's and the transconductor's noise (F_st at 26 and 18 GHz);
+    at the IF, the IF load's Nyquist noise and the buffer's input noise count at every LO phase,
+    the switching pair's (balance noise less the load's) for the window 4*VT/(pi*V_LO), all
+    referred through the square-wave conversion 1/pi and |Zdd|.  Hard switching is assumed."""
     t_k = temp_c + 273.15
     vt = K_B * t_k / 1.602176634e-19
     m26, m18 = mix["26"], mix["18"]
@@ -415,10 +465,10 @@ def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
     f_mix = m26["f_steer"] + r18 * m18["f_steer"] + t_load + t_buf + t_sw
     g26 = 10 ** (lna["26"]["s21_db"] / 10)
     g18 = 10 ** (lna["18"]["s21_db"] / 10)
-    t_lna, t_img, t_mix = lna["26"]["f"], g18 / g26 * lna["18"]["f"], (f_mix - 2) / g26
+    t_lna, t_img, t_mix = lna["26"]["f"], r18 * g18 / g26 * lna["18"]["f"], (f_mix - 1 - r18) / g26
     return {"nf_db": 10 * math.log10(t_lna + t_img + t_mix), "term_lna": t_lna, "term_image": t_img,
             "term_mixer": t_mix, "f_mix_db": 10 * math.log10(f_mix), "f_mix_steer26": m26["f_steer"],
-            "f_mix_steer18": m18["f_steer"], "f_mix_gm_ratio18": r18, "f_mix_if_load": t_load,
+            "f_mix_steer18": m18["f_steer"], "f_mix_gm_ratio18": r18, "r18": r18, "f_mix_if_load": t_load,
             "f_mix_if_buffer": t_buf, "f_mix_switching": t_sw,
             "delta": delta, "nf_lna26_db": 10 * math.log10(lna["26"]["f"]),
             "nf_lna18_db": 10 * math.log10(lna["18"]["f"]), "g26_db": lna["26"]["s21_db"],
@@ -426,6 +476,10 @@ def noise_estimate(lna, mix, mixbuf, temp_c, buf_en=0.0):
 
 
 # ---------------------------------------------------------------------------------------------
+
+def say(text):
+    print(f"model bench: {text}", file=sys.stderr, flush=True)
+
 
 def command_bench_env():
     """The run folder, header and netlist that signoff gives a command bench."""
@@ -448,31 +502,44 @@ def main():
     r = Runner(root, run_dir, header, netlist, osdi)
     subs = {"HEADER": header, "NETLIST": netlist, "ROOT": root}
 
-    # the block runs are independent but for the buffer's input level, which the mixer's run
-    # gives: four workers, one ngspice run each (one thread a run), so that the bench's wall time is
-    # its longest run's, not their sum (review R15: a planted fault reruns it at every corner)
+    # block runs, four at a time
+    # The buffer's run needs the mixer's IF port voltage, so it follows the mixer's.
     def mixer_then_ifbuf():
         m = mixer_block(r, subs)
         return m, ifbuf_block(r, subs, m["ifp_dc_v"])
 
+    def gmsw_then_lo_parts():
+        return gmsw_block(r, subs), lo_parts_block(r, subs)
+
+    say(f"block runs on the transistors in {run_dir}")
     with ThreadPoolExecutor(max_workers=4) as pool:
         jobs = [pool.submit(rx_block, r, subs), pool.submit(mixbuf_block, r, subs),
-                pool.submit(lna_block, r, subs), pool.submit(mixer_then_ifbuf)]
-        cg_tr, mixbuf, lna, (mix, buf) = [j.result() for j in jobs]
+                pool.submit(lna_block, r, subs), pool.submit(mixer_then_ifbuf),
+                pool.submit(gmsw_then_lo_parts)]
+        cg_tr, mixbuf, lna, (mix, buf), (gmsw, lo) = [j.result() for j in jobs]
     mix["vk"] = 2 * K_B * (temp_c + 273.15) / 1.602176634e-19
+    mix["clo"], mix["rlo"] = lo["clo"], lo["rlo"]
+    buf["vt"] = mix["vk"] / 2
 
+    say("block runs done; the mixer's gain by its equation, its cubic term from the two-tone")
     m = ModelRuns(r)
-    am, a3m, fit = fit_mixer(m, mix, buf, mixbuf)
+    am = {f"{f / 1e9:g}": am_by_equation(gmsw[f"{f / 1e9:g}"]["gm"], mix[f"{f / 1e9:g}"]["ztdd_if"])
+          for f in FREQS}
+    buf["a3_model"], buf["im3_fit_err_db"], _ = fit_buffer_cubic(m, buf)
+    a3m, fit = fit_mixer_cubic(m, mix, buf, mixbuf, am["26"])
     ne = noise_estimate(lna, mix, mixbuf, temp_c, buf["4"]["en"])
     en_mix = math.sqrt(max(10 ** (ne["f_mix_db"] / 10) - 1, 0) * 4 * K_B * T0 * Z0)
 
-    params, cg = {}, {}
+    say("model cascade: conversion gain at 24, 26, 28 GHz and the two-tone")
+    params, cg_mb = {}, {}
     for f in FREQS:
         key = f"{f / 1e9:g}"
         params[key] = {"lna": lna_params(lna, f), "mixer": mix_params(mix, f, am[key], a3m, en_mix),
                        "ifbuf": buf_params(buf, abs(f - F_LO))}
         p = params[key]
-        cg[key] = m.cg("m_rx.sp", p["lna"], p["mixer"], p["ifbuf"], f)
+        cg_mb[key] = m.cg("m_mixbuf.sp", None, p["mixer"], p["ifbuf"], f)
+    cg = cascade_cg(m, params)
+    err = cg_errors(cg, cg_tr)
     p = params["26"]
     iip3 = {}
     for level in P_CASC2T:
@@ -483,7 +550,8 @@ def main():
 
     (Path(run_dir) / "params.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "model": params, "blocks": {
-            "lna": lna, "mixer": mix, "ifbuf": buf, "mixbuf": mixbuf, "rx_cg_db": cg_tr},
+            "lna": lna, "mixer": mix, "ifbuf": buf, "mixbuf": mixbuf, "rx_cg_db": cg_tr, "gmsw": gmsw,
+            "lo_parts": lo},
          "fit": fit, "noise": ne}, indent=1))
 
     # figures: the block runs' parameters ...
@@ -505,11 +573,21 @@ def main():
     emit("lna_a3_per_v2", lna["a3"])
     emit("lna_iip3_dbm", lna["iip3_dbm"])
     emit("buf_gain_4_db", buf["4"]["gain_db"])
-    emit("buf_a3_per_v2", buf["a3"])
+    emit("buf_a3_per_v2", buf["a3_model"])
+    emit("buf_a3_cubic_per_v2", buf["a3"])
+    emit("buf_im3_fit_err_db", buf["im3_fit_err_db"])
+    emit("buf_isink_ma", buf["isink"] * 1e3)
+    emit("mix_clo_ff", mix["clo"] * 1e15)
+    emit("mix_rlo_ohm", mix["rlo"])
     for f in FREQS:
         key = f"{f / 1e9:g}"
-        emit(f"mixbuf_cg_{key}_db", mixbuf["cg_db"][key])
+        emit(f"mix_gm_{key}_ms", gmsw[key]["gm"] * 1e3)
+        emit(f"mix_gm_steer_{key}_ms", mix[key]["gm_steer_port"] * 1e3)
+        emit(f"mix_ztdd_{key}_ohm", mix[key]["ztdd_if"])
+        emit(f"mix_zif_{key}_ohm", abs(complex(*mix[key]["zif"])))
         emit(f"mix_am_{key}", am[key])
+        emit(f"mixbuf_cg_{key}_db", mixbuf["cg_db"][key])
+        emit(f"mixbuf_cg_model_{key}_db", cg_mb[key])
     emit("mix_a3_per_v2", a3m)
     emit("mixbuf_iip3_dbm", mixbuf["iip3_dbm"])
     emit("mixbuf_im3_fit_err_db", fit["im3_fit_err_db"])
@@ -520,14 +598,14 @@ def main():
         tag = "" if key == "26" else f"_{key}"
         emit(f"cg{tag}_db", cg[key])
         emit(f"cg_tr{tag}_db", cg_tr[key])
-        emit(f"cg_err{tag}_db", abs(cg[key] - cg_tr[key]))
+        emit(f"cg_err{tag}_db", err[key])
     emit("iip3_m35_dbm", iip3[-35.0])
     emit("iip3_m30_dbm", iip3[-30.0])
     emit("iip3_spread_db", abs(iip3[-35.0] - iip3[-30.0]))
     emit("iip3_dbm", iip3_model)
     # ... the noise estimate and the SFDR
     for k in ("nf_lna26_db", "nf_lna18_db", "g26_db", "g18_db", "f_mix_db", "f_mix_steer26",
-              "f_mix_steer18", "f_mix_gm_ratio18", "f_mix_if_load", "f_mix_if_buffer",
+              "f_mix_steer18", "f_mix_gm_ratio18", "r18", "f_mix_if_load", "f_mix_if_buffer",
               "f_mix_switching", "delta",
               "term_lna", "term_image", "term_mixer"):
         emit(k, ne[k])
