@@ -214,6 +214,38 @@ Records too long for CI run as make targets: `make crossed` (the crossed corners
 temperature and process), `make lo-range`, `make iip3-wide` (tones 1 GHz apart),
 `make supply-check` and `make records` (the model's sweeps).
 
+## Verilog-A model
+
+model/ holds one module a block (ikamix_lna, ikamix_mixer, ikamix_ifbuf), continuous-time only, so
+OpenVAF compiles them. Each module has its port impedances at one frequency, a gain with a cubic
+term and an input-referred noise source. The model bench takes every parameter from block runs on
+the transistors at the same corner, and no parameter is fitted on a conversion gain:
+
+- LNA: Zin, Zout and the open-circuit voltage gain from its S-parameters, the cubic term from a
+  two-tone at its output.
+- Mixer: the RF port's impedance at LO balance, and the gain am = |gm|·|Zt_dd|/2, where gm is the
+  composite device's transconductance (both switch collectors' current per volt at the rf port,
+  Y21 of the gmsw deck) and Zt_dd the transimpedance from a differential collector current to the
+  open IF port. The module multiplies the RF port voltage by tanh of the switching pair's drive,
+  whose LO coupling capacitor and base resistor (clo, rlo) are the netlist's XCLOP and XRLOP
+  measured at 22 GHz at the corner. Only its cubic term is set from the mixer-with-buffer two-tone.
+- IF buffer: input R ‖ C, gain and output resistance at the IF, and the followers' class-A limit.
+  Each output side is a junction biased at the measured sink current in series with the rest of
+  the output resistance, so a side can pull its load down by at most its sink current.
+
+model.cg_err_db compares the model cascade with the transistors' own short run of the whole
+receiver at the same corner. The receiver noise figure is an estimate by formula, with no image
+filter:
+
+    F_rx = F_LNA(26) + r18·(G18/G26)·F_LNA(18) + (F_mix − 1 − r18)/G26,  r18 = |Gm(18)/Gm(26)|²
+
+F_LNA and G come from the LNA's `.noise` and S21. F_mix is the mixer's SSB noise factor from
+`.noise` at full steering (the source and the transconductor at 26 and 18 GHz) and at LO balance
+(the IF load, the buffer's input noise and the switching pair's noise in its window
+4·VT/(π·V_LO)), with hard switching assumed. The mixer converts the image with r18 times the gain
+of the wanted band, and F_mix counts the source's noise at both sidebands, which the cascade
+subtracts.
+
 ## Layout rules for RF paths and supply
 
 lna_core is drawn by layout/lna_core.py from the kit's PCells (npn13G2, cmim, rppd, pmosHV), one at
