@@ -1318,30 +1318,26 @@ gain over the two halves of the record: every level is settled within 0.02 dB. I
 where the gain falls 1 dB below its value at −45 dBm, interpolated between levels, as
 cdflow.records takes it for the model.
 
-Command: `make p1db` at commit 0af08a8, tt, LO 0 dBm in total (about 8 min). The model's curve
-came from `python3 -m cdflow.records` on the tt cards of model/ikamix_tt.lib (written by `make
-records` at 949c66f, and read back into a params.json). `make records` itself was not run,
-because its model bench runs four ngspice processes at once. The cards give the figures of the record at 949c66f to every printed digit
-(P1dB −20.512 dBm, IIP3 −11.250 dBm).
+Command: `make p1db` at commit a2f29dd, tt, LO 0 dBm in total (about 8 min), with the model's
+curve from `make records` at 35347f1 (the mixer's gain by its equation and the IF buffer's class-A
+limit). The transistors' figures equal those of the first run at 0af08a8 to every printed digit.
 
 | RF level, dBm | −45 | −40 | −30 | −25 | −22.5 | −20 | −17.5 | −15 | −12.5 |
 |---|---|---|---|---|---|---|---|---|---|
 | transistors, dB | 18.44 | 18.41 | 18.13 | 17.80 | 17.50 | 16.96 | 16.04 | 14.55 | 12.48 |
-| model, dB | 18.43 | 18.43 | 18.32 | 18.08 | 17.80 | 17.34 | 16.57 | 15.35 | 13.60 |
+| model, dB | 18.86 | 18.85 | 18.75 | 18.49 | 18.21 | 17.69 | 16.78 | 15.33 | 13.38 |
 
-**The transistors' input P1dB is −22.26 dBm, the model's −20.51 dBm: the model is 1.75 dB late,
-outside the 0.5 dB that the record aims at.** At −40 dBm the sweep reads 18.41 dB, the sign-off's
-conversion_gain at tt. The model holds its P1dB 9.3 dB under its IIP3, as a cubic term does. The
-transistors hold theirs 10.9 dB under their own IIP3 (−11.39 dBm at tt, `make lo-range` at
-4db9c84), and their gain is already 0.32 dB down at −30 dBm against the model's 0.11 dB. The
-transistors therefore compress beyond their third-order term, which the model's cubic cannot
-follow. The block currents of the same runs point at the mixer's transconductor. Its mean current
+**The transistors' input P1dB is −22.26 dBm, the model's −20.81 dBm: the model is 1.45 dB late,
+outside the 0.5 dB that the record aims at** (signoff/pending, model_p1db_r23). Before the class-A
+limit the model read −20.51 dBm (the run at 0af08a8 on the cards of 949c66f). At −40 dBm the
+sweep reads 18.41 dB, the sign-off's conversion_gain at tt. The model holds its P1dB 9.6 dB under
+its IIP3, the transistors 10.9 dB under theirs (−11.39 dBm at tt), and the transistors' gain is
+already 0.32 dB down at −30 dBm against the model's 0.11 dB. The mixer's transconductor current
 rises from 5.01 mA at −40 dBm to 5.25 mA at −20 dBm and 5.93 mA at −12.5 dBm, as a degenerated
-stage driven towards cut-off rectifies. Over the same range the LNA stages rise by 1 % and 0.8 %
-at −20 dBm and the IF buffer by 0.2 %. The design review (finding R23) names the IF buffer's
-class-A limit, which the model lacks, as the cause of a P1dB about 1 dB late. This record has only
-the receiver's output, so it does not separate the blocks. The model's repair is separate work,
-and `make p1db` is the run that checks it. Other corners were not run.
+stage driven towards cut-off rectifies, where the LNA stages rise by about 1 % and the IF buffer
+by 0.2 % at −20 dBm. The cause of the remaining difference, the mixer's compression behind the
+LNA's output at 44 GHz, is set out under "On the Verilog-A model (`make records`)" below. Other
+corners were not run.
 
 ### The two-tone IIP3 at 1 GHz spacing (`make iip3-wide`)
 
