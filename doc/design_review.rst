@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ikamix was reviewed before any circuit existed, and again after the first, third and
+The plan of ikamix (its design document today is ikamix architecture) was reviewed before any circuit existed, and again after the first, third and
 fourth steps were planned or built. Each finding below gives the case that fails, its severity, the
 fix (or the reason for none), the test or run that covers it, and its status. A row whose status is
 open stands in signoff/pending or names the step that closes it. The findings are numbered as in the
@@ -106,8 +106,8 @@ corners that no signoff corner reaches.
      - The first step's lines summed to 69 CPU-min but the run took 105; the model and the drawn core add more.
      - medium
      - Budget re-based on measured CPU a bench; the largest shortened first, never by fewer samples.
-     - Every deck prints its CPU seconds; ``.ci/run`` prints them a bench with the wall times.
-     - Met. 834 s of wall time and 89.6 CPU-min: rx 31.5, rx2t 16.1, rxband 13.8, startup 11.8, model 10.1, dc 5.4, the rest under 1 CPU-min (``bash .ci/run`` on a clean clone at 34c08fe, otherwise idle); 1038 s and 112.4 CPU-min at 5c278ec with other runs beside it. The rx mismatch samples stay the largest and unshortened.
+     - Every deck prints its CPU seconds; ``.ci/run`` prints them a bench with the wall times of the three sign-offs.
+     - Met. 615 s of wall time for the three sign-offs and 65.4 CPU-min of analyses: rx 26.5, rx2t 10.5, rxband 8.9, startup 9.0, model 6.2, dc 3.5, the rest under 1 CPU-min (``bash .ci/run`` on a clean clone at 466ef9b, otherwise idle). The rx mismatch samples stay the largest and unshortened.
    * - R16
      - Rows with samples were judged on the tt samples alone: an LNA at 5.5 dB NF at slow_hot would pass.
      - high
@@ -143,13 +143,13 @@ corners that no signoff corner reaches.
      - medium
      - The image term carries r18 and the mixer term subtracts 1 + r18.
      - pytest with r18 ≠ 1; nf_db printed with r18 at every corner.
-     - Open: the model's repairs come after the redrawn core.
+     - Closed. The estimate carries r18 in its image term and subtracts 1 + r18 in its mixer term; r18 is printed at every corner (1.69–1.72), and ``test_noise_estimate_carries_the_mixer_gain_at_the_image`` checks the formula against a case worked by hand (r18 = 2.25). nf_db reads 4.69 dB at tt, 4.98 slow_cold, 6.69 slow_hot, 3.75 fast_cold, 0.21–0.25 dB above the old formula (``bash .ci/run`` on a clean clone at 466ef9b). The stretch row misses at slow_hot and stands in signoff/pending with its terms.
    * - R21
      - The mixer's gain is fitted so that the model's mixer with buffer equals the transistors', so model_agreement is true by construction.
      - medium
      - No parameter fitted on the compared figure: the mixer's gain from the block runs by its equation; clo and rlo from the netlist at the corner.
      - The locked row, and a pytest in which a wrong mixer parameter moves cg_err_db.
-     - Open: the model's repairs come after the redrawn core.
+     - Closed. No parameter is fitted on a conversion gain: the mixer's gain is am = |gm|·|Zt_dd|/2 from the composite-device deck's Y21 and the collectors' transimpedance to the IF port, and clo and rlo are the netlist's XCLOP and XRLOP measured at the corner (296–326 fF, 64–75 Ω). model_agreement reads 0.39 dB at tt, 0.77 slow_cold, 0.75 slow_hot, 0.14 fast_cold (``bash .ci/run`` on a clean clone at 466ef9b), and a pytest doubles the mixer's gain and sees cg_err_db move by 6.02 dB (``make pytest``).
    * - R22
      - The bias cell's loop and the cascode-base regulator had no bench.
      - medium
@@ -160,8 +160,8 @@ corners that no signoff corner reaches.
      - The transistors' input P1dB at tt is −21.7 dBm against the model's −20.7 dBm.
      - low
      - The buffer model carries its class-A limit.
-     - A record of the transistors' P1dB against the model's at tt, within 0.5 dB.
-     - Open: the model's repairs come after the redrawn core.
+     - ``make p1db`` (tools/p1db.py, doc/records/p1db.csv): the transistors' input-power sweep of the rx bench at tt against the model's; the datasheet's compression plot shows both and names each.
+     - Closed as a finding, its aim missed. The buffer model holds its class-A limit (a junction at the sink current in each output), which moved the model's P1dB from −20.51 to −20.81 dBm; the transistors read −22.26 dBm (``make p1db`` at a2f29dd against ``make records`` at 35347f1), 1.45 dB apart where 0.5 dB was the aim. The rest is the mixer's compression behind the LNA's output at 44 GHz, which a memoryless cubic cannot hold beside the IM3 (design notes; signoff/pending, model_p1db_r23).
    * - R24
      - CG at 26 GHz less that at 18 GHz is 4.4 dB at tt and 2.5 dB at slow_hot: the receiver converts its image at nearly full gain.
      - medium
@@ -197,7 +197,7 @@ corners that no signoff corner reaches.
      - medium
      - The equation route only.
      - The pytest of R21; the equation route recorded at the four corners.
-     - Open: the model's repairs come after the redrawn core.
+     - Closed. The equation route was first recorded at the four corners beside the fitted gain: the equation reads am 0.2–0.7 dB above the fit, all but 0.03–0.10 dB of it the steered collector's current against the balance Y21 (design notes, "The Verilog-A model"). The bench then took the equation route only; model_agreement holds at every corner with 0.23 dB left at slow_cold (``bash .ci/run`` on a clean clone at 466ef9b).
    * - R30
      - With 100 Ω floating between the AC-coupled outputs nothing terminates the common mode: about −60 Ω at 60 GHz by hand.
      - medium
@@ -298,8 +298,8 @@ corners that no signoff corner reaches.
      - Crossed corners: res and cap bcs, HBT wcs, at 1.71 and 1.89 V, 0 and 70 °C (lna_gain 11.28 dB on the first drawing).
      - medium
      - RC1 131 → 171 Ω on the first drawing; Le2 with its lead 360 → 320 pH on the redrawn core.
-     - ``make crossed``, cases ``rcbcs_hwcs_*``; no signoff row reaches these corners (signoff/pending, crossed_split_passives_hot).
-     - Met at 538421e after the fix (12.44 dB). On the redrawn core lna_gain read 11.95 dB until Le2 came down to 320 pH with its lead; then 12.12 and 12.13 dB at 70 °C (5c278ec).
+     - ``make crossed``, cases ``rcbcs_hwcs_*``; the hot case at 1.71 V is a CI row of its own configuration, signoff/crossed.toml (own row lna_gain ≥ 12 dB).
+     - Met at 538421e after the fix (12.44 dB). On the redrawn core lna_gain read 11.95 dB until Le2 came down to 320 pH with its lead; then 12.12 and 12.13 dB at 70 °C (5c278ec). signoff/crossed.toml: SIGNOFF PASS, lna_gain 12.12 dB (``bash .ci/run`` on a clean clone at 466ef9b).
    * - X4
      - Crossed corners: res and cap wcs, HBT bcs, at 1.71 and 1.89 V, 0 and 70 °C.
      - medium
