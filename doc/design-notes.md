@@ -1175,8 +1175,8 @@ readings at −35 and −30 dBm a tone). CG in dB, IIP3 in dBm.
 | sfdr_db (stretch ≥ 38 dB) | 43.35 | 42.59 | 42.38 | 44.44 |
 | the bench's CPU (cpu_s, s) | 73 | 73 | 78 | 72 |
 
-The sign-off's own model bench (`bash .ci/run` on a clean clone at 466ef9b) gave every figure of
-this table again to its printed digits, but the CPU seconds (90 to 97 s).
+The sign-off's own model bench (`bash .ci/run` on a clean clone at 466ef9b) gave its figures of
+this table again to their printed digits, but for its CPU seconds (90 to 97 s).
 model_agreement (26 GHz) holds at every corner, with 0.23 dB left at slow_cold and 0.25 dB at
 slow_hot (0.21 and 0.26 dB at 28 GHz).
 The model now reads high at every corner and frequency, by the steered-transfer difference of the
