@@ -21,7 +21,7 @@ def test_three_stage_friis_by_hand():
 
 
 def test_architecture_cascade_check():
-    # architecture.md: 1/IIP3 = 1/0.25 + 25.1/1.58 + 56/45 mW -> -13.2 dBm
+    # the budgets: 1/IIP3 = 1/0.25 + 25.1/1.58 + 56/45 mW -> -13.2 dBm
     st = [Stage("lna", 10 * math.log10(25.1), 3.5, 10 * math.log10(0.25)),
           Stage("mix", 10 * math.log10(56 / 25.1), 14, 10 * math.log10(1.58)),
           Stage("buf", 0, 0, 10 * math.log10(45))]
