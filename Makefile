@@ -1,4 +1,4 @@
-# ikamix: the two commands of a fresh machine are `make signoff` (the main job) and `make test`.
+# ikamix Makefile
 SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
