@@ -149,25 +149,32 @@ wrdata m.txt v(op,on)
     assert got == pytest.approx(want, rel=0.02)
 
 
-def test_buffer_pulls_its_output_down_by_at_most_its_sink_current(tmp_path, osdi):
-    # 2 V of differential drive into 50 ohm a side: unlimited, each side would swing +-1 V; the
-    # followers sink at most 4 mA, so no side falls below -0.2 V, while the other side still rises
-    buf = {"fif": 4e9, "rin": 1e4, "cin": 0.0, "ab": 1.0, "a3": 0.0, "rout": 11.0, "isink": 4e-3, "en": 0.0}
-    ngspice(tmp_path, f"""buffer class-A limit
-.model mbuf ikamix_ifbuf ({M.model_line(buf)})
-Vp inp 0 dc 0 sin(0 1 4e9)
-Vn inn 0 dc 0 sin(0 -1 4e9)
+BUF_4G = {"fif": 4e9, "rin": 1e4, "cin": 0.0, "ab": 1.0, "a3": 0.0, "rout": 11.0, "isink": 4e-3, "en": 0.0}
+
+
+def run_buffer(tmp_path, osdi, amplitude, tran, save):
+    """The buffer module driven differentially at 4 GHz into 50 ohm a side; its record."""
+    ngspice(tmp_path, f"""buffer into 50 ohm a side
+.model mbuf ikamix_ifbuf ({M.model_line(BUF_4G)})
+Vp inp 0 dc 0 sin(0 {amplitude} 4e9)
+Vn inn 0 dc 0 sin(0 {-amplitude} 4e9)
 N1 inp inn op on 0 mbuf
 Rop op 0 50
 Ron on 0 50
 .control
 pre_osdi {osdi}/ifbuf.osdi
-tran 1p 1n 0 1p
-wrdata b.txt v(op) v(on)
+tran {tran}
+wrdata b.txt {save}
 .endc
 .end
 """)
-    d = read_wrdata(tmp_path / "b.txt", ncols=4)
+    return read_wrdata(tmp_path / "b.txt", ncols=2 * len(save.split()))
+
+
+def test_buffer_pulls_its_output_down_by_at_most_its_sink_current(tmp_path, osdi):
+    # 2 V of differential drive into 50 ohm a side: unlimited, each side would swing +-1 V; the
+    # followers sink at most 4 mA, so no side falls below -0.2 V, while the other side still rises
+    d = run_buffer(tmp_path, osdi, 1.0, "1p 1n 0 1p", "v(op) v(on)")
     for v in (d[:, 1], d[:, 3]):
         assert v.min() > -0.2 - 1e-3
         assert v.min() < -0.19
@@ -176,22 +183,7 @@ wrdata b.txt v(op) v(on)
 
 def test_buffer_small_signal_gain_is_kept_by_the_limit(tmp_path, osdi):
     # at 10 mV the junction is linear: ab*v into 50 ohm behind rout, on each side half of it
-    buf = {"fif": 4e9, "rin": 1e4, "cin": 0.0, "ab": 1.0, "a3": 0.0, "rout": 11.0, "isink": 4e-3, "en": 0.0}
-    ngspice(tmp_path, f"""buffer small signal
-.model mbuf ikamix_ifbuf ({M.model_line(buf)})
-Vp inp 0 dc 0 sin(0 5m 4e9)
-Vn inn 0 dc 0 sin(0 -5m 4e9)
-N1 inp inn op on 0 mbuf
-Rop op 0 50
-Ron on 0 50
-.control
-pre_osdi {osdi}/ifbuf.osdi
-tran 0.5p 2n 1n 0.5p
-wrdata b.txt v(op,on)
-.endc
-.end
-""")
-    d = read_wrdata(tmp_path / "b.txt", ncols=2)
+    d = run_buffer(tmp_path, osdi, 5e-3, "0.5p 2n 1n 0.5p", "v(op,on)")
     got = tone_amplitudes(d[:, 0], d[:, 1], [4e9])[0]
     assert got == pytest.approx(0.01 * 50 / 61, rel=2e-3)
 
