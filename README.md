@@ -138,8 +138,9 @@ model/ holds the receiver as three behavioural modules, each reading like its eq
 (input and output impedance at one frequency, a voltage gain with a cubic term, input-referred
 noise), ikamix_mixer (input impedance, the RF port voltage with its cubic term times a tanh of the
 switching pair's LO drive, IF port impedance) and ikamix_ifbuf (input R || C, gain with a cubic term,
-output resistance through each follower's junction, which sinks at most its sink current). They are continuous-time only, so OpenVAF compiles them (`make model`:
-build/model/*.osdi, never committed) and ngspice loads them as OSDI devices (instance names start
+output resistance through each follower's junction, which sinks at most its sink current). They
+are continuous-time only, so OpenVAF compiles them (`make model`: build/model/*.osdi, never
+committed) and ngspice loads them as OSDI devices (instance names start
 with N).
 
 The model bench (`model` in signoff/ikamix.toml, `python3 -m cdflow.model`) runs at each corner:
@@ -168,12 +169,16 @@ model/ikamix_tt.lib, which `make records` writes from the model bench's tt run):
 
 In model/, after `make model`, `ngspice -b example.sp` prints the IF tone, the IM3 product, the
 conversion gain (18.75 dB with two tones at −35 dBm each) and the IIP3 (−11.22 dBm) at tt, with the
-cards that `make records` wrote at commit dc2b969.
+cards that `make records` wrote at commit 35347f1.
 
 The model is single-frequency: each card holds its parameters at one RF frequency (mlna, mmix and
 mbuf at 26 GHz, IF 4 GHz; the _24 and _28 cards at 24 and 28 GHz), and a tone away from it sees
 that frequency's impedances and gain. With tones at 26.0 and 27.0 GHz on the 26 GHz cards, its IIP3
-agreed with the transistors' within 0.4 dB (doc/design-notes.md, "Records outside CI").
+agreed with the transistors' within 0.4 dB (doc/design-notes.md, "Records outside CI"). Its input
+P1dB at 26 GHz and tt, −20.81 dBm, is 1.45 dB later than the transistors' −22.26 dBm (`make p1db`),
+because the transistors' mixer compresses more behind the LNA's output than its IM3 shows, which a
+memoryless cubic cannot follow. Use the model for IIP3 and gain, and the transistors for
+compression.
 
     make records    # outside CI: the model bench at tt, then on the model the input-power sweep
                     # (conversion gain, P1dB, tone and IM3 lines) and the IIP3 at 26.0/27.0 GHz
