@@ -193,6 +193,18 @@ Each locked figure measures the following.
 The locked rows hold at tt, slow_cold, slow_hot and fast_cold. signoff runs mismatch samples at tt
 only, so each row where matching matters has a locked twin NAME_mismatch with fixed-seed samples.
 
+| corner | MOS | resistors, capacitors, HBT | supply | temperature | what it stresses |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.8 V | 27 °C | the design point |
+| slow_cold | ss | wcs | 1.71 V | 0 °C | headroom |
+| slow_hot | ss | wcs | 1.71 V | 70 °C | gain and noise |
+| fast_cold | ff | bcs | 1.89 V | 0 °C | stability and VCE |
+| rcbcs_hwcs_1v71_70c (signoff/crossed.toml) | ss | resistors and capacitors bcs, HBT wcs | 1.71 V | 70 °C | the least LNA gain (own row lna_gain ≥ 12 dB) |
+
+The last corner crosses the passives against the HBT, which no locked corner does, so it has a
+configuration of its own with the lna bench alone. The other crossings of supply, temperature and
+process run outside CI (`make crossed`).
+
 Conversion gain and IM3 come from a DFT in numpy over whole common periods of a record resampled to
 a uniform grid, with no window. The post fails when a tone does not land on an integer bin, so
 every tone lies on a 0.1 GHz grid. ngspice's own `fft` is not used, because this build has no FFTW
