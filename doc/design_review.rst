@@ -107,7 +107,7 @@ corners that no signoff corner reaches.
      - medium
      - Budget re-based on measured CPU a bench; the largest shortened first, never by fewer samples.
      - Every deck prints its CPU seconds; ``.ci/run`` prints them a bench with the wall times of the three sign-offs.
-     - Met. 615 s of wall time for the three sign-offs and 65.4 CPU-min of analyses: rx 26.5, rx2t 10.5, rxband 8.9, startup 9.0, model 6.2, dc 3.5, the rest under 1 CPU-min (``bash .ci/run`` on a clean clone at 466ef9b, otherwise idle). The rx mismatch samples stay the largest and unshortened.
+     - Met. 615 s of wall time for the three sign-offs and 65.3 CPU-min of analyses: rx 26.5, rx2t 10.5, rxband 8.9, startup 9.0, model 6.2, dc 3.5, the rest under 1 CPU-min (``bash .ci/run`` on a clean clone at 466ef9b, otherwise idle). The rx mismatch samples stay the largest and unshortened.
    * - R16
      - Rows with samples were judged on the tt samples alone: an LNA at 5.5 dB NF at slow_hot would pass.
      - high
