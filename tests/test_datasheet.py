@@ -46,6 +46,13 @@ def run_gen(run, out, records=None, p1db=None, *extra):
     return subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
 
 
+def datasheet_text(run, out, *args):
+    """Generate into `out`, which must succeed, and return the datasheet's text."""
+    r = run_gen(run, out, *args)
+    assert r.returncode == 0, r.stderr
+    return (out / "datasheet.md").read_text()
+
+
 def test_writes_table_and_plots(tmp_path):
     r = run_gen(CASE, tmp_path / "doc")
     tmp_path = tmp_path / "doc"
@@ -72,9 +79,7 @@ def test_writes_table_and_plots(tmp_path):
 
 
 def test_compression_names_transistors_and_model(tmp_path):
-    r = run_gen(CASE, tmp_path / "doc")
-    assert r.returncode == 0, r.stderr
-    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    text = datasheet_text(CASE, tmp_path / "doc")
     # -22.75 dBm on the transistors, -24.5 dBm on the model: the model reads 1.75 dB early
     assert "-22.8 dBm on the transistors and -24.5 dBm on the Verilog-A model" in text
     assert "whose figure is 1.8 dB lower" in text
@@ -83,9 +88,8 @@ def test_compression_names_transistors_and_model(tmp_path):
     assert "Transistors: input P1dB -22.75 dBm" in text and "at commit case111" in text
     # the other order: the model later than the transistors
     p1db_table(tmp_path / "late" / "p1db.csv", p1=-26.25)
-    r = run_gen(CASE, tmp_path / "doc2", None, tmp_path / "late" / "p1db.csv")
-    assert r.returncode == 0, r.stderr
-    assert "whose figure is 1.8 dB higher" in (tmp_path / "doc2" / "datasheet.md").read_text()
+    assert "whose figure is 1.8 dB higher" in datasheet_text(CASE, tmp_path / "doc2", None,
+                                                              tmp_path / "late" / "p1db.csv")
 
 
 def test_fails_without_the_model_records(tmp_path):
@@ -189,9 +193,7 @@ def run_with_model_bench(tmp_path, rows):
 
 
 def test_model_figures_when_the_run_has_them(tmp_path):
-    r = run_gen(run_with_model_bench(tmp_path, MODEL_ROWS), tmp_path / "doc")
-    assert r.returncode == 0, r.stderr
-    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    text = datasheet_text(run_with_model_bench(tmp_path, MODEL_ROWS), tmp_path / "doc")
     assert "| iip3 (locked) | `model.iip3_dbm` | -14.5 (tt) |" in text
     assert "| model_cg_26 (no row) | `model.cg_db` | 18 (tt) | 18 | 21 (fast_cold) |" in text
     assert "crosses: the Verilog-A model" in text
