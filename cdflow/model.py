@@ -29,6 +29,7 @@ P_SMALL = -40.0            # dBm available a tone, the conversion-gain runs (as 
 P_RX3T = -50.0             # dBm available a tone, the transistors' own three-tone run
 P_LNA2T = -25.0            # dBm a tone, the LNA's two-tone
 P_MB2T = -20.0             # dBm a tone, the mixer-with-buffer's two-tone
+BUF_2T_V = 0.15            # V differential a tone, the buffer's two-tone
 P_CASC2T = (-35.0, -30.0)  # dBm a tone, the model cascade's two-tone (as the rx2t bench)
 CHANNEL_HZ = 2e9           # the SFDR row's channel
 
@@ -248,7 +249,7 @@ def am_by_equation(gm, ztdd):
 
 
 def ifbuf_block(r, subs, vicm):
-    text = r.run(r.deck("ifbuf.sp", "ifbuf.sp", dict(subs, VICM=f"{vicm:.6g}")),
+    text = r.run(r.deck("ifbuf.sp", "ifbuf.sp", dict(subs, VICM=f"{vicm:.6g}", BUF2T=f"{BUF_2T_V:g}")),
                  ["buf_ac.txt", "buf_zout.txt", "buf_noise.txt", "buf_2t.txt"], runs=2)
     p = {"ic_buf_ma": r.echo(text, "ic_buf_ma"),
          "isink": (r.echo(text, "isink_p_ma") + r.echo(text, "isink_n_ma")) / 2 * 1e-3}
@@ -386,9 +387,6 @@ def secant(rho, target, x0, x1, tol_db=0.02, steps=5):
         pts.append((x, rho(x)))
     x, y = min(pts, key=lambda q: abs(db20(q[1] / target)))
     return x, db20(y / target), len(pts)
-
-
-BUF_2T_V = 0.15            # V differential a tone, the buffer block run's two-tone
 
 
 def fit_buffer_cubic(m, buf):

@@ -50,7 +50,7 @@ alter iout acmag=1
 ac lin 3 2e9 6e9
 wrdata buf_zout.txt v(outp)
 rusage time
-alterparam at=0.15
+alterparam at=@BUF2T@
 reset
 tran 2p 7n 1.99n 2p
 wrdata buf_2t.txt v(inp,inn) v(oup,oun)
