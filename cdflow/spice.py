@@ -152,7 +152,7 @@ def hbt_terminals(netlist_texts, top_lines=None):
             nodes = [a.lower() for a in args[:-1]]
 
             def net(n):
-                if n in ("0", "gnd!"):
+                if n in ("0", "gnd", "gnd!"):  # ngspice ties gnd to node 0 at every level
                     return "0"
                 return netmap.get(n, f"{prefix}{n}" if prefix else n)
 

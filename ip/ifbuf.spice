@@ -1,13 +1,13 @@
 * ifbuf: differential emitter-follower IF buffer
-.subckt ifbuf inp inn outp outn vcc gnd ibuf
+.subckt ifbuf inp inn outp outn vcc vss ibuf
 
 * reference, diode-connected through RBR = 20 x RB
-XQREF ibuf vbr qre gnd npn13G2 Nx=1
+XQREF ibuf vbr qre vss npn13G2 Nx=1
 * REREF: 0.15 V at 200 uA against 0.14 V in the sinks, to cut the one-instance reference's mismatch
-XREREF qre gnd gnd rppd w=1u l=2.64u
-XRBR  ibuf vbr gnd rppd w=0.5u l=11.4u
+XREREF qre vss vss rppd w=1u l=2.64u
+XRBR  ibuf vbr vss rppd w=0.5u l=11.4u
 * CVBB: 1 pF, keeps the two sinks' bases from coupling the sides
-XCVBB ibuf gnd cap_cmim w=25u l=25u
+XCVBB ibuf vss cap_cmim w=25u l=25u
 
 * emitter followers, 4 mA a side
 * Ten units a side (0.4 mA a unit), because the kit's emitter resistance and IKF make a smaller
@@ -15,39 +15,39 @@ XCVBB ibuf gnd cap_cmim w=25u l=25u
 * RSP/RSN: 130 ohm base stoppers. Each follower drives the sinks' capacitance, so its input goes
 * negative from a few GHz up (down to -91 ohm in common mode with the floating load). They cost
 * about 0.14 dB of conversion gain against the input's -j1.4 kohm at 4 GHz.
-XRSP inp bp gnd rppd w=2u l=0.74u
-XRSN inn bn gnd rppd w=2u l=0.74u
-XQFP1 vcf bp outp gnd npn13G2 Nx=5
-XQFP2 vcf bp outp gnd npn13G2 Nx=5
-XQFN1 vcf bn outn gnd npn13G2 Nx=5
-XQFN2 vcf bn outn gnd npn13G2 Nx=5
+XRSP inp bp vss rppd w=2u l=0.74u
+XRSN inn bn vss rppd w=2u l=0.74u
+XQFP1 vcf bp outp vss npn13G2 Nx=5
+XQFP2 vcf bp outp vss npn13G2 Nx=5
+XQFN1 vcf bn outn vss npn13G2 Nx=5
+XQFN2 vcf bn outn vss npn13G2 Nx=5
 
 * current sinks, 4 mA a side
 * 21 units against the 1-unit reference. The 21st unit restores the sinks' base current, which
 * comes out of the reference. Base via RB = 0.3 kohm.
-XRBP ibuf kbp gnd rppd w=1u l=0.9u
+XRBP ibuf kbp vss rppd w=1u l=0.9u
 * CKP/CKN: 2 pF, or the sinks' Cbc through RB, times gm*RB (about 46), loads the output with picofarads
-XCKP kbp gnd cap_cmim w=36u l=36u
-XQKP1 outp kbp kep gnd npn13G2 Nx=5
-XQKP2 outp kbp kep gnd npn13G2 Nx=5
-XQKP3 outp kbp kep gnd npn13G2 Nx=5
-XQKP4 outp kbp kep gnd npn13G2 Nx=5
-XQKP5 outp kbp kep gnd npn13G2 Nx=1
-XREKP kep gnd gnd rppd w=8u l=0.8u
-XRBN ibuf kbn gnd rppd w=1u l=0.9u
-XCKN kbn gnd cap_cmim w=36u l=36u
-XQKN1 outn kbn ken gnd npn13G2 Nx=5
-XQKN2 outn kbn ken gnd npn13G2 Nx=5
-XQKN3 outn kbn ken gnd npn13G2 Nx=5
-XQKN4 outn kbn ken gnd npn13G2 Nx=5
-XQKN5 outn kbn ken gnd npn13G2 Nx=1
-XREKN ken gnd gnd rppd w=8u l=0.8u
+XCKP kbp vss cap_cmim w=36u l=36u
+XQKP1 outp kbp kep vss npn13G2 Nx=5
+XQKP2 outp kbp kep vss npn13G2 Nx=5
+XQKP3 outp kbp kep vss npn13G2 Nx=5
+XQKP4 outp kbp kep vss npn13G2 Nx=5
+XQKP5 outp kbp kep vss npn13G2 Nx=1
+XREKP kep vss vss rppd w=8u l=0.8u
+XRBN ibuf kbn vss rppd w=1u l=0.9u
+XCKN kbn vss cap_cmim w=36u l=36u
+XQKN1 outn kbn ken vss npn13G2 Nx=5
+XQKN2 outn kbn ken vss npn13G2 Nx=5
+XQKN3 outn kbn ken vss npn13G2 Nx=5
+XQKN4 outn kbn ken vss npn13G2 Nx=5
+XQKN5 outn kbn ken vss npn13G2 Nx=1
+XREKN ken vss vss rppd w=8u l=0.8u
 
 * follower collector supply
 * Keep the collectors off vcc. In common mode their currents add up in the supply, and behind the
 * bond wire the collector swing, fed back through Cbc, drove the inputs to -250 to -560 ohm at 4
 * to 6 GHz. RCF (10 ohm, 80 mV at 8 mA) isolates them and CDB (5 pF, -j8 ohm at 4 GHz) holds them
 * at AC ground. The differential currents cancel at vcf, so gain and linearity do not see it.
-XRCF vcc vcf gnd rppd w=20u l=0.5u
-XCDB vcf gnd cap_cmim w=57.7u l=57.7u
+XRCF vcc vcf vss rppd w=20u l=0.5u
+XCDB vcf vss cap_cmim w=57.7u l=57.7u
 .ends ifbuf

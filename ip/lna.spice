@@ -1,9 +1,9 @@
 * lna: the drawn core with its coils
-.subckt lna rfin rfout vcc gnd ib1 ib2
+.subckt lna rfin rfout vcc vss ib1 ib2
 * Each run that C-only extraction cannot see has its own lead here (XL*L, XLQ*, XLV*), at about
 * 0.6 pH per um out and back, modelled as a coil. Each coil is shortened so that coil and lead
 * keep the sized value.
-XCORE rfin rfout vcc gnd ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2 lna_core
+XCORE rfin rfout vcc vss ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2 lna_core
 
 * stage 1
 XLB lb_in nlb coil l=338p f0=26e9       ; Lb 370 pH with its lead: with Le1 and XCIN resonates the 54 fF input in the band

@@ -18,7 +18,7 @@ VIAS = [("V1", 0.19, 0.30, 0.06, 0.06), ("V2", 0.19, 0.30, 0.06, 0.06),
         ("V3", 0.19, 0.30, 0.06, 0.06), ("V4", 0.19, 0.30, 0.06, 0.06),
         ("TV1", 0.42, 0.45, 0.12, 0.44), ("TV2", 0.9, 1.1, 0.52, 0.52)]
 _li = {}
-GND_DT = 99                    # scratch datatype of ground Metal5, merged into the plane at the end
+VSS_DT = 99                    # scratch datatype of ground Metal5, merged into the plane at the end
 _ground = [False]
 _quiet = [False]
 quiet = []                     # upper-metal boxes of the RF signal nets, which the plane keeps clear of
@@ -35,7 +35,7 @@ class signal:
 
 
 class ground:
-    """Metal5 drawn inside this block belongs to gnd and joins the plane."""
+    """Metal5 drawn inside this block belongs to vss and joins the plane."""
     def __enter__(self):
         _ground[0] = True
 
@@ -52,7 +52,7 @@ def li(name, dt=0):
 
 def box(layer, x0, y0, x1, y1):
     """A rectangle on a layer, in um; Metal5 drawn under ground() is kept apart for the plane."""
-    target = ly.layer(LAY["M5"], GND_DT) if layer == "M5" and _ground[0] else li(layer)
+    target = ly.layer(LAY["M5"], VSS_DT) if layer == "M5" and _ground[0] else li(layer)
     if _quiet[0] and layer in ("M5", "TM1", "TM2"):
         quiet.append((x0, y0, x1, y1))
     top.shapes(target).insert(pya.Box(round(min(x0, x1) * U), round(min(y0, y1) * U),
@@ -134,11 +134,11 @@ def rppd(x, y, w, l, horizontal=False):
             "b": (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02)}
 
 
-def cmim(x, y, s, l=None, bottom="gnd"):
+def cmim(x, y, s, l=None, bottom="vss"):
     """cap_cmim, s wide and l (default s) high: top plate TopMetal1 't', bottom plate Metal5 'b'."""
     l = s if l is None else l
     place("cmim", {"w": f"{s}u", "l": f"{l}u"}, x, y)
-    if bottom != "gnd":
+    if bottom != "vss":
         keepout.append((x - 0.6, y - 0.6, x + s + 0.6, y + l + 0.6))
     return {"t": (x + 0.285, y + 0.285, x + s - 0.285, y + l - 0.285),
             "b": (x - 0.6, y - 0.6, x + s + 0.6, y + l + 0.6)}
@@ -184,7 +184,7 @@ drops = []                     # (net, x0, x1, y0, y1): every Metal3 vertical, f
 
 def drop(net, x0, x1, y):
     """A Metal3 vertical from height y (where a stack already lands on Metal3) to the net's track."""
-    if net == "gnd":
+    if net == "vss":
         ylo, yhi = (YG0, y) if y > YG1 else (y, YG1)
         with ground():
             stack(x0, YG0, x1, YG1, "M3", "M5")
@@ -400,22 +400,22 @@ with signal():
     pin(203, 11.5, 207, 15.5, "q2_c")
 base_bypass(q2, YC)                                         # XCB1
 
-# Le1 ground end: le1_g pin onto CE1's top plate, RE1 beside it, a gnd pin next to them
+# Le1 ground end: le1_g pin onto CE1's top plate, RE1 beside it, a vss pin next to them
 vias(90, 0, 100, 9, "TM1")
 pin(90, 0, 100, 9, "le1_g")
 box("TM1", 90, 0, 101, 9)
-ce1 = cmim(100, 3, 51.59, 77.53)                            # XCE1: top le1_g, bottom gnd
-rppd(66, 3, 31, 2.02)                                       # XRE1 (le1_g - gnd)
+ce1 = cmim(100, 3, 51.59, 77.53)                            # XCE1: top le1_g, bottom vss
+rppd(66, 3, 31, 2.02)                                       # XRE1 (le1_g - vss)
 box("M1", 66.02, 0.8, 96.98, 2.87)
 with ground():
     stack(93, 0.8, 97, 2.87, "M1", "M5")
     stack(74, 0, 82, 9, "M5", "TM2")
-pin(74, 0, 82, 9, "gnd")
+pin(74, 0, 82, 9, "vss")
 box("M1", 84, 5.13, 96, 8.0)
 stack(84, 5.2, 96, 8.0, "M1", "TM1")
 
 # stage-1 tank: LC1's supply pin on XCD1, RC1 between it and the lc1_c pin, XCK over the lc1_c pin
-xcd1 = cmim(155.5, 11, 44.67)                               # XCD1: top vcc1, bottom gnd
+xcd1 = cmim(155.5, 11, 44.67)                               # XCD1: top vcc1, bottom vss
 box("TM1", 190, 0, 198, 11.6)
 pad(190, 0, 198, 9, "vcc1")
 rppd(199, 3, 4.5, 2.5, horizontal=True)                     # XRC1 (lc1_c - vcc1)
@@ -461,22 +461,22 @@ with signal():
     pin(405, 11.5, 409, 15.5, "q4_c")
 base_bypass(q4, YC)                                         # XCB2
 
-# Le2 ground end: le2_g pin onto CE2's top plate, RE2 under it, a gnd pin next to them
-rppd(268, 3, 39, 2.0)                                       # XRE2 (le2_g - gnd)
+# Le2 ground end: le2_g pin onto CE2's top plate, RE2 under it, a vss pin next to them
+rppd(268, 3, 39, 2.0)                                       # XRE2 (le2_g - vss)
 box("M1", 268.02, 0.8, 306.98, 2.87)
 with ground():
     stack(270, 0.8, 274, 2.87, "M1", "M5")
     stack(282, 0, 290, 9, "M5", "TM2")
-pin(282, 0, 290, 9, "gnd")
+pin(282, 0, 290, 9, "vss")
 box("M1", 294, 5.11, 306, 8.0)
 stack(294, 5.2, 306, 8.0, "M1", "TM1")
 box("TM1", 294, 0, 311, 9)
 vias(298, 0, 308, 9, "TM1")
 pin(298, 0, 308, 9, "le2_g")
-ce2 = cmim(310, 3, 44.67)                                   # XCE2: top le2_g, bottom gnd
+ce2 = cmim(310, 3, 44.67)                                   # XCE2: top le2_g, bottom vss
 
 # stage-2 tank: LC2's supply pin on XCD2, RC2 to the lc2_c pin, XCOUT over the lc2_c pin
-xcd2 = cmim(357.5, 11, 44.67)                               # XCD2: top vcc2, bottom gnd
+xcd2 = cmim(357.5, 11, 44.67)                               # XCD2: top vcc2, bottom vss
 box("TM1", 392, 0, 400, 11.6)
 pad(392, 0, 400, 9, "vcc2")
 rppd(401, 3, 2.5, 1.66, horizontal=True)                    # XRC2 (lc2_c - vcc2)
@@ -495,7 +495,7 @@ with signal():
     stack(414.5, 13, 420.5, 20.5, "M1", "TM2")
     box("TM2", 414.5, 13, W, 20.5)
     pin(W - 6, 13, W, 20.5, "rfout")
-rppd(416, 23, 1.5, 2.65)                                    # XRSH (rfout - gnd)
+rppd(416, 23, 1.5, 2.65)                                    # XRSH (rfout - vss)
 box("M1", 416.02, 19.0, 417.48, 22.87)
 box("M1", 416.02, 25.78, 417.48, 28.0)
 with ground():
@@ -519,16 +519,16 @@ bias_cap(6, YB, 25.77, "ib1")                               # XCVB1
 chain(78, YB, 0.5, 77.55, 3, "ib1", "br1")                  # XRBR1
 chain(88, YB, 0.5, 77.55, 3, "ib1", "bm2")                  # XRBM2
 chain(100, YB, 0.5, 77.55, 3, "ib1", "bm")                  # XRBM
-wide_r(108, YB, 15, 24.62, "er1", "gnd")                    # XRER1
-wide_r(126, YB, 15, 24.62, "em2", "gnd")                    # XREM2
-wide_r(144, YB, 15, 24.62, "em", "gnd")                     # XREM
-wide_r(162, YB, 15, 28.39, "er2", "gnd")                    # XRER2
+wide_r(108, YB, 15, 24.62, "er1", "vss")                    # XRER1
+wide_r(126, YB, 15, 24.62, "em2", "vss")                    # XREM2
+wide_r(144, YB, 15, 24.62, "em", "vss")                     # XREM
+wide_r(162, YB, 15, 28.39, "er2", "vss")                    # XRER2
 chain(181, YB, 0.5, 48.37, 2, "ib2", "br2")                 # XRBR2
 chain(190, YB, 0.5, 5.13, 1, "vcas1", "wcas")               # XRCAS
 chain(196, YB, 0.5, 3.62, 1, "vcas1", "vcas2")              # XRISO
 npn_drops("XQM2", 207, 100, "pd", "bm2", "em2")
 npn_drops("XQM", 220, 100, "wcas", "bm", "em")
-npn_drops("XQS", 233, 100, "vcas1", "wcas", "gnd")
+npn_drops("XQS", 233, 100, "vcas1", "wcas", "vss")
 pmos_drops(242, 95, 5.0, 8, "pd", "pd", "vcc")              # XMP1 (diode)
 pmos_drops(257, 95, 5.0, 16, "vcas1", "pd", "vcc")          # XMP2
 place("ntap1", {"w": "1u", "l": "1u"}, 246, 92)             # n-well tie of both PMOS to vcc
@@ -586,10 +586,10 @@ for ix in range(int(W // 20) + 1):
         x, y = 8.5 + 20 * ix, 8.5 + 20 * iy
         holes.insert(pya.Box(round(x * U), round(y * U), round((x + 3) * U), round((y + 3) * U)))
 plane = (plane - holes).sized(-500).sized(500)
-gnd = pya.Region(top.shapes(ly.layer(LAY["M5"], GND_DT)))
-top.shapes(li("M5")).insert((plane + gnd).merged())
-top.clear(ly.layer(LAY["M5"], GND_DT))
-label("M5", 10.0, (YG0 + YG1) / 2, "gnd", port=True)
+vss_m5 = pya.Region(top.shapes(ly.layer(LAY["M5"], VSS_DT)))
+top.shapes(li("M5")).insert((plane + vss_m5).merged())
+top.clear(ly.layer(LAY["M5"], VSS_DT))
+label("M5", 10.0, (YG0 + YG1) / 2, "vss", port=True)
 
 # no two Metal3 verticals of different nets may touch
 for i, a in enumerate(drops):

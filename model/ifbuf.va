@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ikamix_ifbuf(inp, inn, outp, outn, gnd);
-  inout inp, inn, outp, outn, gnd;
-  electrical inp, inn, outp, outn, gnd;
+module ikamix_ifbuf(inp, inn, outp, outn, vss);
+  inout inp, inn, outp, outn, vss;
+  electrical inp, inn, outp, outn, vss;
   electrical ni, tp, tn, jp, jn;
 
   parameter real fif   = 4e9  from (0:inf);
@@ -22,8 +22,8 @@ module ikamix_ifbuf(inp, inn, outp, outn, gnd);
   analog begin
     // inputs: noise source in the p side, each side rin || cin to ground
     V(inp, ni)  <+ white_noise(en * en, "en");
-    I(ni, gnd)  <+ V(ni, gnd) / rin + cin * ddt(V(ni, gnd));
-    I(inn, gnd) <+ V(inn, gnd) / rin + cin * ddt(V(inn, gnd));
+    I(ni, vss)  <+ V(ni, vss) / rin + cin * ddt(V(ni, vss));
+    I(inn, vss) <+ V(inn, vss) / rin + cin * ddt(V(inn, vss));
 
     // gain with its cubic term, held at the cubic's peak
     v = V(ni, inn);
@@ -42,8 +42,8 @@ module ikamix_ifbuf(inp, inn, outp, outn, gnd);
     // keep Newton steps finite.
     rj  = vt / isink;
     rex = (rout > 1.01 * rj) ? rout - rj : 0.01 * rj;
-    V(tp, gnd) <+  ab * y / 2;
-    V(tn, gnd) <+ -ab * y / 2;
+    V(tp, vss) <+  ab * y / 2;
+    V(tn, vss) <+ -ab * y / 2;
     I(tp, jp) <+ V(tp, jp) / rex;
     I(tn, jn) <+ V(tn, jn) / rex;
     xp = V(jp, outp) / vt;

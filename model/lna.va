@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ikamix_lna(inp, out, gnd);
-  inout inp, out, gnd;
-  electrical inp, out, gnd;
+module ikamix_lna(inp, out, vss);
+  inout inp, out, vss;
+  electrical inp, out, vss;
   electrical ni, n1, nt, n3;
 
   parameter real f0   = 26e9 from (0:inf);
@@ -27,17 +27,17 @@ module ikamix_lna(inp, out, gnd);
     cout = (xout <  0) ? -1 / (w * xout) : 0;
 
     // a 1 Tohm leak at each port keeps a port between two capacitors defined at DC
-    I(inp, gnd) <+ 1e-12 * V(inp, gnd);
-    I(out, gnd) <+ 1e-12 * V(out, gnd);
+    I(inp, vss) <+ 1e-12 * V(inp, vss);
+    I(out, vss) <+ 1e-12 * V(out, vss);
 
     // input: noise source, then Zin to ground
     V(inp, ni) <+ white_noise(en * en, "en");
     I(ni, n1)  <+ V(ni, n1) / rin;
-    if (xin >= 0) V(n1, gnd) <+ lin * ddt(I(n1, gnd));
-    else          I(n1, gnd) <+ cin * ddt(V(n1, gnd));
+    if (xin >= 0) V(n1, vss) <+ lin * ddt(I(n1, vss));
+    else          I(n1, vss) <+ cin * ddt(V(n1, vss));
 
     // gain with the cubic term, saturated at the cubic's peak
-    v = V(ni, gnd);
+    v = V(ni, vss);
     if (a3 < 0) begin
       vpk = sqrt(-1 / (3 * a3));
       if (v > vpk)       y = 2 * vpk / 3;
@@ -47,7 +47,7 @@ module ikamix_lna(inp, out, gnd);
       y = v + a3 * v * v * v;
 
     // output: Thevenin source behind Zout
-    V(nt, gnd) <+ av * y;
+    V(nt, vss) <+ av * y;
     I(nt, n3)  <+ V(nt, n3) / rout;
     if (xout >= 0) V(n3, out) <+ lout * ddt(I(n3, out));
     else           I(n3, out) <+ cout * ddt(V(n3, out));

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ikamix_mixer(rf, lop, lon, ifp, ifn, gnd);
-  inout rf, lop, lon, ifp, ifn, gnd;
-  electrical rf, lop, lon, ifp, ifn, gnd;
+module ikamix_mixer(rf, lop, lon, ifp, ifn, vss);
+  inout rf, lop, lon, ifp, ifn, vss;
+  electrical rf, lop, lon, ifp, ifn, vss;
   electrical ni, n1, bp, bn, tp, tn, p3, n3;
 
   parameter real f0  = 26e9 from (0:inf);
@@ -32,25 +32,25 @@ module ikamix_mixer(rf, lop, lon, ifp, ifn, gnd);
     cif = (xif <  0) ? -1 / (wi * xif) : 0;
 
     // a 1 Tohm leak at each port keeps a port between two capacitors defined at DC
-    I(rf, gnd)  <+ 1e-12 * V(rf, gnd);
-    I(ifp, gnd) <+ 1e-12 * V(ifp, gnd);
-    I(ifn, gnd) <+ 1e-12 * V(ifn, gnd);
+    I(rf, vss)  <+ 1e-12 * V(rf, vss);
+    I(ifp, vss) <+ 1e-12 * V(ifp, vss);
+    I(ifn, vss) <+ 1e-12 * V(ifn, vss);
 
     // RF input: noise source, then Zin to ground
     V(rf, ni)  <+ white_noise(en * en, "en");
     I(ni, n1)  <+ V(ni, n1) / rin;
-    if (xin >= 0) V(n1, gnd) <+ lin * ddt(I(n1, gnd));
-    else          I(n1, gnd) <+ cin * ddt(V(n1, gnd));
+    if (xin >= 0) V(n1, vss) <+ lin * ddt(I(n1, vss));
+    else          I(n1, vss) <+ cin * ddt(V(n1, vss));
 
     // LO inputs: coupling capacitor, then the base termination
     I(lop, bp) <+ clo * ddt(V(lop, bp));
-    I(bp, gnd) <+ V(bp, gnd) / rlo;
+    I(bp, vss) <+ V(bp, vss) / rlo;
     I(lon, bn) <+ clo * ddt(V(lon, bn));
-    I(bn, gnd) <+ V(bn, gnd) / rlo;
+    I(bn, vss) <+ V(bn, vss) / rlo;
 
     // the RF port voltage with its cubic term, commutated by the switching pair
     // With a square LO the open IF voltage is am*v*2/pi, so am = gm*|Zt_dd|/2 of the transistors.
-    v = V(ni, gnd);
+    v = V(ni, vss);
     if (a3 < 0) begin
       vpk = sqrt(-1 / (3 * a3));
       if (v > vpk)       y = 2 * vpk / 3;
@@ -61,8 +61,8 @@ module ikamix_mixer(rf, lop, lon, ifp, ifn, gnd);
     vout = am * y * tanh(V(bp, bn) / vk);
 
     // IF outputs: +-1/2 of it behind Zif on each side
-    V(tp, gnd) <+  vout / 2;
-    V(tn, gnd) <+ -vout / 2;
+    V(tp, vss) <+  vout / 2;
+    V(tn, vss) <+ -vout / 2;
     I(tp, p3)  <+ V(tp, p3) / rif;
     I(tn, n3)  <+ V(tn, n3) / rif;
     if (xif >= 0) begin

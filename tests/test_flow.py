@@ -94,7 +94,7 @@ def test_parse_sim_reads_the_figures_line():
 def test_coils_and_geometry_read_from_a_netlist():
     src = ("XLB lb_in lb_base coil l=370p f0=26e9   ; Lb\n"
            "* XLX a b coil l=1n  (a comment)\n"
-           "XRC1 lc1_c vcc gnd rppd w=4.5u l=2.0u   ; RC1\n")
+           "XRC1 lc1_c vcc vss rppd w=4.5u l=2.0u   ; RC1\n")
     assert flow.coils(src) == {"XLB": ("lb_in", "lb_base", pytest.approx(370e-12))}
     assert flow.rppd_geometry(src, "XRC1") == (pytest.approx(4.5e-6), pytest.approx(2e-6))
 

@@ -32,7 +32,7 @@ def test_c_netlist_gets_both_probes():
     assert line_of(lines, "X1").split()[:3] == ["X1", "gc", "gc"]
     lines, piece, new = loops.split_terminal(lines, VCAS)
     assert (piece, new) == ("wcas", "wcas_probe")
-    assert line_of(lines, "XQS").split()[:5] == ["XQS", "vcas1", "wcas_probe", "gnd", "gnd"]
+    assert line_of(lines, "XQS").split()[:5] == ["XQS", "vcas1", "wcas_probe", "vss", "vss"]
     assert line_of(lines, "XQM").split()[1] == "wcas"
 
 
@@ -61,14 +61,14 @@ def test_no_match_is_refused():
 def test_two_matches_are_refused():
     lines = lines_of("loops_rc.spice")
     k = lines.index(line_of(lines, "XQS"))
-    lines.insert(k + 1, "XQS2 vcas1__label13xt9 wcas__label23xt0 gnd gnd npn13g2 nx=1")
+    lines.insert(k + 1, "XQS2 vcas1__label13xt9 wcas__label23xt0 vss vss npn13g2 nx=1")
     with pytest.raises(FlowError, match="2 devices"):
         loops.split_terminal(lines, VCAS)
 
 
 @pytest.mark.parametrize("damage, message", [
     (lambda t: t.replace(".ends lna_core", ""), "no .ends"),
-    (lambda t: t.replace("XQS vcas1 wcas gnd gnd npn13g2", "XQS vcas1 wcas npn13g2"), "2 nodes"),
+    (lambda t: t.replace("XQS vcas1 wcas vss vss npn13g2", "XQS vcas1 wcas npn13g2"), "2 nodes"),
     (lambda t: t.replace(".subckt bias", ".subckt bias_old"), "no .subckt bias"),
     (lambda t: "+ l=1u\n" + t, "continuation"),
 ])

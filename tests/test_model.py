@@ -213,12 +213,12 @@ def test_noise_estimate_carries_the_mixer_gain_at_the_image():
 
 
 NETLIST = """* cells
-.subckt other a b gnd
+.subckt other a b vss
 XCLOP a b cap_cmim w=20u l=20u
 .ends other
-.subckt mixer rf lop lon ifp ifn vcc gnd imix
+.subckt mixer rf lop lon ifp ifn vcc vss imix
 XCLOP lop bp cap_cmim w=14u l=14u
-XRLOP vblo bp gnd rppd w=4u
+XRLOP vblo bp vss rppd w=4u
 + l=0.8u
 .ends mixer
 """
@@ -226,11 +226,11 @@ XRLOP vblo bp gnd rppd w=4u
 
 def test_lo_parts_are_found_in_the_mixer_alone():
     assert M.netlist_device(NETLIST, "mixer", "XCLOP") == (["lop", "bp"], "cap_cmim", ["w=14u", "l=14u"])
-    assert M.netlist_device(NETLIST, "mixer", "xrlop") == (["vblo", "bp", "gnd"], "rppd", ["w=4u", "l=0.8u"])
+    assert M.netlist_device(NETLIST, "mixer", "xrlop") == (["vblo", "bp", "vss"], "rppd", ["w=4u", "l=0.8u"])
     with pytest.raises(FlowError):
         M.netlist_device(NETLIST, "mixer", "XCLON")
     with pytest.raises(FlowError):
-        M.netlist_device(NETLIST.replace(".ends other", "XRLOP vblo bp gnd rppd w=4u l=1u\n.ends other")
+        M.netlist_device(NETLIST.replace(".ends other", "XRLOP vblo bp vss rppd w=4u l=1u\n.ends other")
                          .replace("subckt other", "subckt mixer"), "mixer", "XRLOP")
 
 

@@ -179,14 +179,14 @@ def test_settle_time_rejects_a_current_far_from_design():
 
 
 NETLIST = """
-.subckt inner a b gnd
-XQ1 a b e1 gnd npn13G2 Nx=2
-XR1 e1 gnd gnd rppd w=1u l=1u
+.subckt inner a b vss
+XQ1 a b e1 vss npn13G2 Nx=2
+XR1 e1 vss vss rppd w=1u l=1u
 .ends inner
-.subckt outer c d gnd
-Xi c d gnd inner
+.subckt outer c d vss
+Xi c d vss inner
 XQ2 c n1
-+ d gnd npn13G2 Nx=1
++ d vss npn13G2 Nx=1
 .ends outer
 """
 

@@ -59,12 +59,12 @@ Every bench and level uses this order (ikamix architecture, section "Ports").
 
 | block | ports | what they are |
 |---|---|---|
-| ikamix (top, ip/ikamix.spice) | rfin lop lon ifp ifn en vcc gnd | rfin: RF in, 50 Ω, 24–28 GHz; lop/lon: LO in, 22 GHz, two 50 Ω sources in antiphase (0 dBm available in total), AC-coupled inside; ifp/ifn: IF out, 2–6 GHz, differential, into an AC-coupled 100 Ω load; en: enable, 1.8 V CMOS, high = on; vcc: 1.8 V ± 5 %; gnd |
-| lna (a level above, ip/lna.spice) | rfin rfout vcc gnd ib1 ib2 | rfin/rfout: 50 Ω RF in and out; ib1/ib2: 200 µA reference currents sunk into stage 1 and stage 2 |
-| lna_core (leaf, drawn; ip/lna_core.spice, layout/lna_core.py) | rfin rfout vcc gnd ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2 | as lna, then the ends of the five coils, which lie outside the core: Lb (lb_in: input-MIM side, lb_base: stage-1 base side), Le1 (le1_e: stage-1 emitters, le1_g: their ground return), LC1 (lc1_c: stage-1 tank; its other end is vcc1), Le2 (le2_e, le2_g), LC2 (lc2_c: stage-2 tank; its other end is vcc2); then the far ends of the long runs drawn inside the core, which ip/lna.spice joins through a lead each: q2_c and q4_c (the cascode collectors, to lc1_c and lc2_c), b2 and q3_b (the interstage MIM and the Q3 base bus), vcc1 and vcc2 (each stage's supply strap, from vcc, with its decoupling MIM at the tank) |
-| mixer (leaf, ip/mixer.spice) | rf lop lon ifp ifn vcc gnd imix | rf: RF in, 50 Ω at 26 GHz, AC-coupled inside; lop/lon: LO in, AC-coupled, terminated inside; ifp/ifn: IF out, DC-coupled to the buffer; imix: 200 µA reference current sunk here |
-| ifbuf (leaf, ip/ifbuf.spice) | inp inn outp outn vcc gnd ibuf | inp/inn: from the mixer's ifp/ifn (DC-coupled); outp/outn: emitter-follower outputs into the AC-coupled load; ibuf: 200 µA reference current sunk here |
-| bias (leaf, ip/bias.spice) | en vcc gnd ib1 ib2 imix ibuf | en: 1.8 V CMOS enable, buffered inside; ib1, ib2, imix, ibuf: 200 µA each (tt, 27 °C), sourced from vcc into each block's diode-connected reference HBT; EN low turns every output off |
+| ikamix (top, ip/ikamix.spice) | rfin lop lon ifp ifn en vcc vss | rfin: RF in, 50 Ω, 24–28 GHz; lop/lon: LO in, 22 GHz, two 50 Ω sources in antiphase (0 dBm available in total), AC-coupled inside; ifp/ifn: IF out, 2–6 GHz, differential, into an AC-coupled 100 Ω load; en: enable, 1.8 V CMOS, high = on; vcc: 1.8 V ± 5 %; gnd |
+| lna (a level above, ip/lna.spice) | rfin rfout vcc vss ib1 ib2 | rfin/rfout: 50 Ω RF in and out; ib1/ib2: 200 µA reference currents sunk into stage 1 and stage 2 |
+| lna_core (leaf, drawn; ip/lna_core.spice, layout/lna_core.py) | rfin rfout vcc vss ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2 | as lna, then the ends of the five coils, which lie outside the core: Lb (lb_in: input-MIM side, lb_base: stage-1 base side), Le1 (le1_e: stage-1 emitters, le1_g: their ground return), LC1 (lc1_c: stage-1 tank; its other end is vcc1), Le2 (le2_e, le2_g), LC2 (lc2_c: stage-2 tank; its other end is vcc2); then the far ends of the long runs drawn inside the core, which ip/lna.spice joins through a lead each: q2_c and q4_c (the cascode collectors, to lc1_c and lc2_c), b2 and q3_b (the interstage MIM and the Q3 base bus), vcc1 and vcc2 (each stage's supply strap, from vcc, with its decoupling MIM at the tank) |
+| mixer (leaf, ip/mixer.spice) | rf lop lon ifp ifn vcc vss imix | rf: RF in, 50 Ω at 26 GHz, AC-coupled inside; lop/lon: LO in, AC-coupled, terminated inside; ifp/ifn: IF out, DC-coupled to the buffer; imix: 200 µA reference current sunk here |
+| ifbuf (leaf, ip/ifbuf.spice) | inp inn outp outn vcc vss ibuf | inp/inn: from the mixer's ifp/ifn (DC-coupled); outp/outn: emitter-follower outputs into the AC-coupled load; ibuf: 200 µA reference current sunk here |
+| bias (leaf, ip/bias.spice) | en vcc vss ib1 ib2 imix ibuf | en: 1.8 V CMOS enable, buffered inside; ib1, ib2, imix, ibuf: 200 µA each (tt, 27 °C), sourced from vcc into each block's diode-connected reference HBT; EN low turns every output off |
 | coil (model, ip/coil.spice) | a b; parameters l, f0 | series L and R = 2π·f0·L/15 (Q = 15 at f0) |
 
 ## Set-up and the two commands

@@ -41,17 +41,19 @@ Every bench and every level uses the port order below.
 
 | subcircuit | file | ports | notes |
 |---|---|---|---|
-| ikamix (top) | ip/ikamix.spice | rfin lop lon ifp ifn en vcc gnd | RF in 50 Ω, LO in (two 50 Ω sources in antiphase, 0 dBm available in total), IF out, enable high = on |
-| lna (level above) | ip/lna.spice | rfin rfout vcc gnd ib1 ib2 | the drawn core with its five coils and the lead of every long run |
-| lna_core (drawn leaf) | ip/lna_core.spice | rfin rfout vcc gnd ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2 | then the ends of the coils, then the far ends of the long runs drawn inside the core |
-| mixer (leaf) | ip/mixer.spice | rf lop lon ifp ifn vcc gnd imix | RF input AC-coupled and matched to 50 Ω, LO inputs AC-coupled and terminated inside |
-| ifbuf (leaf) | ip/ifbuf.spice | inp inn outp outn vcc gnd ibuf | inputs DC-coupled to the mixer's IF port |
-| bias (leaf) | ip/bias.spice | en vcc gnd ib1 ib2 imix ibuf | four 200 µA outputs sourced from vcc |
+| ikamix (top) | ip/ikamix.spice | rfin lop lon ifp ifn en vcc vss | RF in 50 Ω, LO in (two 50 Ω sources in antiphase, 0 dBm available in total), IF out, enable high = on |
+| lna (level above) | ip/lna.spice | rfin rfout vcc vss ib1 ib2 | the drawn core with its five coils and the lead of every long run |
+| lna_core (drawn leaf) | ip/lna_core.spice | rfin rfout vcc vss ib1 ib2 lb_in lb_base le1_e le1_g lc1_c le2_e le2_g lc2_c q2_c q4_c b2 q3_b vcc1 vcc2 | then the ends of the coils, then the far ends of the long runs drawn inside the core |
+| mixer (leaf) | ip/mixer.spice | rf lop lon ifp ifn vcc vss imix | RF input AC-coupled and matched to 50 Ω, LO inputs AC-coupled and terminated inside |
+| ifbuf (leaf) | ip/ifbuf.spice | inp inn outp outn vcc vss ibuf | inputs DC-coupled to the mixer's IF port |
+| bias (leaf) | ip/bias.spice | en vcc vss ib1 ib2 imix ibuf | four 200 µA outputs sourced from vcc |
 | coil (model) | ip/coil.spice | a b, parameters l and f0 | series L with R = 2π·f0·L/15 (Q = 15 at f0) |
 
-The ground port is named gnd in every subcircuit. Note that ngspice maps a node named gnd to node 0
-inside every subcircuit, also where it is a port, so a bench cannot place an impedance in the IP's
-ground. Every figure in this document therefore assumes an ideal ground.
+The ground port is named vss in every subcircuit, layout label and pin. ngspice maps a node named
+gnd to node 0 inside every subcircuit, also where it is a port, so an IP ground named gnd could not
+be given an impedance by any bench; named vss, it is tied to node 0 by the bench, directly or
+through a stated impedance (the lna bench's common ground inductance, section "Ground and
+substrate").
 
 ## Budgets
 
@@ -142,7 +144,7 @@ An emitter follower with a capacitive emitter load shows a negative input resist
 GHz up. Each follower base therefore has a 130 Ω stopper, which keeps the input passive with any
 wiring between mixer and buffer. In common mode the four collector currents add up in the supply,
 and behind the bond wire the collector swing drove the inputs negative through Cbc. The followers'
-collectors therefore sit on their own node (RCF 10 Ω from vcc, CDB 5 pF to gnd), where the
+collectors therefore sit on their own node (RCF 10 Ω from vcc, CDB 5 pF to vss), where the
 differential currents cancel.
 
 In the LNA, XRSH (500 Ω at rfout) holds μ above 1 below 10 GHz, where the series output MIM into the

@@ -796,7 +796,7 @@ feeds, because they characterise composite devices, not the IP.
 | lna_core | XCD1, XCD2 | 3 pF each | each tank's supply end, onto the ground plane within 10 µm |
 | mixer | XCDM | 2 pF | −j3 Ω at 26 GHz, so that the loads' RF and LO common-mode currents return inside the block |
 | mixer | XRDMP + XCDMP1-4 | 5 Ω in series with 4 × 5 pF | damps the wire's resonance (below); four cells because the kit's MIM stops at 8 pF |
-| ifbuf | XRCF + XCDB | 10 Ω from vcc, 5 pF to gnd | a filtered collector supply for the followers ("Stability") |
+| ifbuf | XRCF + XCDB | 10 Ω from vcc, 5 pF to vss | a filtered collector supply for the followers ("Stability") |
 
 ### The wire's resonance
 
@@ -911,7 +911,7 @@ behind the wire the collector swing, fed back through each Cbc, drives the input
 an ideal supply the same stoppers read +102 Ω or more on the datasheet's load and +49 Ω or more
 floating. A damped decoupling at vcc alone did not fix it (20 pF with 5 Ω read −252 Ω at
 fast_cold). The followers' collectors therefore have their own node, 10 Ω (XRCF) from vcc and
-5 pF (XCDB) to gnd, about 80 mV below vcc. The differential collector currents cancel there, so
+5 pF (XCDB) to vss, about 80 mV below vcc. The differential collector currents cancel there, so
 the buffer's gain does not move (−1.72 dB at 4 GHz at tt with and without it).
 
 | corner | re_min_ohm (mode, GHz) | re_min_float_ohm (mode, GHz) |
@@ -1187,6 +1187,24 @@ estimate. At slow_hot the estimate misses its 6 dB stretch row by 0.69 dB. The L
 input noise is the largest share of F_mix) and the image (0.73) each exceed the miss alone
 (signoff/pending). A trap at the 18 GHz image in the LNA would take most of the image term; not
 built.
+
+## The IP's ground named vss
+
+ngspice ties a node named gnd to node 0 at every level, a subcircuit's port included, so an IP
+whose ground port was gnd could not be given any impedance by a testbench. The ground port of
+every subcircuit, the Verilog-A modules, the layout's labels and pins and the test netlists are now
+named vss, and every testbench ties vss to node 0 on the instance line. All five fault patches
+were re-cut on the renamed files. The GDS is unchanged but for the two label texts (a KLayout XOR
+of every layer is empty).
+
+The lna, rx and dc benches were run at tt before and after the rename (`signoff sim
+signoff/ikamix.toml BENCH --corner tt`, 7e9b3a0 and the renaming commit). The lna bench prints the
+same figures to every digit, mismatch samples included. The rx and dc benches move in the fifth or
+sixth digit (conversion gain 18.4102 to 18.4105 dB, power 43.3265 to 43.3264 mW). Magic writes the
+wire capacitors sorted by net name, so the 71 capacitors to the ground net take other places in
+the list, and ngspice sums in another order. The extracted netlists hold the same elements and values.
+With the old deck and its netlist reordered as the new one (names still gnd), ngspice gives the
+new figures exactly (18.4105 dB, 43.3264 mW), so the order alone moves them.
 
 ## Records outside CI
 
