@@ -1,8 +1,11 @@
 # lna_core layout
+import json
+import math
 import os
 import pya
 
 OUT = os.environ.get("LNA_CORE_GDS", "build/gds/lna_core.gds")
+GROUND_JSON = os.path.splitext(OUT)[0] + "_ground.json"
 U = 1000  # database units per um
 
 ly = pya.Layout()
@@ -23,6 +26,11 @@ _ground = [False]
 _quiet = [False]
 quiet = []                     # upper-metal boxes of the RF signal nets, which the plane keeps clear of
 keepout = []                   # Metal5 of other nets inside device cells (MIM bottom plates)
+vss_plates = {}                # MIM bottom plates on vss, by instance
+vss_pins = []                  # every vss pin rectangle
+hbts = {}                      # HBT cell boxes, by instance
+ties = []                      # Activ of every contacted substrate tie
+TIE_MAX = 5.0                  # um from any HBT to its nearest tie
 
 
 class signal:
@@ -53,7 +61,7 @@ def li(name, dt=0):
 def box(layer, x0, y0, x1, y1):
     """A rectangle on a layer, in um; Metal5 drawn under ground() is kept apart for the plane."""
     target = ly.layer(LAY["M5"], VSS_DT) if layer == "M5" and _ground[0] else li(layer)
-    if _quiet[0] and layer in ("M5", "TM1", "TM2"):
+    if _quiet[0] and not _ground[0] and layer in ("M5", "TM1", "TM2"):
         quiet.append((x0, y0, x1, y1))
     top.shapes(target).insert(pya.Box(round(min(x0, x1) * U), round(min(y0, y1) * U),
                                          round(max(x0, x1) * U), round(max(y0, y1) * U)))
@@ -92,6 +100,8 @@ def label(layer, x, y, text, port=False):
 def pin(x0, y0, x1, y1, text, layer="TM2"):
     """A port: a labelled pad of the top metal (and its pin shape)."""
     box(layer, x0, y0, x1, y1)
+    if text == "vss":
+        vss_pins.append((x0, y0, x1, y1))
     top.shapes(ly.layer(LAY[layer], 2)).insert(pya.Box(round(x0 * U), round(y0 * U),
                                                        round(x1 * U), round(y1 * U)))
     label(layer, (x0 + x1) / 2, (y0 + y1) / 2, text, port=True)
@@ -106,11 +116,14 @@ def place(pcell, params, x, y, rot=0, mirror=False):
 
 
 # device helpers, returning terminal boxes in um
-def npn(x, y, nx, flip=False):
+def npn(name, x, y, nx, flip=False):
     """npn13G2 with origin (x, y): emitter Metal2 bar, base Metal1 bar below it, collector above
     (flipped: base above, collector below)."""
-    place("npn13G2", {"Nx": nx}, x, y, mirror=flip)
+    cell = place("npn13G2", {"Nx": nx}, x, y, mirror=flip)
     s = (nx - 1) * 1.85
+    b = cell.bbox()
+    y0, y1 = (-b.top, -b.bottom) if flip else (b.bottom, b.top)
+    hbts[name] = (x + b.left / U, y + y0 / U, x + b.right / U, y + y1 / U)
     if flip:
         return {"e": (x - 0.925, y - 0.77, x + s + 0.925, y + 0.785),
                 "b": (x - 0.975, y + 1.02, x + s + 0.975, y + 1.26),
@@ -134,12 +147,14 @@ def rppd(x, y, w, l, horizontal=False):
             "b": (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02)}
 
 
-def cmim(x, y, s, l=None, bottom="vss"):
+def cmim(name, x, y, s, l=None, bottom="vss"):
     """cap_cmim, s wide and l (default s) high: top plate TopMetal1 't', bottom plate Metal5 'b'."""
     l = s if l is None else l
     place("cmim", {"w": f"{s}u", "l": f"{l}u"}, x, y)
     if bottom != "vss":
         keepout.append((x - 0.6, y - 0.6, x + s + 0.6, y + l + 0.6))
+    else:
+        vss_plates[name] = (x - 0.6, y - 0.6, x + s + 0.6, y + l + 0.6)
     return {"t": (x + 0.285, y + 0.285, x + s - 0.285, y + l - 0.285),
             "b": (x - 0.6, y - 0.6, x + s + 0.6, y + l + 0.6)}
 
@@ -198,7 +213,7 @@ def drop(net, x0, x1, y):
 
 def npn_drops(q, x, y, nc, nb, ne):
     """Bias-band npn13G2 (Nx=1) at (x, y): collector, base, emitter each down to its track."""
-    npn(x, y, 1)
+    npn(q, x, y, 1)
     box("M1", x - 0.925, y + 1.02, x + 0.925, y + 5.0)
     box("M1", x - 5.0, y + 4.0, x + 0.925, y + 5.0)
     stack(x - 5.0, y + 3.5, x - 3.5, y + 5.0, "M1", "M3")
@@ -250,10 +265,10 @@ def wide_r(x, yb, w, l, na, nb):
     drop(nb, x + w - 1.5, x + w, yb + l + 1.6)
 
 
-def bias_cap(x, y, s, net):
+def bias_cap(name, x, y, s, net):
     """A bypass MIM to ground in the bias band: bottom plate joined to the ground track by a
     Metal5 leg, top plate out on TopMetal1 and down a stack to the net's track."""
-    c = cmim(x, y, s)
+    c = cmim(name, x, y, s)
     with ground():
         box("M5", x + 2, YG0 + 1, x + 8, y - 0.5)
     box("TM1", x + s - 8, y - 4, x + s - 2, y + 0.3)
@@ -277,9 +292,9 @@ def pmos_drops(x, y, wf, ng, nd, ng_net, ns):
     return p
 
 
-def rf_ref(x, nc, nb, ne, y=14.0):
+def rf_ref(name, x, nc, nb, ne, y=14.0):
     """Mirror reference HBT (Nx=1) in an RF row: its three terminals up to their tracks."""
-    q = npn(x, y, 1)
+    q = npn(name, x, y, 1)
     box("M1", x - 0.925, y + 1.02, x + 0.925, y + 7.0)
     stack(x - 1.5, y + 5.5, x + 1.5, y + 8.0, "M1", "M3")
     drop(nc, x - 1.0, x + 0.5, y + 8.0)
@@ -292,12 +307,12 @@ def rf_ref(x, nc, nb, ne, y=14.0):
     return q
 
 
-def gain_row(xs, nxs, yq, xpin_b0, xe):
+def gain_row(names, xs, nxs, yq, xpin_b0, xe):
     """A split RF device (CE stage) in one row: emitters to a plate of Metal3, 4 and 5 in parallel
     along the row, up to TopMetal1 over xe and down a TopMetal1 leg to the Le pin at the bottom edge
     (TopMetal1 crosses the base bus far above it); bases on a Metal1 bus below the row; collectors
     up to a Metal1/Metal2 bus (the cascode emitter node)."""
-    qs = [npn(x, yq, n) for x, n in zip(xs, nxs)]
+    qs = [npn(name, x, yq, n) for name, x, n in zip(names, xs, nxs)]
     for q in qs:
         vias(q["e"][0] + 0.1, q["e"][1], q["e"][2] - 0.1, q["e"][3], "M2")     # emitter -> Metal3
         box("M1", q["c"][0], q["c"][1], q["c"][2], yq + 5.5)                   # collector strap
@@ -312,11 +327,11 @@ def gain_row(xs, nxs, yq, xpin_b0, xe):
     return qs, x0, x1
 
 
-def cascode(x, y, ym, net, up=True):
+def cascode(name, x, y, ym, net, up=True):
     """Cascode HBT (Nx=10), flipped: emitter down a Metal2 plate to the collector bus at ym; collector
     strap below, out to a stack at the right end (returned; up=False leaves it on Metal1); base strap
-    above, up to TopMetal1, where base_bypass() puts the MIM."""
-    q = npn(x, y, 10, flip=True)
+    above, up to TopMetal1, where base_bypass() puts the MIM; a tie row over the base strap."""
+    q = npn(name, x, y, 10, flip=True)
     box("M2", q["e"][0], ym, q["e"][2], q["e"][3])
     c0, c2 = q["c"][0], q["c"][2]
     box("M1", c0, y - 2.8, c2, y - 1.02)
@@ -328,21 +343,28 @@ def cascode(x, y, ym, net, up=True):
     box("M1", b0, y + 1.02, b2, y + 5.0)
     stack(b0 + 0.5, y + 2.5, b2 - 0.5, y + 5.0, "M1", "TM1")
     drop(net, b0 + 1.0, b0 + 2.5, y + 5.0)
+    tap_row(b0 + 3.0, b2 + 6.0, y + 6.3)
     return q, col
 
 
-def base_bypass(q, y, s=36.46):
+def base_bypass(name, q, y, s=36.46):
     """A base bypass MIM (s square) over a flipped cascode at height y, its top plate reached by a
     TopMetal1 strap as wide as the device from the base stack."""
     b0, b2 = q["b"][0], q["b"][2]
     ycap = y + 6.5
-    cmim(round((b0 + b2 - s) / 2, 2), ycap, s)
+    cmim(name, round((b0 + b2 - s) / 2, 2), ycap, s)
     box("TM1", b0 + 0.5, y + 2.5, b2 - 0.5, ycap + 1.0)
+
+
+def tie(x0, x1, y):
+    """A contacted ptap1 row, 1 um high, with its own Metal1."""
+    place("ptap1", {"w": f"{round(x1 - x0, 2)}u", "l": "1u"}, x0, y)
+    ties.append((x0, y, x1, y + 1.0))
 
 
 def tap_row(x0, x1, y):
     """A ptap1 row (1 um high) tied up to the Metal5 plane by a via stack every 8 um."""
-    place("ptap1", {"w": f"{round(x1 - x0, 2)}u", "l": "1u"}, x0, y)
+    tie(x0, x1, y)
     with ground():
         xs = x0 + 0.5
         while xs + 2.0 <= x1 - 0.5:
@@ -363,11 +385,19 @@ W = 421.0                      # cell width
 # stage 1
 print("drawing stage 1")
 # rfin: TopMetal2 pad at the left edge onto XCIN's top plate
-xcin = cmim(8, 22, 25.77, bottom="lb_in")                   # XCIN: top rfin, bottom lb_in
+xcin = cmim("XCIN", 8, 22, 25.77, bottom="lb_in")           # XCIN: top rfin, bottom lb_in
 with signal():
     box("TM1", 0, 30, 9, 38)
     vias(0, 30, 6, 38, "TM1")
     pin(0, 30, 6, 38, "rfin")
+
+# GSG ground: a vss pin on each side of rfin, joined under it on Metal4 and Metal5
+with ground():
+    for y0 in (20.0, 42.0):
+        stack(0, y0, 6, y0 + 6, "M4", "TM2")
+        pin(0, y0, 6, y0 + 6, "vss")
+    box("M4", 0, 20, 5, 48)
+    vias(0, 26.5, 5, 41.5, "M4")
 
 # lb_in: XCIN's bottom plate down a Metal5 strip to its pin; RB1 from ib1
 with signal():
@@ -388,34 +418,37 @@ with signal():
     stack(37, 0, 41, 10, "M1", "TM1")
     vias(35, 0, 43, 9, "TM1")
     pin(35, 0, 43, 9, "lb_base")
-    q1, e0, e1 = gain_row([44.0, 68.35], [10, 10], YQ, 37.0, (57, 71))
+    q1, e0, e1 = gain_row(["XQ1A", "XQ1B"], [44.0, 68.35], [10, 10], YQ, 37.0, (57, 71))
     pin(57, 0, 71, 9, "le1_e")
-rf_ref(95.0, "ib1", "br1", "er1")                            # XQR1
+rf_ref("XQR1", 95.0, "ib1", "br1", "er1")
 
 # Q2 over Q1 with XCB1 over Q2; its collector east on TopMetal2 to the q2_c pin above lc1_c
 with signal():
-    q2, col2 = cascode(56.0, YC, YM, "vcas1")                    # XQ2
+    q2, col2 = cascode("XQ2", 56.0, YC, YM, "vcas1")
     box("TM2", col2[0], col2[3] - 2.0, 206, col2[3])
     box("TM2", 204, 11.5, 206, col2[3])
     pin(203, 11.5, 207, 15.5, "q2_c")
-base_bypass(q2, YC)                                         # XCB1
+base_bypass("XCB1", q2, YC)
 
 # Le1 ground end: le1_g pin onto CE1's top plate, RE1 beside it, a vss pin next to them
+# RE1's le1_g end faces the edge and climbs to TopMetal1 in one narrow stack at its right end, so
+# that its Metal5 stays off the vss pin's side. The ground end's Metal1, with the tie row under
+# Q1 and XQR1, goes up to the plane along its whole width.
 vias(90, 0, 100, 9, "TM1")
 pin(90, 0, 100, 9, "le1_g")
 box("TM1", 90, 0, 101, 9)
-ce1 = cmim(100, 3, 51.59, 77.53)                            # XCE1: top le1_g, bottom vss
+ce1 = cmim("XCE1", 100, 3, 51.59, 77.53)                    # XCE1: top le1_g, bottom vss
 rppd(66, 3, 31, 2.02)                                       # XRE1 (le1_g - vss)
-box("M1", 66.02, 0.8, 96.98, 2.87)
+box("M1", 84, 0.8, 96.98, 2.87)
+stack(94.5, 0.8, 96.98, 2.87, "M1", "TM1")
+tie(44, 96.98, 7.0)
 with ground():
-    stack(93, 0.8, 97, 2.87, "M1", "M5")
-    stack(74, 0, 82, 9, "M5", "TM2")
-pin(74, 0, 82, 9, "vss")
-box("M1", 84, 5.13, 96, 8.0)
-stack(84, 5.2, 96, 8.0, "M1", "TM1")
+    stack(66.02, 5.13, 96.98, 8.0, "M1", "M5")
+    stack(73.5, 0, 88, 9, "M5", "TM2")
+pin(73.5, 0, 88, 9, "vss")
 
 # stage-1 tank: LC1's supply pin on XCD1, RC1 between it and the lc1_c pin, XCK over the lc1_c pin
-xcd1 = cmim(155.5, 11, 44.67)                               # XCD1: top vcc1, bottom vss
+xcd1 = cmim("XCD1", 155.5, 11, 44.67)                       # XCD1: top vcc1, bottom vss
 box("TM1", 190, 0, 198, 11.6)
 pad(190, 0, 198, 9, "vcc1")
 rppd(199, 3, 4.5, 2.5, horizontal=True)                     # XRC1 (lc1_c - vcc1)
@@ -426,7 +459,12 @@ with signal():
     stack(203, 2.5, 206.5, 8.0, "M1", "TM1")
     box("TM1", 202, 0, 210, 13.6)
     pad(202, 0, 210, 9, "lc1_c")
-xck = cmim(203, 13, 18.2, bottom="b2")                      # XCK: top lc1_c, bottom b2
+xck = cmim("XCK", 203, 13, 18.2, bottom="b2")               # XCK: top lc1_c, bottom b2
+
+# a vss pin between CE1 and XCD1, the return of both
+with ground():
+    stack(158, 0, 186, 8, "M5", "TM2")
+pin(158, 0, 186, 8, "vss")
 
 # stage 2
 print("drawing stage 2")
@@ -446,37 +484,44 @@ drop("ib2", 223.0, 224.5, 26.0)
 
 # Q3 as five equal units with their reference XQR2 beside them
 with signal():
-    q3, f0, f1 = gain_row([229.0, 244.1, 259.2, 274.3, 289.4], [5] * 5, YQ, 222.0, (256, 270))
+    q3, f0, f1 = gain_row(["XQ3A", "XQ3B", "XQ3C", "XQ3D", "XQ3E"],
+                          [229.0, 244.1, 259.2, 274.3, 289.4], [5] * 5, YQ, 222.0, (256, 270))
     pin(256, 0, 270, 9, "le2_e")
-rf_ref(304.0, "ib2", "br2", "er2")                           # XQR2
+rf_ref("XQR2", 304.0, "ib2", "br2", "er2")
 
 # Q4 over Q3 with XCB2 over Q4; its collector through XRQ4, then east on TopMetal2 to the q4_c pin
 with signal():
-    q4, col4 = cascode(254.6, YC, YM, "vcas2", up=False)         # XQ4
+    q4, col4 = cascode("XQ4", 254.6, YC, YM, "vcas2", up=False)
     box("M1", q4["c"][2] - 1.0, col4[3] - 1.5, 277, col4[3])
     rppd(276, col4[3] + 0.3, 20, 0.5)                            # XRQ4 (col4 - q4_c)
     stack(292, col4[3] + 1.05, 296.98, col4[3] + 4.5, "M1", "TM2")
     box("TM2", 292, col4[3] + 2.5, 408, col4[3] + 4.5)
     box("TM2", 406, 11.5, 408, col4[3] + 4.5)
     pin(405, 11.5, 409, 15.5, "q4_c")
-base_bypass(q4, YC)                                         # XCB2
+base_bypass("XCB2", q4, YC)
 
 # Le2 ground end: le2_g pin onto CE2's top plate, RE2 under it, a vss pin next to them
+# RE2 is turned as RE1: le2_g end to the edge, ground end up to the plane along its width.
 rppd(268, 3, 39, 2.0)                                       # XRE2 (le2_g - vss)
-box("M1", 268.02, 0.8, 306.98, 2.87)
+box("M1", 294, 0.8, 306.98, 2.87)
+stack(304.5, 0.8, 306.98, 2.87, "M1", "TM1")
+tie(228, 306.98, 7.0)
 with ground():
-    stack(270, 0.8, 274, 2.87, "M1", "M5")
-    stack(282, 0, 290, 9, "M5", "TM2")
-pin(282, 0, 290, 9, "vss")
-box("M1", 294, 5.11, 306, 8.0)
-stack(294, 5.2, 306, 8.0, "M1", "TM1")
+    stack(268.02, 5.11, 306.98, 8.0, "M1", "M5")
+    stack(272.5, 0, 292, 9, "M5", "TM2")
+pin(272.5, 0, 292, 9, "vss")
 box("TM1", 294, 0, 311, 9)
 vias(298, 0, 308, 9, "TM1")
 pin(298, 0, 308, 9, "le2_g")
-ce2 = cmim(310, 3, 44.67)                                   # XCE2: top le2_g, bottom vss
+ce2 = cmim("XCE2", 310, 3, 44.67)                           # XCE2: top le2_g, bottom vss
 
 # stage-2 tank: LC2's supply pin on XCD2, RC2 to the lc2_c pin, XCOUT over the lc2_c pin
-xcd2 = cmim(357.5, 11, 44.67)                               # XCD2: top vcc2, bottom vss
+xcd2 = cmim("XCD2", 357.5, 11, 44.67)                       # XCD2: top vcc2, bottom vss
+
+# a vss pin under XCD2, its return
+with ground():
+    stack(360, 0, 388, 8, "M5", "TM2")
+pin(360, 0, 388, 8, "vss")
 box("TM1", 392, 0, 400, 11.6)
 pad(392, 0, 400, 9, "vcc2")
 rppd(401, 3, 2.5, 1.66, horizontal=True)                    # XRC2 (lc2_c - vcc2)
@@ -487,7 +532,7 @@ with signal():
     stack(404.5, 2.5, 408, 6.0, "M1", "TM1")
     box("TM1", 404, 0, 412, 13.6)
     pad(404, 0, 412, 9, "lc2_c")
-xcout = cmim(405, 13, 7.25, bottom="rfout")                 # XCOUT: top lc2_c, bottom rfout
+xcout = cmim("XCOUT", 405, 13, 7.25, bottom="rfout")        # XCOUT: top lc2_c, bottom rfout
 
 # rfout: XCOUT's bottom plate east to the pin at the right edge; RSH from it to the plane
 with signal():
@@ -495,11 +540,16 @@ with signal():
     stack(414.5, 13, 420.5, 20.5, "M1", "TM2")
     box("TM2", 414.5, 13, W, 20.5)
     pin(W - 6, 13, W, 20.5, "rfout")
-rppd(416, 23, 1.5, 2.65)                                    # XRSH (rfout - vss)
+rsh = rppd(416, 23, 1.5, 2.65)                              # XRSH (rfout - vss)
 box("M1", 416.02, 19.0, 417.48, 22.87)
 box("M1", 416.02, 25.78, 417.48, 28.0)
 with ground():
     stack(415, 26.5, 419, 29.5, "M1", "M5")
+
+# GSG ground of rfout: a vss pin above it at the edge, beside RSH's head
+with ground():
+    stack(415, 32, W, 40, "M5", "TM2")
+pin(415, 32, W, 40, "vss")
 
 # ptap rows under the ground MIMs, tied to the plane
 for y in (15, 27, 39, 51):
@@ -515,7 +565,7 @@ for y in (41, 53):
 # bias band (y > 88)
 print("drawing bias band")
 YB = 92.0
-bias_cap(6, YB, 25.77, "ib1")                               # XCVB1
+bias_cap("XCVB1", 6, YB, 25.77, "ib1")
 chain(78, YB, 0.5, 77.55, 3, "ib1", "br1")                  # XRBR1
 chain(88, YB, 0.5, 77.55, 3, "ib1", "bm2")                  # XRBM2
 chain(100, YB, 0.5, 77.55, 3, "ib1", "bm")                  # XRBM
@@ -536,7 +586,14 @@ box("M1", 246.08, 92.03, 246.92, 94.1)
 place("ntap1", {"w": "1u", "l": "1u"}, 265, 92)             # a second tie: latch-up distance (LU.a)
 box("M1", 265.08, 92.03, 265.92, 94.1)
 box("NW", 241.38, 91.3, 272.0, 100.62)
-bias_cap(318, YB, 25.77, "ib2")                             # XCVB2
+
+# tie row over the three bias HBTs, down XQS's emitter column to the ground track
+tie(202.5, 238.0, 106.0)
+stack(236.0, 105.8, 237.5, 107.0, "M1", "M3")
+box("M3", 236.0, 100.0, 237.5, 107.0)
+drops.append(("vss", 236.0, 237.5, 100.0, 107.0))
+
+bias_cap("XCVB2", 318, YB, 25.77, "ib2")
 
 # channel: tracks and supply straps
 print("drawing channel and supply straps")
@@ -571,7 +628,7 @@ print("drawing ground plane")
 CLEAR = 2.0                    # um from the plane to any other net's Metal5 and to the RF nets' upper metal
 # Keep the mesh clear of the RF nets' upper metal, whose capacitance sets the tanks and the input
 # match. Its 3 um holes on a 20 um grid keep every piece under the 30 um width that needs slits
-# (Slt.c).
+# (Slt.c). No hole is cut within 10 um of a vss pin, where the pin's current spreads into the plane.
 with ground():
     box("M5", 8, YG0, W, YG1)
 other = pya.Region(top.shapes(li("M5")))
@@ -580,16 +637,59 @@ for b in keepout:
 for b in quiet:
     other.insert(pya.Box(round(b[0] * U), round(b[1] * U), round(b[2] * U), round(b[3] * U)))
 plane = pya.Region(pya.Box(0, 0, round(W * U), round(YG1 * U))) - other.sized(CLEAR * U)
+
+def region(boxes):
+    return pya.Region([pya.Box(round(b[0] * U), round(b[1] * U), round(b[2] * U), round(b[3] * U))
+                       for b in boxes])
+
+
 holes = pya.Region()
 for ix in range(int(W // 20) + 1):
     for iy in range(int(YG1 // 20) + 1):
         x, y = 8.5 + 20 * ix, 8.5 + 20 * iy
         holes.insert(pya.Box(round(x * U), round(y * U), round((x + 3) * U), round((y + 3) * U)))
+holes = holes.not_interacting(region(vss_pins).sized(10 * U))
 plane = (plane - holes).sized(-500).sized(500)
 vss_m5 = pya.Region(top.shapes(ly.layer(LAY["M5"], VSS_DT)))
-top.shapes(li("M5")).insert((plane + vss_m5).merged())
 top.clear(ly.layer(LAY["M5"], VSS_DT))
-label("M5", 10.0, (YG0 + YG1) / 2, "vss", port=True)
+
+# keep only the plane pieces that touch vss: drawn ground Metal5 or a ground MIM's bottom plate
+anchors = vss_m5 + region(vss_plates.values())
+pieces = (plane + vss_m5).merged()
+floating = pieces.not_interacting(anchors)
+kept = pieces.interacting(anchors)
+top.shapes(li("M5")).insert(kept)
+print(f"plane: {kept.count()} pieces kept, {floating.count()} floating dropped")
+
+# the plane must be one piece, MIM bottom plates included
+whole = (kept + region(vss_plates.values())).merged()
+if whole.count() != 1:
+    raise SystemExit(f"ground plane in {whole.count()} pieces: "
+                     + ", ".join(f"{p.bbox().left / U:.1f},{p.bbox().bottom / U:.1f}" for p in whole.each()))
+print("plane: one piece")
+
+# every HBT within TIE_MAX of a contacted substrate tie
+tie_um = {}
+for name, h in hbts.items():
+    gaps = [math.hypot(max(0.0, t[0] - h[2], h[0] - t[2]), max(0.0, t[1] - h[3], h[1] - t[3])) for t in ties]
+    tie_um[name] = min(gaps)
+    print(f"tie distance {name}: {tie_um[name]:.2f} um")
+far = [name for name, d in tie_um.items() if d > TIE_MAX]
+if far:
+    raise SystemExit(f"no substrate tie within {TIE_MAX} um of {', '.join(far)}")
+
+# ground geometry for the nodal solve of the rc extraction
+returns = {name: b for name, b in vss_plates.items() if name not in ("XCVB1", "XCVB2")}
+returns["XRSH"] = rsh["b"]
+os.makedirs(os.path.dirname(GROUND_JSON) or ".", exist_ok=True)
+with open(GROUND_JSON, "w") as f:
+    json.dump({"unit": "um",
+               "vss_pins": [[round(v, 3) for v in b] for b in vss_pins],
+               "returns": {name: [round(v, 3) for v in b] for name, b in returns.items()},
+               "hbts": {name: {"box": [round(v, 3) for v in h], "tie_um": round(tie_um[name], 3)}
+                        for name, h in hbts.items()}},
+              f, indent=1)
+print(f"wrote {GROUND_JSON}")
 
 # no two Metal3 verticals of different nets may touch
 for i, a in enumerate(drops):
