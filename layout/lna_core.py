@@ -100,11 +100,12 @@ def label(layer, x, y, text, port=False):
 def pin(x0, y0, x1, y1, text, layer="TM2"):
     """A port: a labelled pad of the top metal (and its pin shape)."""
     box(layer, x0, y0, x1, y1)
-    if text == "vss":
-        vss_pins.append((x0, y0, x1, y1))
     top.shapes(ly.layer(LAY[layer], 2)).insert(pya.Box(round(x0 * U), round(y0 * U),
                                                        round(x1 * U), round(y1 * U)))
-    label(layer, (x0 + x1) / 2, (y0 + y1) / 2, text, port=True)
+    if text == "vss":
+        vss_pins.append((x0, y0, x1, y1))
+    else:
+        label(layer, (x0 + x1) / 2, (y0 + y1) / 2, text, port=True)
 
 
 def place(pcell, params, x, y, rot=0, mirror=False):
@@ -372,6 +373,21 @@ def tap_row(x0, x1, y):
             xs += 8.0
 
 
+def sheet(x0, y0, x1, y1):
+    """Metal2 to Metal5 on vss over a box, each pair joined by a full via array."""
+    with ground():
+        stack(x0, y0, x1, y1, "M2", "M5")
+
+
+def bridge(x0, y0, x1, y1, bands):
+    """A Metal4 sheet on vss under the plane, tied up to Metal5 by via arrays in the given bands
+    of height (clear of the tie rows' stacks)."""
+    with ground():
+        box("M4", x0, y0, x1, y1)
+        for b0, b1 in bands:
+            vias(x0, b0, x1, b1, "M4")
+
+
 def pad(x0, y0, x1, y1, text):
     """A coil or supply pin on TopMetal2 with TopMetal1 under it (TopVia2 between)."""
     vias(x0, y0, x1, y1, "TM1")
@@ -432,8 +448,8 @@ base_bypass("XCB1", q2, YC)
 
 # Le1 ground end: le1_g pin onto CE1's top plate, RE1 beside it, a vss pin next to them
 # RE1's le1_g end faces the edge and climbs to TopMetal1 in one narrow stack at its right end, so
-# that its Metal5 stays off the vss pin's side. The ground end's Metal1, with the tie row under
-# Q1 and XQR1, goes up to the plane along its whole width.
+# that its Metal5 stays off the vss pin's side. The ground end runs on Metal1 and Metal2 along its
+# whole width, with the tie row under Q1 and XQR1.
 vias(90, 0, 100, 9, "TM1")
 pin(90, 0, 100, 9, "le1_g")
 box("TM1", 90, 0, 101, 9)
@@ -443,9 +459,15 @@ box("M1", 84, 0.8, 96.98, 2.87)
 stack(94.5, 0.8, 96.98, 2.87, "M1", "TM1")
 tie(44, 96.98, 7.0)
 with ground():
-    stack(66.02, 5.13, 96.98, 8.0, "M1", "M5")
+    vias(66.02, 5.13, 96.98, 8.0, "M1")
     stack(73.5, 0, 88, 9, "M5", "TM2")
 pin(73.5, 0, 88, 9, "vss")
+
+# lower metals from the pin and RE1's ground end into CE1's corner
+# Metal5 under a MIM is no part of the mesh in Magic's rc extraction (the plate is one node, tied
+# to a few points), so each pin also reaches the plate beside it through vias under the plate. The
+# sheet stops short of the Le1 leg and of the base bus, whose capacitance sets the input match.
+sheet(73.5, 3.4, 112, 9.0)
 
 # stage-1 tank: LC1's supply pin on XCD1, RC1 between it and the lc1_c pin, XCK over the lc1_c pin
 xcd1 = cmim("XCD1", 155.5, 11, 44.67)                       # XCD1: top vcc1, bottom vss
@@ -465,6 +487,7 @@ xck = cmim("XCK", 203, 13, 18.2, bottom="b2")               # XCK: top lc1_c, bo
 with ground():
     stack(158, 0, 186, 8, "M5", "TM2")
 pin(158, 0, 186, 8, "vss")
+sheet(149, 3.4, 189, 18.5)
 
 # stage 2
 print("drawing stage 2")
@@ -501,15 +524,16 @@ with signal():
 base_bypass("XCB2", q4, YC)
 
 # Le2 ground end: le2_g pin onto CE2's top plate, RE2 under it, a vss pin next to them
-# RE2 is turned as RE1: le2_g end to the edge, ground end up to the plane along its width.
+# RE2 is turned as RE1: le2_g end to the edge, ground end on Metal1 and Metal2, a sheet to CE2.
 rppd(268, 3, 39, 2.0)                                       # XRE2 (le2_g - vss)
 box("M1", 294, 0.8, 306.98, 2.87)
 stack(304.5, 0.8, 306.98, 2.87, "M1", "TM1")
 tie(228, 306.98, 7.0)
 with ground():
-    stack(268.02, 5.11, 306.98, 8.0, "M1", "M5")
+    vias(268.02, 5.11, 306.98, 8.0, "M1")
     stack(272.5, 0, 292, 9, "M5", "TM2")
 pin(272.5, 0, 292, 9, "vss")
+sheet(272.5, 3.4, 322, 9.0)
 box("TM1", 294, 0, 311, 9)
 vias(298, 0, 308, 9, "TM1")
 pin(298, 0, 308, 9, "le2_g")
@@ -522,6 +546,7 @@ xcd2 = cmim("XCD2", 357.5, 11, 44.67)                       # XCD2: top vcc2, bo
 with ground():
     stack(360, 0, 388, 8, "M5", "TM2")
 pin(360, 0, 388, 8, "vss")
+sheet(352, 3.4, 391, 18.5)
 box("TM1", 392, 0, 400, 11.6)
 pad(392, 0, 400, 9, "vcc2")
 rppd(401, 3, 2.5, 1.66, horizontal=True)                    # XRC2 (lc2_c - vcc2)
@@ -561,6 +586,19 @@ for y in (20, 32, 44):
 for y in (41, 53):
     tap_row(60, 80, y)                                      # under XCB1
     tap_row(258.5, 279, y)                                  # under XCB2
+
+# lower-metal bridges between the MIMs' plates, across the gaps that the plane narrows to strips
+BANDS = [(34.2, 40.6), (42.4, 52.6), (54.4, 57.0)]
+bridge(46, 34, 103.5, 57, BANDS)                            # XCB1 to CE1
+bridge(147.5, 19, 158.5, 57, [(19, 57)])                    # CE1 to XCD1
+bridge(194, 34, 313.5, 57, BANDS)                           # XCD1, XCB2 and CE2
+bridge(353, 19, 359, 47, [(19, 47)])                        # CE2 to XCD2
+
+# the GSG pins' plane to XCB1, above XCIN
+sheet(3, 50.6, 44, 58)
+with ground():
+    box("M4", 0, 48, 5, 58)
+    vias(0, 48.6, 2.8, 58, "M4")
 
 # bias band (y > 88)
 print("drawing bias band")
@@ -696,6 +734,14 @@ for i, a in enumerate(drops):
     for b in drops[i + 1:]:
         if a[0] != b[0] and a[1] < b[2] + 0.3 and b[1] < a[2] + 0.3 and a[3] < b[4] + 0.3 and b[3] < a[4] + 0.3:
             raise SystemExit(f"Metal3 verticals touch: {a} {b}")
+
+# vss labels, the port's pin first
+# Magic gives the net's one port to the first vss label in the GDS, and every testbench grounds
+# vss there alone, so that label goes on the pin between CE1 and XCD1, the returns of stage 1.
+PORT_PIN = (158, 0, 186, 8)
+assert PORT_PIN in vss_pins
+for b in sorted(vss_pins, key=lambda b: b != PORT_PIN):
+    label("TM2", (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, "vss", port=True)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
