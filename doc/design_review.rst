@@ -221,13 +221,13 @@ corners that no signoff corner reaches.
      - medium
      - Contacted ptap rows within 5 µm of every HBT row, on a lower-metal grid stitched to the plane.
      - DRC, LVS, and each HBT's distance to its tie printed and asserted by the layout script.
-     - Open: not drawn.
+     - Met. Every HBT lies 2.22–2.97 µm from a contacted ptap row (layout script at a614fb5); DRC clean and LVS match (``signoff run signoff/lna_core.toml --only drc,lvs``, a614fb5).
    * - R34
      - Five Metal5 islands float in the plane and couple 0.3–1.4 fF to RF nodes.
      - medium
      - The script keeps only plane shapes that touch vss and asserts one piece.
      - The assertion; no floating net in the extracted netlist.
-     - Open: not drawn.
+     - Met. The plane is one piece (asserted by the layout script at a614fb5), and none of the five floating Metal5 nets is left in the extracted netlist.
    * - R35
      - At slow_hot Q3 sits at 0.346 V of VCE, 31 mV of it Q4's base current through XRISO; the dc bench prints only the largest VCE.
      - medium

@@ -1206,6 +1206,146 @@ the list, and ngspice sums in another order. The extracted netlists hold the sam
 With the old deck and its netlist reordered as the new one (names still gnd), ngspice gives the
 new figures exactly (18.4105 dB, 43.3264 mW), so the order alone moves them.
 
+## Ground and substrate
+
+The core's ground is drawn again so that every RF return reaches a vss pin through metal of its
+own width. Seven vss pins are placed on TopMetal2, each stacked down to the Metal5 plane over its
+whole area:
+
+| pin (µm, x0 y0 x1 y1) | place | returns beside it |
+|---|---|---|
+| 0 20 6 26, 0 42 6 48 | left edge, on each side of rfin (ground of a GSG pad) | none; joined under rfin on Metal4 and Metal5 |
+| 73.5 0 88 9 | bottom edge, between the le1_e and le1_g pins | RE1, CE1's corner |
+| 158 0 186 8 | bottom edge, between CE1 and XCD1 (the net's port) | CE1, XCD1 |
+| 272.5 0 292 9 | bottom edge, between the le2_e and le2_g pins | RE2, CE2's corner |
+| 360 0 388 8 | bottom edge, under XCD2 | XCD2 |
+| 415 32 421 40 | right edge, above rfout (ground of a GSG pad) | RSH |
+
+RE1 and RE2 are turned over. Their le1_g and le2_g ends face the cell edge and climb to TopMetal1
+in one narrow stack at the right end, so that no Metal5 of another net lies beside the vss pin.
+Their ground ends run on Metal1 and Metal2 along the whole head, and a sheet of Metal2 to Metal5
+joins the head, the pin and the corner of CE1 (CE2), stopping short of the Le1 (Le2) leg and of
+the base bus. Further Metal4 bridges under the plane join the plates of XCB1, CE1, XCD1, XCB2, CE2
+and XCD2 across the strips between them, and a Metal2 to Metal5 sheet joins the left-edge pins to
+XCB1 above XCIN.
+
+Contacted ptap1 rows run under the Q1 and Q3 rows (joined to the RE heads' Metal1), over each
+cascode's base strap (stacked into the MIM plate above) and over the three bias-band HBTs (down
+XQS's emitter column to the ground track). The layout script measures each HBT's npn13G2 cell box
+to the nearest tie's active area, prints it, and stops above 5 µm. Worst per group, at a614fb5:
+
+| HBTs | distance to tie |
+|---|---|
+| XQ1A, XQ1B, XQR1 | 2.67 µm |
+| XQ3A to XQ3E, XQR2 | 2.67 µm |
+| XQ2, XQ4 | 2.97 µm |
+| XQM2, XQM, XQS | 2.22 µm |
+
+The script keeps only the plane pieces that touch drawn vss Metal5 or a vss MIM plate (four
+floating pieces are dropped), and stops unless the plane with the plates is one piece. The
+extracted netlist has none of the five floating Metal5 nets of the review (net_0_0_m5,
+net_0_19_m5, net_45_0_m5, net_212_0_m5, net_414_0_m5); the 25 floating nets left are the rppd
+bodies. The script also writes
+build/gds/lna_core_ground.json: the vss pin rectangles, the plates of XCE1, XCE2, XCB1, XCB2, XCD1,
+XCD2 and RSH's ground head, and each HBT's box with its tie distance, in µm.
+
+DRC is clean and LVS matches (`signoff run signoff/lna_core.toml --only drc,lvs` at a614fb5).
+
+### Where the port lands
+
+Magic gives the vss net its one port at the first vss label in the GDS, and every testbench
+grounds vss there alone. The script therefore writes the label of the pin between CE1 and XCD1
+first. On the rc extraction, the lna bench at tt gives μ min 1.197 with the port on that pin, 1.198
+on the pin beside le1_g and 1.197 on the pin beside le2_g, but −1.218 at 2.9 GHz with the port on
+rfin's lower GSG pin (a scratch copy of signoff/lna_core.toml with `parasitics = "rc"`, `signoff
+sim ... lna --corner tt`, label order edited in a scratch tree at a614fb5). The GSG pins lie 0.29
+to 0.56 Ω from stage 1's bottom-edge pins, through the plane around XCIN, so you must ground the
+bottom-edge vss pins, not rfin's GSG pins alone.
+
+### Solved resistances
+
+From the rc extraction of a614fb5 (scratch configuration as above, `signoff extract`), solved with
+the functions of cdflow.ground (the rc sign-off work) on Magic's whole network with every pin
+grounded. That module's own run stops on this drawing, because its two networks disagree by more
+than 1 % (CE1 to the port 0.0989 Ω in Magic's network, 0.1065 Ω in the reduced netlist), so the
+figures come from a scratch script that calls its solve without that check. Resistances in Ω:
+
+| return | nearest pin | to it | to the port | common with CE1 |
+|---|---|---|---|---|
+| CE1 | 158–186 | 0.059 | 0.099 | 0.043 |
+| CE2 | 360–388 | 0.024 | 0.287 | 0.002 |
+| XCB1 | 158–186 | 0.105 | 0.145 | 0.033 |
+| XCB2 | 158–186 | 0.135 | 0.175 | 0.017 |
+| XCD1 | 158–186 | 0.043 | 0.083 | 0.029 |
+| XCD2 | 360–388 | 0.001 | 0.332 | 0.000 |
+| RSH | 415–421 | 4.585 | 4.968 | 0.000 |
+
+With every pin grounded, the part common with CE1's return is at most 0.033 Ω (XCB1), within the
+0.05 Ω bound. On the netlist as simulated (the port alone) it is 0.089 Ω for every stage-2
+return, against 1.16 Ω before. XCB1 and XCB2 miss the 0.1 Ω return bound by 0.005 and 0.035 Ω.
+RSH's 4.6 Ω was not traced. Neighbouring pins solve to 0.054 Ω (under XCD2 and above rfout),
+0.100 Ω (the two stage-1 pins), 0.126 Ω (the two stage-2 pins) and 0.135 Ω (the two GSG pins at
+rfin), and pins across the cell to 0.27 Ω (between CE1's and XCD2's pins) up to 0.73 Ω (rfin's
+lower pin to rfout's). The 0.05 Ω pin-to-pin bound is not met, and no change inside this
+floorplan was found that would meet it: across 200 µm it would take a TopMetal2 strap about
+50 µm wide, in an RF band 62 µm high.
+
+### Figures
+
+lna bench on the C-only extraction, `signoff sim signoff/lna_core.toml lna --corner C`, before
+(bbcf6ce) and after (a614fb5):
+
+| corner | commit | gain (dB) | S11 max (dB) | NF max (dB) | μ min (1–60 GHz) | flatness (dB) |
+|---|---|---|---|---|---|---|
+| tt | bbcf6ce | 14.47 | −14.30 | 2.79 | 1.176 | 0.80 |
+| tt | a614fb5 | 14.48 | −13.71 | 2.78 | 1.176 | 0.80 |
+| fast_cold | bbcf6ce | 14.60 | −9.77 | 2.07 | 1.197 | 1.21 |
+| fast_cold | a614fb5 | 14.59 | −9.45 | 2.07 | 1.198 | 1.21 |
+
+The same bench on the rc extraction (scratch configuration, not committed):
+
+| corner | commit | gain (dB) | S11 max (dB) | NF max (dB) | μ min (1–60 GHz) | ic1, ic2 (mA) |
+|---|---|---|---|---|---|---|
+| tt | bbcf6ce | 12.68 | −16.33 | 3.29 | −1.220 at 3.1 GHz | 3.81, 4.30 |
+| tt | a614fb5 | 13.83 | −14.39 | 3.12 | 1.197 at 60 GHz | 3.58, 4.22 |
+| fast_cold | bbcf6ce | 13.12 | −11.21 | 2.50 | −1.238 at 3.3 GHz | 4.21, 4.66 |
+| fast_cold | a614fb5 | 14.20 | −9.99 | 2.35 | 1.201 at 60 GHz | 3.92, 4.55 |
+
+Note that on rc stage 1 runs at 3.58 mA at tt (3.99 mA on C only, 3.81 mA on rc before). The
+cause was not traced.
+
+`make flow` at a614fb5 against bbcf6ce moves the stage-1 tank from 28.28 to 28.14 GHz (−0.5 %)
+and leaves the stage-2 tank at 24.29 GHz, so neither tank was retuned.
+
+### Faults re-cut
+
+Both faults that touch the core were re-cut on a614fb5 and checked in scratch copies of the tree
+(`git apply`, `make layout`, `signoff extract signoff/lna_core.toml lna_core`).
+layout_re1_via_missing now drops the stack from RE1's le1_g end to the le1_g TopMetal1 and fails
+LVS ("port le1_g lacks 1 rppd end"). stage2_cascode_bypass_open drops XCB2 from the schematic and
+the script, and the core still builds (one plane, every tie within 5 µm, since the cascode's tie
+row now belongs to the cascode, not to its MIM) and matches. Its lna_gain row was not run here.
+
+### Failures met
+
+- **Overlapping via arrays.** The first GSG strip and the first sheets put a second via array over
+  the pins' and heads' own (DRC V4.a, V2.b, M5.c1 and others, 240 and 2,130 markers). Two arrays
+  of one net on different grids make merged cuts of illegal size. Each spot now has one array for
+  each pair of metals: the heads stop at Metal2, and the sheet above carries the rest.
+- **The pin beside le1_g stayed 0.59 Ω from the pin between CE1 and XCD1 once its neck was
+  removed.** In Magic's rc network, Metal5 under a MIM is no part of the mesh (a plate is one node,
+  tied to a few points of its rim and of the stacks under it), so current from the pin ran up a
+  10 µm strip beside CE1 to the one junction at 44.7 µm. The sheets from each pin into its MIM's
+  corner and the Metal4 bridges brought it to 0.100 Ω.
+- **S11 at tt read −13.63 dB with the first sheets** (−14.30 dB at bbcf6ce). The sheets under
+  the Le1 leg and beside the Q1 base bus added 1.8 fF to le1_e and 1.7 fF to lb_base. Trimmed to
+  stop short of them (le1_e −0.2 fF, lb_base +0.4 fF against bbcf6ce), S11 reads −13.71 dB. Most
+  of the rest is the GSG strip under rfin's pad (rfin +2.6 fF, about 0.2 dB for its Metal5), kept
+  because the plane must be one piece.
+- **μ −1.22 on the rc extraction with the redrawn plane.** Magic put the port on rfin's lower GSG
+  pin, the first vss label the script wrote, 0.47 to 0.56 Ω from stage 1's bottom-edge pins. The label
+  order now puts the port on the pin between CE1 and XCD1 ("Where the port lands").
+
 ## Records outside CI
 
 Three records that are too long for CI run on the transistors (the LNA core extracted, C only, the
