@@ -1,0 +1,10 @@
+* ground ladder with the two plates exchanged: B at the far end, A one section in
+.subckt ladder vss top_a top_b
+XCA top_a vss__label3xt1 cap_cmim l=10u w=10u
+XCB top_b vss__label3xt0 cap_cmim l=10u w=10u
+Rw0 vss vss__label3xt1 1
+Rw1 vss__label3xt1 vss__label3xt0 1
+Rw2 vss__label3xt1 vss 2
+Rw3 vss__label3xt0 vss 2.0e0
+Cw0 top_a vss__label3xt0 1e-15
+.ends ladder
