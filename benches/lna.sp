@@ -5,13 +5,25 @@ lna bench: LNA S-parameters and noise figure
 Vcc vsup 0 {vdd}
 .include supply.inc
 Ven en 0 {vdd}
-Xbias en vcc 0 ib1 ib2 imix ibuf bias
 .nodeset v(xbias.qb)=0.72 v(xbias.qe)=0.055 v(xbias.pg)=0.83 v(xbias.x)=0.81
 .nodeset v(xbias.c3)=0.84 v(xbias.gc)=0.76 v(xbias.su)=1.76
+
+* IP on node 0, or on vss behind a common ground inductance lgnd from the ports' reference
+* ngspice refuses a 0 H inductor, so the default keeps the IP on node 0 by its instance lines.
+.param lgnd=0
+.if (lgnd > 0)
+Lgnd vss 0 {lgnd}
+Xbias en vcc vss ib1 ib2 imix ibuf bias
+XQmix imix imix vss vss npn13G2 Nx=1
+XQbuf ibuf ibuf vss vss npn13G2 Nx=1
+Xlna rfin rfout vcc vss ib1 ib2 lna
+.else
+Xbias en vcc 0 ib1 ib2 imix ibuf bias
 * sink the mixer's and the buffer's references as their blocks do
 XQmix imix imix 0 0 npn13G2 Nx=1
 XQbuf ibuf ibuf 0 0 npn13G2 Nx=1
 Xlna rfin rfout vcc 0 ib1 ib2 lna
+.endif
 
 * 50 ohm ports
 * This ngspice takes a resistor's temp as an offset over TNOM (27 C), so temp=-10.15 holds Rs at

@@ -277,3 +277,52 @@ def test_dc_power_refuses_a_record_that_does_not_resolve_the_lo():
     t_fine = np.arange(0, 22 * period + 1e-18, 0.5e-12)
     x = 1.0 + 0.1 * np.sin(2 * np.pi * 22e9 * t_fine)
     assert mean_over_periods(t_fine, x, period, 22, max_step=period / 20) == pytest.approx(1.0, abs=1e-4)
+
+
+def run_lna_post_on_input(tmp_path, zin):
+    f = np.linspace(1e9, 150e9, 1491)
+    s11 = (zin(f) - 50) / (zin(f) + 50)
+    z = np.zeros(f.shape, complex)
+    write_sp(tmp_path, f, s11, z + 1, z + 1e-5, z + 0.1)
+    np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([np.linspace(24e9, 28e9, 5), np.ones(5)]))
+    r = run_post("cdflow.post.lna", tmp_path)
+    assert r.returncode == 0, r.stderr
+    return figures(r.stdout)
+
+
+def test_lna_post_reads_a_series_rc_input(tmp_path):
+    fig = run_lna_post_on_input(tmp_path, lambda f: 25.0 + 1 / (2j * np.pi * f * 1e-12))
+    print("series R-C:", fig["min_re_zin_ohm"], fig["min_re_zin_ghz"])
+    assert fig["min_re_zin_ohm"] == pytest.approx(25.0, abs=1e-6)
+
+
+def test_lna_post_reads_a_negative_input_resistance_and_where(tmp_path):
+    # -9.6 ohm at 2.8 GHz, rising on both sides, and a deeper dip at 30 GHz outside the band
+    def zin(f):
+        g = (f - 2.8e9) / 1e9
+        return -9.6 + 3.0 * g ** 2 - 40 * np.exp(-((f - 30e9) / 1e9) ** 2) + 1j * (20 + f / 1e9)
+    fig = run_lna_post_on_input(tmp_path, zin)
+    print("negative input:", fig["min_re_zin_ohm"], fig["min_re_zin_ghz"])
+    assert fig["min_re_zin_ohm"] == pytest.approx(-9.6, abs=1e-6)
+    assert fig["min_re_zin_ghz"] == pytest.approx(2.8, abs=1e-6)
+
+
+def test_lna_post_picks_the_lower_of_two_dips_in_either_order(tmp_path):
+    for low, high, depth in ((2.0e9, 8.0e9, (-3.0, -1.0)), (2.0e9, 8.0e9, (-1.0, -3.0))):
+        def zin(f):
+            return (5 + depth[0] - depth[0] * np.minimum(1, ((f - low) / 0.5e9) ** 2)
+                    + depth[1] - depth[1] * np.minimum(1, ((f - high) / 0.5e9) ** 2) + 10j)
+        fig = run_lna_post_on_input(tmp_path, zin)
+        where = 2.0 if depth[0] < depth[1] else 8.0
+        assert fig["min_re_zin_ohm"] == pytest.approx(5 + min(depth), abs=1e-6)
+        assert fig["min_re_zin_ghz"] == pytest.approx(where, abs=1e-6)
+
+
+def test_lna_post_refuses_an_open_input(tmp_path):
+    f = np.linspace(1e9, 150e9, 1491)
+    z = np.zeros(f.shape, complex)
+    write_sp(tmp_path, f, z + 1, z + 1, z, z)
+    np.savetxt(tmp_path / "lna_noise.txt", np.column_stack([np.linspace(24e9, 28e9, 5), np.ones(5)]))
+    r = run_post("cdflow.post.lna", tmp_path)
+    assert r.returncode != 0 and "unbounded" in r.stderr
+    assert "min_re_zin_ohm" not in r.stdout

@@ -24,6 +24,17 @@ def band(f, lo, hi):
     return sel
 
 
+def min_re_zin(f, s11, lo=1e9, hi=10e9):
+    """Least real part of the input impedance (port 2 in 50 ohm, as S11 was taken) from lo to hi,
+    and where it falls."""
+    sel = np.flatnonzero(band(f, lo, hi))
+    if np.any(np.isclose(s11[sel], 1.0, rtol=0, atol=1e-12)):
+        raise FlowError("S11 reads 1: the input impedance is unbounded")
+    re_zin = np.real(RS * (1 + s11[sel]) / (1 - s11[sel]))
+    k = int(np.argmin(re_zin))
+    return float(re_zin[k]), float(f[sel][k])
+
+
 def figures(ntwk, noise):
     f = ntwk.f
     s = ntwk.s
@@ -41,6 +52,9 @@ def figures(ntwk, noise):
         k = sel[int(np.argmin(m[sel]))]
         out[name] = float(m[k])
         out[name + "_ghz"] = float(f[k] / 1e9)
+    # Below 10 GHz |S12 S21| is near 1e-5 and mu reads +-1/|S22|, so only Re(Zin) shows the margin.
+    out["min_re_zin_ohm"], where = min_re_zin(f, s[:, 0, 0])
+    out["min_re_zin_ghz"] = where / 1e9
     out["gain_db"] = float(s21_26)
     out["s22_26_db"] = float(db(network_at(ntwk, 26e9, "s")[1, 1]))
     out["image_rej_db"] = float(s21_26 - db(network_at(ntwk, 18e9, "s")[1, 0]))
@@ -63,6 +77,7 @@ def main():
       flat_db      largest |S21(f) - S21(26 GHz)| from 24 to 28 GHz
       mu_min       smallest mu from 1 to 60 GHz (mu_min_ghz where)
       mu_min_150   smallest mu from 1 to 150 GHz (mu_min_150_ghz where)
+      min_re_zin_ohm  least Re(Zin) from 1 to 10 GHz, port 2 in 50 ohm (min_re_zin_ghz where)
       nf_max_db    worst NF from 24 to 28 GHz, 10 log10(inoise^2 / (4 k T0 50))
       gain_db      S21 at 26 GHz, with s22_26_db and image_rej_db = S21(26) - S21(18 GHz)
     """
