@@ -7,7 +7,7 @@ CONFIG := signoff/ikamix.toml
 CORE := signoff/lna_core.toml
 CROSSED := signoff/crossed.toml
 
-.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide supply-check p1db
+.PHONY: deps signoff test pytest flow crossed compare results clean layout layout-png model records datasheet lo-range iip3-wide supply-check p1db ground ground-record
 
 # Python packages the project imports (numpy, scipy, scikit-rf, pytest, matplotlib)
 deps:
@@ -126,6 +126,21 @@ p1db: deps layout
 # the LNA core's schematic.
 supply-check: deps layout
 	$(PYTHON) tools/supply_check.py $(if $(SCHEMATIC),--schematic)
+
+# ground: the core's rc extraction (signoff extract) and its ground network solved, returns to the
+# port and to each vss pin, the part common with CE1's return, pin to pin (cdflow/ground.py).  The
+# pins come from build/gds/lna_core_ground.json, which the layout script writes.
+GROUND_PINS ?= build/gds/lna_core_ground.json
+ground: deps layout
+	signoff extract $(CORE) lna_core
+	$(PYTHON) -m cdflow.ground build/extracted/lna_core.spice --magic build/signoff/lna_core.extract.lna_core/cells/lna_core/rc --pins $(GROUND_PINS)
+
+# ground-record: the lna bench on the rc core at tt and fast_cold with 0, 10, 20, 30 and 50 pH
+# between the RF ports' reference and vss (`--at lgnd=Lp`, three runs at a time); writes
+# doc/records/ground.csv with the largest inductance that keeps every run stable
+# (tools/ground_record.py; 10 runs, about 1 min).
+ground-record: deps layout
+	$(PYTHON) tools/ground_record.py
 
 clean:
 	rm -rf build
