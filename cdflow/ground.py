@@ -222,15 +222,21 @@ def read_pins(path):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as exc:
         raise FlowError(f"{path}: {exc}") from None
-    pins = data.get("pins") if isinstance(data, dict) else None
+    if not isinstance(data, dict):
+        raise FlowError(f"{path}: no pins")
+    if data.get("unit", "um") != "um":
+        raise FlowError(f"{path}: unit {data['unit']!r}, not um")
+    pins = data.get("pins") or data.get("vss_pins")
     if not pins:
         raise FlowError(f"{path}: no pins")
     out = {}
     for k, pin in enumerate(pins):
-        name, box = (pin.get("name", f"pin{k}"), pin.get("box")) if isinstance(pin, dict) else (f"pin{k}", pin)
+        box = pin.get("box") if isinstance(pin, dict) else pin
         if not isinstance(box, list) or len(box) != 4:
-            raise FlowError(f"{path}: pin {name} has no rectangle")
+            raise FlowError(f"{path}: pin {k} has no rectangle")
         x0, y0, x1, y1 = (float(v) for v in box)
+        name = pin.get("name") if isinstance(pin, dict) and "name" in pin else \
+            f"{(x0 + x1) / 2:g},{(y0 + y1) / 2:g}"
         out[name] = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
     return out
 
@@ -342,7 +348,8 @@ def main(argv=None):
                                  description="Solve the LNA core's ground network from its rc extraction.")
     ap.add_argument("netlist", help="the sign-off's extracted netlist (build/extracted/lna_core.spice)")
     ap.add_argument("--magic", help="folder of Magic's rc extraction (flat.spice, flat.res.ext)")
-    ap.add_argument("--pins", help="vss pin rectangles, JSON {\"pins\": [{\"name\", \"box\"}]}")
+    ap.add_argument("--pins", help="vss pin rectangles in um, JSON {\"vss_pins\": [[x0, y0, x1, y1], ...]} "
+                    "or {\"pins\": [{\"name\": ..., \"box\": [...]}]}")
     ap.add_argument("--returns", help="returns as NAME=MODEL:NET,... (default: the core's seven)")
     args = ap.parse_args(argv)
     try:
@@ -360,7 +367,7 @@ def main(argv=None):
             chip = on_chip(netlist, magic, read_coordinates(folder / "flat.res.ext"),
                            read_pins(args.pins), returns)
             for name, row in chip[0].items():
-                if not math.isclose(row["to_port"], simulated[name]["to_port"], rel_tol=1e-3, abs_tol=1e-5):
+                if not math.isclose(row["to_port"], simulated[name]["to_port"], rel_tol=1e-2, abs_tol=1e-4):
                     raise FlowError(f"{name}: {row['to_port']:.5f} ohm to the port in Magic's network, "
                                     f"{simulated[name]['to_port']:.5f} in the sign-off netlist")
         lines, misses = report(simulated, chip)

@@ -121,3 +121,13 @@ def test_command_exit_codes():
     core = CASES / "ground_magic"
     assert ground.main([str(core / "core.spice"), "--magic", str(core), "--pins", str(core / "pins.json"),
                         "--returns", "C=cap_cmim:top"]) == 1
+
+
+def test_layout_pin_list_read_in_um():
+    pins = ground.read_pins(CASES / "ground_magic" / "pins_layout.json")
+    assert pins == {"0,0": (-1.0, -1.0, 1.0, 1.0), "30.5,0": (29.0, -1.0, 32.0, 1.0)}
+    rows, pairs, port, _ = ground.on_chip(
+        ground.read_netlist(CASES / "ground_magic" / "core.spice"),
+        ground.read_netlist(CASES / "ground_magic" / "flat.spice"),
+        ground.read_coordinates(CASES / "ground_magic" / "flat.res.ext"), pins, LINE)
+    assert port == "0,0" and pairs[("0,0", "30.5,0")] == pytest.approx(3.5, rel=1e-9)
