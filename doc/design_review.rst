@@ -214,8 +214,8 @@ corners that no signoff corner reaches.
      - ngspice ties a node named gnd to node 0 inside every subcircuit, so no bench can put an impedance in the IP's ground; renamed, 30 pH of common ground inductance takes μ to 0.47 at fast_cold.
      - high
      - The IP's ground port named vss everywhere; an own row on μ with 20 pH of common ground; a 0–50 pH record for the datasheet.
-     - That row and record.
-     - Open: the ground is still named gnd.
+     - That row (core_stability_ground) and the record (``make ground-record``, doc/records/ground.csv).
+     - Open: the port is vss and the bench takes ``lgnd``; the row and the record run, and fail on the rc core (no inductance of the grid is stable, design notes "Wire resistance").
    * - R33
      - No HBT has a contacted substrate tie: the nearest contacted ptap lies 13.8–55 µm from the devices.
      - medium
@@ -244,8 +244,8 @@ corners that no signoff corner reaches.
      - Below 10 GHz μ reads ±1/|S22| because |S12·S21| is near 1e-5, so it flips sign with no warning.
      - low
      - The lna post prints min Re(Zin) from 1 to 10 GHz with its frequency.
-     - An own row on it (with R31).
-     - Open.
+     - An own row on it (with R31): core_input_resistance; pytest on a series R-C and a negative input.
+     - Fixed in the post (min_re_zin_ohm, min_re_zin_ghz); the row fails on the rc core with R31.
    * - R38
      - The planted slip of Le2 (8 dB more LNA gain) is caught by iip3 alone, by 0.62 dB: lna_gain has no ceiling.
      - low
@@ -262,8 +262,8 @@ corners that no signoff corner reaches.
      - Magic gives the vss net one port at one pin, so rc rows judge the ground against whichever pin it picks (the dip moved from 2.8 to 6.4 GHz with the port).
      - high
      - A known-answer extraction shows where the port lands; any two vss pins within 0.05 Ω of each other.
-     - The solved pin-to-pin table in the design notes; the rc rows.
-     - Open: not drawn.
+     - The solved pin-to-pin table in the design notes (``make ground``); the rc rows.
+     - Open: the strip case shows the port on the vss label written first and no other pin grounded; on the redrawn plane the pins lie 0.03 to 1.12 Ω apart and the rows follow the port (design notes, "Where Magic puts the port").
    * - R41
      - ip/ikamix.spice joins the blocks' vcc and ground at one ideal node, though tens of pH there move μ below 1.
      - medium

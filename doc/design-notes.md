@@ -678,8 +678,9 @@ le1_g lacks 1 rppd end"). The run took 18 s of wall time.
 ### Wire resistance
 
 With `parasitics = "rc"`, Magic extracted the core in 8 s (1.7 s for "c"). The rx bench at tt
-took 237 s of wall time against 113 s for "c" (228 s and 109 s of analysis), so "c" stays in both
-configurations with the reason beside the key. The rc netlist also changed the bench: at tt, lna
+took 237 s of wall time against 113 s for "c" (228 s and 109 s of analysis), so the receiver's
+configuration keeps "c" with the reason beside the key. The core's own configuration extracts "rc"
+(below). The rc netlist also changed the bench: at tt, lna
 read ic_lna2 4.25 mA (4.98 mA with "c"), gain 12.24 dB, NF 3.44 dB and μ min −1.22 at 3 GHz. In that
 netlist the gnd port lands on the node of the devices' substrate terminals. The metal ground reaches
 it through resistor networks, and those show 4.1 Ω from RE2's ground end and about 10 Ω from the
@@ -697,6 +698,186 @@ le1_g and le2_g, not through the bias band, so this netlist overstates the drop.
 2 or 5 Ω in series with CE1's return alone left μ at 1.215 (S11 max −15.5 and −14.2 dB), so the
 input's negative resistance comes from another return or from their sum. It was not resolved, and
 it stands in signoff/pending.
+
+#### The ground network solved
+
+`make ground` extracts the core (`signoff extract signoff/lna_core.toml lna_core`) and solves its
+vss network (cdflow/ground.py). Each RF return's plate is found by its device: the cap_cmim
+between vss and le1_g (CE1), le2_g (CE2), vcas1 (XCB1), vcas2 (XCB2), vcc1 (XCD1) or vcc2 (XCD2),
+and the rppd between rfout and vss (RSH). Two networks are solved:
+
+- As simulated: the sign-off's netlist (build/extracted/lna_core.spice), where the vss port alone
+  ties the net to the testbench's ground. It gives each return's resistance to the port and the
+  part common to CE1's return, the voltage at CE1's plate for 1 A into the other plate.
+- On the chip: Magic's own network (flat.spice and flat.res.ext in signoff's extraction folder),
+  whose nodes carry coordinates. The nodes inside each vss pin rectangle of
+  build/gds/lna_core_ground.json, which the layout script writes, are joined as that pin. It gives
+  each return's resistance to its nearest pin, the common part with every pin grounded, and the
+  resistance between every two pins.
+
+The two networks must agree on every return's resistance to the port within 1 %, or the solve
+stops. The sign-off's netlist is a reduction of Magic's (644 against 17,821 resistors on the
+redrawn core) and agrees within 0.12 %. The bounds are 0.1 Ω from a return to its nearest pin,
+0.05 Ω common with CE1's return and 0.05 Ω between any two pins. A pin with no node of the net
+inside it stops the solve.
+
+#### Where Magic puts the port
+
+The known-answer case is a Metal5 strip, 100 µm long and 2 µm wide (50 squares, 4.40 Ω at Magic's
+88 mΩ a square), between two 8 µm vss pads stacked to TopMetal2, with a 10 µm MIM hung from the
+right pad by a 4 µm neck (tests/cases/ground_strip.py, `GROUND_STRIP_FIRST` choosing the pad
+whose label is written first). It was extracted with the scratch configuration
+tests/cases/ground_strip.toml (`signoff extract tests/cases/ground_strip.toml ground_strip`,
+commit 3fe36e9) and solved with `python3 -m cdflow.ground ... --returns C1=cap_cmim:top`.
+
+| first label | port | sign-off netlist | pin to pin | plate to port | plate to the other pad |
+|---|---|---|---|---|---|
+| left pad | left pad | 5 resistors | 4.4215 Ω | 4.6965 Ω | 0.1193 Ω |
+| right pad, beside the MIM | right pad | 1 resistor | no node in the left pad | 0.2333 Ω | no node |
+
+Magic puts the port on the vss label written first in the GDS, in both orders. Its network holds
+only the metal on paths between the port and the devices' terminals, so a pad that only the strip
+reaches has no node, and the solve refuses it. The sign-off's netlist keeps no pin but the port,
+so every testbench grounds the vss net at that one pin and the others float. The strip solves to
+0.5 % over its 50 squares, the current spreading into the pads.
+
+On the core, the port is the pad beside le1_g (78, 4.5 µm) at bbcf6ce, the first vss pin that the
+layout script writes. On the redrawn core of the ground and substrate work (8811da6) it is rfin's
+lower GSG pad (3, 23 µm).
+
+#### Solved tables
+
+On the core as drawn at bbcf6ce (`python3 -m cdflow.ground` at 3fe36e9, pins taken by hand from
+the script: its two TopMetal2 vss pads). The vss label on the Metal5 ground track at (10, 60.5 µm)
+lies on a dead end with no node and is not counted. Resistances in Ω.
+
+| return | to port | common with CE1, as simulated | nearest pin (µm) | to it | common with CE1, every pin grounded |
+|---|---|---|---|---|---|
+| CE1 | 1.1635 | 1.1635 | 286, 4.5 | 0.4335 | 0.3014 |
+| CE2 | 1.5992 | 1.1630 | 286, 4.5 | 0.0052 | 0.0008 |
+| XCB1 | 1.2466 | 1.1257 | 286, 4.5 | 0.5897 | 0.2896 |
+| XCB2 | 1.4994 | 1.1630 | 286, 4.5 | 0.1035 | 0.0696 |
+| XCD1 | 1.2432 | 1.1630 | 286, 4.5 | 0.3543 | 0.2458 |
+| XCD2 | 1.6277 | 1.1630 | 286, 4.5 | 0.0324 | 0.0003 |
+| RSH | 6.3648 | 1.1630 | 286, 4.5 | 4.7692 | 0.0003 |
+
+The two pads are 1.4196 Ω apart. The review's 1.16 Ω common to CE1's return and XCD2's is the
+neck between the port's pad and the plane.
+
+On the redrawn core (8811da6, merged at f23341d; `make ground` at 55d326f):
+
+| return | to port | common with CE1, as simulated | nearest pin (µm) | to it | common with CE1, every pin grounded |
+|---|---|---|---|---|---|
+| CE1 | 0.8801 | 0.8801 | 172, 4 | 0.0574 | 0.0478 |
+| CE2 | 1.2584 | 0.8767 | 282.25, 4.5 | 0.0079 | 0.0002 |
+| XCB1 | 0.7294 | 0.7276 | 172, 4 | 0.2055 | 0.0277 |
+| XCB2 | 1.1579 | 0.8767 | 282.25, 4.5 | 0.1094 | 0.0039 |
+| XCD1 | 0.9335 | 0.8766 | 172, 4 | 0.0340 | 0.0117 |
+| XCD2 | 1.2850 | 0.8767 | 282.25, 4.5 | 0.0345 | 0.0001 |
+| RSH | 5.9155 | 0.8767 | 418, 36 | 4.5853 | 0.0000 |
+
+Pin to pin, Ω (pins by their centres in µm):
+
+| | 3, 45 | 80.75, 4.5 | 172, 4 | 282.25, 4.5 | 374, 4 | 418, 36 |
+|---|---|---|---|---|---|---|
+| 3, 23 (port) | 0.1345 | 1.0790 | 0.7215 | 1.0499 | 1.0702 | 1.1219 |
+| 3, 45 | | 0.8832 | 0.5257 | 0.8541 | 0.8744 | 0.9261 |
+| 80.75, 4.5 | | | 0.5885 | 0.9178 | 0.9381 | 0.9898 |
+| 172, 4 | | | | 0.3619 | 0.3822 | 0.4339 |
+| 282.25, 4.5 | | | | | 0.0306 | 0.0824 |
+| 374, 4 | | | | | | 0.0864 |
+
+With 1 A between two pins, most of the drop lies in a few places of Magic's network. From rfin's
+pads to the plane, 0.19 and 0.13 Ω lie on the run from (5.7, 47) to (11, 62.5) and on to
+(36, 56 µm), and 0.10 Ω from (78, 54) to CE1's plate at (99, 45 µm). The pad beside le1_g reaches
+CE1's plate through 0.51 Ω between (92.5, 12.9) and (99.4, 44.7 µm). Between the stages, 0.09 to
+0.19 Ω pieces lie from (200, 36) to (231, 57 µm), where the plane passes the interstage. RSH's
+ground end is about 4.6 Ω from every pin on both drawings.
+
+#### The rc rows
+
+signoff/lna_core.toml extracts "rc" and holds the lna bench there with its own rows: μ from 1 to
+60 GHz and from 1 to 150 GHz at 1 or more, min Re(Zin) from 1 to 10 GHz at 0 Ω or more, S11 at
+−8 dB or less, LNA gain at 12 dB or more, and μ from 1 to 60 GHz with 20 pH of common ground
+inductance (`at = {lgnd = "20p"}`). The locked core_noise_figure holds NF at 5 dB on the same
+netlist. The lna post reads min Re(Zin) from S11 with port 2 in 50 Ω, since below 10 GHz μ is
+±1/|S22| and shows no margin. Runs: `signoff sim signoff/lna_core.toml lna --corner C`.
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| μ min 1-60 GHz (GHz), bbcf6ce layout at 212a695 | −1.220 (3.1) | −1.201 (2.9) | −1.195 (2.6) | −1.238 (3.3) |
+| min Re(Zin) Ω (GHz) | −9.55 (2.8) | −16.62 (2.5) | −6.60 (2.5) | −2.32 (3.1) |
+| S11 max dB | −16.3 | −19.8 | −21.9 | −11.2 |
+| gain dB | 12.68 | 12.65 | 11.04 | 13.12 |
+| NF max dB | 3.29 | 3.47 | 4.68 | 2.50 |
+| μ min with 20 pH | −1.217 | −1.200 | −1.192 | −1.237 |
+| μ min 1-60 GHz (GHz), redrawn core at 55d326f | −1.220 (3.1) | −1.202 (2.9) | −1.194 (2.6) | −1.236 (3.2) |
+| min Re(Zin) Ω (GHz) | −7.48 (2.7) | −14.19 (2.5) | −4.68 (2.5) | −1.10 (3.1) |
+| S11 max dB | −15.8 | −19.2 | −20.1 | −10.9 |
+| gain dB | 12.81 | 12.79 | 11.15 | 13.26 |
+| NF max dB | 3.29 | 3.47 | 4.67 | 2.50 |
+| μ min with 20 pH | −1.217 | −1.200 | −1.190 | −1.238 |
+
+μ from 1 to 150 GHz equals μ from 1 to 60 GHz in every run, its minimum below 4 GHz.
+
+A trial moved the port. A copy of the redrawn core's GDS with the label of the pad at (172, 4 µm)
+written first (build/scratch, not committed) puts the port there, 0.097 Ω from CE1's plate and
+0.055 Ω common with the other returns. The same bench on it, with a scratch copy of the
+configuration:
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| μ min 1-60 GHz (GHz) | 1.197 (60) | 1.195 (2.8) | 1.197 (4.9) | 1.200 (60) |
+| μ min 1-150 GHz (GHz) | 1.178 (66.8) | 1.195 (2.8) | 1.197 (4.9) | 1.144 (72.5) |
+| min Re(Zin) Ω (GHz) | 6.06 (3.2) | 2.46 (2.8) | 9.67 (2.9) | 8.20 (3.7) |
+| S11 max dB | −14.4 | −17.1 | −16.2 | −10.0 |
+| gain dB | 13.74 | 13.75 | 12.03 | 14.08 |
+| NF max dB | 3.14 | 3.32 | 4.49 | 2.37 |
+| μ min with 20 pH | 1.196 | −1.177 | 1.192 | 1.177 |
+
+#### Negative input resistance on the rc core
+
+**What failed.** On both drawings, every μ row and the min Re(Zin) row of the rc configuration
+fail at every corner (Re(Zin) −1.1 to −16.6 Ω at 2.5 to 3.3 GHz), and LNA gain reads 11.0 to
+11.2 dB at slow_hot.
+
+**Cause.** The benches ground the vss net at the port pin only. On the redrawn core that pin is
+rfin's GSG pad, 0.88 Ω from CE1's plate, and 0.73 to 0.88 Ω of it is common to every return. The
+supply wire's resonance current through that common resistance feeds the input, as the review
+found with the neck. With the port on the pad at (172, 4 µm) the common part falls to 0.055 Ω and
+every row at 0 pH holds at the four corners, slow_hot's gain by 0.03 dB.
+
+**Fix.** Not made here, because it is the plane's: every two vss pins must lie within 0.05 Ω of
+each other, so that the port's place moves no row. The redrawn plane holds that only among the
+three pins at the right (0.031 to 0.086 Ω). rfin's pads, the pad beside le1_g and the stage
+crossing carry the resistance listed above.
+
+#### Common ground inductance
+
+The lna bench takes `lgnd`, an inductance between the RF ports' reference (node 0) and vss, the
+ground of the bias cell, of the reference sinks and of the LNA. ngspice refuses a 0 H inductor, so
+with `lgnd` at 0 (the default) an `.if` keeps the deck's own instance lines on node 0, and the
+default run gives the same S-parameter and noise files byte for byte as the deck before. `make
+ground-record` (tools/ground_record.py) runs the bench at tt and fast_cold with 0, 10, 20, 30 and
+50 pH and writes doc/records/ground.csv with the largest inductance up to which every run is
+stable (μ from 1 to 60 and from 1 to 150 GHz at 1 or more and min Re(Zin) at 0 Ω or more).
+
+On the redrawn core (record at c1ce763) no inductance of the grid is stable, μ staying near −1.22
+at 3 GHz. On the trial with the port at (172, 4 µm) (`python3 tools/ground_record.py --config
+build/scratch/lna_core_port.toml --table build/records/ground_port172.csv`) the record gives 10 pH.
+
+| lgnd pH | tt μ 1-60 | tt μ 1-150 (GHz) | tt min Re(Zin) Ω | fast_cold μ 1-60 | fast_cold μ 1-150 (GHz) | fast_cold min Re(Zin) Ω |
+|---|---|---|---|---|---|---|
+| 0 | 1.197 | 1.178 (66.8) | 6.06 | 1.200 | 1.144 (72.5) | 8.20 |
+| 10 | 1.206 | 1.193 (96.1) | 3.86 | 1.195 | 1.004 (99.0) | 5.79 |
+| 20 | 1.196 | 1.024 (94.5) | 1.69 | 1.177 | 0.755 (98.2) | 3.40 |
+| 30 | −1.100 | −1.100 (3.2) | −0.42 | 1.116 | 0.695 (97.5) | 1.08 |
+| 50 | −1.203 | −1.203 (3.2) | −4.60 | −1.219 | −1.219 (3.5) | −3.47 |
+
+The same trial at slow_cold and slow_hot (`--at lgnd=10p` and `20p`) holds at 10 pH (slow_cold
+min Re(Zin) 0.59 Ω at 2.8 GHz) and fails at 20 pH at slow_cold (μ −1.18, Re(Zin) −1.43 Ω at
+2.9 GHz). With the port where the trial puts it, the datasheet could state 10 pH of common ground
+inductance at most, and the 20 pH row would not hold.
 
 ### Stability above 60 GHz
 
