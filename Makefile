@@ -129,7 +129,8 @@ supply-check: deps layout
 
 # ground: the core's rc extraction (signoff extract) and its ground network solved, returns to the
 # port and to each vss pin, the part common with CE1's return, pin to pin (cdflow/ground.py).  The
-# pins come from build/gds/lna_core_ground.json, which the layout script writes.
+# pins come from build/gds/lna_core_ground.json, which the layout script writes.  It exits 1 when a
+# bound is missed (0.1 ohm return to pin, 0.05 ohm common with CE1, 0.05 ohm pin to pin).
 GROUND_PINS ?= build/gds/lna_core_ground.json
 ground: deps layout
 	signoff extract $(CORE) lna_core

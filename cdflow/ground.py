@@ -98,7 +98,7 @@ def plate_nodes(netlist, returns=RETURNS):
 
 
 class Network:
-    """The resistor network that holds a set of reference nodes."""
+    """A resistor network solved by nodal analysis."""
 
     def __init__(self, resistors):
         names = sorted({n for a, b, _ in resistors for n in (a, b)})
@@ -106,13 +106,20 @@ class Network:
         self.resistors = resistors
 
     def _matrix(self, groups):
-        """Conductance matrix with each group of nodes joined into one."""
-        where = dict(self.index)
-        size = len(self.index)
+        """Conductance matrix with the nodes of each group (and of groups that share one) joined."""
+        parent = list(range(len(self.index)))
+
+        def root(k):
+            while parent[k] != k:
+                parent[k] = parent[parent[k]]
+                k = parent[k]
+            return k
+
         for group in groups:
-            first = where[group[0]]
+            first = root(self.index[group[0]])
             for node in group[1:]:
-                where[node] = first
+                parent[root(self.index[node])] = first
+        where = {n: root(k) for n, k in self.index.items()}
         rows, cols, vals = [], [], []
         for a, b, r in self.resistors:
             i, j = where[a], where[b]
@@ -122,6 +129,7 @@ class Network:
             rows += [i, j, i, j]
             cols += [i, j, j, i]
             vals += [g, g, -g, -g]
+        size = len(self.index)
         return coo_matrix((vals, (rows, cols)), shape=(size, size)).tocsr(), where
 
     def _check(self, *groups):
@@ -143,8 +151,6 @@ class Network:
                 raise FlowError(f"{group[0]} is not joined to {ground[0]} by any resistor")
         keep = np.flatnonzero(label == home)
         keep = keep[keep != where[ground[0]]]
-        used = np.unique([where[n] for n in self.index])
-        keep = np.intersect1d(keep, used)
         position = {k: p for p, k in enumerate(keep)}
         current = np.zeros(len(keep))
         if where[inject[0]] != where[ground[0]]:

@@ -131,3 +131,13 @@ def test_layout_pin_list_read_in_um():
         ground.read_netlist(CASES / "ground_magic" / "flat.spice"),
         ground.read_coordinates(CASES / "ground_magic" / "flat.res.ext"), pins, LINE)
     assert port == "0,0" and pairs[("0,0", "30.5,0")] == pytest.approx(3.5, rel=1e-9)
+
+
+def test_groups_that_share_a_node_are_one():
+    network = ground.Network([("a", "b", 1.0), ("b", "c", 2.0), ("c", "d", 4.0)])
+    assert network.resistance(["a"], ["d"]) == pytest.approx(7.0)
+    assert network.resistance(["a"], ["c", "b"]) == pytest.approx(1.0)
+    assert network.voltages(["d"], [["a"]], ["b", "c"]) == pytest.approx([0.0])
+    assert network.resistance(["a", "b"], ["d"]) == pytest.approx(6.0)
+    assert network.resistance(["b"], ["c", "d"]) == pytest.approx(2.0)
+    assert network.resistance(["c"], ["b", "c"]) == pytest.approx(0.0)
