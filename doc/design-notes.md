@@ -818,7 +818,9 @@ netlist. The lna post reads min Re(Zin) from S11 with port 2 in 50 Ω, since bel
 | NF max dB | 3.29 | 3.47 | 4.67 | 2.50 |
 | μ min with 20 pH | −1.217 | −1.200 | −1.190 | −1.238 |
 
-μ from 1 to 150 GHz equals μ from 1 to 60 GHz in every run, its minimum below 4 GHz.
+μ from 1 to 150 GHz equals μ from 1 to 60 GHz in every run, its minimum below 4 GHz. The core's
+sign-off runs the lna bench eight times (four corners, with and without 20 pH), each taking 2.6 to
+5.6 s of analysis on the rc core against 0.76 s on the C-only core at tt; the extraction takes 5 s.
 
 A trial moved the port. A copy of the redrawn core's GDS with the label of the pad at (172, 4 µm)
 written first (build/scratch, not committed) puts the port there, 0.097 Ω from CE1's plate and
