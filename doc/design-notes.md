@@ -764,7 +764,7 @@ lies on a dead end with no node and is not counted. Resistances in Ω.
 The two pads are 1.4196 Ω apart. The review's 1.16 Ω common to CE1's return and XCD2's is the
 neck between the port's pad and the plane.
 
-On the redrawn core (8811da6, merged at f23341d; `make ground` at 55d326f):
+On the redrawn core (8811da6, merged at f23341d, `make ground` at 55d326f):
 
 | return | to port | common with CE1, as simulated | nearest pin (µm) | to it | common with CE1, every pin grounded |
 |---|---|---|---|---|---|
@@ -820,7 +820,7 @@ netlist. The lna post reads min Re(Zin) from S11 with port 2 in 50 Ω, since bel
 
 μ from 1 to 150 GHz equals μ from 1 to 60 GHz in every run, its minimum below 4 GHz. The core's
 sign-off runs the lna bench eight times (four corners, with and without 20 pH), each taking 2.6 to
-5.6 s of analysis on the rc core against 0.76 s on the C-only core at tt; the extraction takes 5 s.
+5.6 s of analysis on the rc core against 0.76 s on the C-only core at tt. The extraction takes 5 s.
 
 A trial moved the port. A copy of the redrawn core's GDS with the label of the pad at (172, 4 µm)
 written first (build/scratch, not committed) puts the port there, 0.097 Ω from CE1's plate and
