@@ -21,7 +21,8 @@ XLE2L nle2 le2_g coil l=26p f0=26e9
 XLQ4 q4_c lc2_c coil l=85p f0=26e9      ; Q4's collector lead, LC2 and the supply leads, as ip/lna.spice
 XLC2 lc2_c vcc2 coil l=338p f0=26e9
 XLV1 vcc vcc1 coil l=110p f0=26e9
-XLV2 vcc vcc2 coil l=237p f0=26e9
+XRV2 vcc nv2 0 rppd w=32u l=0.5u
+XLV2 nv2 vcc2 coil l=237p f0=26e9
 Rl rfout 0 50                           ; the mixer's 50 ohm input
 
 * port 1 at the Q1 bases, Lb replaced by an ideal feed

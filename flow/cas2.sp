@@ -22,7 +22,8 @@ XLE2L nle2 le2_g coil l=26p f0=26e9
 XLQ4 q4_c lc2_c coil l=85p f0=26e9      ; Q4's collector lead, as ip/lna.spice
 Lf2 vcc2 lc2_c 1m                       ; ideal DC feed in place of LC2
 XLV1 vcc vcc1 coil l=110p f0=26e9       ; the supply leads, as ip/lna.spice
-XLV2 vcc vcc2 coil l=237p f0=26e9
+XRV2 vcc nv2 0 rppd w=32u l=0.5u
+XLV2 nv2 vcc2 coil l=237p f0=26e9
 Rl rfout 0 50                           ; the mixer's 50 ohm input
 
 * port 1 at lc1_c, LC1 replaced by an ideal feed

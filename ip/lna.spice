@@ -22,5 +22,6 @@ XLC2 lc2_c vcc2 coil l=338p f0=26e9     ; LC2: tank at 24.3 GHz (make flow, cas2
 
 * supply straps
 XLV1 vcc vcc1 coil l=110p f0=26e9       ; lead 183 um of 5 um TopMetal2 to XCD1
-XLV2 vcc vcc2 coil l=237p f0=26e9       ; lead 395 um of 5 um TopMetal2 to XCD2, with its 20 um TopMetal1 landing
+XRV2 vcc nv2 vss rppd w=32u l=0.5u       ; about 6 ohm: damps the supply wire's resonance that stage 2's current drives into stage 1
+XLV2 nv2 vcc2 coil l=237p f0=26e9       ; lead 395 um of 5 um TopMetal2 to XCD2, with its 20 um TopMetal1 landing
 .ends lna
