@@ -13,6 +13,7 @@ from cdflow import FlowError
 from cdflow.spice import hbt_terminals, read_raw
 from cdflow.stability import mu
 from cdflow.post import startup as startup_post
+from cdflow.post.dc import bottom_vce
 
 
 def run_post(module, folder, *args, env=None):
@@ -277,3 +278,92 @@ def test_dc_power_refuses_a_record_that_does_not_resolve_the_lo():
     t_fine = np.arange(0, 22 * period + 1e-18, 0.5e-12)
     x = 1.0 + 0.1 * np.sin(2 * np.pi * 22e9 * t_fine)
     assert mean_over_periods(t_fine, x, period, 22, max_step=period / 20) == pytest.approx(1.0, abs=1e-4)
+
+
+DC_NETLIST = """Xdut vcc 0 core
+.subckt core vcc vss
+XQ2 vcc vcas m1 vss npn13G2 Nx=10
+XQ1A m1 b1 e1a vss npn13G2 Nx=10
+XQ1B m1 b1 e1b vss npn13G2 Nx=10
+XQ4 vcc vcas m2 vss npn13G2 Nx=10
+XQ3 m2 b3 e3 vss npn13G2 Nx=5
+.ends core
+"""
+
+BOTTOM = ["--bottom", "Q1=xdut.m1", "--bottom", "Q3=xdut.m2"]
+
+
+def dc_record(folder, volts):
+    """A dc run folder: flat voltages, 20 mA from vcc, 1 ps steps over the last LO periods."""
+    t = np.concatenate([[0.0, 90e-9, 1e-6], np.arange(5.1e-6, 5.103e-6, 1e-12)])
+    names = ["time", "i(vcc)"] + [f"v({n})" for n in volts]
+    cols = [t, np.full_like(t, -20e-3)] + [np.full_like(t, v) for v in volts.values()]
+    lines = ["Title: dc", "Date: d", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {t.size}", "Variables:"]
+    lines += [f"\t{k}\t{n}\tx" for k, n in enumerate(names)]
+    lines.append("Values:")
+    for k in range(t.size):
+        lines.append(f" {k}\t{cols[0][k]:.12e}")
+        lines += [f"\t{c[k]:.12e}" for c in cols[1:]]
+    (folder / "dc.raw").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text(DC_NETLIST)
+
+
+def dc_volts(q1, q3):
+    # Q1B's emitter sits 30 mV above Q1A's, so the group's least is Q1B
+    return {"vcc": 1.8, "vcas": 1.3, "m1": q1 + 0.05, "e1a": 0.02, "e1b": 0.05,
+            "m2": q3 + 0.07, "e3": 0.07, "b1": 0.9, "b3": 0.95}
+
+
+def flat(volts):
+    """Flattened names: vcc is the top level's, the rest the instance's."""
+    return {n if n == "vcc" else f"xdut.{n}": v for n, v in volts.items()}
+
+
+@pytest.mark.parametrize("q1, q3, device", [(0.38, 0.41, "Q1, xdut.xq1b"),
+                                             (0.41, 0.38, "Q3, xdut.xq3")])
+def test_dc_post_takes_the_least_bottom_vce(tmp_path, q1, q3, device):
+    volts = dc_volts(q1, q3)
+    dc_record(tmp_path, flat(volts))
+    r = run_post("cdflow.post.dc", tmp_path, *BOTTOM, env={"SIGNOFF_VDD": "1.8"})
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["vce_q1_v"] == pytest.approx(q1, abs=1e-6)
+    assert fig["vce_q3_v"] == pytest.approx(q3, abs=1e-6)
+    assert fig["vce_min_v"] == pytest.approx(0.38, abs=1e-6)
+    # the cascodes, vcc to the lower of m1 and m2
+    assert fig["vce_max_v"] == pytest.approx(1.8 - min(volts["m1"], volts["m2"]), abs=1e-6)
+    assert f"vce_min_at: {device}" in r.stderr
+
+
+def test_dc_post_refuses_a_bottom_device_it_cannot_find(tmp_path):
+    dc_record(tmp_path, flat(dc_volts(0.38, 0.41)))
+    r = run_post("cdflow.post.dc", tmp_path, *BOTTOM, "--bottom", "Gm=xdut.e",
+                 env={"SIGNOFF_VDD": "1.8"})
+    assert r.returncode != 0 and "bottom device Gm" in r.stderr
+    assert "vce_min_v" not in r.stdout
+
+
+def test_dc_post_refuses_a_bottom_group_without_its_net(tmp_path):
+    dc_record(tmp_path, flat(dc_volts(0.38, 0.41)))
+    r = run_post("cdflow.post.dc", tmp_path, "--bottom", "Q1", env={"SIGNOFF_VDD": "1.8"})
+    assert r.returncode != 0 and "LABEL=NET" in r.stderr
+    assert "vce_min_v" not in r.stdout
+
+
+def test_dc_post_never_reads_a_voltage_from_a_current(tmp_path):
+    # the record holds i(vcc) but not v(vcc), which the cascodes' collectors need
+    volts = flat(dc_volts(0.38, 0.41))
+    del volts["vcc"]
+    dc_record(tmp_path, volts)
+    r = run_post("cdflow.post.dc", tmp_path, *BOTTOM, env={"SIGNOFF_VDD": "1.8"})
+    assert r.returncode != 0 and "voltage of vcc" in r.stderr
+    assert "vce_max_v" not in r.stdout
+
+
+def test_bottom_vce_joins_the_pieces_of_an_rc_net():
+    # "rc" extraction splits m1 into pieces: both devices still belong to Q1
+    hbts = [("x.qa", "x.m1__1", "x.ea"), ("x.qb", "x.m1__2", "x.eb"), ("x.qc", "x.m10", "0")]
+    volts = {"x.m1__1": 0.5, "x.m1__2": 0.48, "x.ea": 0.1, "x.eb": 0.12, "x.m10": 0.2, "0": 0.0}
+    got = bottom_vce(hbts, volts.__getitem__, [("Q1", "x.m1")])
+    assert got["Q1"][0] == pytest.approx(0.36) and got["Q1"][1:] == ("x.qb", 2)

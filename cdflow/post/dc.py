@@ -29,6 +29,15 @@ def vector(plot, name):
     raise FlowError(f"vector {name} is not in the record (is it saved?)")
 
 
+def voltage(plot, net):
+    """A node's voltage vector; never a branch current of the same name (i(vcc) beside vcc)."""
+    key = net.lower()
+    for name in (key, f"v({key})"):
+        if name in plot:
+            return plot[name]
+    raise FlowError(f"the voltage of {net} is not in the record (is it saved?)")
+
+
 def probe_sum(plot, spec):
     total = None
     for part in spec.split("+"):
@@ -56,10 +65,41 @@ def mean_over_periods(t, x, period, nper, max_step=None):
     return float(np.mean(np.interp(tu, t, x)))
 
 
+def net_stem(net):
+    """A flattened net's name without the piece suffix that "rc" extraction adds (NET__N)."""
+    return net.lower().split("__", 1)[0]
+
+
+def bottom_vce(hbts, volts, groups):
+    """Least VCE of each group of bottom devices.
+
+    hbts: [(path, collector, emitter)]; volts(net): the net's voltage at the reading time;
+    groups: [(label, collector net)], each group being every npn13G2 whose collector is on that
+    net. Returns {label: (vce, path, count)}; a group that finds no device is refused."""
+    found = {}
+    for label, net in groups:
+        want = net_stem(net)
+        worst, count = None, 0
+        for path, c, e in hbts:
+            if net_stem(c) != want:
+                continue
+            count += 1
+            v = volts(c) - volts(e)
+            if worst is None or v < worst[0]:
+                worst = (v, path)
+        if worst is None:
+            raise FlowError(f"no npn13G2 has its collector on {net} (bottom device {label})")
+        found[label] = (worst[0], worst[1], count)
+    return found
+
+
 def main():
     """Print the quiescent figures from dc.raw and the run's flattened netlist.
 
       vce_max_v    the largest collector-emitter voltage of any npn13G2 at t_read
+      vce_min_v    the least collector-emitter voltage of the bottom devices at t_read, each
+                   group named by --bottom LABEL=NET (every npn13G2 with its collector on NET)
+      vce_LABEL_v  the least of that group
       i_shdn_ua    supply current with EN low (at t_off)
       i_q_ma       supply current at t_read (EN high, no LO)
       p_mw         VDD times the mean supply current over whole LO periods at the end,
@@ -75,6 +115,7 @@ def main():
     ap.add_argument("--lo-periods", type=int, default=22)
     ap.add_argument("--node", action="append", default=[], help="NAME=NET")
     ap.add_argument("--probe", action="append", default=[], help="NAME=VECTOR[+VECTOR]")
+    ap.add_argument("--bottom", action="append", default=[], help="LABEL=COLLECTOR NET")
     args = ap.parse_args()
     d = run_dir(args)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -90,15 +131,33 @@ def main():
     hbts = hbt_terminals(netlist)
     if not hbts:
         raise FlowError("no npn13G2 found in the netlist: nothing to judge")
+
+    def volts(net):
+        return 0.0 if net == "0" else at(t, voltage(plot, net).real, args.t_read)
+
     worst = None
     for path, c, e in hbts:
-        vc = 0.0 if c == "0" else at(t, vector(plot, c).real, args.t_read)
-        ve = 0.0 if e == "0" else at(t, vector(plot, e).real, args.t_read)
-        v = vc - ve
+        v = volts(c) - volts(e)
         if worst is None or v > worst[0]:
             worst = (v, path)
     emit("vce_max_v", worst[0])
     print(f"vce_max_at: {worst[1]} ({len(hbts)} HBTs)", file=sys.stderr)
+
+    # bottom devices
+    groups = []
+    for spec in args.bottom:
+        label, _, net = spec.partition("=")
+        if not label or not net:
+            raise FlowError(f"--bottom {spec}: give LABEL=NET")
+        groups.append((label, net))
+    if groups:
+        found = bottom_vce(hbts, volts, groups)
+        for label, (v, path, count) in found.items():
+            emit(f"vce_{label.lower()}_v", v)
+            print(f"vce_{label.lower()}_at: {path} ({count} HBTs on its collector net)", file=sys.stderr)
+        label = min(found, key=lambda k: found[k][0])
+        emit("vce_min_v", found[label][0])
+        print(f"vce_min_at: {label}, {found[label][1]}", file=sys.stderr)
     isup = -vector(plot, args.supply).real  # a source's branch current flows in at +
     emit("i_shdn_ua", at(t, isup, args.t_off) * 1e6)
     emit("i_q_ma", at(t, isup, args.t_read) * 1e3)
@@ -106,7 +165,7 @@ def main():
                                          max_step=1 / (args.lo * 20)) * 1e3)
     for spec in args.node:
         name, _, net = spec.partition("=")
-        emit(f"{name}_v", at(t, vector(plot, net).real, args.t_read))
+        emit(f"{name}_v", at(t, voltage(plot, net).real, args.t_read))
     for spec in args.probe:
         name, _, vec = spec.partition("=")
         emit(f"{name}_ma", at(t, probe_sum(plot, vec).real, args.t_read) * 1e3)
