@@ -56,7 +56,7 @@ XREM em vss vss rppd w=15u l=24.62u          ; as XRER1
 XRCAS vcas1 wcas vss rppd w=0.5u l=5.13u     ; about 2.7 k: VCAS 0.55 V over VBE, headroom for Q1 and Q3 with Q2 and Q4 under 1.6 V
 XQS vcas1 wcas vss vss npn13G2 Nx=1          ; shunt: takes what XQM and the bases leave of XMP2's current
 XCB1 vcas1 vss cap_cmim w=36.46u l=36.46u    ; 2 pF base bypass over Q2 (strap 5.2 um), also the regulator's dominant pole
-XRISO vcas1 vcas2 vss rppd w=0.5u l=3.62u    ; about 2 k: keeps stage-2 RF off the shared node
+XRISO vcas1 vcas2 vss rppd w=0.5u l=0.5u     ; about 0.4 k, the shortest rppd: keeps stage-2 RF off the shared node; 2 k took 31 mV of Q3's VCE at slow_hot with Q4's base current
 XCB2 vcas2 vss cap_cmim w=36.46u l=36.46u    ; 2 pF base bypass over Q4
 
 .ends lna_core

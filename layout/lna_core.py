@@ -525,7 +525,7 @@ wide_r(144, YB, 15, 24.62, "em", "vss")                     # XREM
 wide_r(162, YB, 15, 28.39, "er2", "vss")                    # XRER2
 chain(181, YB, 0.5, 48.37, 2, "ib2", "br2")                 # XRBR2
 chain(190, YB, 0.5, 5.13, 1, "vcas1", "wcas")               # XRCAS
-chain(196, YB, 0.5, 3.62, 1, "vcas1", "vcas2")              # XRISO
+chain(196, YB, 0.5, 0.5, 1, "vcas1", "vcas2")               # XRISO
 npn_drops("XQM2", 207, 100, "pd", "bm2", "em2")
 npn_drops("XQM", 220, 100, "wcas", "bm", "em")
 npn_drops("XQS", 233, 100, "vcas1", "wcas", "vss")
