@@ -12,11 +12,11 @@ XCVBB ibuf vss cap_cmim w=25u l=25u
 * emitter followers, 4 mA a side
 * Ten units a side (0.4 mA a unit), because the kit's emitter resistance and IKF make a smaller
 * follower too resistive to drive 50 ohm.
-* RSP/RSN: 130 ohm base stoppers. Each follower drives the sinks' capacitance, so its input goes
-* negative from a few GHz up (down to -91 ohm in common mode with the floating load). They cost
-* about 0.14 dB of conversion gain against the input's -j1.4 kohm at 4 GHz.
-XRSP inp bp vss rppd w=2u l=0.74u
-XRSN inn bn vss rppd w=2u l=0.74u
+* RSP/RSN: 126 ohm base stoppers. Each follower drives the sinks' capacitance, so its input goes
+* negative from a few GHz up. The common mode with the floating load sets their size: behind the
+* collector node it reads -106 ohm at 1.8 GHz at fast_cold, where these leave 10 ohm.
+XRSP inp bp vss rppd w=2u l=0.71u
+XRSN inn bn vss rppd w=2u l=0.71u
 XQFP1 vcf bp outp vss npn13G2 Nx=5
 XQFP2 vcf bp outp vss npn13G2 Nx=5
 XQFN1 vcf bn outn vss npn13G2 Nx=5
