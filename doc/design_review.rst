@@ -231,15 +231,15 @@ corners that no signoff corner reaches.
    * - R35
      - At slow_hot Q3 sits at 0.346 V of VCE, 31 mV of it Q4's base current through XRISO; the dc bench prints only the largest VCE.
      - medium
-     - Recover the drop; the dc bench prints vce_min_v.
-     - An own row vce_min_v ≥ 0.35 V at every corner.
-     - Open.
+     - XRISO 2 kΩ → 0.4 kΩ (the shortest rppd), which leaves 5.9 mV of drop; the dc bench prints vce_min_v over Q1, the Q3 units and the Gm, naming the device.
+     - Own row ``vce_min`` ≥ 0.35 V at every corner; pytest on the dc post (known answer, both orders, a missing device); lna and loops benches before and after at every corner.
+     - Met on bench runs, not yet in a whole sign-off: 0.371 V at slow_hot (Q3), 0.392–0.418 V elsewhere (``signoff sim signoff/ikamix.toml dc --corner C --samples 0`` at fb8a58b). LNA rows move in the third decimal; cascode regulator 94.7–96.0°.
    * - R36
      - The IF buffer's 2 × 130 Ω stoppers add 1.2–1.8 times the IF load's own noise at 4–6 GHz, and nothing counts it.
      - medium
-     - Re-size the stoppers to the least value that holds both ifz rows with margin; count their noise.
-     - The ifz rows; the receiver NF estimate.
-     - Open: the stoppers are not re-sized. The receiver NF estimate already takes the buffer's input-referred noise, stoppers included, from the buffer's ``.noise``.
+     - Stoppers 130 → 126 Ω, the least that keeps 10 Ω on both ifz rows at every corner; the floating load's common mode near 1.8 GHz at fast_cold sets them. Their noise is in the NF estimate through the buffer's ``.noise``.
+     - The ifz rows at every corner (and ff at 70 °C); the model bench's nf_db at tt and slow_hot with 130, 126, 50 and 5 Ω; rx at tt and slow_hot.
+     - Met on bench runs, not yet in a whole sign-off: re_min_float_ohm ≥ 10.3 Ω (fast_cold), 4.8 Ω at ff and 70 °C. The stoppers cost 0.23 dB of the NF estimate at tt and about 0.39 dB at slow_hot (scaled); 126 Ω gains 0.007 and 0.012 dB. Smaller stoppers need common-mode damping elsewhere (a second 5 pF on vcf, not built).
    * - R37
      - Below 10 GHz μ reads ±1/|S22| because |S12·S21| is near 1e-5, so it flips sign with no warning.
      - low
@@ -249,9 +249,9 @@ corners that no signoff corner reaches.
    * - R38
      - The planted slip of Le2 (8 dB more LNA gain) is caught by iip3 alone, by 0.62 dB: lna_gain has no ceiling.
      - low
-     - An own ceiling on lna_gain from the IIP3 budget.
-     - The fault then fails that row too.
-     - Open.
+     - lna_gain at most 21 dB: with the mixer's term 0.8 of 1/IIP3, the IIP3 measured at each corner reaches −18 dBm at 21.16 dB (slow_hot) to 22.82 dB of LNA gain.
+     - Fault ``lna_le2_value_slip_gain`` (the same patch) aimed at lna_gain.
+     - Met on bench runs, not yet in a whole sign-off: the slip reads 22.16 dB at tt and 24.52 dB at fast_cold; the product is 6.39 dB under the ceiling at slow_cold (``signoff sim signoff/ikamix.toml lna --corner C --samples 0`` at 0c55f23).
    * - R39
      - Once the bias cell is drawn, XM5 is extracted as two fingers; splitting one leaves the loop closed through the other and the loops bench refuses.
      - high

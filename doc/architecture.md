@@ -74,7 +74,9 @@ core), except the IF buffer's gain, which the design notes give from a block run
 
 The cascade at typical follows from the budgets. 1/IIP3 = 1/0.25 mW + 25.1/1.58 mW + 56/45 mW, which
 gives −13.2 dBm. The mixer term dominates, so each extra dB of LNA gain costs about 0.8 dB of
-receiver IIP3 and the LNA gain is held near 14 dB. The noise figure is 3.5 dB of the LNA plus the
+receiver IIP3 and the LNA gain is held near 14 dB. From the IIP3 measured at each corner, the
+receiver would reach −18 dBm at an LNA gain of 21.2 dB at slow_hot, so an own row holds the LNA
+gain at 21 dB or less (the design notes, "The LNA's gain ceiling"). The noise figure is 3.5 dB of the LNA plus the
 mixer's noise factor of 25 divided by the LNA gain, about 5 dB. In a 2 GHz channel the SFDR is about
 (2/3)(−13.2 + 76) ≈ 42 dB, against 43.52 dB from the model bench at tt. You can repeat the
 cascade with this command:
@@ -105,14 +107,18 @@ therefore have its emitter at least 0.29 V above ground at 1.89 V.
 | node | set by | value |
 |---|---|---|
 | LNA cascode bases (vcas1, vcas2) | VBE of the shunt regulator XQS plus 0.2 mA in XRCAS (2.7 kΩ) | about 0.55 V above VBE, tracking as VBE + PTAT·R |
-| bottom devices Q1, Q3 | VCAS less the cascode's VBE and the emitter's DC drop | about 0.35 V of VCE at the slow corners (a design target, held by no row) |
+| bottom devices Q1, Q3, mixer Gm | VCAS less the cascode's VBE (for the Gm, VBLO less the switches' VBE), less the emitter's DC drop | at least 0.35 V of VCE at every corner (own row vce_min); least at slow_hot, Q3 0.371 V |
 | mixer switching emitters | VBLO (VBE of QD plus 0.19 mA in RBL) less the switches' VBE | 0.35 to 0.65 V |
 | mixer Gm emitter | REG (10 Ω) at 5 mA | 50 mV |
 | IF buffer collectors (vcf) | RCF (10 Ω) from vcc at 8 mA | about 80 mV under vcc |
 
 Each bias voltage comes from a VBE stack, so it tracks the devices it biases. The dc bench reads
 the largest VCE of every npn13G2 in the netlist, which is 1.339 V at tt and 1.374 V at fast_cold, and 1.355 V
-at fast_cold and 70 °C (`signoff run signoff/ikamix.toml` at commit 34c08fe).
+at fast_cold and 70 °C (`signoff run signoff/ikamix.toml` at commit 34c08fe). It also reads the
+least VCE of the bottom devices, 0.371 V at slow_hot (Q3) and 0.392 to 0.418 V at the other
+corners (`signoff sim signoff/ikamix.toml dc --corner C --samples 0` at fb8a58b). XRISO between
+the two cascode bases is 0.4 kΩ, because Q4's base current through 2 kΩ took 31 mV of Q3's VCE at
+slow_hot.
 
 ## Stability
 
@@ -141,8 +147,9 @@ The device is found by its model and the nets of its terminals, because extracti
 devices, and the bench refuses to run unless exactly one device matches.
 
 An emitter follower with a capacitive emitter load shows a negative input resistance from a few
-GHz up. Each follower base therefore has a 130 Ω stopper, which keeps the input passive with any
-wiring between mixer and buffer. In common mode the four collector currents add up in the supply,
+GHz up. Each follower base therefore has a 126 Ω stopper, which keeps the input passive with any
+wiring between mixer and buffer. The common mode with a floating load sets its size, near 1.8 GHz
+at fast_cold. In common mode the four collector currents add up in the supply,
 and behind the bond wire the collector swing drove the inputs negative through Cbc. The followers'
 collectors therefore sit on their own node (RCF 10 Ω from vcc, CDB 5 pF to vss), where the
 differential currents cancel.

@@ -62,6 +62,10 @@ stage-1 VCAS node: a lossy common-base stage, not an unstable one. The LNA gain 
 3.2–6.2 dB at every corner and S22 at 26 GHz to -7 dB; of the locked rows only the NF at slow_hot
 moved past its limit, by 0.07 dB. Fix: the project's row lna_gain (LNA gain at 26 GHz ≥ 12 dB, the
 budget of ikamix architecture, section "Budgets") guards the stage, and the fault stage2_cascode_bypass_open is aimed at it.
+With XRISO at 0.4 kΩ (see "Headroom of the bottom devices") the patch was re-cut, and the stage
+is less lossy but still far under the row: 9.06, 8.43, 6.53 and 10.60 dB at tt, slow_cold, slow_hot
+and fast_cold (`signoff sim signoff/ikamix.toml lna --corner C --samples 0` on a patched copy at
+0c55f23).
 
 ## LNA (ip/lna_core.spice, ip/lna.spice)
 
@@ -889,8 +893,9 @@ modes, and the mode and frequency of that minimum. re_min_ohm is taken with the 
 (50 Ω from each side to ground, AC-coupled) and re_min_float_ohm with 100 Ω floating between the
 AC-coupled outputs.
 
-Each follower base has a 130 Ω stopper (XRSP, XRSN). Without it, the input on a stiff supply is
-negative at every corner:
+Each follower base has a stopper (XRSP, XRSN), 130 Ω as first sized here and 126 Ω since it was
+re-sized on the damped collector node (the end of this section). Without it, the input on a stiff
+supply is negative at every corner:
 
 | corner | differential mode | common mode, floating load |
 |---|---|---|
@@ -935,6 +940,64 @@ found, each at tt, slow_hot and fast_cold with the stoppers and the supply model
 
 A symmetric network at the outputs loads the differential mode at least as much as the common
 mode, so the cure lies in the collectors' supply, not at the outputs.
+
+#### The stoppers re-sized
+
+The stoppers were sized at 130 Ω before the collectors had their own node. They sit in series with
+the input, so every reading of the ifz bench is the stopper plus the real part seen at the follower
+base, and the rows move one for one with the stopper's resistance. Two lengths at every corner give
+that line, and the table gives the rows for three lengths of the rppd (w 2 µm). The differential
+mode keeps more than 76 Ω at every length. The common mode with the floating load, near 1.8 GHz,
+sets the size: there the base reads −106 Ω at fast_cold.
+
+| corner | l 0.74 µm, 130 Ω: re_min_ohm / re_min_float_ohm | l 0.50 µm, 99 Ω | l 0.71 µm, 126 Ω |
+|---|---|---|---|
+| tt | 114.8 / 22.6 | 84.4 / −8.0 | 111.0 / 18.8 (CM, 1.78 GHz) |
+| slow_cold | 125.7 / 35.5 | 92.4 / 2.0 | 121.6 / 31.3 (CM, 1.70 GHz) |
+| slow_hot | 127.4 / 30.3 | 93.6 / −3.6 | 123.2 / 26.1 (CM, 1.91 GHz) |
+| fast_cold | 103.7 / 13.8 | 76.6 / −13.7 | 100.3 / 10.3 (CM, 1.78 GHz) |
+| ff, 1.89 V, 70 °C | 104.0 / 8.2 | 76.5 / −19.6 | 100.6 / 4.8 (CM, 1.95 GHz) |
+
+(`signoff sim signoff/ikamix.toml ifz --corner C --samples 0`, the last line with `--corner
+fast_cold --at temp=70`. The 126 Ω column is the run at fb8a58b, the others copies of the tree with
+only the stoppers' length changed. The bench holds no LNA core.)
+
+The stoppers are now 126 Ω (l 0.71 µm), the least length that keeps 10 Ω on both rows at the
+four corners. The margin is set to 10 Ω because the fast process at 70 °C, which no corner of the
+lock reaches, reads 5.5 to 5.9 Ω under fast_cold, and the drawn buffer will add wiring
+capacitance that no schematic run holds. That point still reads +4.8 Ω.
+
+Their noise is counted in the receiver's NF estimate, because the buffer's input-referred noise in
+F_mix comes from the buffer's `.noise`, which holds the stoppers. That part grows in proportion to
+the stoppers' resistance. The LNA and image terms do not move (1.839 and 0.434 at tt, 2.412 and
+0.728 at slow_hot).
+
+| stoppers | corner | F_mix parts: load / buffer / switching pair | F_mix (dB) | mixer term | nf_db | iip3_dbm |
+|---|---|---|---|---|---|---|
+| 130 Ω | tt | 2.96 / 5.24 / 3.73 | 13.34 | 0.678 | 4.699 | −11.25 |
+| 126 Ω | tt | 2.96 / 5.11 / 3.73 | 13.31 | 0.673 | 4.691 | −11.26 |
+| 50 Ω | tt | 2.96 / 2.46 / 3.73 | 12.74 | 0.578 | 4.549 | −11.25 |
+| 5 Ω | tt | 2.96 / 0.94 / 3.73 | 12.38 | 0.523 | 4.465 | −11.23 |
+| 130 Ω | slow_hot | 4.53 / 9.52 / 5.05 | 15.27 | 1.531 | 6.695 | −10.71 |
+| 126 Ω | slow_hot | 4.53 / 9.27 / 5.05 | 15.24 | 1.519 | 6.683 | −10.70 |
+
+(`signoff sim signoff/ikamix.toml model --corner C --samples 0`: 126 Ω at fb8a58b, 130 Ω on a copy
+at 6a44726, 50 Ω (w 4 µm, l 0.5 µm) and 5 Ω (w 40 µm, l 0.5 µm) on copies at fb8a58b with only the
+stoppers changed.)
+
+At tt the stoppers are 82 % of the buffer's part and cost 0.23 dB of the NF estimate. At slow_hot
+the buffer's block run stopped on a singular matrix in the bias cell with 50 Ω and with 5 Ω, so
+there the cost is scaled from the 130 and 126 Ω runs: 0.059 of F_mix an ohm, about 8.1 of the
+buffer's 9.27 for the stoppers' 137 Ω at wcs and 70 °C, and about 0.39 dB of the estimate. The
+step from 130 to 126 Ω gains 0.007 dB at tt and 0.012 dB at slow_hot, where the estimate still
+misses its 6 dB stretch row by 0.68 dB. The receiver's conversion gain with 126 Ω is 18.403 dB at
+tt and 14.845 dB at slow_hot (row ≥ 10 dB; `signoff sim signoff/ikamix.toml rx --corner C
+--samples 0` at fb8a58b), against 18.410 and 14.851 dB at 74cb4e3 (130 Ω, XRISO 2 kΩ).
+
+Smaller stoppers need the common mode damped elsewhere. The collector node does it: with a
+second 5 pF cell on vcf (10 pF in all), 99 Ω stoppers read +28.8 Ω (tt) and +19.5 Ω (fast_cold)
+on the floating load, at 1.41 and 1.15 GHz (`signoff sim signoff/ikamix.toml ifz --corner C
+--samples 0` on a copy with XCDB doubled). That costs about 3300 µm² of MIM and was not built here.
 
 ### The bias loops (loops bench)
 
@@ -1205,6 +1268,104 @@ wire capacitors sorted by net name, so the 71 capacitors to the ground net take 
 the list, and ngspice sums in another order. The extracted netlists hold the same elements and values.
 With the old deck and its netlist reordered as the new one (names still gnd), ngspice gives the
 new figures exactly (18.4105 dB, 43.3264 mW), so the order alone moves them.
+
+## Headroom of the bottom devices
+
+The cascode bases are VBE stacks, so the bottom devices have the least VCE at low supply and high
+temperature. The dc bench prints vce_min_v, the least VCE of the bottom devices at the quiescent
+reading (5.1 µs, EN high, no LO): the two Q1 units, the five Q3 units and the mixer's five Gm
+units. cdflow.post.dc takes each group as every npn13G2 whose collector is on the net that
+`--bottom LABEL=NET` names (xdut.xlna.xcore.m1, xdut.xlna.xcore.m2, xdut.xmix.e, any `__N` piece
+suffix of "rc" extraction removed), and it stops when a group finds no device. It prints each
+group's least (vce_q1_v, vce_q3_v, vce_gm_v), and the log names the device with the least VCE
+(vce_min_at). Extraction renumbers Q1 and Q3 (x67 and x60 in the C-only core), so the log gives
+the group's label as well. The own row vce_min holds vce_min_v at 0.35 V or more at every corner.
+
+**Q3 sat at 0.346 V of VCE at slow_hot.** Cause: Q4's base current (about 14 µA) through XRISO
+(about 2.2 kΩ at wcs and 70 °C) held vcas2 30.9 mV under vcas1. Fix: XRISO shortened
+from l 3.62 to 0.5 µm, about 0.4 kΩ and the shortest rppd that rule Rppd.e allows. The drop is now
+5.9 mV at slow_hot and Q3 gains 24.8 mV. Q3 is still the least of the three groups at every corner.
+
+| corner | Q1 | Q3, XRISO 2 kΩ | Q3, XRISO 0.4 kΩ | Gm |
+|---|---|---|---|---|
+| tt | 0.424 V | 0.390 V | 0.401 V | 0.441 V |
+| slow_cold | 0.416 V | 0.376 V | 0.392 V | 0.403 V |
+| slow_hot | 0.397 V | 0.346 V | **0.371 V** | 0.406 V |
+| fast_cold | 0.440 V | 0.414 V | 0.418 V | 0.457 V |
+| ff, 1.89 V, 70 °C | 0.429 V | 0.398 V | 0.406 V | 0.481 V |
+
+(`signoff sim signoff/ikamix.toml dc --corner C --samples 0`, at 74cb4e3 for XRISO 2 kΩ and at
+fb8a58b for 0.4 kΩ. The last line is the run that vce_hot makes at fast_cold with `--at temp=70`.
+Q1 and the Gm do not move.) vce_min therefore holds with 21 mV to spare at slow_hot.
+
+XRISO must still keep stage 2's RF off the node that biases both cascodes. Against the 3 Ω of XCB2
+at 26 GHz it still divides that RF by about 130, and the lna bench moves in the third decimal:
+
+| figure | tt: 2 kΩ / 0.4 kΩ | fast_cold: 2 kΩ / 0.4 kΩ |
+|---|---|---|
+| gain at 26 GHz | 14.466 / 14.449 dB | 14.596 / 14.591 dB |
+| S11, worst from 24 to 28 GHz | −14.295 / −14.297 dB | −9.773 / −9.776 dB |
+| flatness | 0.802 / 0.804 dB | 1.209 / 1.208 dB |
+| μ, 1 to 60 GHz | 1.1763 / 1.1763 | 1.1974 / 1.1973 |
+| μ, 1 to 150 GHz | 1.1114 / 1.1115 | 1.1016 / 1.1016 |
+| least Re(Zin), 1 to 10 GHz | 10.48 / 10.40 Ω at 3.5 GHz | 13.61 / 13.55 Ω at 4.0 GHz |
+
+(`signoff sim signoff/ikamix.toml lna --corner C --samples 0` at 74cb4e3 and 6a44726; Re(Zin) is
+formed from the bench's S11, with the output terminated.) At slow_cold and slow_hot the gain is
+14.61 and 13.06 dB, S11 −17.38 and −17.15 dB, μ 1.171 and 1.167.
+
+The shorter XRISO puts XCB2 beside XCB1 below about 200 MHz, so the cascode regulator's unity-gain
+frequency falls and its phase margin rises. The bias cell's loop does not move.
+
+| corner | cascode PM, 2 kΩ / 0.4 kΩ | cascode GM | cascode unity gain |
+|---|---|---|---|
+| tt | 86.4° / 95.7° | 69.5 / 69.5 dB | 257 / 174 MHz |
+| slow_cold | 87.4° / 96.0° | 71.6 / 71.6 dB | 208 / 139 MHz |
+| slow_hot | 89.6° / 94.7° | 74.0 / 74.0 dB | 168 / 108 MHz |
+| fast_cold | 84.6° / 96.0° | 65.9 / 65.9 dB | 367 / 261 MHz |
+
+(`signoff sim signoff/ikamix.toml loops --corner C --samples 0` at 74cb4e3 and 6a44726.) The core
+was redrawn with only XRISO's length changed (`make layout`); `signoff extract
+signoff/lna_core.toml` matches it, and `signoff run signoff/lna_core.toml --only drc,lvs` passes
+both checks.
+
+**A node's voltage could be read from a branch current.** Found while writing the post's tests.
+The post's vector lookup tried `i(NAME)` after `NAME` and `v(NAME)`, so a collector on a net
+without a saved voltage, beside a source of the same name (vcc and `i(vcc)`), would have read the
+source's current as a voltage. No run met it, because no HBT collector is on the top-level vcc.
+Fix: voltages are looked up as `NAME` or `v(NAME)` only, and a missing one stops the post (pytest
+`test_dc_post_never_reads_a_voltage_from_a_current`).
+
+## The LNA's gain ceiling
+
+The row lna_gain has a floor of 12 dB from the gain budget and a ceiling of 21 dB from the IIP3
+budget. With the floor alone, the planted slip of Le2 (7 to 10 dB too much gain) passed it. The mixer's term dominates the receiver's
+cascade, 1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_mixer, and its share of 1/IIP3 is what each dB of LNA gain
+costs in receiver IIP3 (0.8 dB a dB, ikamix architecture, section "Budgets"). With that share at
+0.8 at the measured point of each corner, the receiver IIP3 reaches the −18 dBm limit at an LNA gain
+of G + 10·log10((10^(M/10) − 0.2)/0.8), M being the corner's IIP3 margin in dB. The rule in its
+linear form (M/0.8 dB of gain) reads 0.7 to 1.1 dB higher, because the mixer's share grows with the
+LNA's gain.
+
+| corner | LNA gain at 26 GHz | receiver IIP3 (model) | gain at which IIP3 reaches −18 dBm | product under the ceiling | Le2 slip |
+|---|---|---|---|---|---|
+| tt | 14.45 dB | −11.26 dBm | 21.98 dB | 6.55 dB | 22.16 dB, fails by 1.16 dB |
+| slow_cold | 14.61 dB | −12.08 dBm | 21.27 dB | **6.39 dB** | 20.98 dB, passes |
+| slow_hot | 13.06 dB | −10.70 dBm | **21.16 dB** | 7.94 dB | 18.17 dB, passes |
+| fast_cold | 14.59 dB | −10.58 dBm | 22.82 dB | 6.41 dB | 24.52 dB, fails by 3.52 dB |
+
+(Gain: `signoff sim signoff/ikamix.toml lna --corner C --samples 0` at 0c55f23; IIP3: `signoff sim
+signoff/ikamix.toml model --corner C --samples 0` at fb8a58b; the slip on a patched copy at
+0c55f23.) The least of the four, 21.16 dB at slow_hot, is rounded down to 21 dB. The worst-corner
+margin of the product is 6.39 dB, at slow_cold. The model's own split of the cascade (LNA IIP3
+−4.07 to −6.43 dBm, mixer with buffer +3.83 to +5.06 dBm at its input) gives the mixer a share of
+0.67 to 0.78 and would allow 21.5 to 22.9 dB, so the 0.8 of the budget is the stricter reading.
+The fault lna_le2_value_slip_gain plants the same patch as lna_le2_value_slip and fails lna_gain at
+tt and fast_cold.
+
+With the slip the lna bench also reads μ 0.892 at 6.9 GHz at tt (0.881 with XRISO at 2 kΩ, on a
+patched copy at 74cb4e3), where the output's real part is −13 Ω. So at this commit the slip fails
+the locked lna_stability row as well, whichever XRISO is drawn.
 
 ## Records outside CI
 
