@@ -1313,6 +1313,9 @@ at 26 GHz it still divides that RF by about 130, and the lna bench moves in the 
 (`signoff sim signoff/ikamix.toml lna --corner C --samples 0` at 74cb4e3 and 6a44726; Re(Zin) is
 formed from the bench's S11, with the output terminated.) At slow_cold and slow_hot the gain is
 14.61 and 13.06 dB, S11 −17.38 and −17.15 dB, μ 1.171 and 1.167.
+At the crossed corner of least gain (ss, res and cap bcs, HBT wcs, 1.71 V, 70 °C) the gain went
+from 12.121 to 12.093 dB, so lna_gain holds there by 0.09 dB (`signoff sim signoff/crossed.toml lna
+--samples 0` at 74cb4e3 and bee78b6).
 
 The shorter XRISO puts XCB2 beside XCB1 below about 200 MHz, so the cascode regulator's unity-gain
 frequency falls and its phase margin rises. The bias cell's loop does not move.
@@ -1361,7 +1364,10 @@ margin of the product is 6.39 dB, at slow_cold. The model's own split of the cas
 −4.07 to −6.43 dBm, mixer with buffer +3.83 to +5.06 dBm at its input) gives the mixer a share of
 0.67 to 0.78 and would allow 21.5 to 22.9 dB, so the 0.8 of the budget is the stricter reading.
 The fault lna_le2_value_slip_gain plants the same patch as lna_le2_value_slip and fails lna_gain at
-tt and fast_cold.
+tt and fast_cold. The slip's own receiver IIP3 is −18.91 dBm at tt and −20.82 dBm at fast_cold
+(`signoff sim signoff/ikamix.toml model --corner C --samples 0` on the patched copy), 0.7 and 1.2 dB
+under what the cascade predicts from its gain alone, because less degeneration also lowers the
+LNA's own IIP3.
 
 With the slip the lna bench also reads μ 0.892 at 6.9 GHz at tt (0.881 with XRISO at 2 kΩ, on a
 patched copy at 74cb4e3), where the output's real part is −13 Ω. So at this commit the slip fails
