@@ -1342,9 +1342,9 @@ Fix: voltages are looked up as `NAME` or `v(NAME)` only, and a missing one stops
 ## The LNA's gain ceiling
 
 The row lna_gain has a floor of 12 dB from the gain budget and a ceiling of 21 dB from the IIP3
-budget. With the floor alone, the planted slip of Le2 (7 to 10 dB too much gain) passed it. The mixer's term dominates the receiver's
-cascade, 1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_mixer, and its share of 1/IIP3 is what each dB of LNA gain
-costs in receiver IIP3 (0.8 dB a dB, ikamix architecture, section "Budgets"). With that share at
+budget. With the floor alone, the planted slip of Le2 (7 to 10 dB too much gain) passed it. The
+mixer's term dominates the receiver's cascade, 1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_mixer, and its share
+of 1/IIP3 is what each dB of LNA gain costs in receiver IIP3 (0.8 dB a dB, ikamix architecture, section "Budgets"). With that share at
 0.8 at the measured point of each corner, the receiver IIP3 reaches the −18 dBm limit at an LNA gain
 of G + 10·log10((10^(M/10) − 0.2)/0.8), M being the corner's IIP3 margin in dB. The rule in its
 linear form (M/0.8 dB of gain) reads 0.7 to 1.1 dB higher, because the mixer's share grows with the
@@ -1370,8 +1370,8 @@ under what the cascade predicts from its gain alone, because less degeneration a
 LNA's own IIP3.
 
 With the slip the lna bench also reads μ 0.892 at 6.9 GHz at tt (0.881 with XRISO at 2 kΩ, on a
-patched copy at 74cb4e3), where the output's real part is −13 Ω. So at this commit the slip fails
-the locked lna_stability row as well, whichever XRISO is drawn.
+patched copy at 74cb4e3), where the output's real part is −13 Ω. The slip therefore also fails the
+locked lna_stability row at tt, whichever XRISO is drawn.
 
 ## Records outside CI
 
