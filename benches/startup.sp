@@ -2,7 +2,9 @@ startup bench: bias start-up from EN and from a supply ramp
 .include ../ip/lna.spice
 .include ../ip/ikamix.spice
 * tr: supply rise time; entie=1 ties EN to vcc for the ramp run
-.param tr=1n entie=0
+* Run 1 raises the supply in 10 ns, long before EN. In 1 ns one mismatch sample stopped on
+* 'timestep too small' in a Q3 unit at the ramp's corner.
+.param tr=10n entie=0
 
 * supply and enable
 * Run 1: EN rises at 100 ns, falls at 3 us and rises again at 4 us. Run 2: EN tied high, the
