@@ -136,10 +136,10 @@ ground: deps layout
 	signoff extract $(CORE) lna_core
 	$(PYTHON) -m cdflow.ground build/extracted/lna_core.spice --magic build/signoff/lna_core.extract.lna_core/cells/lna_core/rc --pins $(GROUND_PINS)
 
-# ground-record: the lna bench on the rc core at tt and fast_cold with 0, 10, 20, 30 and 50 pH
+# ground-record: the lna bench on the rc core at the four corners with 0, 5, 10, 20, 30 and 50 pH
 # between the RF ports' reference and vss (`--at lgnd=Lp`, three runs at a time); writes
 # doc/records/ground.csv with the largest inductance that keeps every run stable
-# (tools/ground_record.py; 10 runs, about 1 min).
+# (tools/ground_record.py; 24 runs), then again with every vss pin grounded (doc/records/ground_every_pin.csv).
 ground-record: deps layout
 	$(PYTHON) tools/ground_record.py
 

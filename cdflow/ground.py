@@ -59,12 +59,16 @@ def read_netlist(path):
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"{path}: no such netlist (run signoff extract first)")
+    return read_netlist_lines(logical_lines(path.read_text()), path.name)
+
+
+def read_netlist_lines(lines, name):
     resistors, devices, ports = [], [], []
-    for number, line in enumerate(logical_lines(path.read_text()), 1):
+    for number, line in enumerate(lines, 1):
         line = line.split(" $", 1)[0].strip()
         words = line.split()
         key = words[0].lower()
-        where = f"{path.name}, statement {number}"
+        where = f"{name}, statement {number}"
         if key == ".subckt":
             ports = [w.lower() for w in words[2:] if "=" not in w]
         elif key[0] == "r":
@@ -74,7 +78,7 @@ def read_netlist(path):
         elif key[0] == "x":
             devices.append(device_fields(line))
     if not resistors:
-        raise FlowError(f"{path}: no resistors (is it an rc extraction?)")
+        raise FlowError(f"{name}: no resistors (is it an rc extraction?)")
     return Netlist(resistors, devices, ports)
 
 
@@ -274,6 +278,71 @@ def parse_returns(text):
             raise FlowError(f"unreadable return {item!r} (NAME=MODEL:NET)")
         out.append((m.group(1), m.group(2).lower(), m.group(3).lower()))
     return tuple(out)
+
+
+# the net grounded at every pin
+
+def every_pin_netlist(text, magic, coordinates, pins):
+    """The sign-off netlist with its vss network replaced by Magic's whole one, every pin on vss.
+
+    Magic's network is the same metal the sign-off netlist reduces, so the nodes that devices and
+    capacitors use keep their names (label18x.t25 becomes vss__label18xt25). Each node inside a
+    vss pin is merged into vss, which the testbench grounds.
+    """
+    lines = logical_lines(text)
+    netlist = read_netlist_lines(lines, "sign-off netlist")
+    tag = ground_tag(netlist)
+    groups = pin_groups(pins, coordinates, tag)
+    on_pin = {n for nodes in groups.values() for n in nodes}
+
+    def rename(node):
+        if node in on_pin or node == tag:
+            return GROUND
+        if not node.startswith(tag + "."):
+            raise FlowError(f"{node}: not a node of {tag}")
+        return f"{GROUND}__{tag}{node[len(tag) + 1:]}"
+
+    def grounded(node):
+        return stem(node) == GROUND
+
+    own = [(a, b, r) for a, b, r in magic.resistors
+           if (a == tag or a.startswith(tag + ".")) and (b == tag or b.startswith(tag + "."))]
+    if not own:
+        raise FlowError(f"Magic's network has no resistor of {tag}")
+    network = set()
+    body = []
+    for k, (a, b, r) in enumerate(own):
+        a, b = rename(a), rename(b)
+        if a != b:
+            body.append(f"Rvss{k} {a} {b} {r:.6g}")
+            network.update((a, b))
+
+    out, used, dropped, ends = [], set(), 0, 0
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key[0] == "r" and len(words) >= 4 and grounded(words[1]) and grounded(words[2]):
+            dropped += 1
+            continue
+        if key == ".ends":
+            out.extend(body)
+            ends += 1
+        elif key != ".subckt" and not key.startswith("."):
+            words = [words[0]] + [rename(magic_name(w.lower(), tag)) if "=" not in w and grounded(w)
+                                  else w for w in words[1:]]
+            used.update(w for w in words[1:] if "=" not in w and grounded(w))
+            line = " ".join(words)
+        out.append(line)
+    if ends != 1:
+        raise FlowError(f"{ends} .ends lines in the sign-off netlist, not one")
+    if not dropped:
+        raise FlowError(f"the sign-off netlist has no resistor of {GROUND}")
+    missing = sorted(n for n in used - network if n != GROUND)
+    if missing:
+        raise FlowError(f"{len(missing)} {GROUND} nodes of the sign-off netlist are not in Magic's "
+                        f"network: {', '.join(missing[:5])}")
+    return "\n".join(out) + "\n", {"pins": len(groups), "pin_nodes": len(on_pin),
+                                    "resistors": len(body), "replaced": dropped}
 
 
 # the solve

@@ -141,3 +141,35 @@ def test_groups_that_share_a_node_are_one():
     assert network.resistance(["a", "b"], ["d"]) == pytest.approx(6.0)
     assert network.resistance(["b"], ["c", "d"]) == pytest.approx(2.0)
     assert network.resistance(["c"], ["b", "c"]) == pytest.approx(0.0)
+
+
+# the net grounded at every pin
+
+def every_pin(text=None):
+    folder = CASES / "ground_magic"
+    text = (folder / "core.spice").read_text() if text is None else text
+    return ground.every_pin_netlist(text, ground.read_netlist(folder / "flat.spice"),
+                                    ground.read_coordinates(folder / "flat.res.ext"),
+                                    ground.read_pins(CASES / "ground_magic/pins.json"))
+
+
+def test_every_pin_grounded_puts_both_pins_on_vss():
+    text, info = every_pin()
+    print(text)
+    assert info == {"pins": 2, "pin_nodes": 3, "resistors": 3, "replaced": 1}
+    rows = ground.as_simulated(ground.read_netlist_lines(ground.logical_lines(text), "every pin"), LINE)
+    # plate 3.0 ohm to pin P and 0.5 ohm to pin Q, both now on vss
+    assert rows["C"]["to_port"] == pytest.approx(3.0 * 0.5 / 3.5, rel=1e-9)
+
+
+def test_every_pin_refuses_a_node_not_in_magic_network():
+    text = (CASES / "ground_magic/core.spice").read_text().replace(
+        "X0 top vss__label3xt0", "X0 top vss__label3xt9")
+    with pytest.raises(FlowError, match="not in Magic's network"):
+        every_pin(text)
+
+
+def test_every_pin_refuses_a_netlist_without_its_end():
+    text = (CASES / "ground_magic/core.spice").read_text().replace(".ends line", "")
+    with pytest.raises(FlowError, match=".ends"):
+        every_pin(text)
