@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of ikamix (its design document today is ikamix architecture) was reviewed before any circuit existed, and again after the first, third and
-fourth steps were planned or built. Each finding below gives the case that fails, its severity, the
+fourth steps were planned or built, and on the redrawn core. Each finding below gives the case that fails, its severity, the
 fix (or the reason for none), the test or run that covers it, and its status. A row whose status is
 open stands in signoff/pending or names the step that closes it. The findings are numbered as in the
 review (R1 to R43; R31 to R43 are the fifth round, on the redrawn core); S1 is a case of the second review of the plan, and X1 to X4 are the crossed
@@ -207,15 +207,15 @@ corners that no signoff corner reaches.
    * - R31
      - With wire resistance extracted, the lna bench reads Re(Zin) −9.6 Ω at 2.8 GHz and μ −1.22 at every corner: the ground pin beside le1_g reaches the Metal5 plane through a 3.2 µm neck, 1.16 Ω common to every RF return.
      - high
-     - Every vss pin joined to the plane at its full width; the effective resistances solved from the rc network and held to 0.1 Ω (return to pin) and 0.05 Ω (common).
-     - signoff/lna_core.toml on ``parasitics = "rc"`` with own rows on μ, S11, NF, gain and min Re(Zin) from 1 to 10 GHz at every corner.
-     - Open: the core's ground is not redrawn; signoff/pending, lna_core_rc_extraction.
+     - Every vss pin joined to the plane at its full width (the neck removed), GSG pins at rfin, lower-metal sheets and bridges; the effective resistances solved from the rc network (``make ground``); XRV2 (about 6 Ω) in stage 2's supply feed.
+     - signoff/lna_core.toml on ``parasitics = "rc"`` at every corner, own rows core_stability, core_stability_150, core_input_resistance, core_input_match, core_gain and core_stability_ground, with the locked core_noise_figure.
+     - Met on the sign-off's netlist: μ ≥ 1.192, min Re(Zin) ≥ 1.44 Ω (slow_cold), S11 ≤ −9.95 dB, gain ≥ 12.11 dB (slow_hot), NF ≤ 4.46 dB (``bash .ci/run`` on a clean clone at eb7ac92). The common part with CE1's return is 0.043 Ω at most with every pin grounded; XCB1 and XCB2 lie 0.105 and 0.135 Ω from their nearest pin (signoff/pending, core_ground_pin_to_pin).
    * - R32
      - ngspice ties a node named gnd to node 0 inside every subcircuit, so no bench can put an impedance in the IP's ground; renamed, 30 pH of common ground inductance takes μ to 0.47 at fast_cold.
      - high
      - The IP's ground port named vss everywhere; an own row on μ with 20 pH of common ground; a 0–50 pH record for the datasheet.
      - That row (core_stability_ground) and the record (``make ground-record``, doc/records/ground.csv).
-     - Open: the port is vss and the bench takes ``lgnd``; the row and the record run, and fail on the rc core (no inductance of the grid is stable, design notes "Wire resistance").
+     - Met. The ground is vss in every subcircuit, model, layout label and testbench; the lna, rx and dc benches gave the previous figures (the rx and dc benches in the fifth digit, by the netlist's element order alone, design notes "The IP's ground named vss"). core_stability_ground holds μ ≥ 1.183 with 20 pH at every corner (``bash .ci/run`` on a clean clone at eb7ac92). The record (9e325de) gives μ ≥ 1 to 150 GHz up to 5 pH and from 1 to 60 GHz up to 30 pH, with every pin grounded; the datasheet states 5 pH.
    * - R33
      - No HBT has a contacted substrate tie: the nearest contacted ptap lies 13.8–55 µm from the devices.
      - medium
@@ -233,25 +233,25 @@ corners that no signoff corner reaches.
      - medium
      - XRISO 2 kΩ → 0.4 kΩ (the shortest rppd), which leaves 5.9 mV of drop; the dc bench prints vce_min_v over Q1, the Q3 units and the Gm, naming the device.
      - Own row ``vce_min`` ≥ 0.35 V at every corner; pytest on the dc post (known answer, both orders, a missing device); lna and loops benches before and after at every corner.
-     - Met on bench runs, not yet in a whole sign-off: 0.371 V at slow_hot (Q3), 0.392–0.418 V elsewhere (``signoff sim signoff/ikamix.toml dc --corner C --samples 0`` at fb8a58b). LNA rows move in the third decimal; cascode regulator 94.7–96.0°.
+     - Met: vce_min ≥ 0.371 V at slow_hot (Q3) (``bash .ci/run`` on a clean clone at eb7ac92). LNA rows move in the third decimal; cascode regulator 94.7–96.0°.
    * - R36
      - The IF buffer's 2 × 130 Ω stoppers add 1.2–1.8 times the IF load's own noise at 4–6 GHz, and nothing counts it.
      - medium
      - Stoppers 130 → 126 Ω, the least that keeps 10 Ω on both ifz rows at every corner; the floating load's common mode near 1.8 GHz at fast_cold sets them. Their noise is in the NF estimate through the buffer's ``.noise``.
      - The ifz rows at every corner (and ff at 70 °C); the model bench's nf_db at tt and slow_hot with 130, 126, 50 and 5 Ω; rx at tt and slow_hot.
-     - Met on bench runs, not yet in a whole sign-off: re_min_float_ohm ≥ 10.3 Ω (fast_cold), 4.8 Ω at ff and 70 °C. The stoppers cost 0.23 dB of the NF estimate at tt and about 0.39 dB at slow_hot (scaled); 126 Ω gains 0.007 and 0.012 dB. Smaller stoppers need common-mode damping elsewhere (a second 5 pF on vcf, not built).
+     - Met: re_min_float_ohm ≥ 10.3 Ω at fast_cold (``bash .ci/run`` on a clean clone at eb7ac92), 4.8 Ω at ff and 70 °C (bench run). The stoppers cost 0.23 dB of the NF estimate at tt and about 0.39 dB at slow_hot (scaled); 126 Ω gains 0.007 and 0.012 dB. Smaller stoppers need common-mode damping elsewhere (a second 5 pF on vcf, not built).
    * - R37
      - Below 10 GHz μ reads ±1/|S22| because |S12·S21| is near 1e-5, so it flips sign with no warning.
      - low
      - The lna post prints min Re(Zin) from 1 to 10 GHz with its frequency.
      - An own row on it (with R31): core_input_resistance; pytest on a series R-C and a negative input.
-     - Fixed in the post (min_re_zin_ohm, min_re_zin_ghz); the row fails on the rc core with R31.
+     - Met. core_input_resistance ≥ 1.44 Ω at slow_cold, 2.9 Ω with every vss pin grounded (``bash .ci/run`` on a clean clone at eb7ac92; ``make ground-record`` at 9e325de).
    * - R38
      - The planted slip of Le2 (8 dB more LNA gain) is caught by iip3 alone, by 0.62 dB: lna_gain has no ceiling.
      - low
      - lna_gain at most 21 dB: with the mixer's term 0.8 of 1/IIP3, the IIP3 measured at each corner reaches −18 dBm at 21.16 dB (slow_hot) to 22.82 dB of LNA gain.
      - Fault ``lna_le2_value_slip_gain`` (the same patch) aimed at lna_gain.
-     - Met on bench runs, not yet in a whole sign-off: the slip reads 22.16 dB at tt and 24.52 dB at fast_cold; the product is 6.39 dB under the ceiling at slow_cold (``signoff sim signoff/ikamix.toml lna --corner C --samples 0`` at 0c55f23).
+     - Met: the product reads 12.1 to 14.6 dB against the 21 dB ceiling; the fault lna_le2_value_slip_gain is caught by lna_gain (``bash .ci/run`` on a clean clone at eb7ac92). On a patched copy the slip reads 22.16 dB at tt and 24.52 dB at fast_cold, and also μ 0.892 at 6.9 GHz at tt (bench runs at 0c55f23).
    * - R39
      - Once the bias cell is drawn, XM5 is extracted as two fingers; splitting one leaves the loop closed through the other and the loops bench refuses.
      - high
@@ -263,7 +263,7 @@ corners that no signoff corner reaches.
      - high
      - A known-answer extraction shows where the port lands; any two vss pins within 0.05 Ω of each other.
      - The solved pin-to-pin table in the design notes (``make ground``); the rc rows.
-     - Open: the strip case shows the port on the vss label written first and no other pin grounded; on the redrawn plane the pins lie 0.03 to 1.12 Ω apart and the rows follow the port (design notes, "Where Magic puts the port").
+     - Open. The strip case shows the port on the vss label written first and no other pin grounded; the core's label order puts it between CE1 and XCD1. The pins lie 0.054 to 0.73 Ω apart against 0.05 Ω, and with the port on five of the other six pins slow_cold's input goes negative; with every pin grounded every rc row holds with more margin (design notes, "The port's place"). Three attempts are recorded; signoff/pending, core_ground_pin_to_pin.
    * - R41
      - ip/ikamix.spice joins the blocks' vcc and ground at one ideal node, though tens of pH there move μ below 1.
      - medium
@@ -281,7 +281,7 @@ corners that no signoff corner reaches.
      - low
      - Re-cut every patch in the commit that renames.
      - The faults checks.
-     - Open: the rename is not made.
+     - Met. All five patches were re-cut in the renaming commit (bbcf6ce) and again on the redrawn core; the faults checks catch all six faults (``bash .ci/run`` on a clean clone at eb7ac92).
    * - X1
      - Crossed corner: fast process at 1.71 V and 70 °C.
      - medium

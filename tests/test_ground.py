@@ -23,21 +23,15 @@ def chip(folder, pins="ground_magic/pins.json"):
 
 # ladder by hand
 
-def test_ladder_returns_and_common_part():
-    rows = simulated("ground_ladder.spice")
-    print("ladder:", {k: round(v["to_port"], 5) for k, v in rows.items()})
-    assert rows["A"]["to_port"] == pytest.approx(10 / 11, rel=1e-9)
-    assert rows["B"]["to_port"] == pytest.approx(6 / 11, rel=1e-9)
+@pytest.mark.parametrize("case, to_a, to_b", [("ground_ladder.spice", 10 / 11, 6 / 11),
+                                              ("ground_ladder_swapped.spice", 6 / 11, 10 / 11)])
+def test_ladder_returns_and_common_part(case, to_a, to_b):
+    rows = simulated(case)
+    print(case, {k: round(v["to_port"], 5) for k, v in rows.items()})
+    assert rows["A"]["to_port"] == pytest.approx(to_a, rel=1e-9)
+    assert rows["B"]["to_port"] == pytest.approx(to_b, rel=1e-9)
     assert rows["B"]["common"] == pytest.approx(4 / 11, rel=1e-9)
-    assert rows["A"]["common"] == pytest.approx(10 / 11, rel=1e-9)
-
-
-def test_ladder_with_plates_exchanged():
-    rows = simulated("ground_ladder_swapped.spice")
-    print("swapped:", {k: round(v["to_port"], 5) for k, v in rows.items()})
-    assert rows["A"]["to_port"] == pytest.approx(6 / 11, rel=1e-9)
-    assert rows["B"]["to_port"] == pytest.approx(10 / 11, rel=1e-9)
-    assert rows["B"]["common"] == pytest.approx(4 / 11, rel=1e-9)
+    assert rows["A"]["common"] == pytest.approx(to_a, rel=1e-9)
 
 
 def test_core_returns_found_by_their_nets():

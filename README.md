@@ -79,7 +79,8 @@ fresh machine:
                     # the receiver's sign-off at every corner and mismatch sample on the extracted core,
                     # and writes the results table (above, and doc/results.md)
     make test       # the tests: installs the Python packages, runs pytest, draws the LNA core, then
-                    # `signoff run` on signoff/lna_core.toml (DRC, LVS, extraction, the core's NF row),
+                    # `signoff run` on signoff/lna_core.toml (DRC, LVS, rc extraction, the core's own
+                    # rows on it: NF, mu, min Re(Zin), S11, gain, mu with 20 pH of common ground),
                     # on signoff/ikamix.toml (both plant their faults of tests/faults/) and on
                     # signoff/crossed.toml (lna_gain at res and cap bcs, HBT wcs, 1.71 V, 70 °C)
 
@@ -115,6 +116,12 @@ a copy of the sign-off's netlists) and vccz (the impedance at the vcc pin behind
                     # fails when a conversion gain moves by more than 0.5 dB (tools/supply_check.py)
     make p1db       # the transistors' input P1dB at 26 GHz at tt from the rx bench at RF -45 to -12.5 dBm,
                     # against the model's of `make records`, outside CI (tools/p1db.py; doc/records/p1db.csv)
+    make ground     # the core's rc extraction and its vss network solved: each RF return to its nearest vss
+                    # pin, the part common with stage 1's return, pin to pin (cdflow/ground.py); exits 1
+                    # when a bound is missed, outside CI
+    make ground-record  # the lna bench on the rc core at the four corners with 0 to 50 pH of common ground
+                    # inductance (the deck's lgnd), as signed off and with every vss pin grounded, outside CI
+                    # (tools/ground_record.py; doc/records/ground.csv, doc/records/ground_every_pin.csv)
 
 ## The flow
 

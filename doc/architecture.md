@@ -295,8 +295,40 @@ The mixer and the IF buffer carry their own supply decoupling in their schematic
 5 Ω resistor in series with 20 pF (XRDMP, XCDMP1 to XCDMP4) damps the resonance of the bond wire
 with the on-chip decoupling, which would otherwise fall in the IF band near 2.2 GHz.
 
-The core is extracted C only. An "rc" extraction reads μ −1.22 at 3.1 GHz at tt, and the cause of
-that reading is not resolved, so it stands in signoff/pending. A fault patch that touches the core
-patches both ip/lna_core.spice and layout/lna_core.py and carries `build = "make layout"`. A patch
-is cut against the script as it stands, and a missing via must open a net rather than remove one of
-many parallel ground vias.
+A fault patch that touches the core patches both ip/lna_core.spice and layout/lna_core.py and
+carries `build = "make layout"`. A patch is cut against the script as it stands, and a missing via
+must open a net rather than remove one of many parallel ground vias.
+
+## Ground and substrate
+
+The IP's ground is the net vss. Testbenches tie it to node 0, or to node 0 through a stated
+impedance (the lna bench's `lgnd`), because ngspice would tie a net named gnd to node 0 inside
+every subcircuit whatever the instance line says. The drawn core follows these rules:
+
+- Every vss pin joins the Metal5 plane over its own width. rfin has a vss pin on each side at the
+  edge, for the ground of a GSG pad, and rfout one beside it. Every vss pin must be grounded in
+  use.
+- Contacted ptap rows run within 5 µm of every HBT (the npn13G2 cell's own ring has no contacts),
+  on Metal1 stitched to the plane. The plane is one piece, and the script keeps only the Metal5
+  that touches vss. It stops when a piece floats or an HBT lies more than 5 µm from a tie.
+- The emitter resistors' ground heads run on Metal1 and Metal2 over their whole width, with a sheet
+  of Metal2 to Metal5 into the plane.
+- Magic gives vss one port, at the pin whose label is written first, and the sign-off's netlist
+  grounds vss there alone. The script writes the label of the pin between CE1 and XCD1 first.
+
+The core's configuration extracts "rc", so its rows see the plane's resistance, and the
+receiver's configuration keeps "c" for its long benches (rc runs the rx bench 2.1 times as long).
+`make ground` solves the ground network from the rc extraction. The bounds are 0.1 Ω from each RF
+return's plate to its nearest vss pin, 0.05 Ω common to stage 1's return and any other, and 0.05 Ω
+between any two vss pins, so that the port's place moves no row. The drawn core meets the common
+part (0.043 Ω at most) but not the pin-to-pin bound (0.054 to 0.73 Ω), and with the port on five
+of its seven pins the input goes negative at slow_cold. With every vss pin grounded, as the chip
+is used, every rc row holds at every corner with more margin than on the sign-off's netlist
+(`make ground-record`, doc/records/ground_every_pin.csv). The unmet bounds stand in
+signoff/pending.
+
+A common inductance between the RF ports' reference and vss feeds stage 2's supply current back to
+the input. XRV2 (about 6 Ω) in stage 2's supply feed damps the supply wire's resonance near
+2.9 GHz, which 20 pH of common inductance otherwise made unstable at slow_cold. The LNA stays
+unconditionally stable to 150 GHz with up to 5 pH, and from 1 to 60 GHz with up to 30 pH. The core's
+own row holds μ from 1 to 60 GHz at 20 pH at every corner.

@@ -703,187 +703,7 @@ le1_g and le2_g, not through the bias band, so this netlist overstates the drop.
 input's negative resistance comes from another return or from their sum. It was not resolved, and
 it stands in signoff/pending.
 
-#### The ground network solved
-
-`make ground` extracts the core (`signoff extract signoff/lna_core.toml lna_core`) and solves its
-vss network (cdflow/ground.py). Each RF return's plate is found by its device: the cap_cmim
-between vss and le1_g (CE1), le2_g (CE2), vcas1 (XCB1), vcas2 (XCB2), vcc1 (XCD1) or vcc2 (XCD2),
-and the rppd between rfout and vss (RSH). Two networks are solved:
-
-- As simulated: the sign-off's netlist (build/extracted/lna_core.spice), where the vss port alone
-  ties the net to the testbench's ground. It gives each return's resistance to the port and the
-  part common to CE1's return, the voltage at CE1's plate for 1 A into the other plate.
-- On the chip: Magic's own network (flat.spice and flat.res.ext in signoff's extraction folder),
-  whose nodes carry coordinates. The nodes inside each vss pin rectangle of
-  build/gds/lna_core_ground.json, which the layout script writes, are joined as that pin. It gives
-  each return's resistance to its nearest pin, the common part with every pin grounded, and the
-  resistance between every two pins.
-
-The two networks must agree on every return's resistance to the port within 1 %, or the solve
-stops. The sign-off's netlist is a reduction of Magic's (644 against 17,821 resistors on the
-redrawn core) and agrees within 0.12 %. The bounds are 0.1 Ω from a return to its nearest pin,
-0.05 Ω common with CE1's return and 0.05 Ω between any two pins. A pin with no node of the net
-inside it stops the solve.
-
-#### Where Magic puts the port
-
-The known-answer case is a Metal5 strip, 100 µm long and 2 µm wide (50 squares, 4.40 Ω at Magic's
-88 mΩ a square), between two 8 µm vss pads stacked to TopMetal2, with a 10 µm MIM hung from the
-right pad by a 4 µm neck (tests/cases/ground_strip.py, `GROUND_STRIP_FIRST` choosing the pad
-whose label is written first). It was extracted with the scratch configuration
-tests/cases/ground_strip.toml (`signoff extract tests/cases/ground_strip.toml ground_strip`,
-commit 3fe36e9) and solved with `python3 -m cdflow.ground ... --returns C1=cap_cmim:top`.
-
-| first label | port | sign-off netlist | pin to pin | plate to port | plate to the other pad |
-|---|---|---|---|---|---|
-| left pad | left pad | 5 resistors | 4.4215 Ω | 4.6965 Ω | 0.1193 Ω |
-| right pad, beside the MIM | right pad | 1 resistor | no node in the left pad | 0.2333 Ω | no node |
-
-Magic puts the port on the vss label written first in the GDS, in both orders. Its network holds
-only the metal on paths between the port and the devices' terminals, so a pad that only the strip
-reaches has no node, and the solve refuses it. The sign-off's netlist keeps no pin but the port,
-so every testbench grounds the vss net at that one pin and the others float. The strip solves to
-0.5 % over its 50 squares, the current spreading into the pads.
-
-On the core, the port is the pad beside le1_g (78, 4.5 µm) at bbcf6ce, the first vss pin that the
-layout script writes. On the redrawn core of the ground and substrate work (8811da6) it is rfin's
-lower GSG pad (3, 23 µm).
-
-#### Solved tables
-
-On the core as drawn at bbcf6ce (`python3 -m cdflow.ground` at 3fe36e9, pins taken by hand from
-the script: its two TopMetal2 vss pads). The vss label on the Metal5 ground track at (10, 60.5 µm)
-lies on a dead end with no node and is not counted. Resistances in Ω.
-
-| return | to port | common with CE1, as simulated | nearest pin (µm) | to it | common with CE1, every pin grounded |
-|---|---|---|---|---|---|
-| CE1 | 1.1635 | 1.1635 | 286, 4.5 | 0.4335 | 0.3014 |
-| CE2 | 1.5992 | 1.1630 | 286, 4.5 | 0.0052 | 0.0008 |
-| XCB1 | 1.2466 | 1.1257 | 286, 4.5 | 0.5897 | 0.2896 |
-| XCB2 | 1.4994 | 1.1630 | 286, 4.5 | 0.1035 | 0.0696 |
-| XCD1 | 1.2432 | 1.1630 | 286, 4.5 | 0.3543 | 0.2458 |
-| XCD2 | 1.6277 | 1.1630 | 286, 4.5 | 0.0324 | 0.0003 |
-| RSH | 6.3648 | 1.1630 | 286, 4.5 | 4.7692 | 0.0003 |
-
-The two pads are 1.4196 Ω apart. The review's 1.16 Ω common to CE1's return and XCD2's is the
-neck between the port's pad and the plane.
-
-On the redrawn core (8811da6, merged at f23341d, `make ground` at 55d326f):
-
-| return | to port | common with CE1, as simulated | nearest pin (µm) | to it | common with CE1, every pin grounded |
-|---|---|---|---|---|---|
-| CE1 | 0.8801 | 0.8801 | 172, 4 | 0.0574 | 0.0478 |
-| CE2 | 1.2584 | 0.8767 | 282.25, 4.5 | 0.0079 | 0.0002 |
-| XCB1 | 0.7294 | 0.7276 | 172, 4 | 0.2055 | 0.0277 |
-| XCB2 | 1.1579 | 0.8767 | 282.25, 4.5 | 0.1094 | 0.0039 |
-| XCD1 | 0.9335 | 0.8766 | 172, 4 | 0.0340 | 0.0117 |
-| XCD2 | 1.2850 | 0.8767 | 282.25, 4.5 | 0.0345 | 0.0001 |
-| RSH | 5.9155 | 0.8767 | 418, 36 | 4.5853 | 0.0000 |
-
-Pin to pin, Ω (pins by their centres in µm):
-
-| | 3, 45 | 80.75, 4.5 | 172, 4 | 282.25, 4.5 | 374, 4 | 418, 36 |
-|---|---|---|---|---|---|---|
-| 3, 23 (port) | 0.1345 | 1.0790 | 0.7215 | 1.0499 | 1.0702 | 1.1219 |
-| 3, 45 | | 0.8832 | 0.5257 | 0.8541 | 0.8744 | 0.9261 |
-| 80.75, 4.5 | | | 0.5885 | 0.9178 | 0.9381 | 0.9898 |
-| 172, 4 | | | | 0.3619 | 0.3822 | 0.4339 |
-| 282.25, 4.5 | | | | | 0.0306 | 0.0824 |
-| 374, 4 | | | | | | 0.0864 |
-
-With 1 A between two pins, most of the drop lies in a few places of Magic's network. From rfin's
-pads to the plane, 0.19 and 0.13 Ω lie on the run from (5.7, 47) to (11, 62.5) and on to
-(36, 56 µm), and 0.10 Ω from (78, 54) to CE1's plate at (99, 45 µm). The pad beside le1_g reaches
-CE1's plate through 0.51 Ω between (92.5, 12.9) and (99.4, 44.7 µm). Between the stages, 0.09 to
-0.19 Ω pieces lie from (200, 36) to (231, 57 µm), where the plane passes the interstage. RSH's
-ground end is about 4.6 Ω from every pin on both drawings.
-
-#### The rc rows
-
-signoff/lna_core.toml extracts "rc" and holds the lna bench there with its own rows: μ from 1 to
-60 GHz and from 1 to 150 GHz at 1 or more, min Re(Zin) from 1 to 10 GHz at 0 Ω or more, S11 at
-−8 dB or less, LNA gain at 12 dB or more, and μ from 1 to 60 GHz with 20 pH of common ground
-inductance (`at = {lgnd = "20p"}`). The locked core_noise_figure holds NF at 5 dB on the same
-netlist. The lna post reads min Re(Zin) from S11 with port 2 in 50 Ω, since below 10 GHz μ is
-±1/|S22| and shows no margin. Runs: `signoff sim signoff/lna_core.toml lna --corner C`.
-
-| figure | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| μ min 1-60 GHz (GHz), bbcf6ce layout at 212a695 | −1.220 (3.1) | −1.201 (2.9) | −1.195 (2.6) | −1.238 (3.3) |
-| min Re(Zin) Ω (GHz) | −9.55 (2.8) | −16.62 (2.5) | −6.60 (2.5) | −2.32 (3.1) |
-| S11 max dB | −16.3 | −19.8 | −21.9 | −11.2 |
-| gain dB | 12.68 | 12.65 | 11.04 | 13.12 |
-| NF max dB | 3.29 | 3.47 | 4.68 | 2.50 |
-| μ min with 20 pH | −1.217 | −1.200 | −1.192 | −1.237 |
-| μ min 1-60 GHz (GHz), redrawn core at 55d326f | −1.220 (3.1) | −1.202 (2.9) | −1.194 (2.6) | −1.236 (3.2) |
-| min Re(Zin) Ω (GHz) | −7.48 (2.7) | −14.19 (2.5) | −4.68 (2.5) | −1.10 (3.1) |
-| S11 max dB | −15.8 | −19.2 | −20.1 | −10.9 |
-| gain dB | 12.81 | 12.79 | 11.15 | 13.26 |
-| NF max dB | 3.29 | 3.47 | 4.67 | 2.50 |
-| μ min with 20 pH | −1.217 | −1.200 | −1.190 | −1.238 |
-
-μ from 1 to 150 GHz equals μ from 1 to 60 GHz in every run, its minimum below 4 GHz. The core's
-sign-off runs the lna bench eight times (four corners, with and without 20 pH), each taking 2.6 to
-5.6 s of analysis on the rc core against 0.76 s on the C-only core at tt. The extraction takes 5 s.
-
-A trial moved the port. A copy of the redrawn core's GDS with the label of the pad at (172, 4 µm)
-written first (build/scratch, not committed) puts the port there, 0.097 Ω from CE1's plate and
-0.055 Ω common with the other returns. The same bench on it, with a scratch copy of the
-configuration:
-
-| figure | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| μ min 1-60 GHz (GHz) | 1.197 (60) | 1.195 (2.8) | 1.197 (4.9) | 1.200 (60) |
-| μ min 1-150 GHz (GHz) | 1.178 (66.8) | 1.195 (2.8) | 1.197 (4.9) | 1.144 (72.5) |
-| min Re(Zin) Ω (GHz) | 6.06 (3.2) | 2.46 (2.8) | 9.67 (2.9) | 8.20 (3.7) |
-| S11 max dB | −14.4 | −17.1 | −16.2 | −10.0 |
-| gain dB | 13.74 | 13.75 | 12.03 | 14.08 |
-| NF max dB | 3.14 | 3.32 | 4.49 | 2.37 |
-| μ min with 20 pH | 1.196 | −1.177 | 1.192 | 1.177 |
-
-#### Negative input resistance on the rc core
-
-**What failed.** On both drawings, every μ row and the min Re(Zin) row of the rc configuration
-fail at every corner (Re(Zin) −1.1 to −16.6 Ω at 2.5 to 3.3 GHz), and LNA gain reads 11.0 to
-11.2 dB at slow_hot.
-
-**Cause.** The benches ground the vss net at the port pin only. On the redrawn core that pin is
-rfin's GSG pad, 0.88 Ω from CE1's plate, and 0.73 to 0.88 Ω of it is common to every return. The
-supply wire's resonance current through that common resistance feeds the input, as the review
-found with the neck. With the port on the pad at (172, 4 µm) the common part falls to 0.055 Ω and
-every row at 0 pH holds at the four corners, slow_hot's gain by 0.03 dB.
-
-**Fix.** Not made here, because it is the plane's: every two vss pins must lie within 0.05 Ω of
-each other, so that the port's place moves no row. The redrawn plane holds that only among the
-three pins at the right (0.031 to 0.086 Ω). rfin's pads, the pad beside le1_g and the stage
-crossing carry the resistance listed above.
-
-#### Common ground inductance
-
-The lna bench takes `lgnd`, an inductance between the RF ports' reference (node 0) and vss, the
-ground of the bias cell, of the reference sinks and of the LNA. ngspice refuses a 0 H inductor, so
-with `lgnd` at 0 (the default) an `.if` keeps the deck's own instance lines on node 0, and the
-default run gives the same S-parameter and noise files byte for byte as the deck before. `make
-ground-record` (tools/ground_record.py) runs the bench at tt and fast_cold with 0, 10, 20, 30 and
-50 pH and writes doc/records/ground.csv with the largest inductance up to which every run is
-stable (μ from 1 to 60 and from 1 to 150 GHz at 1 or more and min Re(Zin) at 0 Ω or more).
-
-On the redrawn core (record at c1ce763) no inductance of the grid is stable, μ staying near −1.22
-at 3 GHz. On the trial with the port at (172, 4 µm) (`python3 tools/ground_record.py --config
-build/scratch/lna_core_port.toml --table build/records/ground_port172.csv`) the record gives 10 pH.
-
-| lgnd pH | tt μ 1-60 | tt μ 1-150 (GHz) | tt min Re(Zin) Ω | fast_cold μ 1-60 | fast_cold μ 1-150 (GHz) | fast_cold min Re(Zin) Ω |
-|---|---|---|---|---|---|---|
-| 0 | 1.197 | 1.178 (66.8) | 6.06 | 1.200 | 1.144 (72.5) | 8.20 |
-| 10 | 1.206 | 1.193 (96.1) | 3.86 | 1.195 | 1.004 (99.0) | 5.79 |
-| 20 | 1.196 | 1.024 (94.5) | 1.69 | 1.177 | 0.755 (98.2) | 3.40 |
-| 30 | −1.100 | −1.100 (3.2) | −0.42 | 1.116 | 0.695 (97.5) | 1.08 |
-| 50 | −1.203 | −1.203 (3.2) | −4.60 | −1.219 | −1.219 (3.5) | −3.47 |
-
-The same trial at slow_cold and slow_hot (`--at lgnd=10p` and `20p`) holds at 10 pH (slow_cold
-min Re(Zin) 0.59 Ω at 2.8 GHz) and fails at 20 pH at slow_cold (μ −1.18, Re(Zin) −1.43 Ω at
-2.9 GHz). With the port where the trial puts it, the datasheet could state 10 pH of common ground
-inductance at most, and the 20 pH row would not hold.
+The core's own configuration now extracts "rc" with the ground redrawn and its rows met; the ground network, where Magic puts the port and the rc rows are in "Ground and substrate".
 
 ### Stability above 60 GHz
 
@@ -1497,44 +1317,161 @@ XCD2 and RSH's ground head, and each HBT's box with its tie distance, in µm.
 
 DRC is clean and LVS matches (`signoff run signoff/lna_core.toml --only drc,lvs` at a614fb5).
 
-### Where the port lands
+### Where Magic puts the port
 
-Magic gives the vss net its one port at the first vss label in the GDS, and every testbench
-grounds vss there alone. The script therefore writes the label of the pin between CE1 and XCD1
-first. On the rc extraction, the lna bench at tt gives μ min 1.197 with the port on that pin, 1.198
-on the pin beside le1_g and 1.197 on the pin beside le2_g, but −1.218 at 2.9 GHz with the port on
-rfin's lower GSG pin (a scratch copy of signoff/lna_core.toml with `parasitics = "rc"`, `signoff
-sim ... lna --corner tt`, label order edited in a scratch tree at a614fb5). The GSG pins lie 0.29
-to 0.56 Ω from stage 1's bottom-edge pins, through the plane around XCIN, so you must ground the
-bottom-edge vss pins, not rfin's GSG pins alone.
+Magic gives a net with several pins one port, at the pin whose label is written first in the GDS,
+and the sign-off's netlist keeps no other pin: every testbench grounds vss at that pin alone. A
+known-answer case shows it. A Metal5 strip, 100 µm long and 2 µm wide (50 squares, 4.40 Ω at
+Magic's 88 mΩ a square), joins two 8 µm vss pads, and a 10 µm MIM hangs from the right pad by a
+4 µm neck (tests/cases/ground_strip.py, extracted with the scratch configuration
+tests/cases/ground_strip.toml at 3fe36e9 and solved with `python3 -m cdflow.ground`).
+
+| first label | port | sign-off netlist | pin to pin | plate to port | plate to the other pad |
+|---|---|---|---|---|---|
+| left pad | left pad | 5 resistors | 4.4215 Ω | 4.6965 Ω | 0.1193 Ω |
+| right pad, beside the MIM | right pad | 1 resistor | no node in the left pad | 0.2333 Ω | no node |
+
+The strip solves to 0.5 % over its 50 squares. A pad that only the strip reaches has no node in
+Magic's network at all. The layout script therefore writes the label of the pin between CE1 and
+XCD1 first, beside the returns of stage 1, and the port lands there.
 
 ### Solved resistances
 
-From the rc extraction of a614fb5 (scratch configuration as above, `signoff extract`), solved with
-the functions of cdflow.ground (the rc sign-off work) on Magic's whole network with every pin
-grounded. That module's own run stops on this drawing, because its two networks disagree by more
-than 1 % (CE1 to the port 0.0989 Ω in Magic's network, 0.1065 Ω in the reduced netlist), so the
-figures come from a scratch script that calls its solve without that check. Resistances in Ω:
+`make ground` extracts the core and solves its vss network (cdflow/ground.py). Each return's
+plate is found by its device and nets (the cap_cmim between vss and le1_g, le2_g, vcas1, vcas2,
+vcc1 or vcc2, and the rppd between rfout and vss). Two networks are solved. The sign-off's netlist
+gives each return's resistance to the port, as the benches see it. Magic's whole network, whose
+nodes carry coordinates, gives each return's resistance to its nearest vss pin, the part common
+with CE1's return and the resistance between pins, with every pin of
+build/gds/lna_core_ground.json grounded. The sign-off's netlist is a reduction of Magic's (517
+against 30,147 resistors) and reads 1 to 8 % high, so the two must agree within 10 % or the solve
+stops on a wrong node. Figures from `make ground` at eb7ac92 (the layout as at 83cdc84), in Ω:
 
-| return | nearest pin | to it | to the port | common with CE1 |
+| return | to the port, as simulated | common with CE1, as simulated | nearest pin (µm) | to it | common with CE1, every pin grounded |
+|---|---|---|---|---|---|
+| CE1 | 0.1065 | 0.1065 | 172, 4 | 0.0590 | 0.0431 |
+| CE2 | 0.2946 | 0.0888 | 374, 4 | 0.0236 | 0.0018 |
+| XCB1 | 0.1541 | 0.1018 | 172, 4 | **0.1054** | 0.0327 |
+| XCB2 | 0.1794 | 0.0888 | 172, 4 | **0.1350** | 0.0174 |
+| XCD1 | 0.0874 | 0.0857 | 172, 4 | 0.0434 | 0.0289 |
+| XCD2 | 0.3445 | 0.0888 | 374, 4 | 0.0006 | 0.0000 |
+| RSH | 4.9799 | 0.0888 | 418, 36 | **4.5853** | 0.0000 |
+
+With every pin grounded the common part stays within 0.05 Ω. XCB1 and XCB2, over the cascodes in
+the middle of the band, miss the 0.1 Ω return bound by 5 and 35 mΩ. RSH's 4.6 Ω was not traced
+and lies in series with its 500 Ω. Neighbouring pins lie 0.054 Ω (under XCD2 and above rfout) to
+0.135 Ω (rfin's two GSG pins) apart, and pins across the cell up to 0.73 Ω (rfin's lower pin to
+rfout's), against the 0.05 Ω bound. Before the redraw (bbcf6ce) the port's pad reached the plane
+through the review's neck, 1.16 Ω common to every return. On the first redraw (8811da6) the port
+fell on rfin's lower GSG pin, 0.88 Ω from CE1's plate.
+
+Three attempts were made on the pin-to-pin bound. Full-width pins with GSG pins at rfin and rfout
+(8811da6) left the pins 0.03 to 1.12 Ω apart. Lower-metal sheets from each bottom pin into its
+MIM's plate and Metal4 bridges between the plates (a614fb5) brought them to 0.054 to 0.73 Ω. More
+Metal4 under CE1 and CE2 changed nothing in Magic's network, because Magic ties a MIM's plate to
+the mesh at a few points only, and was taken out. Across 200 µm the bound would take a TopMetal2
+strap about 50 µm wide, in an RF band 62 µm high, so it stands in signoff/pending
+(core_ground_pin_to_pin) with the figures above.
+
+### The rc rows
+
+signoff/lna_core.toml extracts the core with `parasitics = "rc"` and runs the lna bench at every
+corner, with and without 20 pH of common ground inductance (`at = {lgnd = "20p"}`). Its own rows
+hold μ from 1 to 60 GHz and from 1 to 150 GHz at 1 or more, min Re(Zin) from 1 to 10 GHz at 0 Ω or
+more, S11 at −8 dB or less, LNA gain at 12 dB or more, and μ from 1 to 60 GHz with 20 pH at 1 or
+more. The locked core_noise_figure holds NF on the same netlist. Below 10 GHz μ reads ±1/|S22|,
+because |S12·S21| is near 1e-5, so the lna post prints min Re(Zin) with port 2 in 50 Ω. Figures
+from `make test` at 83cdc84 (SIGNOFF PASS, 8 of 8 rows):
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| CE1 | 158–186 | 0.059 | 0.099 | 0.043 |
-| CE2 | 360–388 | 0.024 | 0.287 | 0.002 |
-| XCB1 | 158–186 | 0.105 | 0.145 | 0.033 |
-| XCB2 | 158–186 | 0.135 | 0.175 | 0.017 |
-| XCD1 | 158–186 | 0.043 | 0.083 | 0.029 |
-| XCD2 | 360–388 | 0.001 | 0.332 | 0.000 |
-| RSH | 415–421 | 4.585 | 4.968 | 0.000 |
+| μ min, 1–60 GHz | 1.198 | 1.192 | 1.198 | 1.202 |
+| μ min, 1–150 GHz | 1.178 | 1.192 | 1.198 | 1.145 |
+| min Re(Zin), 1–10 GHz | 5.29 Ω | 1.44 Ω | 8.69 Ω | 7.78 Ω |
+| S11 max | −14.32 dB | −17.07 dB | −16.38 dB | −9.95 dB |
+| gain at 26 GHz | 13.83 dB | 13.82 dB | 12.11 dB | 14.20 dB |
+| NF max | 3.12 dB | 3.30 dB | 4.46 dB | 2.35 dB |
+| μ min, 1–60 GHz, 20 pH | 1.202 | 1.184 | 1.195 | 1.183 |
 
-With every pin grounded, the part common with CE1's return is at most 0.033 Ω (XCB1), within the
-0.05 Ω bound. On the netlist as simulated (the port alone) it is 0.089 Ω for every stage-2
-return, against 1.16 Ω before. XCB1 and XCB2 miss the 0.1 Ω return bound by 0.005 and 0.035 Ω.
-RSH's 4.6 Ω was not traced. Neighbouring pins solve to 0.054 Ω (under XCD2 and above rfout),
-0.100 Ω (the two stage-1 pins), 0.126 Ω (the two stage-2 pins) and 0.135 Ω (the two GSG pins at
-rfin), and pins across the cell to 0.27 Ω (between CE1's and XCD2's pins) up to 0.73 Ω (rfin's
-lower pin to rfout's). The 0.05 Ω pin-to-pin bound is not met, and no change inside this
-floorplan was found that would meet it: across 200 µm it would take a TopMetal2 strap about
-50 µm wide, in an RF band 62 µm high.
+On rc the stage currents read lower than on the C-only netlist (stage 1 3.58 against 3.99 mA,
+stage 2 4.22 against 5.05 mA at tt), because the mirrors' references and their devices return
+through different lengths of plane to the one grounded pin. With every pin grounded the gains
+rise by 0.2 dB (table below). The cause was not traced further.
+
+### Stage 2's supply feed (XRV2)
+
+**What failed.** With the port on the pin between CE1 and XCD1, the row on μ with 20 pH failed at
+slow_cold: μ −1.18 and Re(Zin) −1.49 Ω at 2.9 GHz. **Cause.** The supply wire (0.5 nH) resonates
+with the tanks' decoupling near 2.9 GHz, and stage 2's supply current, returning through the
+common inductance, drives it into stage 1 and the input. With an ideal supply the same run reads
++9.41 Ω. Scratch runs on copies of that run's deck isolated it: stage 1's supply strap on an ideal
+source alone gave +1.26 Ω and stage 2's alone −39.4 Ω, both together +9.51 Ω. **Fix.** XRV2, about
+6 Ω (rppd 32 × 0.5 µm), in series with stage 2's strap at the level above the core. Trials at
+slow_cold, Re(Zin) in Ω:
+
+| in the stage-2 feed | 0 pH | 20 pH |
+|---|---|---|
+| nothing | 2.40 | −1.49 |
+| 4 Ω | 1.80 | 0.85 |
+| 6 Ω | 1.56 | 1.81 |
+| 8 Ω | 1.35 | 2.68 |
+| 10 Ω | 1.16 | 3.50 |
+| 20 Ω | 0.48 | 6.15 |
+| 5 Ω and 20 pF across vcc instead | 2.32 | 0.73 |
+| 5 to 20 Ω in stage 1's feed instead | | −1.02 to +0.21 |
+
+6 Ω balances the two cases. It drops 25 mV of stage 2's collector voltage, which only helps the
+1.6 V rule, and moves S11, gain and μ by at most 0.01 dB and 0.002. XRV2 is not drawn yet
+(signoff/pending), like the join of vcc and the strap it sits in.
+
+### The port's place
+
+Because the pins are not within 0.05 Ω, the rc rows follow the pin that carries the port. Each
+pin was given the port in a scratch tree (PORT_PIN edited, `signoff sim signoff/lna_core.toml lna
+--corner C` at 11ad008). The last row repeats the runs with every vss pin grounded (`make
+ground-record`, below). min Re(Zin) in Ω from 1 to 10 GHz, gain in dB:
+
+| port at pin (µm) | tt min Re(Zin) | slow_cold min Re(Zin) | slow_cold, 20 pH | slow_hot gain |
+|---|---|---|---|---|
+| 0, 20 (rfin, lower GSG) | −1.98 | −6.75 | −4.86 | 11.48 |
+| 0, 42 (rfin, upper GSG) | 0.42 | −4.13 | −2.52 | 11.68 |
+| 73.5, 0 (beside le1_g) | 3.81 | −0.28 | 0.68 | 11.96 |
+| 158, 0 (between CE1 and XCD1, signed off) | 5.29 | 1.44 | 2.07 | 12.11 |
+| 272.5, 0 (beside le2_g) | 3.71 | −0.33 | 0.23 | 12.05 |
+| 360, 0 (under XCD2) | 4.51 | 0.68 | 0.93 | 12.17 |
+| 415, 32 (rfout, GSG) | 2.29 | −2.00 | −1.24 | 11.97 |
+| every pin grounded | 6.45 | 2.90 | 3.04 | 12.32 |
+
+With every pin grounded, as the chip is used, every rc row holds at every corner with more margin
+than on the sign-off's netlist. Grounding rfin's GSG pins alone leaves the input negative at
+slow_cold, so every vss pin must be grounded.
+
+### Common ground inductance
+
+The lna bench takes `lgnd`, an inductance between the RF ports' reference (node 0) and vss, the
+ground of the bias cell, the reference sinks and the LNA. ngspice refuses a 0 H inductor, so with
+`lgnd` at 0 (the default) an `.if` keeps the deck's own instance lines on node 0, and the default
+run writes the same S-parameter and noise files byte for byte as the deck before. `make
+ground-record` runs the bench at the four corners with 0, 5, 10, 20, 30 and 50 pH and writes
+doc/records/ground.csv. It then runs each case again with every vss pin grounded
+(doc/records/ground_every_pin.csv): the netlist's vss network is replaced by Magic's whole one,
+and every node inside a vss pin is put on vss (cdflow.ground.every_pin_netlist). Worst over the
+four corners with every pin grounded (record at 9e325de):
+
+| lgnd | μ min, 1–60 GHz | μ min, 1–150 GHz | min Re(Zin) | gain at slow_hot |
+|---|---|---|---|---|
+| 0 pH | 1.198 (tt) | 1.144 (fast_cold, 72.9 GHz) | 2.90 Ω (slow_cold) | 12.32 dB |
+| 5 pH | 1.199 | 1.155 (fast_cold, 74.8 GHz) | 3.10 Ω | 12.12 dB |
+| 10 pH | 1.196 | 0.950 (fast_cold, 98.8 GHz) | 3.20 Ω | 11.92 dB |
+| 20 pH | 1.183 | 0.697 (fast_cold, 98.1 GHz) | 3.04 Ω | 11.51 dB |
+| 30 pH | 1.119 (fast_cold) | 0.636 (fast_cold, 97.4 GHz) | 2.69 Ω | 11.09 dB |
+| 50 pH | 0.592 (fast_cold, 22.7 GHz) | 0.592 | 1.59 Ω | 10.29 dB |
+
+The LNA is unconditionally stable to 150 GHz with up to 5 pH of common ground inductance. From 10
+pH a mode near 95 to 99 GHz takes μ below 1 at fast_cold (at 20 pH at tt), and at 50 pH μ falls
+below 1 near 21 GHz at every corner. μ from 1 to 60 GHz holds to 30 pH. The gain falls by about
+0.04 dB a pH at slow_hot, so the 12 dB gain floor holds to about 5 pH there. The datasheet states
+5 pH as the condition of use.
 
 ### Figures
 
@@ -1572,6 +1509,12 @@ LVS ("port le1_g lacks 1 rppd end"). stage2_cascode_bypass_open drops XCB2 from 
 the script, and the core still builds (one plane, every tie within 5 µm, since the cascode's tie
 row now belongs to the cascode, not to its MIM) and matches. Its lna_gain row was not run here.
 
+XRISO's change (section "Headroom of the bottom devices") moved the context of
+stage2_cascode_bypass_open again. It was re-cut on the shorter XRISO (2c46b2d), and the two cuts
+merged at 83cdc84. All five patches apply to the merged tree, and both core faults still build
+(`git apply`, `make layout`, `signoff extract`); the faults checks of `make test` at 83cdc84
+caught all six.
+
 ### Failures met
 
 - **Overlapping via arrays.** The first GSG strip and the first sheets put a second via array over
@@ -1590,7 +1533,11 @@ row now belongs to the cascode, not to its MIM) and matches. Its lna_gain row wa
   because the plane must be one piece.
 - **μ −1.22 on the rc extraction with the redrawn plane.** Magic put the port on rfin's lower GSG
   pin, the first vss label the script wrote, 0.47 to 0.56 Ω from stage 1's bottom-edge pins. The label
-  order now puts the port on the pin between CE1 and XCD1 ("Where the port lands").
+  order now puts the port on the pin between CE1 and XCD1 ("Where Magic puts the port").
+- **A mismatch sample of the startup bench stopped on 'timestep too small'** (tt, 0 °C, sample 13,
+  in a Q3 unit at 1 ns, `make test` at 83cdc84). Run 1 raised the supply in 1 ns, and the ramp's
+  corner met the new core's waveforms. The supply now rises in 10 ns, long before EN at 100 ns,
+  and every run of the bench goes through (`signoff sim signoff/ikamix.toml startup`, 68 runs).
 
 ## Headroom of the bottom devices
 
