@@ -447,16 +447,17 @@ with signal():
 base_bypass("XCB1", q2, YC)
 
 # Le1 ground end: le1_g pin onto CE1's top plate, RE1 beside it, a vss pin next to them
-# RE1's le1_g end faces the edge and climbs to TopMetal1 in one narrow stack at its right end, so
-# that its Metal5 stays off the vss pin's side. The ground end runs on Metal1 and Metal2 along its
-# whole width, with the tie row under Q1 and XQR1.
+# RE1's le1_g end faces the edge. A Metal1 to Metal4 bar runs along the head and climbs to TopMetal1
+# beside the vss pin, so its Metal5 stays off the pin's side; a shorter bar put 5 ohm in stage 1's
+# degeneration. The ground end runs on Metal1 and Metal2 along its whole width, with the tie row
+# under Q1 and XQR1.
 vias(90, 0, 100, 9, "TM1")
 pin(90, 0, 100, 9, "le1_g")
 box("TM1", 90, 0, 101, 9)
 ce1 = cmim("XCE1", 100, 3, 51.59, 77.53)                    # XCE1: top le1_g, bottom vss
 rppd(66, 3, 31, 2.02)                                       # XRE1 (le1_g - vss)
-box("M1", 84, 0.8, 96.98, 2.87)
-stack(94.5, 0.8, 96.98, 2.87, "M1", "TM1")
+stack(71.5, 0.8, 96.98, 2.87, "M1", "M4")
+stack(90.0, 0.8, 96.98, 2.87, "M4", "TM1")
 tie(44, 96.98, 7.0)
 with ground():
     vias(66.02, 5.13, 96.98, 8.0, "M1")
@@ -524,10 +525,11 @@ with signal():
 base_bypass("XCB2", q4, YC)
 
 # Le2 ground end: le2_g pin onto CE2's top plate, RE2 under it, a vss pin next to them
-# RE2 is turned as RE1: le2_g end to the edge, ground end on Metal1 and Metal2, a sheet to CE2.
+# RE2 is turned as RE1: le2_g end to the edge on a bar, ground end on Metal1 and Metal2, a sheet
+# to CE2.
 rppd(268, 3, 39, 2.0)                                       # XRE2 (le2_g - vss)
-box("M1", 294, 0.8, 306.98, 2.87)
-stack(304.5, 0.8, 306.98, 2.87, "M1", "TM1")
+stack(270.5, 0.8, 306.98, 2.87, "M1", "M4")
+stack(294.0, 0.8, 306.98, 2.87, "M4", "TM1")
 tie(228, 306.98, 7.0)
 with ground():
     vias(268.02, 5.11, 306.98, 8.0, "M1")
