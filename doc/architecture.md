@@ -312,7 +312,8 @@ every subcircuit whatever the instance line says. The drawn core follows these r
   on Metal1 stitched to the plane. The plane is one piece, and the script keeps only the Metal5
   that touches vss. It stops when a piece floats or an HBT lies more than 5 µm from a tie.
 - The emitter resistors' ground heads run on Metal1 and Metal2 over their whole width, with a sheet
-  of Metal2 to Metal5 into the plane.
+  of Metal2 to Metal5 into the plane. Their le_g heads run on a Metal1 to Metal4 bar up to the Le
+  leg, because a head's own Metal1 adds several ohms to the stage's degeneration.
 - Magic gives vss one port, at the pin whose label is written first, and the sign-off's netlist
   grounds vss there alone. The script writes the label of the pin between CE1 and XCD1 first.
 
@@ -321,14 +322,15 @@ receiver's configuration keeps "c" for its long benches (rc runs the rx bench 2.
 `make ground` solves the ground network from the rc extraction. The bounds are 0.1 Ω from each RF
 return's plate to its nearest vss pin, 0.05 Ω common to stage 1's return and any other, and 0.05 Ω
 between any two vss pins, so that the port's place moves no row. The drawn core meets the common
-part (0.043 Ω at most) but not the pin-to-pin bound (0.054 to 0.73 Ω), and with the port on five
-of its seven pins the input goes negative at slow_cold. With every vss pin grounded, as the chip
+part (0.043 Ω at most) but not the pin-to-pin bound (0.054 to 0.73 Ω), and with the port on either
+of rfin's GSG pins the input goes negative at slow_cold. With every vss pin grounded, as the chip
 is used, every rc row holds at every corner with more margin than on the sign-off's netlist
 (`make ground-record`, doc/records/ground_every_pin.csv). The unmet bounds stand in
 signoff/pending.
 
 A common inductance between the RF ports' reference and vss feeds stage 2's supply current back to
 the input. XRV2 (about 6 Ω) in stage 2's supply feed damps the supply wire's resonance near
-2.9 GHz, which 20 pH of common inductance otherwise made unstable at slow_cold. The LNA stays
+2.9 GHz, which with 20 pH of common inductance otherwise leaves slow_cold's input 1.3 Ω from
+negative resistance. The LNA stays
 unconditionally stable to 150 GHz with up to 5 pH, and from 1 to 60 GHz with up to 30 pH. The core's
 own row holds μ from 1 to 60 GHz at 20 pH at every corner.

@@ -1345,17 +1345,17 @@ nodes carry coordinates, gives each return's resistance to its nearest vss pin, 
 with CE1's return and the resistance between pins, with every pin of
 build/gds/lna_core_ground.json grounded. The sign-off's netlist is a reduction of Magic's (517
 against 30,147 resistors) and reads 1 to 8 % high, so the two must agree within 10 % or the solve
-stops on a wrong node. Figures from `make ground` at eb7ac92 (the layout as at 83cdc84), in Ω:
+stops on a wrong node. Figures from `make ground` at 2a02765, in Ω:
 
 | return | to the port, as simulated | common with CE1, as simulated | nearest pin (µm) | to it | common with CE1, every pin grounded |
 |---|---|---|---|---|---|
-| CE1 | 0.1065 | 0.1065 | 172, 4 | 0.0590 | 0.0431 |
-| CE2 | 0.2946 | 0.0888 | 374, 4 | 0.0236 | 0.0018 |
-| XCB1 | 0.1541 | 0.1018 | 172, 4 | **0.1054** | 0.0327 |
-| XCB2 | 0.1794 | 0.0888 | 172, 4 | **0.1350** | 0.0174 |
-| XCD1 | 0.0874 | 0.0857 | 172, 4 | 0.0434 | 0.0289 |
-| XCD2 | 0.3445 | 0.0888 | 374, 4 | 0.0006 | 0.0000 |
-| RSH | 4.9799 | 0.0888 | 418, 36 | **4.5853** | 0.0000 |
+| CE1 | 0.1064 | 0.1064 | 172, 4 | 0.0589 | 0.0431 |
+| CE2 | 0.2930 | 0.0888 | 374, 4 | 0.0236 | 0.0019 |
+| XCB1 | 0.1537 | 0.1015 | 172, 4 | **0.1052** | 0.0326 |
+| XCB2 | 0.1794 | 0.0888 | 172, 4 | **0.1349** | 0.0174 |
+| XCD1 | 0.0873 | 0.0856 | 172, 4 | 0.0433 | 0.0289 |
+| XCD2 | 0.3430 | 0.0888 | 374, 4 | 0.0006 | 0.0000 |
+| RSH | 4.9784 | 0.0888 | 418, 36 | **4.5853** | 0.0000 |
 
 With every pin grounded the common part stays within 0.05 Ω. XCB1 and XCB2, over the cascodes in
 the middle of the band, miss the 0.1 Ω return bound by 5 and 35 mΩ. RSH's 4.6 Ω was not traced
@@ -1381,22 +1381,21 @@ hold μ from 1 to 60 GHz and from 1 to 150 GHz at 1 or more, min Re(Zin) from 1 
 more, S11 at −8 dB or less, LNA gain at 12 dB or more, and μ from 1 to 60 GHz with 20 pH at 1 or
 more. The locked core_noise_figure holds NF on the same netlist. Below 10 GHz μ reads ±1/|S22|,
 because |S12·S21| is near 1e-5, so the lna post prints min Re(Zin) with port 2 in 50 Ω. Figures
-from `make test` at 83cdc84 (SIGNOFF PASS, 8 of 8 rows):
+from `signoff sim signoff/lna_core.toml lna` at 2a02765:
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| μ min, 1–60 GHz | 1.198 | 1.192 | 1.198 | 1.202 |
-| μ min, 1–150 GHz | 1.178 | 1.192 | 1.198 | 1.145 |
-| min Re(Zin), 1–10 GHz | 5.29 Ω | 1.44 Ω | 8.69 Ω | 7.78 Ω |
-| S11 max | −14.32 dB | −17.07 dB | −16.38 dB | −9.95 dB |
-| gain at 26 GHz | 13.83 dB | 13.82 dB | 12.11 dB | 14.20 dB |
-| NF max | 3.12 dB | 3.30 dB | 4.46 dB | 2.35 dB |
-| μ min, 1–60 GHz, 20 pH | 1.202 | 1.184 | 1.195 | 1.183 |
+| μ min, 1–60 GHz | 1.194 | 1.198 | 1.199 | 1.200 |
+| μ min, 1–150 GHz | 1.171 | 1.198 | 1.199 | 1.138 |
+| min Re(Zin), 1–10 GHz | 7.99 Ω | 4.21 Ω | 10.61 Ω | 11.11 Ω |
+| S11 max | −13.58 dB | −16.31 dB | −16.90 dB | −9.36 dB |
+| gain at 26 GHz | 14.35 dB | 14.33 dB | 12.66 dB | 14.64 dB |
+| NF max | 3.03 dB | 3.21 dB | 4.34 dB | 2.28 dB |
+| μ min, 1–60 GHz, 20 pH | 1.191 | 1.191 | 1.195 | 1.173 |
+| stage currents | 3.97, 5.00 mA | 3.62, 4.58 mA | 3.50, 4.41 mA | 4.42, 5.53 mA |
 
-On rc the stage currents read lower than on the C-only netlist (stage 1 3.58 against 3.99 mA,
-stage 2 4.22 against 5.05 mA at tt), because the mirrors' references and their devices return
-through different lengths of plane to the one grounded pin. With every pin grounded the gains
-rise by 0.2 dB (table below). The cause was not traced further.
+The stage currents on rc now agree with the C-only netlist's within 1 % at tt (3.99 and 5.05 mA).
+The gain reads 0.1 to 0.4 dB under the C-only figure, the wires' resistance in the RF paths.
 
 ### Stage 2's supply feed (XRV2)
 
@@ -1420,7 +1419,10 @@ slow_cold, Re(Zin) in Ω:
 | 5 Ω and 20 pF across vcc instead | 2.32 | 0.73 |
 | 5 to 20 Ω in stage 1's feed instead | | −1.02 to +0.21 |
 
-6 Ω balances the two cases. It drops 25 mV of stage 2's collector voltage, which only helps the
+These trials were run before the emitter resistors' heads were put on full-width bars (below,
+"Failures met"), on the netlist whose stage currents read 10 to 16 % low. On the corrected heads
+(2a02765) XRV2 still lifts slow_cold's Re(Zin) with 20 pH from 1.28 to 4.60 Ω and costs 0.9 Ω at
+0 pH (5.13 to 4.21 Ω), copies of that run's decks with XRV2 shorted. 6 Ω balances the two cases. It drops 25 mV of stage 2's collector voltage, which only helps the
 1.6 V rule, and moves S11, gain and μ by at most 0.01 dB and 0.002. XRV2 is not drawn yet
 (signoff/pending), like the join of vcc and the strap it sits in.
 
@@ -1428,23 +1430,25 @@ slow_cold, Re(Zin) in Ω:
 
 Because the pins are not within 0.05 Ω, the rc rows follow the pin that carries the port. Each
 pin was given the port in a scratch tree (PORT_PIN edited, `signoff sim signoff/lna_core.toml lna
---corner C` at 11ad008). The last row repeats the runs with every vss pin grounded (`make
+--corner C` at 2a02765). The last row repeats the runs with every vss pin grounded (`make
 ground-record`, below). min Re(Zin) in Ω from 1 to 10 GHz, gain in dB:
 
 | port at pin (µm) | tt min Re(Zin) | slow_cold min Re(Zin) | slow_cold, 20 pH | slow_hot gain |
 |---|---|---|---|---|
-| 0, 20 (rfin, lower GSG) | −1.98 | −6.75 | −4.86 | 11.48 |
-| 0, 42 (rfin, upper GSG) | 0.42 | −4.13 | −2.52 | 11.68 |
-| 73.5, 0 (beside le1_g) | 3.81 | −0.28 | 0.68 | 11.96 |
-| 158, 0 (between CE1 and XCD1, signed off) | 5.29 | 1.44 | 2.07 | 12.11 |
-| 272.5, 0 (beside le2_g) | 3.71 | −0.33 | 0.23 | 12.05 |
-| 360, 0 (under XCD2) | 4.51 | 0.68 | 0.93 | 12.17 |
-| 415, 32 (rfout, GSG) | 2.29 | −2.00 | −1.24 | 11.97 |
-| every pin grounded | 6.45 | 2.90 | 3.04 | 12.32 |
+| 0, 20 (rfin, lower GSG) | 1.62 | −3.29 | −1.68 | 12.02 |
+| 0, 42 (rfin, upper GSG) | 3.78 | −0.86 | 0.42 | 12.23 |
+| 73.5, 0 (beside le1_g) | 7.05 | 2.97 | 3.63 | 12.53 |
+| 158, 0 (between CE1 and XCD1, signed off) | 7.99 | 4.21 | 4.60 | 12.66 |
+| 272.5, 0 (beside le2_g) | 6.34 | 2.31 | 2.64 | 12.58 |
+| 360, 0 (under XCD2) | 7.09 | 3.31 | 3.36 | 12.72 |
+| 415, 32 (rfout, GSG) | 5.20 | 0.88 | 1.44 | 12.51 |
+| every pin grounded | 9.11 | 5.58 | 5.59 | 12.87 |
 
-With every pin grounded, as the chip is used, every rc row holds at every corner with more margin
-than on the sign-off's netlist. Grounding rfin's GSG pins alone leaves the input negative at
-slow_cold, so every vss pin must be grounded.
+Every rc row holds with the port on any pin but rfin's two GSG pins, and with every pin grounded,
+as the chip is used, with more margin than on the sign-off's netlist. With the ground at one of
+rfin's GSG pins alone the input goes negative at slow_cold, so every vss pin must be grounded. An
+earlier sweep at 11ad008, before the emitter resistors' heads were corrected, failed with the
+port on five of the seven pins.
 
 ### Common ground inductance
 
@@ -1456,22 +1460,22 @@ ground-record` runs the bench at the four corners with 0, 5, 10, 20, 30 and 50 p
 doc/records/ground.csv. It then runs each case again with every vss pin grounded
 (doc/records/ground_every_pin.csv): the netlist's vss network is replaced by Magic's whole one,
 and every node inside a vss pin is put on vss (cdflow.ground.every_pin_netlist). Worst over the
-four corners with every pin grounded (record at 9e325de):
+four corners with every pin grounded (record at 2a02765):
 
 | lgnd | μ min, 1–60 GHz | μ min, 1–150 GHz | min Re(Zin) | gain at slow_hot |
 |---|---|---|---|---|
-| 0 pH | 1.198 (tt) | 1.144 (fast_cold, 72.9 GHz) | 2.90 Ω (slow_cold) | 12.32 dB |
-| 5 pH | 1.199 | 1.155 (fast_cold, 74.8 GHz) | 3.10 Ω | 12.12 dB |
-| 10 pH | 1.196 | 0.950 (fast_cold, 98.8 GHz) | 3.20 Ω | 11.92 dB |
-| 20 pH | 1.183 | 0.697 (fast_cold, 98.1 GHz) | 3.04 Ω | 11.51 dB |
-| 30 pH | 1.119 (fast_cold) | 0.636 (fast_cold, 97.4 GHz) | 2.69 Ω | 11.09 dB |
-| 50 pH | 0.592 (fast_cold, 22.7 GHz) | 0.592 | 1.59 Ω | 10.29 dB |
+| 0 pH | 1.194 (tt) | 1.137 (fast_cold, 73.6 GHz) | 5.58 Ω (slow_cold) | 12.87 dB |
+| 5 pH | 1.199 | 1.148 (fast_cold, 75.7 GHz) | 5.70 Ω | 12.67 dB |
+| 10 pH | 1.196 | 0.915 (fast_cold, 98.8 GHz) | 5.72 Ω | 12.45 dB |
+| 20 pH | 1.172 | 0.641 (fast_cold, 98.2 GHz) | 5.59 Ω | 12.02 dB |
+| 30 pH | 1.092 (fast_cold) | 0.564 (fast_cold, 97.6 GHz) | 5.26 Ω | 11.58 dB |
+| 50 pH | 0.530 (fast_cold, 22.7 GHz) | 0.530 | 4.32 Ω | 10.73 dB |
 
 The LNA is unconditionally stable to 150 GHz with up to 5 pH of common ground inductance. From 10
 pH a mode near 95 to 99 GHz takes μ below 1 at fast_cold (at 20 pH at tt), and at 50 pH μ falls
-below 1 near 21 GHz at every corner. μ from 1 to 60 GHz holds to 30 pH. The gain falls by about
-0.04 dB a pH at slow_hot, so the 12 dB gain floor holds to about 5 pH there. The datasheet states
-5 pH as the condition of use.
+below 1 near 22 GHz. μ from 1 to 60 GHz holds to 30 pH, and the 12 dB gain floor at slow_hot to
+20 pH. The netlist as signed off (doc/records/ground.csv) gives the same limits with 0.1 to 1.4 Ω
+less Re(Zin) and 0.2 dB less gain. The datasheet states 5 pH as the condition of use.
 
 ### Figures
 
@@ -1538,6 +1542,15 @@ caught all six.
   in a Q3 unit at 1 ns, `make test` at 83cdc84). Run 1 raised the supply in 1 ns, and the ramp's
   corner met the new core's waveforms. The supply now rises in 10 ns, long before EN at 100 ns,
   and every run of the bench goes through (`signoff sim signoff/ikamix.toml startup`, 68 runs).
+- **The stage currents read 10 to 16 % low on rc** (3.58 and 4.22 mA at tt against 3.99 and
+  5.05 mA on C only, and the gains 0.6 dB low). Grounding every vss pin moved them by 1 %, so the
+  port was not the cause. The operating points showed it: the emitter return through le2_g and RE2
+  read 21.6 Ω on rc against 15.1 Ω on C only, and 24.0 against 19.2 Ω in stage 1. The le_g heads of
+  RE1 and RE2 reached TopMetal1 through a Metal1 piece over 13 µm of their 31 and 39 µm and one
+  narrow stack, so the rest of each head's current ran along its 0.3 µm Metal1. Each head now has a
+  Metal1 to Metal4 bar over 25 of its 31 µm (RE2: 36 of 39 µm), clear of the Le leg, that climbs to
+  TopMetal1 beside the vss pin (2a02765). The currents then read 3.97 and 5.00 mA at tt, and slow_cold's min Re(Zin) rose
+  from 1.44 to 4.21 Ω.
 
 ## Headroom of the bottom devices
 
