@@ -209,13 +209,13 @@ corners that no signoff corner reaches.
      - high
      - Every vss pin joined to the plane at its full width (the neck removed), GSG pins at rfin, lower-metal sheets and bridges; the effective resistances solved from the rc network (``make ground``); XRV2 (about 6 Ω) in stage 2's supply feed.
      - signoff/lna_core.toml on ``parasitics = "rc"`` at every corner, own rows core_stability, core_stability_150, core_input_resistance, core_input_match, core_gain and core_stability_ground, with the locked core_noise_figure.
-     - Met on the sign-off's netlist: μ ≥ 1.192, min Re(Zin) ≥ 1.44 Ω (slow_cold), S11 ≤ −9.95 dB, gain ≥ 12.11 dB (slow_hot), NF ≤ 4.46 dB (``bash .ci/run`` on a clean clone at eb7ac92). The common part with CE1's return is 0.043 Ω at most with every pin grounded; XCB1 and XCB2 lie 0.105 and 0.135 Ω from their nearest pin (signoff/pending, core_ground_pin_to_pin).
+     - Met on the sign-off's netlist: μ ≥ 1.194, min Re(Zin) ≥ 4.21 Ω (slow_cold), S11 ≤ −9.36 dB, gain ≥ 12.66 dB (slow_hot), NF ≤ 4.34 dB (``bash .ci/run`` on a clean clone at 25d77d6). Full-width bars on the emitter resistors' le_g heads took 5 to 6 Ω out of each stage's degeneration. The common part with CE1's return is 0.043 Ω at most with every pin grounded; XCB1 and XCB2 lie 0.105 and 0.135 Ω from their nearest pin (signoff/pending, core_ground_pin_to_pin).
    * - R32
      - ngspice ties a node named gnd to node 0 inside every subcircuit, so no bench can put an impedance in the IP's ground; renamed, 30 pH of common ground inductance takes μ to 0.47 at fast_cold.
      - high
      - The IP's ground port named vss everywhere; an own row on μ with 20 pH of common ground; a 0–50 pH record for the datasheet.
      - That row (core_stability_ground) and the record (``make ground-record``, doc/records/ground.csv).
-     - Met. The ground is vss in every subcircuit, model, layout label and testbench; the lna, rx and dc benches gave the previous figures (the rx and dc benches in the fifth digit, by the netlist's element order alone, design notes "The IP's ground named vss"). core_stability_ground holds μ ≥ 1.183 with 20 pH at every corner (``bash .ci/run`` on a clean clone at eb7ac92). The record (9e325de) gives μ ≥ 1 to 150 GHz up to 5 pH and from 1 to 60 GHz up to 30 pH, with every pin grounded; the datasheet states 5 pH.
+     - Met. The ground is vss in every subcircuit, model, layout label and testbench; the lna, rx and dc benches gave the previous figures (the rx and dc benches in the fifth digit, by the netlist's element order alone, design notes "The IP's ground named vss"). core_stability_ground holds μ ≥ 1.173 with 20 pH at every corner (``bash .ci/run`` on a clean clone at 25d77d6). The record (``make ground-record`` at 2a02765), with every pin grounded, gives μ ≥ 1 to 150 GHz up to 5 pH and from 1 to 60 GHz up to 30 pH; the datasheet states 5 pH.
    * - R33
      - No HBT has a contacted substrate tie: the nearest contacted ptap lies 13.8–55 µm from the devices.
      - medium
@@ -233,25 +233,25 @@ corners that no signoff corner reaches.
      - medium
      - XRISO 2 kΩ → 0.4 kΩ (the shortest rppd), which leaves 5.9 mV of drop; the dc bench prints vce_min_v over Q1, the Q3 units and the Gm, naming the device.
      - Own row ``vce_min`` ≥ 0.35 V at every corner; pytest on the dc post (known answer, both orders, a missing device); lna and loops benches before and after at every corner.
-     - Met: vce_min ≥ 0.371 V at slow_hot (Q3) (``bash .ci/run`` on a clean clone at eb7ac92). LNA rows move in the third decimal; cascode regulator 94.7–96.0°.
+     - Met: vce_min ≥ 0.371 V at slow_hot (Q3) (``bash .ci/run`` on a clean clone at 25d77d6). LNA rows move in the third decimal; cascode regulator 94.7–96.0°.
    * - R36
      - The IF buffer's 2 × 130 Ω stoppers add 1.2–1.8 times the IF load's own noise at 4–6 GHz, and nothing counts it.
      - medium
      - Stoppers 130 → 126 Ω, the least that keeps 10 Ω on both ifz rows at every corner; the floating load's common mode near 1.8 GHz at fast_cold sets them. Their noise is in the NF estimate through the buffer's ``.noise``.
      - The ifz rows at every corner (and ff at 70 °C); the model bench's nf_db at tt and slow_hot with 130, 126, 50 and 5 Ω; rx at tt and slow_hot.
-     - Met: re_min_float_ohm ≥ 10.3 Ω at fast_cold (``bash .ci/run`` on a clean clone at eb7ac92), 4.8 Ω at ff and 70 °C (bench run). The stoppers cost 0.23 dB of the NF estimate at tt and about 0.39 dB at slow_hot (scaled); 126 Ω gains 0.007 and 0.012 dB. Smaller stoppers need common-mode damping elsewhere (a second 5 pF on vcf, not built).
+     - Met: re_min_float_ohm ≥ 10.3 Ω at fast_cold (``bash .ci/run`` on a clean clone at 25d77d6), 4.8 Ω at ff and 70 °C (bench run). The stoppers cost 0.23 dB of the NF estimate at tt and about 0.39 dB at slow_hot (scaled); 126 Ω gains 0.007 and 0.012 dB. Smaller stoppers need common-mode damping elsewhere (a second 5 pF on vcf, not built).
    * - R37
      - Below 10 GHz μ reads ±1/|S22| because |S12·S21| is near 1e-5, so it flips sign with no warning.
      - low
      - The lna post prints min Re(Zin) from 1 to 10 GHz with its frequency.
      - An own row on it (with R31): core_input_resistance; pytest on a series R-C and a negative input.
-     - Met. core_input_resistance ≥ 1.44 Ω at slow_cold, 2.9 Ω with every vss pin grounded (``bash .ci/run`` on a clean clone at eb7ac92; ``make ground-record`` at 9e325de).
+     - Met. core_input_resistance ≥ 4.21 Ω at slow_cold (``bash .ci/run`` on a clean clone at 25d77d6), 5.58 Ω with every vss pin grounded (``make ground-record`` at 2a02765).
    * - R38
      - The planted slip of Le2 (8 dB more LNA gain) is caught by iip3 alone, by 0.62 dB: lna_gain has no ceiling.
      - low
      - lna_gain at most 21 dB: with the mixer's term 0.8 of 1/IIP3, the IIP3 measured at each corner reaches −18 dBm at 21.16 dB (slow_hot) to 22.82 dB of LNA gain.
      - Fault ``lna_le2_value_slip_gain`` (the same patch) aimed at lna_gain.
-     - Met: the product reads 12.1 to 14.6 dB against the 21 dB ceiling; the fault lna_le2_value_slip_gain is caught by lna_gain (``bash .ci/run`` on a clean clone at eb7ac92). On a patched copy the slip reads 22.16 dB at tt and 24.52 dB at fast_cold, and also μ 0.892 at 6.9 GHz at tt (bench runs at 0c55f23).
+     - Met: the product reads 13.07 to 14.61 dB against the 21 dB ceiling; the fault lna_le2_value_slip_gain is caught by lna_gain (``bash .ci/run`` on a clean clone at 25d77d6). On a patched copy the slip reads 22.16 dB at tt and 24.52 dB at fast_cold, and also μ 0.892 at 6.9 GHz at tt (bench runs at 0c55f23).
    * - R39
      - Once the bias cell is drawn, XM5 is extracted as two fingers; splitting one leaves the loop closed through the other and the loops bench refuses.
      - high
@@ -263,7 +263,7 @@ corners that no signoff corner reaches.
      - high
      - A known-answer extraction shows where the port lands; any two vss pins within 0.05 Ω of each other.
      - The solved pin-to-pin table in the design notes (``make ground``); the rc rows.
-     - Open. The strip case shows the port on the vss label written first and no other pin grounded; the core's label order puts it between CE1 and XCD1. The pins lie 0.054 to 0.73 Ω apart against 0.05 Ω, and with the port on five of the other six pins slow_cold's input goes negative; with every pin grounded every rc row holds with more margin (design notes, "The port's place"). Three attempts are recorded; signoff/pending, core_ground_pin_to_pin.
+     - Open. The strip case shows the port on the vss label written first and no other pin grounded; the core's label order puts it between CE1 and XCD1. The pins lie 0.054 to 0.73 Ω apart against 0.05 Ω; with the port on either of rfin's GSG pins slow_cold's input goes negative, on any other pin every rc row holds, and with every pin grounded every rc row holds with more margin (design notes, "The port's place"). Three attempts are recorded; signoff/pending, core_ground_pin_to_pin.
    * - R41
      - ip/ikamix.spice joins the blocks' vcc and ground at one ideal node, though tens of pH there move μ below 1.
      - medium
@@ -281,7 +281,7 @@ corners that no signoff corner reaches.
      - low
      - Re-cut every patch in the commit that renames.
      - The faults checks.
-     - Met. All five patches were re-cut in the renaming commit (bbcf6ce) and again on the redrawn core; the faults checks catch all six faults (``bash .ci/run`` on a clean clone at eb7ac92).
+     - Met. All five patches were re-cut in the renaming commit (bbcf6ce) and again on the redrawn core; the faults checks catch all six faults (``bash .ci/run`` on a clean clone at 25d77d6).
    * - X1
      - Crossed corner: fast process at 1.71 V and 70 °C.
      - medium

@@ -1381,7 +1381,8 @@ hold μ from 1 to 60 GHz and from 1 to 150 GHz at 1 or more, min Re(Zin) from 1 
 more, S11 at −8 dB or less, LNA gain at 12 dB or more, and μ from 1 to 60 GHz with 20 pH at 1 or
 more. The locked core_noise_figure holds NF on the same netlist. Below 10 GHz μ reads ±1/|S22|,
 because |S12·S21| is near 1e-5, so the lna post prints min Re(Zin) with port 2 in 50 Ω. Figures
-from `signoff sim signoff/lna_core.toml lna` at 2a02765:
+from `signoff sim signoff/lna_core.toml lna` at 2a02765, the same in `bash .ci/run` on a clean
+clone at 25d77d6:
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
