@@ -60,3 +60,14 @@ def test_table_names_its_run_and_its_answer():
     assert best == 0
     assert "at commit abc1234" in text and "largest_stable_lgnd_ph = 0" in text
     assert text.splitlines()[-1].startswith("tt,10,0.5,") and text.endswith("no\n")
+
+
+def test_post_figures_read_and_missing_refused():
+    text = "\n".join(f"{name} = {k + 0.5}" for k, name in enumerate(ground_record.FIGURES))
+    figures = ground_record.read_post("ngspice noise\n" + text + "\n", "tt 0 pH")
+    print("post:", figures)
+    assert figures["mu_min"] == 0.5 and figures["gain_db"] == len(ground_record.FIGURES) - 0.5
+    with pytest.raises(ground_record.RecordError, match="no gain_db"):
+        ground_record.read_post(text.replace("gain_db", "gain"), "tt 0 pH")
+    with pytest.raises(ground_record.RecordError, match="unreadable"):
+        ground_record.read_post(text.replace("mu_min = 0.5", "mu_min = nan?"), "tt 0 pH")

@@ -98,14 +98,23 @@ def every_pin_case(corner, lgnd_ph, folder):
                           capture_output=True, text=True)
     if post.returncode:
         raise RecordError(f"{corner} {lgnd_ph:g} pH, every pin: {post.stderr.strip()}")
+    return read_post(post.stdout, f"{corner} {lgnd_ph:g} pH, every pin")
+
+
+def read_post(text, where):
+    """The figures of the lna post's "name = value" lines."""
     figures = {}
-    for line in post.stdout.splitlines():
+    for line in text.splitlines():
         name, sep, value = line.partition(" = ")
-        if sep:
+        if not sep:
+            continue
+        try:
             figures[name.strip()] = float(value)
+        except ValueError:
+            raise RecordError(f"{where}: unreadable figure {line!r}") from None
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise RecordError(f"{corner} {lgnd_ph:g} pH, every pin: no {', '.join(missing)}")
+        raise RecordError(f"{where}: no {', '.join(missing)}")
     return {name: figures[name] for name in FIGURES}
 
 

@@ -1423,7 +1423,7 @@ slow_cold, Re(Zin) in Ω:
 These trials were run before the emitter resistors' heads were put on full-width bars (below,
 "Failures met"), on the netlist whose stage currents read 10 to 16 % low. On the corrected heads
 (2a02765) XRV2 still lifts slow_cold's Re(Zin) with 20 pH from 1.28 to 4.60 Ω and costs 0.9 Ω at
-0 pH (5.13 to 4.21 Ω), copies of that run's decks with XRV2 shorted. 6 Ω balances the two cases. It drops 25 mV of stage 2's collector voltage, which only helps the
+0 pH (5.13 to 4.21 Ω), copies of that run's decks with XRV2 shorted. 6 Ω balances the two cases. It drops about 31 mV of stage 2's collector voltage (5.0 mA × 6.25 Ω, by hand), which only helps the
 1.6 V rule, and moves S11, gain and μ by at most 0.01 dB and 0.002. XRV2 is not drawn yet
 (signoff/pending), like the join of vcc and the strap it sits in.
 
