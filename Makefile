@@ -91,9 +91,9 @@ compare: deps layout
 	done
 
 # The datasheet (doc/datasheet.md and its plots doc/datasheet_*.png, generated files) from a
-# finished `signoff run signoff/ikamix.toml` (`make signoff`), the model's records of `make records`
-# and the committed doc/records/p1db.csv of `make p1db`; RUN_DIR names another run folder and
-# COMMIT the commit it was made at, when HEAD has moved on since.  A missing file or figure fails.
+# finished `signoff run signoff/ikamix.toml` (`make signoff`) and the model's records of `make
+# records`; RUN_DIR names another run folder and COMMIT the commit it was made at, when HEAD has
+# moved on since.  A missing file or figure fails.
 RUN_DIR ?= build/signoff/ikamix
 datasheet: deps
 	$(PYTHON) tools/datasheet.py $(RUN_DIR) $(if $(COMMIT),--commit $(COMMIT))
@@ -113,10 +113,10 @@ lo-range: deps layout
 iip3-wide: deps layout
 	$(PYTHON) tools/iip3_wide.py
 
-# p1db: the transistors' input P1dB at 26 GHz at tt, from the rx bench at RF levels of -45 to
-# -12.5 dBm available (`signoff sim --at arf=V`, two runs at a time), against the model's P1dB of
-# `make records` (build/records/model_pin.*, which must be there); writes doc/records/p1db.csv
-# (tools/p1db.py; 11 runs, about 8 min).
+# p1db: the rx bench at tt at RF levels of -45 to -12.5 dBm available (`signoff sim --at arf=V`,
+# two runs at a time), against the model's curve of `make records` (build/records/model_pin.*,
+# which must be there); writes build/records/p1db.csv (tools/p1db.py; 11 runs, about 8 min).  The
+# bench's 1 ps step reads the transistors' compression too deep, so no figure of it is stated.
 p1db: deps layout
 	$(PYTHON) tools/p1db.py
 

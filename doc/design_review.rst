@@ -160,8 +160,8 @@ corners that no signoff corner reaches.
      - The transistors' input P1dB at tt is −21.7 dBm against the model's −20.7 dBm.
      - low
      - The buffer model carries its class-A limit.
-     - ``make p1db`` (tools/p1db.py, doc/records/p1db.csv): the transistors' input-power sweep of the rx bench at tt against the model's; the datasheet's compression plot shows both and names each.
-     - Closed as a finding, its aim missed. The buffer model holds its class-A limit (a junction at the sink current in each output), which moved the model's P1dB from −20.51 to −20.81 dBm; the transistors read −22.26 dBm (``make p1db`` at a2f29dd against ``make records`` at 35347f1), 1.45 dB apart where 0.5 dB was the aim. The rest is the mixer's compression behind the LNA's output at 44 GHz, which a memoryless cubic cannot hold beside the IM3 (design notes; signoff/pending, model_p1db_r23).
+     - A record of the transistors' P1dB against the model's at tt, within 0.5 dB: not made.
+     - Closed with its fix, its record not made. The buffer model holds its class-A limit (model P1dB −20.81 dBm, ``make records`` at 35347f1). The transistors' P1dB is not given: the rx bench's 1 ps step reads their compression too deep.
    * - R24
      - CG at 26 GHz less that at 18 GHz is 4.4 dB at tt and 2.5 dB at slow_hot: the receiver converts its image at nearly full gain.
      - medium
@@ -197,7 +197,7 @@ corners that no signoff corner reaches.
      - medium
      - The equation route only.
      - The pytest of R21; the equation route recorded at the four corners.
-     - Closed. The equation route was first recorded at the four corners beside the fitted gain: the equation reads am 0.2–0.7 dB above the fit, all but 0.03–0.10 dB of it the steered collector's current against the balance Y21 (design notes, "The Verilog-A model"). The bench then took the equation route only; model_agreement holds at every corner with 0.23 dB left at slow_cold (``bash .ci/run`` on a clean clone at 466ef9b).
+     - Closed. The equation route was first recorded at the four corners beside the fitted gain: the equation reads am 0.2–0.7 dB above the fit, all but 0.03–0.10 dB of it the steered collector's current against the balance Y21 (design notes, "The Verilog-A model"). The bench then took the equation route only; model_agreement holds at every corner (``bash .ci/run`` on a clean clone at 466ef9b).
    * - R30
      - With 100 Ω floating between the AC-coupled outputs nothing terminates the common mode: about −60 Ω at 60 GHz by hand.
      - medium

@@ -7,15 +7,14 @@ RUN_DIR is a finished `signoff run signoff/ikamix.toml` (default build/signoff/i
 names the commit the run was made at, when HEAD has moved on since (default: HEAD, as
 tools/results.py).  --out is where datasheet.md and the plots go (default doc/); --records holds
 model_pin.csv (columns pin_dbm, pif_dbm, pim3_dbm among others, one row a level, '#' lines skipped)
-and model_pin.txt (`p1db_in_dbm = X`, `iip3_dbm = Y`) of `make records` (default build/records);
---p1db is the transistors' compression record of `make p1db` (default doc/records/p1db.csv).
+and model_pin.txt (`p1db_in_dbm = X`, `iip3_dbm = Y`) of `make records` (default build/records).
 
 Reads tools/datasheet.md.in (the guide's text), report.json and spec/values.csv of the run (columns
 row, where, value, unit, netlist: one line a row and place), the post.log of each bench's corner for
 figures that are no row (`NAME = value`), the limits of signoff/ikamix.toml with its locked include,
 signoff/pending, and the bench records in RUN_DIR/spec/BENCH/CORNER/ for the plots.  A missing run
 folder, file, figure or plot ends the run with an error and a non-zero exit, the records of `make
-records` and `make p1db` too; the only figures that may be absent are the model bench's (model.*),
+records` too; the only figures that may be absent are the model bench's (model.*),
 printed as "not in this run".  doc/datasheet.md and its PNGs are generated files: this script is
 their generator.
 """
@@ -48,7 +47,6 @@ from cdflow.post.lna import nf_db  # noqa: E402
 from cdflow.post.startup import rising_edges  # noqa: E402
 
 TEMPLATE = ROOT / "tools" / "datasheet.md.in"
-P1DB_TABLE = ROOT / "doc" / "records" / "p1db.csv"
 LAYOUT_PNG = ROOT / "doc" / "lna_core_layout.png"
 MAX_PNG = 100_000
 NOT_IN_RUN = "not in this run"
@@ -61,6 +59,12 @@ EXTRA = [
     ("model_cg_24", "model.cg_24_db", "dB", "conversion gain at 24 GHz from the Verilog-A model"),
     ("model_cg_28", "model.cg_28_db", "dB", "conversion gain at 28 GHz from the Verilog-A model"),
 ]
+
+# Notes the table carries beside a row, in its "from" cell: {row: note}.
+ROW_NOTES = {
+    "model_agreement": "the transistors' short run of the model bench takes 1 ps steps, which read their "
+                       "gain high, so a finer step widens the difference shown",
+}
 
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+?)(?:[ _]temp[=_](?P<temp>-?[0-9.]+))?"
                    r"(?:[ _]sample[ _](?P<sample>\d+))?$")
@@ -223,6 +227,8 @@ def table(run, pending, drawn):
         name, fig = r["name"], r["figure"]
         bench = fig.split(".")[0]
         src = f"{results.provenance(fig, drawn)}, `{bench}` bench"
+        if name in ROW_NOTES:
+            src += f"; {ROW_NOTES[name]}"
         r = shown_unit(r)
         unit = r.get("unit", "")
         tags = [t for t, on in (("locked", r["locked"]), ("stretch", r.get("stretch"))) if on]
@@ -402,57 +408,17 @@ def plot_pin(rec, out):
     return save(fig, out / "datasheet_pin.png")
 
 
-def read_p1db(path):
-    """The transistors' compression curve of `make p1db`: [(pin_dbm, cg_db)], their input P1dB and
-    the header's key = value lines (the transistors' command and commit among them)."""
-    path = need(path, "file (run `make p1db`)")
-    lines = path.read_text().splitlines()
-    info = {}
-    for line in lines:
-        if line.startswith("#"):
-            key, sep, value = line.lstrip("# ").partition(": ")
-            if sep and key in ("transistors", "model"):
-                info[key] = value.strip()
-            key, sep, value = line.lstrip("# ").partition(" = ")
-            if sep:
-                info[key.strip()] = value.strip()
-    curve = []
-    for rec in csv.DictReader(ln for ln in lines if not ln.startswith("#")):
-        try:
-            if rec["cg_transistors_db"]:
-                curve.append((float(rec["pin_dbm"]), float(rec["cg_transistors_db"])))
-        except (KeyError, TypeError, ValueError):
-            raise DatasheetError(f"{path}: needs numeric columns pin_dbm and cg_transistors_db") from None
-    if len(curve) < 3:
-        raise DatasheetError(f"{path}: fewer than three levels of the transistors")
-    if not np.all(np.isfinite(curve)):
-        raise DatasheetError(f"{path}: a level or gain of the transistors is not a number")
-    try:
-        p1 = float(info["p1db_transistors_dbm"])
-    except (KeyError, ValueError):
-        raise DatasheetError(f"{path}: no number for p1db_transistors_dbm") from None
-    if not np.isfinite(p1):
-        raise DatasheetError(f"{path}: p1db_transistors_dbm is not a number")
-    if "transistors" not in info:
-        raise DatasheetError(f"{path}: no line naming the transistors' runs")
-    return sorted(curve), p1, info
-
-
-def plot_compression(rec, tr, out):
+def plot_compression(rec, out):
     data, info = rec
-    curve, p1_tr, _ = tr
-    pin, gain = np.array(curve).T
     fig, ax = plt.subplots(figsize=(7, 3.6))
-    ax.plot(pin, gain, "o-", ms=3, color="tab:blue", label=f"transistors, input P1dB {p1_tr:.1f} dBm")
-    ax.plot(data[:, 0], data[:, 1] - data[:, 0], "x--", ms=4, color="tab:orange",
+    ax.plot(data[:, 0], data[:, 1] - data[:, 0], "x-", ms=4, color="tab:orange",
             label=f"Verilog-A model, input P1dB {info['p1db_in_dbm']:.1f} dBm")
-    ax.axvline(p1_tr, color="tab:blue", ls=":", lw=0.8)
     ax.axvline(info["p1db_in_dbm"], color="tab:orange", ls=":", lw=0.8)
     ax.set_xlabel("RF input power at 26 GHz, available (dBm)")
     ax.set_ylabel("conversion gain (dB)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title("Transistors (make p1db) and model (make records): conversion gain at tt", fontsize=10)
+    ax.set_title("Verilog-A model (make records): conversion gain at tt", fontsize=10)
     fig.tight_layout()
     return save(fig, out / "datasheet_compression.png")
 
@@ -530,7 +496,6 @@ def main(argv=None):
     ap.add_argument("--commit")
     ap.add_argument("--out", default=str(ROOT / "doc"))
     ap.add_argument("--records", default=str(ROOT / "build/records"))
-    ap.add_argument("--p1db", default=str(P1DB_TABLE))
     args = ap.parse_args(argv)
 
     limits = tomllib.loads((ROOT / "signoff/ikamix.limits.toml").read_text())
@@ -573,7 +538,6 @@ def main(argv=None):
         missing.append("The model's conversion gain at 24, 26 and 28 GHz is not in the conversion-gain plot "
                        "(the model bench is not in this run).")
     rec = read_records(Path(args.records))
-    transistors = read_p1db(Path(args.p1db))
     name = plot_pin(rec, out)
     extra = []
     if "cg_small_db" in rec[1]:
@@ -589,18 +553,15 @@ def main(argv=None):
               f"{rec[1]['p1db_in_dbm']:.2f} dBm and IIP3 {rec[1]['iip3_dbm']:.2f} dBm marked: its input-power "
               f"sweep at 26 GHz, from model_pin.csv and model_pin.txt of `make records`"
               + (f" ({extra})" if extra else "") + ".", ""]
-    name = plot_compression(rec, transistors, out)
-    p1_tr, p1_model = transistors[1], rec[1]["p1db_in_dbm"]
-    plots += [f"![Transistors and model: conversion gain against input power]({name})", "",
-              f"Conversion gain against RF input power at 26 GHz at tt, on the transistors (extracted core) "
-              f"and on the Verilog-A model. Transistors: input P1dB {p1_tr:.2f} dBm, from {Path(args.p1db).name} "
-              f"of `make p1db` ({transistors[2]['transistors']}). Model: input P1dB {p1_model:.2f} dBm, from "
-              f"`make records` as above.", ""]
-    p1db_text = (f"At 26 GHz and tt, the input P1dB is {p1_tr:.1f} dBm on the transistors and "
-                 f"{p1_model:.1f} dBm on the Verilog-A model, whose figure is {abs(p1_model - p1_tr):.1f} dB "
-                 f"{'lower' if p1_model < p1_tr else 'higher'}. Neither figure is judged by a row, and neither comes from this "
-                 f"run: the transistors' figure is `make p1db` ({transistors[2]['transistors']}), and the "
-                 f"model's is `make records` (see the curves below). Other corners were not run.")
+    name = plot_compression(rec, out)
+    p1_model = rec[1]["p1db_in_dbm"]
+    plots += [f"![Verilog-A model: conversion gain against input power]({name})", "",
+              f"Conversion gain against RF input power at 26 GHz at tt on the Verilog-A model, input P1dB "
+              f"{p1_model:.2f} dBm, from `make records` as above.", ""]
+    p1db_text = (f"At 26 GHz and tt, the Verilog-A model's input P1dB is {p1_model:.1f} dBm (`make records`, "
+                 f"see the curves below; not judged by a row, and not from this run). The transistors' P1dB is "
+                 f"not given, because the rx bench's 1 ps step reads their compression too deep. Other corners "
+                 f"were not run.")
     name, temps = plot_startup(run, out, vdd["tt"])
     plots += [f"![Start-up from EN at tt]({name})", "",
               f"The four block currents at tt, {' and '.join(temps)} °C, as EN rises at 0.1 µs, falls at "

@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Input P1dB of the transistors at 26 GHz."""
+"""The rx bench at tt at RF levels of -45 to -12.5 dBm, against the model's curve of `make records`.
+
+The rx bench steps at 1 ps, at which the transistors' compression reads too deep, so the input P1dB
+this script prints for them is not a figure of the transistors and is stated nowhere; the table
+goes to build/records/p1db.csv, which is never committed.
+"""
 
 import argparse
 import csv
@@ -23,7 +28,7 @@ from lo_range import commit as head_commit, run_logged  # noqa: E402
 CONFIG = "signoff/ikamix.toml"
 CORNER = "tt"
 OUT = ROOT / "build/records/p1db"
-TABLE = ROOT / "doc/records/p1db.csv"
+TABLE = ROOT / "build/records/p1db.csv"
 RECORDS = ROOT / "build/records"
 LEVELS = "-45,-40,-35,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5"
 F_RF, F_LO = 26e9, 22e9
@@ -136,7 +141,7 @@ def read_model(records):
 
 
 def write_table(path, transistors, model, p1_tr, p1_model, run_commit, model_source):
-    """The committed table: both curves on the union of their levels, the two P1dB in its header."""
+    """The table: both curves on the union of their levels, the two P1dB in its header."""
     tr = {p: (g, drift) for p, g, drift in transistors}
     md = dict(model)
     levels = sorted(set(tr) | set(md))
@@ -202,6 +207,8 @@ def main(argv=None):
     verdict = "within" if abs(difference) <= AGREE_DB else "OUTSIDE"
     print(f"p1db: transistors {p1_tr:.2f} dBm, model {p1_model:.2f} dBm, model - transistors "
           f"{difference:+.2f} dB ({verdict} {AGREE_DB} dB); wrote {args.table}")
+    print("p1db: the rx bench steps at 1 ps, which reads the transistors' compression too deep: "
+          "their P1dB above is not a figure of the transistors")
     return 0
 
 

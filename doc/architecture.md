@@ -233,7 +233,7 @@ silently becomes a transient one and can leave the PTAT core at zero.
 
 Records too long for CI run as make targets: `make crossed` (the crossed corners of supply,
 temperature and process), `make lo-range`, `make iip3-wide` (tones 1 GHz apart),
-`make supply-check`, `make records` (the model's sweeps) and `make p1db` (the transistors' compression against the model's).
+`make supply-check`, `make records` (the model's sweeps) and `make p1db` (the rx bench's input-power sweep beside the model's curve).
 
 ## Verilog-A model
 
