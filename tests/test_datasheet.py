@@ -5,8 +5,6 @@ import shutil
 import subprocess
 import sys
 
-import pytest
-
 from conftest import ROOT, CASES
 
 CASE = CASES / "datasheet_run"

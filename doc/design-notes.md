@@ -1246,8 +1246,9 @@ readings at −35 and −30 dBm a tone). CG in dB, IIP3 in dBm.
 
 The sign-off's own model bench (`bash .ci/run` on a clean clone at 466ef9b) gave its figures of
 this table again to their printed digits, but for its CPU seconds (90 to 97 s).
-model_agreement (26 GHz) holds at every corner. The model reads high at every corner and frequency;
-against the 1 ps short run, by the steered-transfer difference of the section above. The IIP3 agrees within 0.12 dB at every corner. The buffer's cubic term fitted with
+model_agreement (26 GHz) holds at every corner. Against the 1 ps short run the model reads high at
+every corner and frequency, by the steered-transfer difference of the section above. The IIP3
+agrees within 0.12 dB at every corner. The buffer's cubic term fitted with
 its junction reproduces the buffer's IM3 within 0.012 dB. r18 adds 0.21–0.25 dB to the NF
 estimate. At slow_hot the estimate misses its 6 dB stretch row by 0.69 dB. The LNA's own noise
 (the term 2.41) is the largest part, and the mixer's added noise (1.52, in which the IF buffer's
